@@ -1,0 +1,381 @@
+import dataclasses
+import functools
+import gzip
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+KIT = "asap7"
+FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
+FAMILIES = ("SIMPLE", "AO", "OA", "INVBUF")
+SUFFIX = "_ASAP7_75t_"
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+CORNERS = {
+    "tt": Corner("tt", "TT", 0.70, 25.0),
+    "ff": Corner("ff", "FF", 0.77, 0.0),
+    "ss": Corner("ss", "SS", 0.63, 100.0),
+}
+
+HEADER_KEYS = (
+    "time_unit", "capacitive_load_unit", "nom_voltage", "nom_temperature", "slew_derate_from_library",
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+)
+UNITS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
+
+
+class KitError(Exception):
+    pass
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def flow_home():
+    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+
+
+def netlist_path(flavour):
+    return pdk_root() / "asap7" / "netlist" / f"asap7sc7p5t_28_{flavour}.sp"
+
+
+def model_path(corner):
+    return pdk_root() / "asap7" / "models" / "ngspice" / f"7nm_{CORNERS[corner].process}.pm"
+
+
+def osdi_path():
+    return pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+
+
+def cell_name(base, flavour):
+    return f"{base}{SUFFIX}{flavour}"
+
+
+def liberty_files(flavour, corner, families=FAMILIES):
+    """The kit's NLDM files of one flavour and corner, by their real paths. Two names can lead to one file."""
+    folder = flow_home() / "platforms" / "asap7" / "lib" / "NLDM"
+    found = {}
+    for family in families:
+        pattern = f"asap7sc7p5t_{family}_{FLAVOURS[flavour]}_{CORNERS[corner].process}_nldm_*.lib*"
+        for path in sorted(folder.glob(pattern)):
+            found.setdefault(path.resolve(), None)
+    if not found:
+        raise KitError(f"no kit Liberty for flavour {flavour} at corner {corner} in {folder}")
+    return list(found)
+
+
+# LIBERTY TEXT
+
+@functools.lru_cache(maxsize=None)
+def _text(real_path):
+    path = Path(real_path)
+    opener = gzip.open if path.suffix == ".gz" else open
+    with opener(path, "rt") as stream:
+        return stream.read()
+
+
+def read_count():
+    return _text.cache_info().misses
+
+
+def _group_end(text, start):
+    depth = 0
+    for at in range(text.index("{", start), len(text)):
+        if text[at] == "{":
+            depth += 1
+        elif text[at] == "}":
+            depth -= 1
+            if depth == 0:
+                return at + 1
+    raise KitError("unbalanced braces in a kit Liberty group")
+
+
+def _header_text(text, path):
+    start = text.find("library (")
+    first_cell = re.search(r"^\s*cell\s*\(", text, re.M)
+    if start < 0 or not first_cell:
+        raise KitError(f"{path}: no library group or no cell")
+    return text[start:first_cell.start()]
+
+
+def _cell_text(text, name):
+    match = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(name)}\"?\s*\)", text, re.M)
+    if not match:
+        return None
+    return text[match.start():_group_end(text, match.start())]
+
+
+# HEADER
+
+@dataclasses.dataclass
+class Waveform:
+    name: str
+    slews: np.ndarray      # index_1, library time unit
+    levels: np.ndarray     # index_2, share of the swing
+    times: np.ndarray      # values, library time unit
+
+    def time_at(self, slew, level):
+        """Bilinear lookup of the time at which the edge reaches a share of its swing, linear past the last slew."""
+        return float(bilinear(self.slews, self.levels, self.times, slew, level))
+
+    def points(self, slew):
+        """The edge at one slew as (time, share of swing) pairs, time in the library unit."""
+        return [(self.time_at(slew, level), float(level)) for level in self.levels]
+
+
+@dataclasses.dataclass
+class Header:
+    path: Path
+    text: str
+    time_unit: float
+    cap_unit: float
+    nom_voltage: float
+    nom_temperature: float
+    slew_derate: float
+    thresholds: dict        # input/output/lower/upper -> {rise, fall} as a share of the swing
+    waveforms: dict         # name -> Waveform, "" for the default
+    templates: dict         # name -> (index_1, index_2)
+    operating_conditions: dict
+
+
+def _number(value):
+    return float(str(value).strip('"'))
+
+
+def _unit(value, path):
+    text = str(value).strip('"').lower()
+    if isinstance(value, list):
+        scale, unit = value
+        return float(scale) * UNITS[str(unit).strip('"').lower()]
+    match = re.fullmatch(r"([0-9.]+)\s*([a-z]+)", text)
+    if not match or match[2] not in UNITS:
+        raise KitError(f"{path}: unit {value} is not understood")
+    return float(match[1]) * UNITS[match[2]]
+
+
+def _array(group, key):
+    return np.array(group.get_array(key), dtype=float).reshape(-1)
+
+
+def parse_header(text, path):
+    """The parts of a kit header that characterisation needs. A missing one is an error that names it."""
+    library = parse_liberty(text + "\n}\n")
+    missing = [key for key in HEADER_KEYS if library.get(key) is None]
+    if missing:
+        raise KitError(f"{path}: the header has no {', '.join(missing)}")
+
+    thresholds = {}
+    for kind, key in (("input", "input_threshold_pct_{}"), ("output", "output_threshold_pct_{}"),
+                      ("lower", "slew_lower_threshold_pct_{}"), ("upper", "slew_upper_threshold_pct_{}")):
+        thresholds[kind] = {edge: _number(library[key.format(edge)]) / 100 for edge in ("rise", "fall")}
+
+    waveforms = {}
+    for group in library.get_groups("normalized_driver_waveform"):
+        name = str(group.get("driver_waveform_name") or "").strip('"')
+        times = np.array(group.get_array("values"), dtype=float)
+        slews, levels = _array(group, "index_1"), _array(group, "index_2")
+        if times.shape != (len(slews), len(levels)):
+            raise KitError(f"{path}: driver waveform {name or '(default)'} has a table of the wrong shape")
+        waveforms[name] = Waveform(name, slews, levels, times)
+    if not waveforms:
+        raise KitError(f"{path}: the header has no normalized_driver_waveform")
+
+    templates = {}
+    for group in library.get_groups("lu_table_template"):
+        if group.get("index_1") is not None and group.get("index_2") is not None:
+            templates[str(group.args[0]).strip('"')] = (_array(group, "index_1"), _array(group, "index_2"))
+    if not templates:
+        raise KitError(f"{path}: the header has no two-axis lu_table_template")
+
+    conditions = library.get_groups("operating_conditions")
+    if not conditions:
+        raise KitError(f"{path}: the header has no operating_conditions")
+    condition = conditions[0]
+    operating = {"name": str(condition.args[0]).strip('"'), "process": _number(condition["process"]),
+                 "temperature": _number(condition["temperature"]), "voltage": _number(condition["voltage"])}
+
+    return Header(
+        path=Path(path), text=text,
+        time_unit=_unit(library["time_unit"], path), cap_unit=_unit(library["capacitive_load_unit"], path),
+        nom_voltage=_number(library["nom_voltage"]), nom_temperature=_number(library["nom_temperature"]),
+        slew_derate=_number(library["slew_derate_from_library"]),
+        thresholds=thresholds, waveforms=waveforms, templates=templates, operating_conditions=operating,
+    )
+
+
+@functools.lru_cache(maxsize=None)
+def header(real_path):
+    path = Path(real_path)
+    return parse_header(_header_text(_text(path), path), path)
+
+
+# CELLS
+
+@dataclasses.dataclass
+class Arc:
+    related: str
+    sense: str
+    template: str
+    slews: np.ndarray
+    loads: np.ndarray
+    when: str = ""
+
+
+@dataclasses.dataclass
+class Cell:
+    name: str
+    flavour: str
+    corner: str
+    path: Path
+    area: float
+    inputs: list
+    output: str
+    function: str
+    arcs: list
+    waveform_rise: str
+    waveform_fall: str
+    pg_pins: dict
+
+    @property
+    def header(self):
+        return header(self.path)
+
+    def arc(self, related):
+        plain = [arc for arc in self.arcs if arc.related == related and not arc.when]
+        return plain[0] if plain else [arc for arc in self.arcs if arc.related == related][0]
+
+
+def _strip(value):
+    return str(value).strip('"') if value is not None else ""
+
+
+def parse_cell(text, name, flavour, corner, path):
+    wrapper = parse_liberty("library (cut) {\n" + text + "\n}\n")
+    group = wrapper.get_groups("cell")[0]
+    inputs, outputs, function, arcs, waves = [], [], "", [], set()
+    for pin in group.get_groups("pin"):
+        pin_name = _strip(pin.args[0])
+        direction = _strip(pin.get("direction"))
+        if direction == "input":
+            inputs.append(pin_name)
+            waves.add((_strip(pin.get("driver_waveform_rise")), _strip(pin.get("driver_waveform_fall"))))
+        elif direction == "output":
+            outputs.append(pin_name)
+            function = _strip(pin.get("function"))
+            for timing in pin.get_groups("timing"):
+                table = timing.get_groups("cell_rise")[0]
+                template = _strip(table.args[0])
+                arcs.append(Arc(_strip(timing.get("related_pin")), _strip(timing.get("timing_sense")), template,
+                                _array(table, "index_1"), _array(table, "index_2"), _strip(timing.get("when"))))
+    if len(outputs) != 1 or not function:
+        raise KitError(f"{path}: {name} must have one output with a function")
+    if len(waves) != 1:
+        raise KitError(f"{path}: the inputs of {name} name different driver waveforms")
+    rise, fall = waves.pop()
+    pg_pins = {_strip(pg.args[0]): _strip(pg.get("pg_type")) for pg in group.get_groups("pg_pin")}
+    return Cell(name, flavour, corner, Path(path), _number(group["area"]), inputs, outputs[0], function, arcs,
+                rise, fall, pg_pins)
+
+
+def find_cell(base, flavour, corner):
+    """The kit's Liberty view of one cell, from the file that holds it."""
+    name = cell_name(base, flavour)
+    for path in liberty_files(flavour, corner):
+        text = _text(path)
+        if (cell_text := _cell_text(text, name)) is not None:
+            cell = parse_cell(cell_text, name, flavour, corner, path)
+            head = header(path)
+            for arc in cell.arcs:
+                if arc.template not in head.templates:
+                    raise KitError(f"{path}: {name} names template {arc.template}, which the header lacks")
+            for wave in (cell.waveform_rise, cell.waveform_fall):
+                if wave not in head.waveforms:
+                    raise KitError(f"{path}: {name} names driver waveform {wave}, which the header lacks")
+            return cell
+    raise KitError(f"the kit has no cell {name} at corner {corner}")
+
+
+# NETLIST
+
+@functools.lru_cache(maxsize=None)
+def _subcircuits(path):
+    """Each subcircuit of a kit netlist as its lines, continuation lines joined."""
+    lines = []
+    with open(path) as stream:
+        for line in stream:
+            line = line.rstrip("\n")
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line)
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1]
+            found[current] = []
+        if current:
+            found[current].append(line)
+        if words and words[0].lower() == ".ends":
+            current = None
+    return found
+
+
+def has_netlist(name, flavour):
+    return name in _subcircuits(netlist_path(flavour))
+
+
+def ports(name, flavour):
+    return _subcircuits(netlist_path(flavour))[name][0].split()[2:]
+
+
+def simulation_line(line):
+    """One netlist line in the form that ngspice and the OSDI model take."""
+    line = re.sub(r"\s\$\S+", "", line).rstrip()
+    words = line.split()
+    if words and words[0][0] in "Mm":
+        # The OSDI model is instantiated with an N device, and BSIM-CMG takes nfin, not W.
+        line = "N" + " ".join(word for word in words if not re.match(r"[Ww]=", word))
+    return line
+
+
+def write_simulation_copy(name, flavour, folder):
+    """The cell and its parasitic subcircuits, ready for ngspice, as build/kit/FLAVOUR/CELL.sp."""
+    subcircuits = _subcircuits(netlist_path(flavour))
+    if name not in subcircuits:
+        raise KitError(f"{netlist_path(flavour)} has no subcircuit {name}")
+    parts = [lines for key, lines in subcircuits.items() if key.startswith(f"PM_{name}%")] + [subcircuits[name]]
+    text = "\n".join(simulation_line(line) for lines in parts for line in lines if not line.startswith("*")) + "\n"
+    path = Path(folder) / flavour / f"{name}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if not path.exists() or path.read_text() != text:
+        path.write_text(text)
+    return path
+
+
+# INTERPOLATION
+
+def bilinear(axis_1, axis_2, table, x, y):
+    """Liberty's table lookup: bilinear inside the grid, linear from the nearest interval outside it."""
+    axis_1, axis_2, table = np.asarray(axis_1, float), np.asarray(axis_2, float), np.asarray(table, float)
+    i = int(np.clip(np.searchsorted(axis_1, x) - 1, 0, len(axis_1) - 2))
+    j = int(np.clip(np.searchsorted(axis_2, y) - 1, 0, len(axis_2) - 2))
+    u = (x - axis_1[i]) / (axis_1[i + 1] - axis_1[i])
+    v = (y - axis_2[j]) / (axis_2[j + 1] - axis_2[j])
+    return ((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
+            + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])

@@ -1,0 +1,120 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise
+
+GENERATOR = "afmatch liberty.py"
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def _index(values):
+    return ", ".join(_number(value) for value in values)
+
+
+def library_name(prefix, flavour, point):
+    return f"afmatch_{prefix}_{flavour}_{point.label}"
+
+
+def file_name(prefix, flavour, point):
+    return f"{prefix}_{flavour}_{point.label}.lib"
+
+
+def header_text(header, name, point, note):
+    """The kit's header with our name, and the supply voltage of the point where it differs from the kit's."""
+    text = header.text
+    text = re.sub(r"library\s*\([^)]*\)", f"library ({name})", text, count=1)
+    text = re.sub(r"^\s*/\*.*?\*/\s*\n", "", text, flags=re.M | re.S)
+    text = re.sub(r"^\s*(comment|date|revision)\s*:.*\n", "", text, flags=re.M)
+    text = text.replace("{\n", "{\n" + f'  comment : "{note}";\n', 1)
+    if abs(point.vdd - header.nom_voltage) > 1e-9:
+        volts = _number(point.vdd)
+        text = re.sub(r"voltage_map\s*\(\s*VDD\s*,[^)]*\)", f"voltage_map (VDD, {volts})", text)
+        text = re.sub(r"(\bnom_voltage\s*:\s*)[^;]+", rf"\g<1>{volts}", text)
+        text = re.sub(r"(\n\s*(voltage|vih|vimax|voh|vomax)\s*:\s*)[^;]+", rf"\g<1>{volts}", text)
+        old = header.operating_conditions["name"]
+        new = f"PVT_{volts.replace('.', 'P')}V_{_number(point.temp)}C"
+        text = text.replace(old, new)
+    return text
+
+
+def _table(kind, template, slews, loads, values):
+    rows = ", \\\n".join(f'            "{_index(row)}"' for row in values)
+    return (f"        {kind} ({template}) {{\n"
+            f'          index_1 ("{_index(slews)}");\n'
+            f'          index_2 ("{_index(loads)}");\n'
+            f"          values ( \\\n{rows} \\\n          );\n"
+            f"        }}\n")
+
+
+def _timing(cell, related, tables_by_edge, when=""):
+    arc = cell.arc(related)
+    lines = ["      timing () {\n", f'        related_pin : "{related}";\n']
+    if when:
+        lines.append(f'        when : "{when}";\n')
+        lines.append(f'        sdf_cond : "{when}";\n')
+    lines.append(f"        timing_sense : {arc.sense};\n")
+    lines.append("        timing_type : combinational;\n")
+    for edge in ("rise", "fall"):
+        if edge in tables_by_edge:
+            slews, loads, delay, transition = tables_by_edge[edge]
+            lines.append(_table(f"cell_{edge}", arc.template, slews, loads, delay))
+            lines.append(_table(f"{edge}_transition", arc.template, slews, loads, transition))
+    lines.append("      }\n")
+    return "".join(lines)
+
+
+def cell_text(model):
+    cell = model.cell
+    lines = [f"  cell ({cell.name}) {{\n", f"    area : {_number(cell.area)};\n"]
+    for pin, kind in cell.pg_pins.items():
+        lines.append(f"    pg_pin ({pin}) {{\n      direction : input;\n      pg_type : {kind};\n"
+                     f'      voltage_name : "{pin}";\n    }}\n')
+    arcs = model.arcs()
+    loads = max((table.loads for table in model.tables), key=lambda loads: loads[-1])
+    lines.append(f"    pin ({cell.output}) {{\n      direction : output;\n      function : \"{cell.function}\";\n"
+                 "      related_ground_pin : VSS;\n      related_power_pin : VDD;\n"
+                 f"      max_capacitance : {_number(loads[-1])};\n")
+    for related in cell.inputs:
+        plain = {}
+        for edge in ("rise", "fall"):
+            tables = arcs.get((related, edge), [])
+            if tables:
+                delay, transition = characterise.slowest(tables)
+                plain[edge] = (tables[0].slews, tables[0].loads, delay, transition)
+        lines.append(_timing(cell, related, plain))
+        states = {characterise.when_text(table.state) for (pin, _), tables in arcs.items() if pin == related for table in tables}
+        if len(states) > 1:
+            for when in sorted(states):
+                by_edge = {edge: (table.slews, table.loads, table.delay, table.transition)
+                           for (pin, edge), tables in arcs.items() if pin == related
+                           for table in tables if characterise.when_text(table.state) == when}
+                lines.append(_timing(cell, related, by_edge, when))
+    lines.append("    }\n")
+    for pin in cell.inputs:
+        rise, fall = model.capacitance(pin, "rise"), model.capacitance(pin, "fall")
+        slews = cell.arc(pin).slews
+        lines.append(f"    pin ({pin}) {{\n      direction : input;\n"
+                     f'      driver_waveform_rise : "{cell.waveform_rise}";\n'
+                     f'      driver_waveform_fall : "{cell.waveform_fall}";\n'
+                     "      related_ground_pin : VSS;\n      related_power_pin : VDD;\n"
+                     f"      max_transition : {_number(slews[-1])};\n"
+                     f"      capacitance : {_number(max(rise, fall))};\n"
+                     f"      rise_capacitance : {_number(rise)};\n"
+                     f"      fall_capacitance : {_number(fall)};\n    }}\n")
+    lines.append("  }\n")
+    return "".join(lines)
+
+
+def write_library(path, name, header, point, models):
+    note = (f"Generated by {GENERATOR} from afmatch's own ngspice runs of the kit's .sp netlists at "
+            f"{point.corner} {_number(point.vdd)} V {_number(point.temp)} C; the header is the kit's.")
+    text = header_text(header, name, point, note) + "".join(cell_text(model) for model in models) + "}\n"
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
