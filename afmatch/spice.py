@@ -15,7 +15,9 @@ from . import kit
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 RESULT = "result.json"
 # ngspice prints these for a bad netlist, a missing model and a failed measurement, often with exit code 0.
-ERROR = re.compile(r"^\s*error\b|\berror:|failed!|could not find|no such vector|simulation interrupted due to error", re.I | re.M)
+# A malformed instance line is dropped with only a warning, and the run goes on without that element.
+ERROR = re.compile(r"^\s*error\b|\berror:|failed!|could not find|no such vector|simulation interrupted due to error"
+                   r"|is not a valid \w+ instance line", re.I | re.M)
 
 
 class SimulationError(Exception):
@@ -55,11 +57,12 @@ def file_digest(path):
 
 
 def key(deck):
-    """The run folder's name: a hash of the deck, its .spiceinit and every file that either includes."""
+    """The run folder's name: a hash of the deck, its .spiceinit and every file that either loads."""
     digest = hashlib.sha256()
     digest.update(deck.text.encode())
     digest.update(deck.init_text().encode())
-    for path in deck.includes:
+    loaded = [kit.osdi_path()] if deck.spiceinit is None else []
+    for path in [*deck.includes, *loaded]:
         if not Path(path).is_file():
             raise SimulationError(f"deck {deck.name}: included file {path} is missing")
         digest.update(file_digest(path).encode())

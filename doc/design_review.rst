@@ -1,0 +1,190 @@
+Design review findings
+======================
+
+The plan was reviewed twice. The first review gave findings R1 to R13, each checked against the kit, the tools or a
+short run before the plan took its fix. The second review gave cases C1 to C5, found by reading the plan and the
+specification. This table says what afmatch does about each and what covers it today. A part marked *not built* stands
+in ``signoff/pending`` under the key given.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - OpenSTA's ``write_path_spice`` stops with error 1605 on the kit's ``.sp`` copy, because it reads tokens of the
+       ``PM_`` instance lines as subcircuit names, and the deck it writes has no ``.temp``.
+     - A second netlist copy with the ``PM_`` subcircuits flattened into each cell, and ``.temp`` added to the deck.
+     - Not built (``afmatch:build:kit/path_spice_copy``).
+   * - R2
+     - high
+     - AOI22xp5 A1 rise at 20 ps and 1.44 fF is 20.58 ps with B1 and B2 low and 24.77 ps with B1 low and B2 high, so
+       a table from one side state is 4.2 ps fast.
+     - Every sensitising side state is simulated. The arc without ``when`` takes the slowest state at each point and
+       each state gets a ``when`` arc.
+     - Built in ``afmatch/characterise.py``. ``tests/test_characterise.py`` checks the states of AOI22xp5 and the pick
+       of the slowest in both orders. The signoff run on AOI22xp5 waits for the join gates
+       (``afmatch:build:kitcells/join_gates``).
+   * - R3
+     - high
+     - At tt 0.50 V the shipped-table check would read the 0.70 V library, and ``write_path_spice`` would take 0.70 V
+       from it. The SRBDHF hold margin from 0.70 V tables is 48 ps against 100 ps from transistors.
+     - The shipped-table check runs only at the kit's corners. Kit cells are characterised at every corner and voltage
+       of a request, and every OpenSTA path is held to 10% of its transistor run.
+     - Voltage replacement in the header is built and tested in ``tests/test_liberty.py``. The checks are not built
+       (``afmatch:build:timing/shipped_path``, ``afmatch:build:timing/own_path``, ``afmatch:build:kitcells/corners``).
+   * - R4
+     - high
+     - A per-stage bound of 2 ps on the VDD fit lets both sign-flip faults pass, and end-to-end rise and fall cannot
+       separate the NMOS and PMOS terms.
+     - Judge the 20-stage line delay within 5% or 2 ps at every unseen voltage from 0.45 to 1.00 V, with stage rise
+       and fall from alternate mid-chain crossings. The lowest valid voltage is reported, not gated.
+     - Not built (``afmatch:build:vddfit``).
+   * - R5
+     - high
+     - At correlation +0.8, dropping the covariance term moves sigma by at most 25.5%, which a 100-sample estimate
+       misses for 17% to 61% of seeds.
+     - The fault case uses correlation -0.8, 20 mV on each threshold and no L spread. The +0.8 case stays clean and its
+       fault run is a listed miss.
+     - Not built (``afmatch:build:sigma``, ``afmatch:build:fault/covariance_dropped``).
+   * - R6
+     - high
+     - A failed run, a failed ``.meas`` or a missing OSDI load left a cell out as a pending row, an interrupted run's
+       folder was reused, and the deck hash missed the included netlists.
+     - A failed run stops the stage naming the deck. A folder is reused only with a result file renamed into place
+       after a clean run, and its name hashes the deck, its ``.spiceinit`` and every included file.
+     - Built in ``afmatch/spice.py``. ``tests/test_spice.py`` runs a failing deck, a failed ``.meas``, a run without
+       the OSDI load and an interrupted run.
+   * - R7
+     - high
+     - The R flavour's SIMPLE FF file is a 2025 re-characterisation with only ``delay_template_7x7``, and a link makes
+       the glob reach it twice.
+     - Read the template that each cell names in the file that holds it, resolve links and read each file once.
+     - Built in ``afmatch/kit.py``. ``tests/test_kit.py`` reads the SIMPLE, AO and OA headers of three flavours at
+       three corners and loads the linked file once.
+   * - R8
+     - high
+     - CI came to 76 to 85 minutes on two cores.
+     - Studies at tt 0.70 V only, grids swept in ``.control`` loops, transient windows sized to the circuit and run
+       folders reused by hash.
+     - Partly built. A grid point costs about 0.1 CPU-s, because each run stops once the output has settled.
+       ``.ci/run`` prints its wall time.
+   * - R9
+     - high
+     - With delay from the later input, a mirrored skew axis moves NAND2xp5 by at most 1.99 ps, under the 2 ps floor.
+     - The side model stores the output time from the request input, and playback uses asymmetric skews at least
+       10 ps from zero.
+     - Not built (``afmatch:build:mis``). C1 below changes where these times may be used.
+   * - R10
+     - high
+     - A straight ramp puts the NAND2xp5 rise arc at 320 ps and 11.52 fF 7.9% away from the PreDriver edge.
+     - Drive inputs with the header's driver waveform as PWL and name it on every input pin.
+     - Built in ``afmatch/characterise.py`` and ``afmatch/liberty.py``. ``tests/test_characterise.py`` compares the
+       edge with the header's numbers, and ``signoff run signoff/kitcells.toml`` drives the same waveform.
+   * - R11
+     - medium
+     - At length 19 with a NOR2xp33 join the back segment sees the wrong edge, and at length 3 one stage is counted
+       twice.
+     - An odd length takes the front segment's waveform of the other edge, and chains under eight stages use whole
+       transients.
+     - Not built (``afmatch:build:macro/segments``).
+   * - R12
+     - medium
+     - One stage of 20 moves the macro delay by 4.7%, under both timing bounds.
+     - The fault rewrites only the Verilog and netlist, so ``signoff`` logic sees the wrong parity. The timing checks
+       list this fault as a miss.
+     - Not built (``afmatch:build:fault/chain_one_short``).
+   * - R13
+     - medium
+     - The full library was stated as several thousand transients, where it is about 77,000.
+     - State the count, share join arcs across drives, use segments, and hand large jobs to Dask.
+     - Not built (``afmatch:build:macro/run_counts``, ``afmatch:build:scale/dask``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - id
+     - case
+     - rule
+     - status
+   * - C1
+     - Late and early arcs built from output times measured from the request input hold the input skew, and STA adds
+       the join pin's arrival a second time.
+     - Each pin's late and early arc is the delay from the input that decides the edge. Request-referenced times serve
+       playback only.
+     - Not built (``afmatch:build:mis/arcs_from_deciding``). A probe run is given below.
+   * - C2
+     - The skew sweep has no load or slew axis, while the late and early tables have both, and the MIS effect grows
+       with load.
+     - Sweep skew at every load and join-pin slew of the written tables, and play back at unseen loads and slews.
+     - Not built (``afmatch:build:mis/load_and_slew``). A probe run is given below.
+   * - C3
+     - The shipped-table path check uses the 25% plain-netlist bound, though the ``.sp`` netlist carries extracted
+       resistance and capacitance.
+     - The shipped-table path check uses the 10% extracted bound wherever the ``.sp`` netlist or its flattened copy is
+       simulated. ``signoff/kitcells.toml`` bounds the kit median by the same 10% as a goal, because ``signoff``
+       judges ASAP7 against the plain bound.
+     - Kit median held to 10% by a goal. Path check not built (``afmatch:build:timing/shipped_path``).
+   * - C4
+     - Two requests that differ only in ``chain_pin`` give macros of the same name, so one table times both lines.
+     - The macro name, and with it the Verilog module, subcircuit and Liberty cell, carries the chain pin. A test
+       writes two such requests and expects two names.
+     - Not built (``afmatch:build:macro/names``).
+   * - C5
+     - The sign of the Vthn and Vthp correlation is undefined, and a signed-Vthp correlation of -0.8 entered as it is
+       gives sigma three times too small.
+     - The request's correlation is between Vthn and the magnitude of Vthp, and the key says so. Correlations taken
+       from signed Vthp change sign, including the one with L.
+     - Not built (``afmatch:build:sigma/correlation_sign``). The key is defined in ``doc/request.rst``.
+
+Probe runs for C1 and C2
+------------------------
+
+``python3 tests/cases/review/run_probes.py`` runs one deck on NAND2xp5_ASAP7_75t_R at tt, 0.70 V and 25 C, with both
+inputs driven by the PreDriver20.5 edge at 20 ps. Skew is the 50% crossing of B minus that of A. The figures below are
+from its run on 2026-12-20.
+
+C1 holds. At 1.44 fF with both inputs rising, the output crossing is 59.11 ps after A at skew +40 ps, and 19.11 ps
+after B, which decides the edge. With both inputs falling at skew -40 ps the output crosses 20.08 ps before A. A late
+arc from the A-referenced table would carry 59 ps for a gate that takes 19 ps.
+
+C2 holds for the rising output. Both inputs falling together against A alone (B held high), at zero skew:
+
+.. list-table::
+   :header-rows: 1
+
+   * - load (fF)
+     - both falling (ps)
+     - A alone (ps)
+     - change
+   * - 0.72
+     - 11.06
+     - 16.10
+     - -31%
+   * - 2.88
+     - 18.98
+     - 29.49
+     - -36%
+   * - 11.52
+     - 45.46
+     - 82.09
+     - -45%
+   * - 46.08
+     - 150.76
+     - 292.06
+     - -48%
+
+For the falling output, both inputs rising add 3.2 to 3.8 ps at every load from 0.72 to 46.08 fF. A table taken at one
+load therefore misses the rising output by tens of picoseconds at heavy load.
