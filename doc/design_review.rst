@@ -1,10 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed twice. The first review gave findings R1 to R13, each checked against the kit, the tools or a
-short run before the plan took its fix. The second review gave cases C1 to C5, found by reading the plan and the
-specification. This table says what afmatch does about each and what covers it today. A part marked *not built* stands
-in ``signoff/pending`` under the key given.
+The plan carries two sets of findings. R1 to R13 came with the plan, each with the fix that the plan took. C1 to C5
+were found later by reading the plan and the specification. This table says what afmatch does about each and what
+covers it today. A part marked *not built* stands in ``signoff/pending`` under the key given.
 
 First review
 ------------
@@ -75,8 +74,8 @@ First review
      - CI came to 76 to 85 minutes on two cores.
      - Studies at tt 0.70 V only, grids swept in ``.control`` loops, transient windows sized to the circuit and run
        folders reused by hash.
-     - Partly built. A grid point costs about 0.1 CPU-s, because each run stops once the output has settled.
-       ``.ci/run`` prints its wall time.
+     - Partly built. Each run stops once the output has settled, and ``afmatch run requests/first_cells.toml`` took
+       40 CPU-s for 392 grid points from an empty ``build/``. ``.ci/run`` prints its wall time.
    * - R9
      - high
      - With delay from the later input, a mirrored skew axis moves NAND2xp5 by at most 1.99 ps, under the 2 ps floor.
