@@ -116,7 +116,7 @@ def run(deck, root):
 
 
 def workers():
-    return int(os.environ.get("AFMATCH_WORKERS") or os.cpu_count() or 1)
+    return int(os.environ.get("AFMATCH_WORKERS") or len(os.sched_getaffinity(0)))
 
 
 def run_all(decks, root, label="ngspice runs"):
