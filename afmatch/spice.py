@@ -1,6 +1,5 @@
 import concurrent.futures
 import dataclasses
-import functools
 import hashlib
 import json
 import os
@@ -42,18 +41,12 @@ def template(name):
     return (DECKS / name).read_text()
 
 
-@functools.lru_cache(maxsize=None)
-def _file_digest(path, stamp):
+def file_digest(path):
     digest = hashlib.sha256()
     with open(path, "rb") as stream:
         for block in iter(lambda: stream.read(1 << 20), b""):
             digest.update(block)
     return digest.hexdigest()
-
-
-def file_digest(path):
-    status = os.stat(path)
-    return _file_digest(str(path), (status.st_mtime_ns, status.st_size))
 
 
 def key(deck):

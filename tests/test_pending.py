@@ -10,7 +10,8 @@ def test_part_not_built_may_stand():
 
 
 def test_signoff_accuracy_rows_fail():
-    for key in ("kitcells:arcs:NAND2xp5_ASAP7_75t_R/tt/delay/A-Y/fall", "kitcells:reference:tt/plain"):
+    for key in ("kitcells:arcs:NAND2xp5_ASAP7_75t_R/tt/delay/A-Y/fall", "kitcells:reference:tt/plain",
+                "kitcells:goals:kit_median_error_tt_plain_pct"):
         assert pending.problems(f"{key}   off by 6.1% at one point\n")
 
 

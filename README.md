@@ -43,7 +43,7 @@ The figures below are from `tests/run` on 2026-12-20, in a fresh clone with an e
 | delay and slew against ngspice, on and between grid points | 36 of 36 items within 5% or 2 ps | the same run, `arcs` |
 | CPU time of the main job | 40 CPU-s for 392 grid points, 8 s on 8 cores | `afmatch run requests/first_cells.toml` from an empty `build/` |
 
-The median misses our 3% goal by 0.49 points. The goal is the project's own, and the specification's bound is 25%. Our value lies above the kit's in 778 of the 784 entries that the same run compared (`build/signoff/kitcells/models/reference.tt.csv`), for example NAND2xp5 A to Y fall at 20 ps and 1.44 fF is 18.06 ps against the kit's 16.89 ps. ngspice reports that the OSDI model ignores the parameters `version`, `coremod`, `capmod` and `nseg` of the kit's model cards. Whether that explains the gap was not tested.
+The median misses our 3% goal by 0.49 points. The goal is the project's own, and the specification's bound is 25%. Our value lies above the kit's in 778 of the 784 entries that the same run compared (`build/signoff/kitcells/models/reference.tt.csv`), for example NAND2xp5 A to Y fall at 20 ps and 1.44 fF, which is 18.06 ps against the kit's 16.89 ps in that file. ngspice reports that the OSDI model ignores the parameters `version`, `coremod`, `capmod` and `nseg` of the kit's model cards. Whether that explains the gap was not tested.
 
 `signoff/kitcells.toml` also holds the median to 10% as a goal, because the `.sp` netlists carry extracted resistance and capacitance while `signoff` judges ASAP7 against the plain bound of 25%.
 
