@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import characterise, kit, liberty, request, spice
+from . import characterise, kit, liberty, request, spice, tools
 
 BUILD = Path("build")
 
@@ -35,7 +35,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         characterise_request(arguments.request)
-    except (request.RequestError, kit.KitError, spice.SimulationError, characterise.CharacterisationError) as error:
+    except (request.RequestError, kit.KitError, spice.SimulationError, characterise.CharacterisationError,
+            tools.ToolError) as error:
         print(f"afmatch: {error}", file=sys.stderr)
         return 1
     return 0

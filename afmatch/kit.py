@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
+from . import tools
+
 KIT = "asap7"
 FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 FAMILIES = ("SIMPLE", "AO", "OA", "INVBUF")
@@ -362,9 +364,8 @@ def write_simulation_copy(name, flavour, folder):
     parts = [lines for key, lines in subcircuits.items() if key.startswith(f"PM_{name}%")] + [subcircuits[name]]
     text = "\n".join(simulation_line(line) for lines in parts for line in lines if not line.startswith("*")) + "\n"
     path = Path(folder) / flavour / f"{name}.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
     if not path.exists() or path.read_text() != text:
-        path.write_text(text)
+        tools.write_atomic(path, text)
     return path
 
 

@@ -1,5 +1,6 @@
 import concurrent.futures
 import dataclasses
+import fcntl
 import hashlib
 import json
 import os
@@ -7,12 +8,16 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
-from . import kit
+from . import kit, tools
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 RESULT = "result.json"
+LOCK = "live.lock"
+RUNNING = ".running"
+SIMULATOR = "ngspice"
 # ngspice prints these for a bad netlist, a missing model and a failed measurement, often with exit code 0.
 # A malformed instance line is dropped with only a warning, and the run goes on without that element.
 ERROR = re.compile(r"^\s*error\b|\berror:|failed!|could not find|no such vector|simulation interrupted due to error"
@@ -86,26 +91,71 @@ def check_log(deck, returncode, text):
     return rows
 
 
-def run(deck, root):
-    """Run one deck in its own folder, or reuse the folder's result from an earlier clean run."""
-    folder = Path(root) / key(deck)
-    result = folder / RESULT
-    if result.is_file():
-        return json.loads(result.read_text())["points"]
-    # A folder with no result file is left from an interrupted or failed run.
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+def _lock(folder):
+    """Take the lock that marks a run folder as live. The lock file appears only once it is held, and the kernel
+    drops the lock when the process ends, however it ends."""
+    stream = open(folder / (LOCK + ".new"), "w")
+    fcntl.flock(stream, fcntl.LOCK_EX)
+    os.rename(folder / (LOCK + ".new"), folder / LOCK)
+    return stream
+
+
+def _clean(root, name):
+    """Remove the folders of earlier runs of this deck that ended without a result (killed, interrupted or failed).
+    A folder whose lock is held belongs to a live run and is left alone; so is one whose lock is not written yet."""
+    for folder in Path(root).glob(f"{name}.*{RUNNING}"):
+        try:
+            stream = open(folder / LOCK)
+        except FileNotFoundError:
+            continue
+        with stream:
+            try:
+                fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                continue
+            shutil.rmtree(folder, ignore_errors=True)
+
+
+def _simulate(deck, folder):
     (folder / "deck.sp").write_text(deck.text)
     (folder / ".spiceinit").write_text(deck.init_text())
     with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    rows = check_log(deck, done.returncode, (folder / "ngspice.log").read_text(errors="replace"))
-    partial = folder / (RESULT + ".part")
-    partial.write_text(json.dumps({"deck": deck.name, "points": rows}))
-    partial.rename(result)
-    return rows
+        done = tools.call(SIMULATOR, ["-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                          stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    try:
+        return check_log(deck, done.returncode, (folder / "ngspice.log").read_text(errors="replace"))
+    except SimulationError as error:
+        raise SimulationError(f"{error} (log: {folder / 'ngspice.log'})") from None
+
+
+def run(deck, root):
+    """Run one deck, or reuse the result of an earlier clean run of the same deck.
+
+    The result folder root/KEY appears only by renaming a finished run's folder, so it always holds result.json.
+    Each run writes into a folder of its own, root/KEY.SUFFIX.running, locked while the run is live. When two
+    processes run one deck at once, the first to finish renames its folder into place; the other keeps that result
+    and removes its own folder."""
+    name = key(deck)
+    final = Path(root) / name
+    if (final / RESULT).is_file():
+        return json.loads((final / RESULT).read_text())["points"]
+    final.parent.mkdir(parents=True, exist_ok=True)
+    _clean(root, name)
+    folder = Path(tempfile.mkdtemp(prefix=f"{name}.", suffix=RUNNING, dir=root))
+    with _lock(folder):
+        rows = _simulate(deck, folder)
+        tools.write_atomic(folder / RESULT, json.dumps({"deck": deck.name, "points": rows}))
+        for attempt in range(2):
+            try:
+                os.rename(folder, final)
+                return rows
+            except OSError:
+                if (final / RESULT).is_file():
+                    shutil.rmtree(folder)
+                    return json.loads((final / RESULT).read_text())["points"]
+                # A result folder with no result.json was left by an earlier version of this stage.
+                shutil.rmtree(final, ignore_errors=True)
+        raise SimulationError(f"deck {deck.name}: could not move {folder} to {final}")
 
 
 def workers():

@@ -58,10 +58,11 @@ First review
      - high
      - A failed run, a failed ``.meas`` or a missing OSDI load left a cell out as a pending row, an interrupted run's
        folder was reused, and the deck hash missed the included netlists.
-     - A failed run stops the stage naming the deck. A folder is reused only with a result file renamed into place
-       after a clean run, and its name hashes the deck, its ``.spiceinit`` and every included file.
+     - A failed run stops the stage naming the deck. A run writes into a locked folder of its own and renames it
+       to the result folder only after a clean finish; the result folder's name hashes the deck, its
+       ``.spiceinit`` and every included file (issue 9 added the own folder, after two runs of one deck collided).
      - Built in ``afmatch/spice.py``. ``tests/test_spice.py`` runs a failing deck, a failed ``.meas``, a run without
-       the OSDI load and an interrupted run.
+       the OSDI load, a run killed part way, two processes running one deck at once, and a missing ``ngspice``.
    * - R7
      - high
      - The R flavour's SIMPLE FF file is a 2025 re-characterisation with only ``delay_template_7x7``, and a link makes

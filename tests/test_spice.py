@@ -1,10 +1,15 @@
+import multiprocessing
+import os
 import re
+import signal
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
 
-from afmatch import characterise, cli, kit, spice
+from afmatch import characterise, cli, kit, spice, tools
 
 CASES = Path(__file__).resolve().parent / "cases"
 NAND2 = kit.cell_name("NAND2xp5", "R")
@@ -21,11 +26,11 @@ def nand2_deck(folder, spiceinit=None):
 
 
 def assert_fails(deck, root):
-    with pytest.raises(spice.SimulationError, match=re.escape(f"deck {deck.name}:")):
+    with pytest.raises(spice.SimulationError, match=re.escape(f"deck {deck.name}:")) as failure:
         spice.run(deck, root)
-    folder = Path(root) / spice.key(deck)
-    assert (folder / "ngspice.log").is_file()
-    assert not (folder / spice.RESULT).exists()
+    log = Path(re.search(r"\(log: (.*)\)$", str(failure.value)).group(1))
+    assert log.is_file() and log.parent.name.startswith(spice.key(deck) + ".")
+    assert not (Path(root) / spice.key(deck)).exists()
 
 
 # FAILED RUNS
@@ -52,7 +57,7 @@ def test_deck_without_osdi_fails(tmp_path):
 def test_missing_point_lines_fail(tmp_path):
     with pytest.raises(spice.SimulationError, match=r"deck rc_pulse: 1 of 2 result lines"):
         spice.run(rc_deck(expected=2), tmp_path)
-    assert not (tmp_path / spice.key(rc_deck(expected=2)) / spice.RESULT).exists()
+    assert not (tmp_path / spice.key(rc_deck(expected=2))).exists()
 
 
 # RUN FOLDERS
@@ -80,6 +85,71 @@ def test_interrupted_run_is_simulated_again_then_reused(tmp_path, monkeypatch):
     assert (folder / "ngspice.log").stat().st_mtime_ns == stamp
 
 
+def _run_after_barrier(deck, root, barrier, results):
+    barrier.wait()
+    results.put(spice.run(deck, root))
+
+
+def test_two_processes_run_one_deck_at_once(tmp_path):
+    """rc_slow takes about a second in ngspice, so both processes are inside their runs at once."""
+    deck = rc_deck("rc_slow")
+    context = multiprocessing.get_context("fork")
+    barrier, results = context.Barrier(2), context.Queue()
+    processes = [context.Process(target=_run_after_barrier, args=(deck, tmp_path, barrier, results)) for _ in "ab"]
+    for process in processes:
+        process.start()
+    rows = [results.get(timeout=120) for _ in processes]
+    for process in processes:
+        process.join()
+        assert process.exitcode == 0
+    assert rows[0] == rows[1] and len(rows[0]) == 1
+    assert sorted(path.name for path in tmp_path.iterdir()) == [spice.key(deck)]
+    assert (tmp_path / spice.key(deck) / spice.RESULT).is_file()
+
+
+def _running(root):
+    return [path for path in Path(root).glob(f"*{spice.RUNNING}") if (path / spice.LOCK).is_file()]
+
+
+def test_folder_of_a_killed_run_is_cleaned_and_the_deck_runs_again(tmp_path):
+    deck = rc_deck("rc_slow")
+    code = ("import sys; from pathlib import Path; from afmatch import spice; "
+            "spice.run(spice.Deck('rc_slow', Path(sys.argv[1]).read_text(), [], 1), sys.argv[2])")
+    child = subprocess.Popen([sys.executable, "-c", code, str(CASES / "rc_slow.sp"), str(tmp_path)],
+                             start_new_session=True)
+    for _ in range(400):
+        if _running(tmp_path) or child.poll() is not None:
+            break
+        time.sleep(0.05)
+    (left,) = _running(tmp_path)
+    os.killpg(child.pid, signal.SIGKILL)
+    child.wait()
+    assert left.is_dir() and not (tmp_path / spice.key(deck)).exists()
+
+    (row,) = spice.run(deck, tmp_path)
+    assert row[1] == pytest.approx(15e-12, rel=1e-3)
+    assert not left.exists()
+    assert sorted(path.name for path in tmp_path.iterdir()) == [spice.key(deck)]
+
+
+def test_folder_of_a_live_run_is_left_alone(tmp_path):
+    deck = rc_deck()
+    live = tmp_path / f"{spice.key(deck)}.other{spice.RUNNING}"
+    live.mkdir()
+    with spice._lock(live):
+        spice.run(deck, tmp_path)
+        assert (live / spice.LOCK).is_file()
+    assert (tmp_path / spice.key(deck) / spice.RESULT).is_file()
+
+
+def test_folder_without_its_lock_yet_is_left_alone(tmp_path):
+    deck = rc_deck()
+    young = tmp_path / f"{spice.key(deck)}.young{spice.RUNNING}"
+    young.mkdir()
+    spice.run(deck, tmp_path)
+    assert young.is_dir()
+
+
 def test_key_follows_included_file(tmp_path):
     included = tmp_path / "load.sp"
     included.write_text("c1 out 0 1f\n")
@@ -101,6 +171,24 @@ def test_run_all_stops_on_one_failure(tmp_path, monkeypatch):
 
 
 # COMMAND LINE
+
+def test_missing_simulator_is_one_line_and_exit_1(tmp_path):
+    (tmp_path / "short.toml").write_text(
+        'name = "short"\nkit = "asap7"\nflavour = "R"\ncells = ["NAND2xp5"]\ncorners = ["tt"]\n\n[vdd]\ntt = [0.70]\n')
+    (tmp_path / "bin").mkdir()
+    done = subprocess.run([sys.executable, "-m", "afmatch", "run", "short.toml"], cwd=tmp_path, capture_output=True,
+                          text=True, env={**os.environ, "PATH": str(tmp_path / "bin")})
+    assert done.returncode == 1
+    assert done.stderr.splitlines() == [f"afmatch: ngspice is not on the PATH"], done.stderr
+    assert not list(tmp_path.rglob(spice.RESULT))
+
+
+def test_tool_that_cannot_start_is_named(tmp_path):
+    (tmp_path / "sta").write_text("not a program\n")
+    (tmp_path / "sta").chmod(0o755)
+    with pytest.raises(tools.ToolError, match=r"^sta could not be started: "):
+        tools.call("sta", ["-version"], env={"PATH": str(tmp_path)}, capture_output=True)
+
 
 def test_cli_exits_naming_the_failed_deck(tmp_path, monkeypatch, capsys):
     (tmp_path / "short.toml").write_text(

@@ -30,7 +30,7 @@ Today the flow characterises single kit cells. A request names the cells, the fl
 - One deck holds every grid point of one arc, side state and input edge, swept in its `.control` block with `alterparam` and `reset`. A run stops once the output is within 2% of its final rail.
 - Every side state that lets the pin switch the output is simulated. The arc without `when` carries the slowest state at each point, and each state has its own `when` arc where there is more than one.
 - Pin capacitance is the charge into the pin over the swing, at the fastest slew and lightest load, the larger over side states.
-- A run folder under `build/runs/` is named by a hash of the deck, its `.spiceinit` and every included file. A folder is reused only when its `result.json` was renamed into place after a clean run. A failed run stops the stage with a message that names the deck.
+- A result folder under `build/runs/` is named by a hash of the deck, its `.spiceinit` and every included file. Each run writes into a folder of its own (`HASH.SUFFIX.running`), locked while the run is live, and renames it to the hash folder only after a clean finish; when two processes run one deck at once, the later one keeps the first result and removes its own folder. A folder left by a killed or failed run is removed by the next run of that deck, and a locked one is never touched. A failed run stops the stage with a message that names the deck and its log. A missing `ngspice` stops the stage with one line naming it.
 
 ## Results
 
