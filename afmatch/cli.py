@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import characterise, kit, liberty, request, spice, tools
+from . import characterise, kit, liberty, macro, request, spice, sta, timing, tools
 
 BUILD = Path("build")
 
@@ -26,17 +26,48 @@ def characterise_request(path):
     return written
 
 
+def time_request(path):
+    """The macro's path checks. A miss is printed and gives exit 1, after the report is written."""
+    job = request.load(path)
+    checks = timing.time_request(job, BUILD)
+    print(f"wrote reports/{job.name}_timing.md")
+    missed = [check for check in checks if not check.not_run and not check.passed]
+    for check in missed:
+        print(f"afmatch: {check.check} {check.point} req_in {check.edge}: OpenSTA {check.sta_ps:.2f} ps against "
+              f"ngspice {check.spice_ps:.2f} ps is {check.error_pct:+.2f}%, past the {check.bound_pct:g}% bound",
+              file=sys.stderr)
+    return 1 if missed else 0
+
+
+def characterise_command(path):
+    characterise_request(path)
+    return 0
+
+
+def run_request(path):
+    characterise_request(path)
+    if request.load(path).line is None:
+        return 0
+    return time_request(path)
+
+
+COMMANDS = {
+    "run": (run_request, "the whole flow of a request"),
+    "characterise": (characterise_command, "kit cells of a request"),
+    "time": (time_request, "the macro of a request in OpenSTA, against ngspice"),
+}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="afmatch")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, text in (("run", "the whole flow of a request"), ("characterise", "kit cells of a request")):
+    for name, (_, text) in COMMANDS.items():
         command = commands.add_parser(name, help=text)
         command.add_argument("request", type=Path)
     arguments = parser.parse_args(argv)
     try:
-        characterise_request(arguments.request)
+        return COMMANDS[arguments.command][0](arguments.request)
     except (request.RequestError, kit.KitError, spice.SimulationError, characterise.CharacterisationError,
-            tools.ToolError) as error:
+            tools.ToolError, macro.MacroError, sta.StaError, timing.TimingError) as error:
         print(f"afmatch: {error}", file=sys.stderr)
         return 1
-    return 0

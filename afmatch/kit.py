@@ -369,6 +369,52 @@ def write_simulation_copy(name, flavour, folder):
     return path
 
 
+def _flat_cell(name, subcircuits):
+    """One cell with each PM_ instance replaced by the elements of its subcircuit. Inside an instance, element
+    names take the net's tag as a suffix and internal nodes take it as a prefix, so r1 of PM_CELL%A becomes r1_A
+    and its node 27 becomes A_27."""
+    lines = []
+    for line in subcircuits[name]:
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if not (words[0][0] in "Xx" and words[-1].startswith("PM_")):
+            lines.append(simulation_line(line))
+            continue
+
+        definition = subcircuits.get(words[-1])
+        inner_ports = definition[0].split()[2:] if definition else []
+        if len(inner_ports) != len(words) - 2:
+            raise KitError(f"{name}: instance {words[0]} does not match a subcircuit {words[-1]}")
+        tag = words[-1].split("%", 1)[1]
+        nodes = dict(zip(inner_ports, words[1:-1]))
+        for inner in definition[1:-1]:
+            parts = simulation_line(inner).split()
+            if not parts or inner.startswith("*"):
+                continue
+            if parts[0][0] not in "RrCc" or len(parts) != 4:
+                raise KitError(f"{words[-1]}: line {inner.strip()} is not a plain resistor or capacitor")
+            element, first, second, value = parts
+            lines.append(f"{element}_{tag} {nodes.get(first, f'{tag}_{first}')} "
+                         f"{nodes.get(second, f'{tag}_{second}')} {value}")
+    return lines
+
+
+def write_path_spice_copy(names, flavour, path):
+    """The given cells in one file, parasitics flattened into each cell, for OpenSTA's write_path_spice. Its
+    subcircuit reader takes the last word of the line after each X line for a subcircuit name, so the kit's PM_
+    instances stop it with error 1605."""
+    subcircuits = _subcircuits(netlist_path(flavour))
+    for name in names:
+        if name not in subcircuits or name.startswith("PM_"):
+            raise KitError(f"{netlist_path(flavour)} has no cell {name}")
+    text = "\n\n".join("\n".join(_flat_cell(name, subcircuits)) for name in names) + "\n"
+    path = Path(path)
+    if not path.exists() or path.read_text() != text:
+        tools.write_atomic(path, text)
+    return path
+
+
 # INTERPOLATION
 
 def bilinear(axis_1, axis_2, table, x, y):

@@ -5,8 +5,12 @@ from pathlib import Path
 
 from . import kit
 
-KEYS = {"name", "kit", "flavour", "cells", "corners", "vdd"}
+KEYS = {"name", "kit", "flavour", "corners", "vdd"}
+CELL_KEYS = {"cells"}
+MACRO_KEYS = {"length", "drive", "chain_pin", "join"}
 VDD_RANGE = (0.3, 1.0)
+CHAIN_PINS = ("A", "B")
+JOINS = ("NAND2xp5", "NOR2xp33", "AOI22xp5", "OAI21xp5", "MAJIxp5")
 
 
 class RequestError(Exception):
@@ -25,12 +29,25 @@ class Point:
 
 
 @dataclasses.dataclass(frozen=True)
+class Line:
+    length: int
+    drive: str
+    chain_pin: str
+    join: str
+
+    @property
+    def chain_cell(self):
+        return f"NAND2{self.drive}"
+
+
+@dataclasses.dataclass(frozen=True)
 class Request:
     name: str
     flavour: str
-    cells: tuple
+    cells: tuple                    # kit cells asked for by name, and those of the macro
     points: tuple
     path: Path
+    line: Line = None               # the macro, when the request has one
 
     def cell_names(self):
         return [kit.cell_name(cell, self.flavour) for cell in self.cells]
@@ -50,10 +67,15 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise RequestError(f"{path}: not valid TOML ({error})")
 
-    for key in sorted(set(data) - KEYS):
+    for key in sorted(set(data) - KEYS - CELL_KEYS - MACRO_KEYS):
         _fail(path, key, "unknown key")
     for key in sorted(KEYS - set(data)):
         _fail(path, key, "missing")
+    if MACRO_KEYS & set(data):
+        for key in sorted(MACRO_KEYS - set(data)):
+            _fail(path, key, f"missing; a macro needs {', '.join(sorted(MACRO_KEYS))}")
+    elif "cells" not in data:
+        _fail(path, "cells", "missing; a request names kit cells, a macro, or both")
 
     name = data["name"]
     if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z0-9_]+", name):
@@ -64,12 +86,15 @@ def load(path):
     if flavour not in kit.FLAVOURS:
         _fail(path, "flavour", f"{flavour!r} is not one of {', '.join(kit.FLAVOURS)}")
 
-    cells = data["cells"]
-    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
+    cells = data.get("cells", [])
+    if not isinstance(cells, list) or "cells" in data and not cells or not all(isinstance(cell, str) for cell in cells):
         _fail(path, "cells", "must be a list of kit cell names without the suffix")
     for cell in cells:
         if kit.SUFFIX in cell or not kit.has_netlist(kit.cell_name(cell, flavour), flavour):
             _fail(path, "cells", f"{cell!r} is not a cell of the kit in flavour {flavour}")
+    line = _line(path, data, flavour) if MACRO_KEYS & set(data) else None
+    if line:
+        cells = [*cells, *(cell for cell in (line.chain_cell, line.join) if cell not in cells)]
 
     corners = data["corners"]
     if not isinstance(corners, list) or not corners:
@@ -93,4 +118,23 @@ def load(path):
                 _fail(path, f"vdd.{corner}", f"{value!r} V lies outside {VDD_RANGE[0]} to {VDD_RANGE[1]} V")
             points.append(Point(corner, round(float(value), 4), kit.CORNERS[corner].temp))
 
-    return Request(name, flavour, tuple(cells), tuple(points), path)
+    return Request(name, flavour, tuple(dict.fromkeys(cells)), tuple(points), path, line)
+
+
+def _line(path, data, flavour):
+    length = data["length"]
+    if isinstance(length, bool) or not isinstance(length, int) or length < 1:
+        _fail(path, "length", f"{length!r} must be a whole number of stages, at least 1")
+    drive = data["drive"]
+    if not isinstance(drive, str) or not re.fullmatch(r"x[0-9p]+", drive) \
+            or not kit.has_netlist(kit.cell_name(f"NAND2{drive}", flavour), flavour):
+        _fail(path, "drive", f"{drive!r} is not a NAND2 drive of the kit in flavour {flavour}")
+    chain_pin = data["chain_pin"]
+    if chain_pin not in CHAIN_PINS:
+        _fail(path, "chain_pin", f"{chain_pin!r} is not one of {', '.join(CHAIN_PINS)}")
+    join = data["join"]
+    if join not in JOINS:
+        _fail(path, "join", f"{join!r} is not one of {', '.join(JOINS)}")
+    if not kit.has_netlist(kit.cell_name(join, flavour), flavour):
+        _fail(path, "join", f"{join!r} is not a cell of the kit in flavour {flavour}")
+    return Line(length, drive, chain_pin, join)

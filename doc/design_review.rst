@@ -22,7 +22,9 @@ First review
      - OpenSTA's ``write_path_spice`` stops with error 1605 on the kit's ``.sp`` copy, because it reads tokens of the
        ``PM_`` instance lines as subcircuit names, and the deck it writes has no ``.temp``.
      - A second netlist copy with the ``PM_`` subcircuits flattened into each cell, and ``.temp`` added to the deck.
-     - Not built (``afmatch:build:kit/path_spice_copy``).
+     - Built in ``kit.write_path_spice_copy`` and ``timing.playback_deck``, which also adds the output load that
+       ``write_path_spice`` leaves out. ``tests/test_path_spice.py`` writes a 2-stage path with the flattened copy,
+       runs it in ngspice, and sees error 1605 with the hierarchical copy.
    * - R2
      - high
      - AOI22xp5 A1 rise at 20 ps and 1.44 fF is 20.58 ps with B1 and B2 low and 24.77 ps with B1 low and B2 high, so
@@ -38,8 +40,10 @@ First review
        from it. The SRBDHF hold margin from 0.70 V tables is 48 ps against 100 ps from transistors.
      - The shipped-table check runs only at the kit's corners. Kit cells are characterised at every corner and voltage
        of a request, and every OpenSTA path is held to 10% of its transistor run.
-     - Voltage replacement in the header is built and tested in ``tests/test_liberty.py``. The checks are not built
-       (``afmatch:build:timing/shipped_path``, ``afmatch:build:timing/own_path``, ``afmatch:build:kitcells/corners``).
+     - Built in ``afmatch/timing.py``. ``afmatch time requests/ci.toml`` runs the shipped-table check at tt 0.70 V and
+       ss 0.63 V, reports it as not run at tt 0.50 V with the reason, and runs the own-library check at all three
+       points (``reports/ci_timing.md``). ``signoff run signoff/chain.toml`` signs off NAND2xp5 at the three points.
+       The SRBDHF paths wait for ``afmatch:build:srbdhf``.
    * - R4
      - high
      - A per-stage bound of 2 ps on the VDD fit lets both sign-flip faults pass, and end-to-end rise and fall cannot
@@ -136,12 +140,15 @@ Second review
      - The shipped-table path check uses the 10% extracted bound wherever the ``.sp`` netlist or its flattened copy is
        simulated. ``signoff/kitcells.toml`` bounds the kit median by the same 10% as a goal, because ``signoff``
        judges ASAP7 against the plain bound.
-     - Kit median held to 10% by a goal. Path check not built (``afmatch:build:timing/shipped_path``).
+     - Kit median held to 10% by a goal in ``signoff/kitcells.toml`` and ``signoff/chain.toml``. The shipped-table
+       path check holds 10% in ``afmatch/timing.py`` (``BOUND_PCT``), tested just inside and just past the bound in
+       ``tests/test_timing.py``.
    * - C4
      - Two requests that differ only in ``chain_pin`` give macros of the same name, so one table times both lines.
      - The macro name, and with it the Verilog module, subcircuit and Liberty cell, carries the chain pin. A test
        writes two such requests and expects two names.
-     - Not built (``afmatch:build:macro/names``).
+     - Built in ``afmatch/macro.py``. ``tests/test_macro.py`` builds two macros that differ only in ``chain_pin`` and
+       checks the module and subcircuit names. The Liberty cell name waits for ``afmatch:build:macro/liberty``.
    * - C5
      - The sign of the Vthn and Vthp correlation is undefined, and a signed-Vthp correlation of -0.8 entered as it is
        gives sigma three times too small.

@@ -42,18 +42,48 @@ Keys read today
    * - ``vdd``
      - supply voltages in volts, a list for each corner
      - a corner has no list, a list names a corner that ``corners`` lacks, or a voltage lies outside 0.3 to 1.0 V
+   * - ``length``
+     - NAND2 stages in the line
+     - it is not a whole number of at least 1
+   * - ``drive``
+     - NAND2 size, such as ``xp5``
+     - the kit's netlist of that flavour has no NAND2 of that size
+   * - ``chain_pin``
+     - NAND2 pin in the chain, the other is tied high
+     - it is not ``A`` or ``B``
+   * - ``join``
+     - join gate, by kit name without the suffix
+     - it is not one of NAND2xp5, NOR2xp33, AOI22xp5, OAI21xp5 and MAJIxp5, or the flavour lacks it
 
 The temperature of each corner is the kit's: 25 C at tt, 100 C at ss and 0 C at ff. An unknown or missing key and a
 file that is not valid TOML are refused too.
 
+``cells`` may be left out when the request names a macro. The four macro keys come together or not at all, and the
+chain cell and the join gate join the request's kit cells, so they are characterised at every corner and voltage.
+``requests/ci.toml`` is the macro of CI:
+
+.. code-block:: toml
+
+   name = "ci"
+   kit = "asap7"
+   flavour = "R"
+   length = 20
+   drive = "xp5"
+   chain_pin = "A"
+   join = "NAND2xp5"
+   corners = ["tt", "ss"]
+
+   [vdd]
+   tt = [0.70, 0.50]
+   ss = [0.63]
+
 Keys still to come
 ------------------
 
-The macro and the studies add ``length``, ``drive``, ``chain_pin``, ``join``, ``skew_window_ps``, ``spread`` and
-``seed``. Two rules for them are fixed now.
+The studies add ``skew_window_ps``, ``join_slew_limit_ps``, ``spread`` and ``seed``. The macro name already
+carries the chain pin, so that two lines that differ only in ``chain_pin`` never share a Verilog module, subcircuit or
+Liberty cell name. One rule for the new keys is fixed now.
 
-- The macro name carries the chain pin, so that two lines that differ only in ``chain_pin`` never share a Verilog
-  module, subcircuit or Liberty cell name.
 - ``spread`` gives the sigmas of Vthn, of the magnitude of Vthp and of L, and the correlation between Vthn and the
   magnitude of Vthp (``corr_vthn_abs_vthp``). A correlation taken from data with signed Vthp, which is negative, must
   change sign before it is entered, and so must a correlation between signed Vthp and L.

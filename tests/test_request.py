@@ -5,6 +5,7 @@ import pytest
 from afmatch import cli, request
 
 FIRST_CELLS = Path(__file__).resolve().parents[1] / "requests" / "first_cells.toml"
+CI = Path(__file__).resolve().parents[1] / "requests" / "ci.toml"
 
 BASE = """name = "first_cells"
 kit = "asap7"
@@ -32,6 +33,52 @@ def test_first_cells():
     assert job.points == (request.Point("tt", 0.70, 25.0),)
     assert job.points[0].label == "tt_0p70"
     assert job.cell_names() == ["NAND2xp5_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R"]
+
+
+def test_ci_macro():
+    job = request.load(CI)
+    assert job.line == request.Line(20, "xp5", "A", "NAND2xp5")
+    assert job.cells == ("NAND2xp5",)
+    assert [point.label for point in job.points] == ["tt_0p70", "tt_0p50", "ss_0p63"]
+    assert [point.temp for point in job.points] == [25.0, 25.0, 100.0]
+
+
+def test_macro_cells_follow_the_named_cells(tmp_path):
+    path = write_request(tmp_path, 'corners = ["tt"]', 'length = 3\ndrive = "xp33"\nchain_pin = "B"\n'
+                                                      'join = "NOR2xp33"\ncorners = ["tt"]')
+    assert request.load(path).cells == ("NAND2xp5", "NOR2xp33", "NAND2xp33")
+
+
+MACRO = 'length = 20\ndrive = "xp5"\nchain_pin = "A"\njoin = "NAND2xp5"\ncorners'
+
+
+@pytest.mark.parametrize("key, old, new, named", [
+    ("length", "length = 20", "length = 0", "0"),
+    ("length", "length = 20", "length = 2.5", "2.5"),
+    ("length", "length = 20", "length = true", "True"),
+    ("drive", 'drive = "xp5"', 'drive = "xp7"', "xp7"),
+    ("drive", 'drive = "xp5"', 'drive = "5"', "'5'"),
+    ("chain_pin", 'chain_pin = "A"', 'chain_pin = "Y"', "Y"),
+    ("chain_pin", 'chain_pin = "A"', 'chain_pin = "a"', "'a'"),
+    ("join", 'join = "NAND2xp5"', 'join = "XOR2xp5"', "XOR2xp5"),
+    ("join", 'join = "NAND2xp5"', 'join = "NAND2xp5_ASAP7_75t_R"', "NAND2xp5_ASAP7_75t_R"),
+    ("drive", 'drive = "xp5"\n', "", "missing; a macro needs"),
+], ids=["length-0", "length-real", "length-bool", "drive", "drive-form", "pin", "pin-case", "join", "join-suffix",
+        "partial"])
+def test_macro_refused(tmp_path, key, old, new, named):
+    path = write_request(tmp_path, "corners", MACRO)
+    path.write_text(path.read_text().replace(old, new, 1))
+    with pytest.raises(request.RequestError) as refusal:
+        request.load(path)
+    message = str(refusal.value)
+    assert message.startswith(f"{path}: {key}: ")
+    assert named in message
+
+
+def test_request_without_cells_or_macro_refused(tmp_path):
+    path = write_request(tmp_path, 'cells = ["NAND2xp5", "NOR2xp33"]\n', "")
+    with pytest.raises(request.RequestError, match=r": cells: missing; a request names kit cells, a macro, or both"):
+        request.load(path)
 
 
 # REFUSED REQUESTS
@@ -71,10 +118,19 @@ def test_voltage_limits_pass(tmp_path, voltage):
 
 # NOTHING WRITTEN
 
-@pytest.mark.parametrize("argument", ["BADFILE", "request.toml"])
-def test_run_refused_writes_nothing(tmp_path, monkeypatch, capsys, argument):
-    write_request(tmp_path, 'flavour = "R"', 'flavour = "XL"')
+@pytest.mark.parametrize("command", ["run", "time"])
+@pytest.mark.parametrize("argument, old, new", [
+    ("BADFILE", "", ""),
+    ("request.toml", 'flavour = "R"', 'flavour = "XL"'),
+    ("request.toml", 'kit = "asap7"', 'kit = "nokit"'),
+    ("request.toml", "corners", MACRO.replace("length = 20", "length = 0")),
+    ("request.toml", "corners", MACRO.replace('"xp5"', '"xp9"', 1)),
+    ("request.toml", "corners", MACRO.replace('join = "NAND2xp5"', 'join = "NAND3xp33"')),
+    ("request.toml", "corners", MACRO.replace('chain_pin = "A"', 'chain_pin = "C"')),
+], ids=["no-file", "flavour", "nokit", "length-0", "drive", "join", "chain-pin"])
+def test_run_refused_writes_nothing(tmp_path, monkeypatch, capsys, command, argument, old, new):
+    write_request(tmp_path, old, new)
     monkeypatch.chdir(tmp_path)
-    assert cli.main(["run", argument]) == 1
+    assert cli.main([command, argument]) == 1
     assert capsys.readouterr().err.startswith(f"afmatch: {argument}: ")
     assert sorted(path.name for path in tmp_path.iterdir()) == ["request.toml"]

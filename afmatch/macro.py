@@ -1,0 +1,151 @@
+import dataclasses
+import itertools
+import re
+from pathlib import Path
+
+from . import characterise, kit, tools
+
+REQUEST_IN = "req_in"
+REQUEST_OUT = "req_out"
+SUPPLIES = ("VDD", "VSS")
+
+
+class MacroError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str                       # kit cell, full name
+    pins: dict                      # kit pin -> macro net
+
+
+@dataclasses.dataclass
+class Macro:
+    name: str
+    flavour: str
+    length: int
+    chain_cell: str
+    chain_pin: str
+    join_cell: str
+    join_pins: dict                 # join gate's side pins -> macro pin
+    instances: list
+    function: str                   # Liberty function of req_out over the macro's input pins
+    area: float
+
+    @property
+    def inputs(self):
+        return [REQUEST_IN, *self.join_pins.values()]
+
+    @property
+    def output(self):
+        return REQUEST_OUT
+
+    def sense(self, pin):
+        return unateness(self.function, self.inputs, pin)
+
+    def stages(self):
+        """(instance, input pin, output pin) of every cell on the path from req_in, in order."""
+        chain = [(instance.name, self.chain_pin, "Y") for instance in self.instances[:-1]]
+        join = self.instances[-1]
+        first = next(pin for pin, net in join.pins.items() if net == _chain_net(self.length))
+        return [*chain, (join.name, first, "Y")]
+
+
+# NAMES AND LOGIC
+
+def macro_name(line, flavour):
+    return f"afm_n{line.length}_{line.drive}_{line.chain_pin}_{line.join}_{flavour}".lower()
+
+
+def _chain_net(stage):
+    return REQUEST_IN if stage == 0 else f"stage{stage}"
+
+
+def join_pin_name(pin):
+    return f"join_{pin.lower()}"
+
+
+def substitute(function, names):
+    """A Liberty function with each pin name replaced by an expression."""
+    return re.sub(r"[A-Za-z_][A-Za-z0-9_]*", lambda match: names.get(match.group(0), match.group(0)), function)
+
+
+def unateness(function, inputs, pin):
+    """positive_unate, negative_unate or non_unate of one input, found by evaluating every state of the others."""
+    rises, falls = False, False
+    others = [name for name in inputs if name != pin]
+    for levels in itertools.product((False, True), repeat=len(others)):
+        state = dict(zip(others, levels))
+        low = characterise.evaluate(function, {**state, pin: False})
+        high = characterise.evaluate(function, {**state, pin: True})
+        rises |= high and not low
+        falls |= low and not high
+    if rises and falls:
+        return "non_unate"
+    if not rises and not falls:
+        raise MacroError(f"{function!r} does not depend on {pin}")
+    return "positive_unate" if rises else "negative_unate"
+
+
+# BUILD
+
+def build(line, flavour, corner="tt"):
+    """The macro's instances, function and area from the request alone. Each NAND2 stage inverts, so the chain
+    output is req_in after an even number of stages and its complement after an odd one."""
+    chain = kit.find_cell(line.chain_cell, flavour, corner)
+    join = kit.find_cell(line.join, flavour, corner)
+    if line.chain_pin not in chain.inputs:
+        raise MacroError(f"{chain.name} has no pin {line.chain_pin}")
+    tied = next(pin for pin in chain.inputs if pin != line.chain_pin)
+
+    instances = []
+    for stage in range(1, line.length + 1):
+        pins = {line.chain_pin: _chain_net(stage - 1), tied: "1'b1", chain.output: _chain_net(stage)}
+        instances.append(Instance(f"chain{stage}", chain.name, pins))
+    first, *sides = join.inputs
+    join_pins = {pin: join_pin_name(pin) for pin in sides}
+    instances.append(Instance("join_gate", join.name, {first: _chain_net(line.length), **join_pins, join.output: REQUEST_OUT}))
+
+    chain_out = REQUEST_IN if line.length % 2 == 0 else f"(!{REQUEST_IN})"
+    function = substitute(join.function, {first: chain_out, **join_pins}).replace(f"!(!{REQUEST_IN})", REQUEST_IN)
+    area = round(line.length * chain.area + join.area, 6)
+    return Macro(macro_name(line, flavour), flavour, line.length, chain.name, line.chain_pin, join.name, join_pins,
+                 instances, function, area)
+
+
+# VIEWS
+
+def verilog_text(macro):
+    ports = ", ".join([*macro.inputs, macro.output])
+    lines = [f"module {macro.name} ({ports});", *(f"  input {pin};" for pin in macro.inputs), f"  output {macro.output};"]
+    nets = [_chain_net(stage) for stage in range(1, macro.length + 1)]
+    lines += [f"  wire {net};" for net in nets]
+    for instance in macro.instances:
+        connections = ", ".join(f".{pin}({net})" for pin, net in instance.pins.items())
+        lines.append(f"  {instance.cell} {instance.name} ({connections});")
+    return "\n".join(lines + ["endmodule", ""])
+
+
+def subcircuit_text(macro):
+    """The macro as a subcircuit of kit cells, each instance in its cell's own port order."""
+    lines = [f".subckt {macro.name} {' '.join(macro.inputs)} {macro.output} {' '.join(SUPPLIES)}"]
+    for instance in macro.instances:
+        nets = {**{supply: supply for supply in SUPPLIES}, **instance.pins}
+        order = kit.ports(instance.cell, macro.flavour)
+        if set(order) != set(nets):
+            raise MacroError(f"{instance.cell} has ports {' '.join(order)}, not {' '.join(sorted(nets))}")
+        nodes = " ".join("VDD" if nets[port] == "1'b1" else nets[port] for port in order)
+        lines.append(f"X{instance.name} {nodes} {instance.cell}")
+    return "\n".join(lines + [f".ends {macro.name}", ""])
+
+
+def write(macro, folder):
+    """build/NAME/verilog/MACRO.v and build/NAME/netlist/MACRO.sp."""
+    folder = Path(folder)
+    verilog = folder / "verilog" / f"{macro.name}.v"
+    netlist = folder / "netlist" / f"{macro.name}.sp"
+    tools.write_atomic(verilog, verilog_text(macro))
+    tools.write_atomic(netlist, subcircuit_text(macro))
+    return verilog, netlist

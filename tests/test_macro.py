@@ -1,0 +1,102 @@
+import collections
+import re
+
+import pytest
+
+from afmatch import characterise, kit, macro, request
+
+def built(length=20, chain_pin="A", join="NAND2xp5"):
+    return macro.build(request.Line(length, "xp5", chain_pin, join), "R")
+
+
+# NAMES
+
+def test_name_follows_the_pattern():
+    assert built().name == "afm_n20_xp5_a_nand2xp5_r"
+    assert kit.SUFFIX not in built().name
+
+
+def test_chain_pin_gives_other_names():
+    first, second = built(chain_pin="A"), built(chain_pin="B")
+    assert first.name != second.name
+    for text in (macro.verilog_text, macro.subcircuit_text):
+        names = [re.search(r"^(?:module|\.subckt) (\S+)", text(model), re.M).group(1) for model in (first, second)]
+        assert names == [first.name, second.name]
+
+
+# STRUCTURE
+
+@pytest.mark.parametrize("chain_pin", ["A", "B"])
+def test_every_internal_net_has_fan_out_one(chain_pin):
+    model = built(chain_pin=chain_pin)
+    loads = collections.Counter(net for instance in model.instances
+                                for pin, net in instance.pins.items() if pin != "Y")
+    assert loads["1'b1"] == 20
+    assert all(loads[f"stage{stage}"] == 1 for stage in range(1, 21))
+    assert loads[macro.REQUEST_IN] == 1
+    tied = {pin for instance in model.instances[:-1] for pin, net in instance.pins.items() if net == "1'b1"}
+    assert tied == {"AB".replace(chain_pin, "")}
+
+
+def test_subcircuit_follows_each_cell_port_order():
+    model = built(length=2, join="OAI21xp5")
+    lines = macro.subcircuit_text(model).splitlines()
+    assert lines[0] == ".subckt afm_n2_xp5_a_oai21xp5_r req_in join_a2 join_b req_out VDD VSS"
+    # NAND2xp5 is VSS VDD A B Y; OAI21xp5 is A1 VSS VDD A2 B Y
+    assert lines[1] == "Xchain1 VSS VDD req_in VDD stage1 NAND2xp5_ASAP7_75t_R"
+    assert lines[3] == "Xjoin_gate stage2 VSS VDD join_a2 join_b req_out OAI21xp5_ASAP7_75t_R"
+
+
+def test_area_is_the_sum_of_kit_cells():
+    nand2 = kit.find_cell("NAND2xp5", "R", "tt").area
+    nor2 = kit.find_cell("NOR2xp33", "R", "tt").area
+    assert built(length=7, join="NOR2xp33").area == pytest.approx(7 * nand2 + nor2)
+
+
+# LOGIC
+
+@pytest.mark.parametrize("length, function, sense", [
+    (1, "(req_in) + (!join_b)", "positive_unate"),
+    (2, "(!req_in) + (!join_b)", "negative_unate"),
+    (19, "(req_in) + (!join_b)", "positive_unate"),
+    (20, "(!req_in) + (!join_b)", "negative_unate"),
+    (40, "(!req_in) + (!join_b)", "negative_unate"),
+])
+def test_function_and_sense_from_length(length, function, sense):
+    model = built(length=length)
+    assert model.function == function
+    assert model.sense("req_in") == sense
+    assert model.sense("join_b") == "negative_unate"
+
+
+def test_function_matches_a_chain_evaluated_stage_by_stage():
+    for length in (1, 4, 7):
+        model = built(length=length, join="MAJIxp5")
+        for levels in [(a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1)]:
+            state = dict(zip(model.inputs, map(bool, levels)))
+            chain = state["req_in"]
+            for _ in range(length):
+                chain = not chain
+            expected = not ((chain and state["join_b"]) or (chain and state["join_c"]) or
+                            (state["join_b"] and state["join_c"]))
+            assert characterise.evaluate(model.function, state) == expected, (length, levels)
+
+
+def test_unateness_of_a_pin_the_function_ignores_fails():
+    with pytest.raises(macro.MacroError, match="does not depend on C"):
+        macro.unateness("!(A * B)", ["A", "B", "C"], "C")
+
+
+def test_xor_is_non_unate():
+    assert macro.unateness("(A * !B) + (!A * B)", ["A", "B"], "A") == "non_unate"
+
+
+# FILES
+
+def test_write_gives_verilog_and_netlist(tmp_path):
+    model = built(length=40)
+    verilog, netlist = macro.write(model, tmp_path)
+    assert verilog == tmp_path / "verilog" / "afm_n40_xp5_a_nand2xp5_r.v"
+    assert netlist == tmp_path / "netlist" / "afm_n40_xp5_a_nand2xp5_r.sp"
+    assert verilog.read_text().count("NAND2xp5_ASAP7_75t_R ") == 41
+    assert netlist.read_text().count("\nX") == 41

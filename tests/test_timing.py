@@ -1,0 +1,216 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from afmatch import kit, macro, request, spice, sta, timing, tools
+
+TT = request.Point("tt", 0.70, 25.0)
+BASE = """name = "{name}"
+kit = "asap7"
+flavour = "R"
+length = {length}
+drive = "xp5"
+chain_pin = "A"
+join = "NAND2xp5"
+corners = ["tt"]
+
+[vdd]
+tt = [0.70]
+"""
+
+
+def request_for(folder, length, name="path"):
+    path = Path(folder) / f"{name}.toml"
+    path.write_text(BASE.format(name=name, length=length))
+    return request.load(path)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Macros of 1, 4, 20 and 40 stages, timed on the kit's tt tables."""
+    build = tmp_path_factory.mktemp("timing")
+    found = {}
+    for length in (1, 4, 20, 40):
+        job = request_for(build, length, f"n{length}")
+        model = macro.build(job.line, "R", "tt")
+        verilog, netlist = macro.write(model, build / job.name)
+        report = sta.time_macro(timing.kit_libraries(model, TT), verilog.resolve(), model.name, timing.INPUT_SLEW_PS,
+                                timing.LOAD_FF, model.stages(), build / job.name / "sta")
+        found[length] = job, model, verilog, netlist, report
+    return build, found
+
+
+# BOUNDS
+
+@pytest.mark.parametrize("sta_ps, passed", [(110.01, False), (109.99, True), (89.99, False), (90.01, True)])
+def test_bound(sta_ps, passed):
+    check = timing.judge("own_path", "tt_0p70", "rise", sta_ps, 100.0)
+    assert check.passed is passed
+    assert check.error_pct == pytest.approx(sta_ps - 100.0)
+
+
+@pytest.mark.parametrize("sta_ps, spice_ps", [(None, 100.0), (100.0, 0.0), (math.nan, 100.0), (100.0, math.inf), (100.0, -5.0), (100, 100.0)])
+def test_unreadable_delay_fails(sta_ps, spice_ps):
+    with pytest.raises(timing.TimingError, match="is not a positive number"):
+        timing.judge("shipped_path", "tt_0p70", "fall", sta_ps, spice_ps)
+
+
+def test_not_run_check_never_passes():
+    check = timing.Check("shipped_path", "tt_0p50", "rise", not_run="not a kit corner")
+    assert not check.passed
+
+
+# OPENSTA REPORT
+
+def test_hand_sum_of_stage_lookups(built):
+    """The path delay against the sum of report_dcalc's lookups, each taken at the edge that parity gives."""
+    _, found = built
+    _, model, _, _, report = found[20]
+    for edge in ("rise", "fall"):
+        other = "fall" if edge == "rise" else "rise"
+        by_arc = {(lookup.instance, lookup.from_edge): lookup.delay for lookup in report.lookups}
+        hand = sum(by_arc[(instance, edge if index % 2 == 0 else other)]
+                   for index, (instance, _, _) in enumerate(model.stages()))
+        swapped = sum(by_arc[(instance, other if index % 2 == 0 else edge)]
+                      for index, (instance, _, _) in enumerate(model.stages()))
+        assert report.paths[edge].arrival == pytest.approx(hand, abs=0.05)
+        assert report.stage_sum(edge) == pytest.approx(hand, abs=0.01)
+        assert abs(swapped - hand) > 1.0
+        assert 150 < hand < 350
+
+
+@pytest.mark.parametrize("length", [1, 4, 20, 40])
+def test_odd_and_even_lengths_give_opposite_senses(built, length):
+    _, found = built
+    _, model, _, _, report = found[length]
+    expected = "positive_unate" if length % 2 else "negative_unate"
+    assert model.sense("req_in") == expected
+    for edge in ("rise", "fall"):
+        same = edge if length % 2 else ("fall" if edge == "rise" else "rise")
+        assert report.paths[edge].output_edge == same
+    assert len(report.paths["rise"].points) == 2 * (length + 1) + 2
+
+
+def read_report(built):
+    _, found = built
+    _, model, _, _, report = found[4]
+    return model, (report.script.parent / "sta.log").read_text()
+
+
+@pytest.mark.parametrize("old, new, named", [
+    ("afmatch: checks fall\n", "", "no checks fall section"),
+    ("afmatch: end\n", "", "stops before its end"),
+    ("afmatch: dcalc chain2 A Y\n", "", "no dcalc chain2 A Y section"),
+    ("data arrival time", "data arrival", "cannot read the row"),
+    ("^ chain1/A (NAND2xp5_ASAP7_75t_R)", "^ chain1/A NAND2xp5_ASAP7_75t_R", "cannot read the pin"),
+    ("Delay = ", "Delay: ", "cannot read the arc"),
+    ("Startpoint: req_in", "Startpoint: join_b", "no path from req_in to req_out"),
+], ids=["section", "end", "dcalc", "arrival", "pin", "delay", "start"])
+def test_garbled_report_fails(built, old, new, named):
+    model, text = read_report(built)
+    assert old in text
+    with pytest.raises(sta.StaError, match=named):
+        sta.parse_report(text.replace(old, new, 1), model.stages())
+
+
+def test_garbled_number_fails(built):
+    model, text = read_report(built)
+    row = next(line for line in text.splitlines() if line.endswith("v chain1/Y (NAND2xp5_ASAP7_75t_R)"))
+    with pytest.raises(sta.StaError, match="cannot read the row"):
+        sta.parse_report(text.replace(row, row.replace(".", ",", 1)), model.stages())
+
+
+def test_sta_error_line_fails(tmp_path):
+    with pytest.raises(sta.StaError, match=r"sta said: Error"):
+        sta.run("read_liberty nokit.lib\nputs {afmatch: end}\n", tmp_path)
+
+
+def test_missing_sta_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(tools.ToolError, match="^sta is not on the PATH$"):
+        sta.run("puts {afmatch: end}\n", tmp_path)
+
+
+# NGSPICE
+
+def test_path_deck_and_direct_run_agree(built):
+    """Two simulations of one path: OpenSTA's write_path_spice deck on the flattened netlist, and our deck of the
+    macro's subcircuit."""
+    build, found = built
+    job, model, verilog, netlist, _ = found[4]
+    shipped = timing.shipped_path(job, model, verilog, TT, build)
+    report = sta.time_macro(timing.kit_libraries(model, TT), verilog.resolve(), model.name, timing.INPUT_SLEW_PS,
+                            timing.LOAD_FF, model.stages(), build / "again")
+    direct = timing.direct_run(model, netlist, TT, report.paths["rise"].arrival, build / "runs")
+    for check in shipped:
+        assert check.passed, check
+        assert check.spice_ps == pytest.approx(direct[check.edge][0], rel=0.02)
+        assert check.sta_ps == pytest.approx(report.paths[check.edge].arrival)
+    assert direct["rise"][0] != pytest.approx(direct["fall"][0], abs=0.5)
+
+
+def test_length_1_is_timed_in_ngspice(built):
+    build, found = built
+    job, model, verilog, _, _ = found[1]
+    for check in timing.shipped_path(job, model, verilog, TT, build):
+        assert check.passed, check
+
+
+def test_short_window_fails_its_measurement(built):
+    build, found = built
+    _, model, _, netlist, _ = found[20]
+    with pytest.raises(spice.SimulationError, match=r"measure\s+out_first .*out of interval"):
+        timing.direct_run(model, netlist, TT, 1.0, build / "runs")
+
+
+def test_output_before_its_input_fails():
+    deck = spice.Deck("macro", "", [], 1)
+    with pytest.raises(timing.TimingError, match="do not follow the input edges"):
+        timing.path_delays(deck, [0, 10e-12, 5e-12, 100e-12, 120e-12])
+    with pytest.raises(timing.TimingError, match="do not follow the input edges"):
+        timing.path_delays(deck, [0, 10e-12, 200e-12, 100e-12, 220e-12])
+    assert timing.path_delays(deck, [0, 10e-12, 50e-12, 100e-12, 160e-12]) == \
+        pytest.approx({"rise": 40.0, "fall": 60.0})
+
+
+def test_missing_write_path_spice_deck_fails(tmp_path):
+    header = kit.find_cell("NAND2xp5", "R", "tt").header
+    with pytest.raises(timing.TimingError, match="write_path_spice did not write it"):
+        timing.playback_deck(tmp_path / "path_1.sp", header, TT, "rise", "fall", 100.0, tmp_path / "runs")
+
+
+# COMMAND LINE
+
+def test_time_without_ngspice_is_one_line(tmp_path):
+    (tmp_path / "bin").mkdir()
+    (tmp_path / "bin" / "sta").symlink_to(tools.shutil.which("sta"))
+    (tmp_path / "short.toml").write_text(BASE.format(name="short", length=2))
+    done = subprocess.run([sys.executable, "-m", "afmatch", "time", "short.toml"], cwd=tmp_path, capture_output=True,
+                          text=True, env={**os.environ, "PATH": str(tmp_path / "bin")})
+    assert done.returncode == 1
+    assert done.stderr.splitlines() == ["afmatch: ngspice is not on the PATH"], done.stderr
+
+
+def test_time_without_own_library_names_it(tmp_path, monkeypatch, capsys):
+    from afmatch import cli
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "short.toml").write_text(BASE.format(name="short", length=2))
+    assert cli.main(["time", "short.toml"]) == 1
+    assert "kitcells_R_tt_0p70.lib is missing; afmatch characterise short.toml writes it" in capsys.readouterr().err
+
+
+def test_time_exits_1_on_a_miss(tmp_path, monkeypatch, capsys):
+    from afmatch import cli
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "short.toml").write_text(BASE.format(name="short", length=2))
+    checks = [timing.judge("own_path", "tt_0p70", "rise", 110.01, 100.0),
+              timing.judge("own_path", "tt_0p70", "fall", 109.99, 100.0)]
+    monkeypatch.setattr(timing, "time_request", lambda job, build: checks)
+    assert cli.main(["time", "short.toml"]) == 1
+    error = capsys.readouterr().err.splitlines()
+    assert error == ["afmatch: own_path tt_0p70 req_in rise: OpenSTA 110.01 ps against ngspice 100.00 ps is "
+                     "+10.01%, past the 10% bound"]

@@ -1,22 +1,29 @@
 # afmatch
 
 ```sh
-python3 -m pip install -e . && afmatch run requests/first_cells.toml
+python3 -m pip install -e . && afmatch run requests/ci.toml
 python3 -m pip install -e '.[test]' && sh tests/run
 ```
 
-The first command installs the package and runs the main job. The second installs the test tools and passes the tests: pytest, the main job from a clean build folder, `signoff run signoff/kitcells.toml` whole, and the open-item check on `signoff/pending`. `.ci/run` calls the second command.
+The first command installs the package and runs the main job: the macro `afm_n20_xp5_a_nand2xp5_r` and its chain cell at tt 0.70 V, tt 0.50 V and ss 0.63 V, with both path checks. The second installs the test tools and passes the tests: pytest, `requests/first_cells.toml` and `requests/ci.toml` from a clean build folder, `signoff run signoff/kitcells.toml` and `signoff run signoff/chain.toml` whole, and the open-item check on `signoff/pending`. `.ci/run` calls the second command.
 
 afmatch characterises the matched delay line of a bundled-data stage (a chain of NAND2 cells at fan-out one) and the gate that joins its request with another signal, as one hard macro on ASAP7. Every number in the written Liberty comes from our own ngspice runs on the kit's device models and its `.sp` cell netlists. No table is copied from a shipped library.
 
-Today the flow characterises single kit cells. A request names the cells, the flavour and the corners with their supply voltages, and afmatch writes one library per corner and voltage to `build/NAME/lib/kitcells_{flavour}_{corner}_{vdd}.lib`. The macro, its timing in OpenSTA and the four studies are not built yet, and each stands as a row in `signoff/pending`.
+A request names kit cells, a macro, or both, with the flavour and the corners and their supply voltages (`doc/request.rst`). afmatch characterises the kit cells, and those of the macro, and writes one library per corner and voltage to `build/NAME/lib/kitcells_{flavour}_{corner}_{vdd}.lib`. For a macro it writes the gate-level Verilog and the transistor subcircuit (`build/NAME/verilog/`, `build/NAME/netlist/`) and times the path from `req_in` to `req_out` in OpenSTA against ngspice. The macro's own Liberty, the segmented characterisation and the four studies are not built yet, and each stands as a row in `signoff/pending`.
+
+| command | does |
+|---|---|
+| `afmatch characterise REQUEST` | kit-cell libraries at every corner and voltage |
+| `afmatch time REQUEST` | the macro's Verilog and netlist, and both path checks; exit 1 on a miss |
+| `afmatch run REQUEST` | both of the above |
 
 ## Tools
 
 | tool | use |
 |---|---|
 | ngspice 45 with `bsimcmg.osdi` | every simulation, one process and one thread per run |
-| OpenSTA (`sta`) and Yosys | read the written Liberty in the tests |
+| OpenSTA (`sta`) | times the macro with the kit's tables and ours, and writes the path deck (`write_path_spice`) |
+| Yosys | reads the written Liberty in the tests |
 | `signoff` | the project's sign-off, run by `tests/run` |
 | ASAP7 in `$PDK_ROOT/asap7` and its NLDM Liberty in `$FLOW_HOME/platforms/asap7/lib/NLDM` | cell netlists, device models, the Liberty header and index grids |
 
@@ -30,6 +37,10 @@ Today the flow characterises single kit cells. A request names the cells, the fl
 - One deck holds every grid point of one arc, side state and input edge, swept in its `.control` block with `alterparam` and `reset`. A run stops once the output is within 2% of its final rail.
 - Every side state that lets the pin switch the output is simulated. The arc without `when` carries the slowest state at each point, and each state has its own `when` arc where there is more than one.
 - Pin capacitance is the charge into the pin over the swing, at the fastest slew and lightest load, the larger over side states.
+- The macro is a list of instances built from the request alone: `length` NAND2 stages, each driving only the next through its `chain_pin` with the other pin tied high, and the join gate driven on its first input. Verilog and subcircuit are written from that list, the subcircuit in each kit cell's own port order. The function and the sense of `req_in` come from the length's parity and the join gate's function. The name is `afm_n{length}_{drive}_{chain_pin}_{join}_{flavour}` in lower case.
+- OpenSTA runs `sta/time_macro.tcl` with a 25 ps input transition and a 3 fF load. `report_checks` gives the path delay for each `req_in` edge and `report_dcalc` each stage's table lookup.
+- The shipped-table check runs only at the kit's corners. `write_path_spice` writes the path deck from a copy of the kit netlist with the `PM_` subcircuits flattened into each cell. We add `.temp`, the output load, a transient of three STA path delays and the measurements, and run it in ngspice. The bound is 10%, the extracted-netlist bound. At any other corner or voltage the report says why the check was not run.
+- The own-library check times the same Verilog with our kit-cell library of that corner and voltage, and compares with a direct ngspice run of the macro's subcircuit. The input is the driver waveform, rising and then falling after three STA path delays. Each output edge must come between its own input edge and the next, and the bound is 10%.
 - A result folder under `build/runs/` is named by a hash of the deck, its `.spiceinit` and every included file. Each run writes into a folder of its own (`HASH.SUFFIX.running`), locked while the run is live, and renames it to the hash folder only after a clean finish; when two processes run one deck at once, the later one keeps the first result and removes its own folder. A folder left by a killed or failed run is removed by the next run of that deck, and a locked one is never touched. A failed run stops the stage with a message that names the deck and its log. A missing `ngspice` stops the stage with one line naming it.
 
 ## Results
@@ -41,7 +52,19 @@ The figures below are from `tests/run` on 2026-12-20, in a fresh clone with an e
 | median error against the kit's tables, R at tt 0.70 V, 784 entries | 3.49% (bound 25%, our goal 3%) | `signoff run signoff/kitcells.toml`, `reference` |
 | furthest cell | NOR2xp33_ASAP7_75t_R, 3.68% | the same run |
 | delay and slew against ngspice, on and between grid points | 36 of 36 items within 5% or 2 ps | the same run, `arcs` |
-| CPU time of the main job | 40 CPU-s for 392 grid points, 8 s on 8 cores | `afmatch run requests/first_cells.toml` from an empty `build/` |
+| CPU time of the kit-cell job | 40 CPU-s for 392 grid points, 8 s on 8 cores | `afmatch run requests/first_cells.toml` from an empty `build/` |
+| NAND2xp5 median error against the kit's tables, tt 0.70 V and ss 0.63 V, 392 entries each | 3.35% and 4.50% (bound 25%, goal 10%) | `signoff run signoff/chain.toml`, `reference` |
+| NAND2xp5 delay and slew against ngspice at tt 0.70 V, tt 0.50 V and ss 0.63 V | 54 of 54 items within 5% or 2 ps | the same run, `arcs` |
+
+The path checks of `afmatch run requests/ci.toml` on the same day, for the macro `afm_n20_xp5_a_nand2xp5_r` with a 25 ps input transition and a 3 fF load (`reports/ci_timing.md` names each run):
+
+| point | kit's tables against `write_path_spice` deck, rise / fall | our libraries against the macro subcircuit, rise / fall |
+|---|---|---|
+| tt 0.70 V | +3.62% / +4.04% | +8.90% / +9.91% |
+| tt 0.50 V | not run, not a kit corner | +6.82% / +8.17% |
+| ss 0.63 V | +1.36% / +1.92% | +8.81% / +9.38% |
+
+Both bounds are 10%, and our goal for the shipped-table check is 5%. Our own libraries are pessimistic on the chain by 7% to 10%, close to the bound. At tt 0.70 V the first stage of our NAND2xp5 table reads 12.42 ps where the kit's reads 11.43 ps (`report_dcalc` in `build/ci/timing/tt_0p70/`), and the ngspice chain takes about 10.4 ps a stage. Our single-arc tables agree with `signoff`'s re-simulation, which drives the same driver waveform into a lumped load, so the gap lies between that setup and a stage driven and loaded by other NAND2 cells. It was not studied further here.
 
 The median misses our 3% goal by 0.49 points. The goal is the project's own, and the specification's bound is 25%. Our value lies above the kit's in 778 of the 784 entries that the same run compared (`build/signoff/kitcells/models/reference.tt.csv`), for example NAND2xp5 A to Y fall at 20 ps and 1.44 fF, which is 18.06 ps against the kit's 16.89 ps in that file. ngspice reports that the OSDI model ignores the parameters `version`, `coremod`, `capmod` and `nseg` of the kit's model cards. Whether that explains the gap was not tested.
 
@@ -53,10 +76,12 @@ A cell whose model misses a `signoff` bound is taken out of the request, so that
 
 | path | contents |
 |---|---|
-| `afmatch/` | request, kit, simulation, characterisation and Liberty stages, and the open-item check |
+| `afmatch/` | request, kit, macro, simulation, characterisation, Liberty and timing stages, and the open-item check |
 | `decks/` | SPICE deck templates |
+| `sta/` | the OpenSTA script template |
+| `reports/` | short reports written by the flow, each naming its runs |
 | `requests/` | requests |
 | `signoff/` | `signoff` configurations, the locked limits and `pending` |
-| `lib/samples/` | a committed library that `signoff` compares with a fresh build |
+| `lib/samples/` | committed libraries that `signoff` compares with a fresh build |
 | `doc/` | the design-review table and the request keys |
 | `tests/` | unit tests, `tests/run`, test inputs in `tests/cases/` |

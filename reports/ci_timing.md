@@ -1,0 +1,22 @@
+# Path delay of afm_n20_xp5_a_nand2xp5_r
+
+Written by `afmatch time requests/ci.toml` (afmatch/timing.py). OpenSTA times `req_in` to `req_out` with a 25 ps input transition and a 3 fF load, once with the kit's shipped tables and once with our kit-cell libraries of the same corner and voltage. The shipped-table figure is compared with ngspice on the deck that `write_path_spice` writes from the flattened kit netlist, and our own figure with a direct ngspice run of the macro's subcircuit driven by the kit's driver waveform. Both bounds are 10%. The error is (STA − ngspice) / ngspice. Each OpenSTA figure names its script under `build/` and each ngspice figure its run folder under `build/runs/`.
+
+| point | table source | req_in edge | OpenSTA (ps) | ngspice (ps) | error | result | OpenSTA run | ngspice run |
+|---|---|---|---|---|---|---|---|---|
+| tt_0p70 | kit's shipped tables | rise | 227.33 | 219.38 | +3.62% | pass | `build/ci/timing/tt_0p70/shipped/run.tcl` | `build/runs/99da348902c50c6c7570` |
+| tt_0p70 | kit's shipped tables | fall | 231.74 | 222.74 | +4.04% | pass | `build/ci/timing/tt_0p70/shipped/run.tcl` | `build/runs/3db2e4b1ecae2730892a` |
+| tt_0p70 | our kit-cell libraries | rise | 238.90 | 219.38 | +8.90% | pass | `build/ci/timing/tt_0p70/own/run.tcl` | `build/runs/d7b782dab72ed3d2cc75` |
+| tt_0p70 | our kit-cell libraries | fall | 242.42 | 220.55 | +9.91% | pass | `build/ci/timing/tt_0p70/own/run.tcl` | `build/runs/d7b782dab72ed3d2cc75` |
+| tt_0p50 | kit's shipped tables | rise | | | | not run | | |
+| tt_0p50 | kit's shipped tables | fall | | | | not run | | |
+| tt_0p50 | our kit-cell libraries | rise | 492.93 | 461.45 | +6.82% | pass | `build/ci/timing/tt_0p50/own/run.tcl` | `build/runs/a48f8d32b79d1c3fb48e` |
+| tt_0p50 | our kit-cell libraries | fall | 494.95 | 457.59 | +8.17% | pass | `build/ci/timing/tt_0p50/own/run.tcl` | `build/runs/a48f8d32b79d1c3fb48e` |
+| ss_0p63 | kit's shipped tables | rise | 337.36 | 332.82 | +1.36% | pass | `build/ci/timing/ss_0p63/shipped/run.tcl` | `build/runs/f3e2332c63c4f71669b8` |
+| ss_0p63 | kit's shipped tables | fall | 343.26 | 336.81 | +1.92% | pass | `build/ci/timing/ss_0p63/shipped/run.tcl` | `build/runs/ceff8a638472c3f3f094` |
+| ss_0p63 | our kit-cell libraries | rise | 362.14 | 332.81 | +8.81% | pass | `build/ci/timing/ss_0p63/own/run.tcl` | `build/runs/3924102b7f629e63f22d` |
+| ss_0p63 | our kit-cell libraries | fall | 366.41 | 334.99 | +9.38% | pass | `build/ci/timing/ss_0p63/own/run.tcl` | `build/runs/3924102b7f629e63f22d` |
+
+Checks not run:
+
+- tt_0p50: the shipped-table check was not run, because the kit ships tt tables only at 0.70 V and 25 C, and the deck that write_path_spice writes takes its supply from the library, so both sides would be at 0.70 V and not at 0.50 V.
