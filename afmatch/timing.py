@@ -1,4 +1,6 @@
+import csv
 import dataclasses
+import io
 import math
 import os
 import re
@@ -248,16 +250,22 @@ def time_request(job, build=Path("build")):
     return checks
 
 
+def check_row(check):
+    row = {"check": check.check, "point": check.point, "edge": check.edge, "sta_ps": "", "ngspice_ps": "",
+           "error_pct": "", "bound_pct": f"{check.bound_pct:g}", "result": "not run", "sta_run": "",
+           "ngspice_run": "", "not_run": check.not_run}
+    if not check.not_run:
+        row.update(sta_ps=f"{check.sta_ps:.2f}", ngspice_ps=f"{check.spice_ps:.2f}", error_pct=f"{check.error_pct:+.2f}",
+                   result="pass" if check.passed else "MISS", sta_run=check.sta_run, ngspice_run=check.spice_run)
+    return row
+
+
 def write_csv(path, checks):
-    rows = ["check,point,edge,sta_ps,ngspice_ps,error_pct,bound_pct,result,sta_run,ngspice_run,not_run"]
-    for check in checks:
-        if check.not_run:
-            rows.append(f"{check.check},{check.point},{check.edge},,,,{check.bound_pct:g},not run,,,\"{check.not_run}\"")
-        else:
-            rows.append(f"{check.check},{check.point},{check.edge},{check.sta_ps:.4f},{check.spice_ps:.4f},"
-                        f"{check.error_pct:.3f},{check.bound_pct:g},{'pass' if check.passed else 'miss'},"
-                        f"{check.sta_run},{check.spice_run},")
-    tools.write_atomic(path, "\n".join(rows) + "\n")
+    stream = io.StringIO()
+    writer = csv.DictWriter(stream, fieldnames=list(check_row(checks[0])), lineterminator="\n")
+    writer.writeheader()
+    writer.writerows(check_row(check) for check in checks)
+    tools.write_atomic(path, stream.getvalue())
 
 
 CHECK_NAMES = {"shipped_path": "kit's shipped tables", "own_path": "our kit-cell libraries"}
@@ -279,12 +287,12 @@ def write_report(path, job, name, checks):
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for check in checks:
-        if check.not_run:
-            lines.append(f"| {check.point} | {CHECK_NAMES[check.check]} | {check.edge} | | | | not run | | |")
-        else:
-            lines.append(f"| {check.point} | {CHECK_NAMES[check.check]} | {check.edge} | {check.sta_ps:.2f} | "
-                         f"{check.spice_ps:.2f} | {check.error_pct:+.2f}% | {'pass' if check.passed else 'MISS'} | "
-                         f"`{check.sta_run}` | `{check.spice_run}` |")
+        row = check_row(check)
+        runs = [f"`{row[key]}`" if row[key] else "" for key in ("sta_run", "ngspice_run")]
+        error = f"{row['error_pct']}%" if row["error_pct"] else ""
+        cells = [row["point"], CHECK_NAMES[check.check], row["edge"], row["sta_ps"], row["ngspice_ps"], error,
+                 row["result"], *runs]
+        lines.append("| " + " | ".join(cells) + " |")
     reasons = sorted({(check.point, check.not_run) for check in checks if check.not_run})
     if reasons:
         lines += ["", "Checks not run:", ""]

@@ -68,6 +68,10 @@ MACRO = 'length = 20\ndrive = "xp5"\nchain_pin = "A"\njoin = "NAND2xp5"\ncorners
 def test_macro_refused(tmp_path, key, old, new, named):
     path = write_request(tmp_path, "corners", MACRO)
     path.write_text(path.read_text().replace(old, new, 1))
+    assert_refused(path, key, named)
+
+
+def assert_refused(path, key, named):
     with pytest.raises(request.RequestError) as refusal:
         request.load(path)
     message = str(refusal.value)
@@ -96,12 +100,7 @@ def test_request_without_cells_or_macro_refused(tmp_path):
     ("corners", 'corners = ["tt"]\n', "", "missing"),
 ], ids=["kit", "flavour", "cell", "suffix", "corner", "vdd-low", "vdd-high", "vdd-corner", "unknown", "missing"])
 def test_refused(tmp_path, key, old, new, named):
-    path = write_request(tmp_path, old, new)
-    with pytest.raises(request.RequestError) as refusal:
-        request.load(path)
-    message = str(refusal.value)
-    assert message.startswith(f"{path}: {key}: ")
-    assert named in message
+    assert_refused(write_request(tmp_path, old, new), key, named)
 
 
 def test_garbled_toml(tmp_path):

@@ -8,8 +8,8 @@ Written by `afmatch time requests/ci.toml` (afmatch/timing.py). OpenSTA times `r
 | tt_0p70 | kit's shipped tables | fall | 231.74 | 222.74 | +4.04% | pass | `build/ci/timing/tt_0p70/shipped/run.tcl` | `build/runs/3db2e4b1ecae2730892a` |
 | tt_0p70 | our kit-cell libraries | rise | 238.90 | 219.38 | +8.90% | pass | `build/ci/timing/tt_0p70/own/run.tcl` | `build/runs/d7b782dab72ed3d2cc75` |
 | tt_0p70 | our kit-cell libraries | fall | 242.42 | 220.55 | +9.91% | pass | `build/ci/timing/tt_0p70/own/run.tcl` | `build/runs/d7b782dab72ed3d2cc75` |
-| tt_0p50 | kit's shipped tables | rise | | | | not run | | |
-| tt_0p50 | kit's shipped tables | fall | | | | not run | | |
+| tt_0p50 | kit's shipped tables | rise |  |  |  | not run |  |  |
+| tt_0p50 | kit's shipped tables | fall |  |  |  | not run |  |  |
 | tt_0p50 | our kit-cell libraries | rise | 492.93 | 461.45 | +6.82% | pass | `build/ci/timing/tt_0p50/own/run.tcl` | `build/runs/a48f8d32b79d1c3fb48e` |
 | tt_0p50 | our kit-cell libraries | fall | 494.95 | 457.59 | +8.17% | pass | `build/ci/timing/tt_0p50/own/run.tcl` | `build/runs/a48f8d32b79d1c3fb48e` |
 | ss_0p63 | kit's shipped tables | rise | 337.36 | 332.82 | +1.36% | pass | `build/ci/timing/ss_0p63/shipped/run.tcl` | `build/runs/f3e2332c63c4f71669b8` |
