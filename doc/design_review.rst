@@ -195,3 +195,34 @@ C2 holds for the rising output. Both inputs falling together against A alone (B 
 
 For the falling output, both inputs rising add 3.2 to 3.8 ps at every load from 0.72 to 46.08 fF. A table taken at one
 load therefore misses the rising output by tens of picoseconds at heavy load.
+
+Probe run for the own-library path check
+----------------------------------------
+
+The own-library path check of R3 passes at all three CI points with +6.8% to +9.9% against a 10% bound
+(``reports/ci_timing.md``), while the kit's tables give +1.4% to +4.0%. ``python3 tests/cases/review/stage_probe.py``
+runs stage 5 of a NAND2xp5 chain at tt, 0.70 V and 25 C in four setups, with the input rising at the chain's own
+13.17 ps slew. The figures below are from its run on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - load
+     - delay (ps)
+   * - stage 4 of the chain
+     - stage 6
+     - 9.29
+   * - stage 4 of the chain
+     - 0.471 fF, our pin capacitance
+     - 9.85
+   * - driver waveform
+     - stage 6
+     - 9.70
+   * - driver waveform
+     - 0.471 fF
+     - 10.27
+
+Our ``cell_fall`` table gives 10.17 ps at that slew and load. The lumped load adds about 0.56 ps a stage and the
+driver waveform about 0.41 ps. The margin to the bound is small, so a later change to the kit-cell method that moves
+the tables by one more percent fails this check.

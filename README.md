@@ -64,7 +64,7 @@ The path checks of `afmatch run requests/ci.toml` on the same day, for the macro
 | tt 0.50 V | not run, not a kit corner | +6.82% / +8.17% |
 | ss 0.63 V | +1.36% / +1.92% | +8.81% / +9.38% |
 
-Both bounds are 10%, and our goal for the shipped-table check is 5%. Our own libraries are pessimistic on the chain by 7% to 10%, close to the bound. At tt 0.70 V the first stage of our NAND2xp5 table reads 12.42 ps where the kit's reads 11.43 ps (`report_dcalc` in `build/ci/timing/tt_0p70/`), and the ngspice chain takes about 10.4 ps a stage. Our single-arc tables agree with `signoff`'s re-simulation, which drives the same driver waveform into a lumped load, so the gap lies between that setup and a stage driven and loaded by other NAND2 cells. It was not studied further here.
+Both bounds are 10%, and our goal for the shipped-table check is 5%. Our own libraries are pessimistic on the chain by 7% to 10%, close to the bound. `python3 tests/cases/review/stage_probe.py` (run on 2026-12-20) takes stage 5 of a NAND2xp5 chain at tt 0.70 V, input rising with the chain's own 13.17 ps slew, and finds 9.29 ps in the chain, 9.85 ps with stage 6 replaced by our library's pin capacitance (0.471 fF), 9.70 ps with the input replaced by the driver waveform at the same slew, and 10.27 ps with both, where our `cell_fall` table gives 10.17 ps. So the lumped load that a pin capacitance stands for adds about 0.56 ps a stage and the driver waveform's shape about 0.41 ps, together about 10%. Our tables agree with the setup that Liberty defines, which `signoff` re-simulates. The segmented macro characterisation will measure the chain's own edges.
 
 The median misses our 3% goal by 0.49 points. The goal is the project's own, and the specification's bound is 25%. Our value lies above the kit's in 778 of the 784 entries that the same run compared (`build/signoff/kitcells/models/reference.tt.csv`), for example NAND2xp5 A to Y fall at 20 ps and 1.44 fF, which is 18.06 ps against the kit's 16.89 ps in that file. ngspice reports that the OSDI model ignores the parameters `version`, `coremod`, `capmod` and `nseg` of the kit's model cards. Whether that explains the gap was not tested.
 
