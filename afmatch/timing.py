@@ -180,6 +180,9 @@ def playback_deck(written, header, point, edge, output_edge, estimate_ps, root, 
         lines.append(line)
     if not any(_relative(subckt, root) in line for line in lines):
         raise TimingError(f"{written} does not include {subckt.name}")
+    supplies = {float(value) for value in re.findall(r"^v\S* \S+/VDD 0 (\S+)$", "\n".join(lines), re.M)}
+    if not supplies or any(abs(value - point.vdd) > 1e-6 for value in supplies):
+        raise TimingError(f"{written} supplies its stages at {sorted(supplies)} V, not at {point.vdd:g} V")
     level = header.thresholds["input"][edge] * point.vdd
     output = header.thresholds["output"][output_edge] * point.vdd
     stop = WINDOW_DELAYS * estimate_ps + 2 * INPUT_SLEW_PS

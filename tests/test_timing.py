@@ -214,3 +214,16 @@ def test_time_exits_1_on_a_miss(tmp_path, monkeypatch, capsys):
     error = capsys.readouterr().err.splitlines()
     assert error == ["afmatch: own_path tt_0p70 req_in rise: OpenSTA 110.01 ps against ngspice 100.00 ps is "
                      "+10.01%, past the 10% bound"]
+
+
+def test_path_deck_at_another_supply_fails(built, tmp_path):
+    """A write_path_spice deck whose library was at 0.70 V, played back at 0.50 V, is refused."""
+    build, found = built
+    job, model, verilog, _, _ = found[1]
+    timing.shipped_path(job, model, verilog, TT, build)
+    written = build / job.name / "timing" / TT.label / "shipped" / "rise" / "path_1.sp"
+    header = kit.find_cell("NAND2xp5", "R", "tt").header
+    low = request.Point("tt", 0.50, 25.0)
+    with pytest.raises(timing.TimingError, match=r"supplies its stages at \[0\.7\] V, not at 0\.5 V"):
+        timing.playback_deck(written, header, low, "rise", "rise", 100.0, build / "runs")
+    assert timing.playback_deck(written, header, TT, "rise", "rise", 100.0, build / "runs").expected == 1
