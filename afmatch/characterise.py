@@ -2,16 +2,19 @@ import dataclasses
 import itertools
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import kit, spice
+from . import kit, spice, tables
 
 START_PS = 10.0             # the input edge starts here, after the operating point
 SETTLED = 0.02              # a run stops once the output is this close to its final rail
 STEP_PS = 0.5
 LIMIT_NS = 50.0             # a run that has not settled by then fails its measurement
+ARC_PCT = 5.0               # signoff's arc bound: within 5% or 2 ps of ngspice
+ARC_PS = 2.0
 
 
 class CharacterisationError(Exception):
@@ -67,7 +70,7 @@ class Job:
     input_edge: str
     vdd: float
     temp: float
-    slews: np.ndarray
+    slews: np.ndarray          # the kit's grid
     loads: np.ndarray
 
     @property
@@ -97,13 +100,29 @@ def _wave_params(points):
     return {f"w{index}": START_PS * 1e-12 + time for index, (time, _) in enumerate(points)}
 
 
-def build_deck(job, netlist, corner, name, run_folder):
-    """One deck for every grid point of an arc. The netlist is named from the run folder, so that a copy of the
-    project reuses the runs."""
+def grid_points(job):
+    """The kit's grid as (i, j, slew, load)."""
+    return [(i, j, slew, load)
+            for (i, slew), (j, load) in itertools.product(enumerate(job.slews), enumerate(job.loads))]
+
+
+def named_points(job, wanted):
+    """Points off the kit's grid as (i, j, slew, load), i and j their places on the grid with every candidate in."""
+    slews = np.union1d(job.slews, tables.middles(job.slews))
+    loads = np.union1d(job.loads, tables.middles(job.loads))
+    return [(int(np.searchsorted(slews, slew)), int(np.searchsorted(loads, load)), slew, load)
+            for slew, load in wanted]
+
+
+def build_deck(job, netlist, corner, name, run_folder, points=None):
+    """One deck for the points (i, j, slew, load) of an arc, by default the kit's grid; its result lines carry i and
+    j. The netlist is named from the run folder, so that a copy of the project reuses the runs."""
     cell, header = job.cell, job.cell.header
+    points = grid_points(job) if points is None else points
     written = os.path.relpath(Path(netlist).resolve(), (Path(run_folder) / "run").resolve())
     waveform_name = cell.waveform_rise if job.input_edge == "rise" else cell.waveform_fall
-    first = edge_points(header, waveform_name, job.slews[0], job.input_edge, job.vdd)
+    _, _, first_slew, first_load = points[0]
+    first = edge_points(header, waveform_name, first_slew, job.input_edge, job.vdd)
     params = _wave_params(first)
     start_level = 0.0 if job.input_edge == "rise" else job.vdd
     pwl = [f"0 {start_level:g}"] + [f"{{w{index}}} {level:.6g}" for index, (_, level) in enumerate(first)]
@@ -116,10 +135,10 @@ def build_deck(job, netlist, corner, name, run_folder):
     output = _levels(header, out_edge, job.vdd)
     entry = _levels(header, job.input_edge, job.vdd)
     point_text = spice.template("arc_point.sp")
-    points = []
-    for (i, slew), (j, load) in itertools.product(enumerate(job.slews), enumerate(job.loads)):
+    texts = []
+    for i, j, slew, load in points:
         wave = _wave_params(edge_points(header, waveform_name, slew, job.input_edge, job.vdd))
-        points.append(point_text.format(
+        texts.append(point_text.format(
             load=f"{load * header.cap_unit:.6g}",
             alter_wave="\n".join(f"alterparam {key}={value:.6g}" for key, value in wave.items()),
             output=cell.output.lower(), related=job.related.lower(),
@@ -134,11 +153,11 @@ def build_deck(job, netlist, corner, name, run_folder):
     text = spice.template("arc_grid.sp").format(
         cell=cell.name, related=job.related, edge=job.input_edge, state=state_text(job.state),
         corner=corner, vdd=f"{job.vdd:g}", models=kit.model_path(corner), netlist=written,
-        temp=f"{job.temp:g}", load=f"{job.loads[0] * header.cap_unit:.6g}",
+        temp=f"{job.temp:g}", load=f"{first_load * header.cap_unit:.6g}",
         wave_params=" ".join(f"{key}={value:.6g}" for key, value in params.items()),
-        sources="\n".join(sources), ports=instance, output=cell.output.lower(), points="".join(points),
+        sources="\n".join(sources), ports=instance, output=cell.output.lower(), points="".join(texts),
     )
-    return spice.Deck(name, text, [kit.model_path(corner), netlist], len(points))
+    return spice.Deck(name, text, [kit.model_path(corner), netlist], len(texts))
 
 
 # RESULTS
@@ -158,21 +177,66 @@ class Table:
     input_end: np.ndarray       # seconds, when the input edge ends
 
 
-def table_from_rows(job, rows):
+QUANTITIES = ("delay", "transition", "charge", "settled")
+
+
+def measures(job, points, rows):
+    """Each point's results by (slew, load): delay and transition in the library's time unit, the charge into the
+    related pin in coulomb and the time the run stopped in seconds."""
     header = job.cell.header
-    shape = (len(job.slews), len(job.loads))
-    delay, transition, charge, settled = (np.full(shape, np.nan) for _ in range(4))
+    where = {(int(i), int(j)): (float(slew), float(load)) for i, j, slew, load in points}
+    found = {}
     for i, j, t_in, t_out, t_low, t_high, q, t_end in rows:
-        i, j = int(i), int(j)
-        delay[i, j] = (t_out - t_in) / header.time_unit
-        transition[i, j] = abs(t_high - t_low) / header.slew_derate / header.time_unit
-        charge[i, j], settled[i, j] = q, t_end
-    if not np.all(np.isfinite(delay)) or not np.all(np.isfinite(transition)):
-        raise CharacterisationError(f"{job.cell.name} {job.related} {job.input_edge}: a grid point has no result")
+        if (int(i), int(j)) not in where:
+            raise CharacterisationError(f"{job.cell.name} {job.related} {job.input_edge}: a result line names "
+                                        f"point {i:g} {j:g}, which the deck does not hold")
+        found[where[int(i), int(j)]] = {"delay": (t_out - t_in) / header.time_unit,
+                                        "transition": abs(t_high - t_low) / header.slew_derate / header.time_unit,
+                                        "charge": q, "settled": t_end}
+    for slew, load in where.values():
+        values = found.get((slew, load))
+        if values is None or not all(np.isfinite(values[quantity]) for quantity in QUANTITIES):
+            raise CharacterisationError(f"{job.cell.name} {job.related} {job.input_edge}: the point at slew {slew:g} "
+                                        f"and load {load:g} has no result")
+    return found
+
+
+def grid_values(slews, loads, found, quantity):
+    return np.array([[found[float(slew), float(load)][quantity] for load in loads] for slew in slews])
+
+
+def refine_pin(slews, loads, grids, candidates, time_unit):
+    """One refinement of a related pin's grid over its side states and both edges, so that they keep one grid.
+    grids and candidates hold for each job its measures at the grid points and at the candidate points."""
+    floor = ARC_PS * 1e-12 / time_unit
+    values, direct = [], []
+    for grid, found in zip(grids, candidates):
+        for quantity in ("delay", "transition"):
+            values.append(grid_values(slews, loads, grid, quantity))
+            direct.append({point: measured[quantity] for point, measured in found.items()})
+    return tables.refine(slews, loads, values, direct, lambda value: max(ARC_PCT / 100 * abs(value), floor))
+
+
+def table_from_rows(job, rows):
+    """The job's Table on the kit's grid alone, from the result lines of its grid deck."""
+    unrefined = tables.Refinement(np.asarray(job.slews, float), np.asarray(job.loads, float), [], [], [])
+    return table_for(job, unrefined, measures(job, grid_points(job), rows), {})
+
+
+def table_for(job, refinement, grid, found):
+    """The job's results on the refined grid. found holds the measures at the candidates and the crossings."""
+    header = job.cell.header
+    old = [grid_values(job.slews, job.loads, grid, quantity) for quantity in QUANTITIES]
+    direct = [{point: measured[quantity] for point, measured in found.items()} for quantity in QUANTITIES]
+    try:
+        delay, transition, charge, settled = tables.fill(job.slews, job.loads, old, refinement, direct)
+    except tables.TableError as error:
+        raise CharacterisationError(f"{job.cell.name} {job.related} {job.input_edge}: {error}") from None
+    slews, loads = refinement.axis_1, refinement.axis_2
     waveform = job.cell.waveform_rise if job.input_edge == "rise" else job.cell.waveform_fall
     ends = np.array([[START_PS * 1e-12 + edge_points(header, waveform, slew, job.input_edge, job.vdd)[-1][0]
-                      for _ in job.loads] for slew in job.slews])
-    return Table(job.related, job.state, job.input_edge, job.output_edge, job.slews, job.loads,
+                      for _ in loads] for slew in slews])
+    return Table(job.related, job.state, job.input_edge, job.output_edge, slews, loads,
                  delay, transition, charge, settled, ends)
 
 
@@ -227,17 +291,71 @@ def jobs_for(cell, point):
     return jobs
 
 
+def job_name(job, point):
+    return f"{job.cell.name}/{job.related}/{job.input_edge}/{state_text(job.state).replace(' ', '_')}/{point.label}"
+
+
+def run_points(jobs, netlists, points, point, run_folder, batch, label):
+    """Each job's points in one deck of its own, and each job's measures; a job with no points has none."""
+    decks, ran = [], []
+    for index, (job, netlist, wanted) in enumerate(zip(jobs, netlists, points)):
+        if wanted:
+            decks.append(build_deck(job, netlist, point.corner, job_name(job, point) + batch, run_folder, wanted))
+            ran.append(index)
+    found = [{} for _ in jobs]
+    if decks:
+        for index, rows in zip(ran, spice.run_all(decks, run_folder, f"{point.label} {label}")):
+            found[index] = measures(jobs[index], points[index], rows)
+    return found
+
+
+def added_text(refinement):
+    parts = [f"{name} {', '.join(f'{value:g}' for value in values)}"
+             for name, values in (("slews", refinement.rows), ("loads", refinement.columns)) if values]
+    return " and ".join(parts) if parts else "nothing"
+
+
+def characterise_jobs(jobs, netlists, point, run_folder, label=""):
+    """The jobs' tables on their grids and the points that refinement adds, one refinement per cell and related
+    pin over its side states and both edges."""
+    # GRID AND CANDIDATES
+    grids = run_points(jobs, netlists, [grid_points(job) for job in jobs], point, run_folder, "",
+                       f"{label}ngspice runs")
+    wanted = [named_points(job, tables.candidate_points(job.slews, job.loads)) for job in jobs]
+    found = run_points(jobs, netlists, wanted, point, run_folder, "/candidates", f"{label}candidate runs")
+
+    # REFINEMENT
+    pins = {}
+    for index, job in enumerate(jobs):
+        pins.setdefault((job.cell.name, job.related), []).append(index)
+    refinements = {}
+    for (name, related), indices in pins.items():
+        first = jobs[indices[0]]
+        try:
+            refinements[name, related] = refine_pin(first.slews, first.loads, [grids[index] for index in indices],
+                                                    [found[index] for index in indices], first.cell.header.time_unit)
+        except tables.TableError as error:
+            raise CharacterisationError(f"{name} pin {related}: {error}") from None
+        print(f"{point.label} {label}{name} pin {related}: added {added_text(refinements[name, related])}",
+              file=sys.stderr)
+
+    # CROSSINGS
+    wanted = [named_points(job, refinements[job.cell.name, job.related].crossings) for job in jobs]
+    crossings = run_points(jobs, netlists, wanted, point, run_folder, "/crossings", f"{label}crossing runs")
+    return [table_for(job, refinements[job.cell.name, job.related], grids[index],
+                      {**found[index], **crossings[index]}) for index, job in enumerate(jobs)]
+
+
 def characterise(cells, point, netlist_folder, run_folder):
-    """Simulate every arc, side state and edge of the cells at one corner and voltage."""
-    jobs, decks = [], []
+    """Simulate every arc, side state and edge of the cells at one corner and voltage, on the kit's grid and the
+    points that refinement adds to it."""
+    jobs, netlists = [], []
     for cell in cells:
         netlist = kit.write_simulation_copy(cell.name, cell.flavour, netlist_folder)
         for job in jobs_for(cell, point):
-            name = f"{cell.name}/{job.related}/{job.input_edge}/{state_text(job.state).replace(' ', '_')}/{point.label}"
             jobs.append(job)
-            decks.append(build_deck(job, netlist, point.corner, name, run_folder))
-    results = spice.run_all(decks, run_folder, f"{point.label} ngspice runs")
+            netlists.append(netlist)
     models = {cell.name: CellModel(cell, point.vdd, point.temp, point.corner, []) for cell in cells}
-    for job, rows in zip(jobs, results):
-        models[job.cell.name].tables.append(table_from_rows(job, rows))
+    for job, table in zip(jobs, characterise_jobs(jobs, netlists, point, run_folder)):
+        models[job.cell.name].tables.append(table)
     return [models[cell.name] for cell in cells]

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import characterise, kit, liberty, macro, request, spice, sta, timing, tools
+from . import characterise, kit, liberty, macro, request, segments, spice, sta, timing, tools
 
 BUILD = Path("build")
 
@@ -23,7 +23,26 @@ def characterise_request(path):
         liberty.write_library(target, liberty.library_name("kitcells", job.flavour, point), header, point, models)
         print(f"wrote {target}")
         written.append(target)
+        if job.line:
+            model = macro.build(job.line, job.flavour, point.corner)
+            _, netlist = macro.write(model, BUILD / job.name)
+            tables = segments.characterise_macro(model, netlist, point, BUILD)
+            target = BUILD / job.name / "lib" / liberty.macro_file_name(job.flavour, point)
+            liberty.write_macro_library(target, tables)
+            print(f"wrote {target}")
+            written.append(target)
     return written
+
+
+def macro_request(path):
+    """Only the macro's Verilog and netlist, from the request."""
+    job = request.load(path)
+    if job.line is None:
+        raise request.RequestError(f"{path}: the request names no macro")
+    model = macro.build(job.line, job.flavour, job.points[0].corner)
+    for written in macro.write(model, BUILD / job.name):
+        print(f"wrote {written}")
+    return 0
 
 
 def time_request(path):
@@ -53,7 +72,8 @@ def run_request(path):
 
 COMMANDS = {
     "run": (run_request, "the whole flow of a request"),
-    "characterise": (characterise_command, "kit cells of a request"),
+    "characterise": (characterise_command, "kit cells and the macro of a request at every point"),
+    "macro": (macro_request, "the macro's Verilog and transistor netlist"),
     "time": (time_request, "the macro of a request in OpenSTA, against ngspice"),
 }
 
@@ -68,6 +88,6 @@ def main(argv=None):
     try:
         return COMMANDS[arguments.command][0](arguments.request)
     except (request.RequestError, kit.KitError, spice.SimulationError, characterise.CharacterisationError,
-            tools.ToolError, macro.MacroError, sta.StaError, timing.TimingError) as error:
+            tools.ToolError, macro.MacroError, sta.StaError, timing.TimingError, segments.SegmentError) as error:
         print(f"afmatch: {error}", file=sys.stderr)
         return 1

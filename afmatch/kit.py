@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import tools
+from . import tables, tools
 
 KIT = "asap7"
 FLAVOURS = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
@@ -133,7 +133,7 @@ class Waveform:
 
     def time_at(self, slew, level):
         """Bilinear lookup of the time at which the edge reaches a share of its swing, linear past the last slew."""
-        return float(bilinear(self.slews, self.levels, self.times, slew, level))
+        return float(tables.bilinear(self.slews, self.levels, self.times, slew, level))
 
     def points(self, slew):
         """The edge at one slew as (time, share of swing) pairs, time in the library unit."""
@@ -414,15 +414,3 @@ def write_path_spice_copy(names, flavour, path):
         tools.write_atomic(path, text)
     return path
 
-
-# INTERPOLATION
-
-def bilinear(axis_1, axis_2, table, x, y):
-    """Liberty's table lookup: bilinear inside the grid, linear from the nearest interval outside it."""
-    axis_1, axis_2, table = np.asarray(axis_1, float), np.asarray(axis_2, float), np.asarray(table, float)
-    i = int(np.clip(np.searchsorted(axis_1, x) - 1, 0, len(axis_1) - 2))
-    j = int(np.clip(np.searchsorted(axis_2, y) - 1, 0, len(axis_2) - 2))
-    u = (x - axis_1[i]) / (axis_1[i + 1] - axis_1[i])
-    v = (y - axis_2[j]) / (axis_2[j + 1] - axis_2[j])
-    return ((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
-            + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])

@@ -46,11 +46,12 @@ class Macro:
         return unateness(self.function, self.inputs, pin)
 
     def stages(self):
-        """(instance, input pin, output pin) of every cell on the path from req_in, in order."""
-        chain = [(instance.name, self.chain_pin, "Y") for instance in self.instances[:-1]]
-        join = self.instances[-1]
-        first = next(pin for pin, net in join.pins.items() if net == _chain_net(self.length))
-        return [*chain, (join.name, first, "Y")]
+        """(instance, input pin, output pin) of every cell on the path from req_in, in order, as the instances
+        connect them."""
+        *chain, join = self.instances
+        driven = chain[-1].pins["Y"] if chain else REQUEST_IN
+        first = next(pin for pin, net in join.pins.items() if net == driven)
+        return [*((instance.name, self.chain_pin, "Y") for instance in chain), (join.name, first, "Y")]
 
 
 # NAMES AND LOGIC
@@ -128,6 +129,15 @@ def verilog_text(macro):
     return "\n".join(lines + ["endmodule", ""])
 
 
+def top_text(macro):
+    """A top module holding the macro as one cell, for timing it with its own Liberty."""
+    ports = [*macro.inputs, macro.output]
+    lines = [f"module {macro.name}_top ({', '.join(ports)});", *(f"  input {pin};" for pin in macro.inputs),
+             f"  output {macro.output};",
+             f"  {macro.name} line ({', '.join(f'.{pin}({pin})' for pin in ports)});", "endmodule", ""]
+    return "\n".join(lines)
+
+
 def subcircuit_text(macro):
     """The macro as a subcircuit of kit cells, each instance in its cell's own port order."""
     lines = [f".subckt {macro.name} {' '.join(macro.inputs)} {macro.output} {' '.join(SUPPLIES)}"]
@@ -141,11 +151,19 @@ def subcircuit_text(macro):
     return "\n".join(lines + [f".ends {macro.name}", ""])
 
 
-def write(macro, folder):
+def netlist_text(macro, kit_folder):
+    """The macro's subcircuit followed by the simulation copies of its kit cells, so the file stands alone."""
+    cells = sorted({instance.cell for instance in macro.instances})
+    copies = [kit.write_simulation_copy(cell, macro.flavour, kit_folder).read_text() for cell in cells]
+    return subcircuit_text(macro) + "\n" + "\n".join(copies)
+
+
+def write(macro, folder, kit_folder=None):
     """build/NAME/verilog/MACRO.v and build/NAME/netlist/MACRO.sp."""
     folder = Path(folder)
     verilog = folder / "verilog" / f"{macro.name}.v"
     netlist = folder / "netlist" / f"{macro.name}.sp"
     tools.write_atomic(verilog, verilog_text(macro))
-    tools.write_atomic(netlist, subcircuit_text(macro))
+    tools.write_atomic(verilog.with_name(f"{macro.name}_top.v"), top_text(macro))
+    tools.write_atomic(netlist, netlist_text(macro, Path(kit_folder or folder.parent / "kit")))
     return verilog, netlist

@@ -60,13 +60,22 @@ def _fail(path, key, message):
 def load(path):
     """A checked request. Every fault is found before anything is written."""
     path = Path(path)
+    return parse(read(path), path)
+
+
+def read(path):
+    """The request file's TOML, without checks."""
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise RequestError(f"{path}: no such request file")
     except tomllib.TOMLDecodeError as error:
         raise RequestError(f"{path}: not valid TOML ({error})")
 
+
+def parse(data, path):
+    """The checked request of a TOML table read from path, which the messages name."""
+    path = Path(path)
     for key in sorted(set(data) - KEYS - CELL_KEYS - MACRO_KEYS):
         _fail(path, key, "unknown key")
     for key in sorted(KEYS - set(data)):

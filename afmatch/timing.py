@@ -77,10 +77,7 @@ def direct_deck(model, netlist, point, state, estimate_ps, root, slew_ps=INPUT_S
     sources = [f"vin req_in 0 pwl({' '.join(pwl)})"]
     sources += [f"v{pin} {pin} 0 {point.vdd if level else 0:g}" for pin, level in state.items()]
 
-    cells = sorted({instance.cell for instance in model.instances})
-    copies = [kit.write_simulation_copy(cell, model.flavour, Path(root).parent / "kit") for cell in cells]
-    includes = [f'.include "{_relative(copy, root)}"' for copy in copies]
-    includes.append(f'.include "{_relative(netlist, root)}"')
+    includes = [f'.include "{_relative(netlist, root)}"']
 
     sense = model.sense(macro.REQUEST_IN)
     first = "rise" if sense == "positive_unate" else "fall"
@@ -99,7 +96,7 @@ def direct_deck(model, netlist, point, state, estimate_ps, root, slew_ps=INPUT_S
         first_edge=first, second_edge=second,
     )
     name = f"{model.name}/{point.label}/{characterise.state_text(state).replace(' ', ',')}"
-    return spice.Deck(name, text, [kit.model_path(point.corner), *copies, netlist], 1)
+    return spice.Deck(name, text, [kit.model_path(point.corner), netlist], 1)
 
 
 def path_delays(deck, row):
@@ -154,7 +151,21 @@ def own_path(job, model, verilog, netlist, point, build):
                             _stage_list(model), folder)
     estimate = max(path.arrival for path in report.paths.values())
     delays = direct_run(model, netlist, point, estimate, build / "runs")
-    return [judge("own_path", point.label, edge, report.paths[edge].arrival, delays[edge][0],
+    checks = [judge("own_path", point.label, edge, report.paths[edge].arrival, delays[edge][0],
+                    str(folder / "run.tcl"), str(build / "runs" / delays[edge][1])) for edge in ("rise", "fall")]
+    return checks, delays
+
+
+def macro_path(job, model, verilog, point, delays, build):
+    """The macro as one cell of its own library, against the same direct transistor run as own_path."""
+    library = build / job.name / "lib" / liberty.macro_file_name(job.flavour, point)
+    if not library.is_file():
+        raise TimingError(f"{library} is missing; afmatch characterise {job.path} writes it")
+    top = verilog.with_name(f"{model.name}_top.v")
+    folder = build / job.name / "timing" / point.label / "macro"
+    report = sta.time_macro([library.resolve()], top.resolve(), f"{model.name}_top", INPUT_SLEW_PS, LOAD_FF,
+                            [["line", macro.REQUEST_IN, macro.REQUEST_OUT]], folder)
+    return [judge("macro_path", point.label, edge, report.paths[edge].arrival, delays[edge][0],
                   str(folder / "run.tcl"), str(build / "runs" / delays[edge][1])) for edge in ("rise", "fall")]
 
 
@@ -247,7 +258,8 @@ def time_request(job, build=Path("build")):
             checks += shipped_path(job, model, verilog, point, build)
         else:
             checks += [Check("shipped_path", point.label, edge, not_run=not_run_reason(point)) for edge in ("rise", "fall")]
-        checks += own_path(job, model, verilog, netlist, point, build)
+        own, delays = own_path(job, model, verilog, netlist, point, build)
+        checks += own + macro_path(job, model, verilog, point, delays, build)
     write_csv(build / job.name / "timing" / "paths.csv", checks)
     write_report(Path("reports") / f"{job.name}_timing.md", job, model.name, checks)
     return checks
@@ -271,7 +283,8 @@ def write_csv(path, checks):
     tools.write_atomic(path, stream.getvalue())
 
 
-CHECK_NAMES = {"shipped_path": "kit's shipped tables", "own_path": "our kit-cell libraries"}
+CHECK_NAMES = {"shipped_path": "kit's shipped tables", "own_path": "our kit-cell libraries",
+               "macro_path": "our macro library"}
 
 
 def write_report(path, job, name, checks):
@@ -279,12 +292,13 @@ def write_report(path, job, name, checks):
         f"# Path delay of {name}",
         "",
         f"Written by `afmatch time {job.path}` (afmatch/timing.py). OpenSTA times `req_in` to `req_out` with a "
-        f"{INPUT_SLEW_PS:g} ps input transition and a {LOAD_FF:g} fF load, once with the kit's shipped tables and "
-        f"once with our kit-cell libraries of the same corner and voltage. The shipped-table figure is compared with "
-        f"ngspice on the deck that `write_path_spice` writes from the flattened kit netlist, and our own figure with "
-        f"a direct ngspice run of the macro's subcircuit driven by the kit's driver waveform. Both bounds are "
-        f"{BOUND_PCT:g}%. The error is (STA − ngspice) / ngspice. Each OpenSTA figure names its script under "
-        f"`build/` and each ngspice figure its run folder under `build/runs/`.",
+        f"{INPUT_SLEW_PS:g} ps input transition and a {LOAD_FF:g} fF load three ways: on the kit's shipped tables, on "
+        f"our kit-cell library of the same corner and voltage, and on our macro library, where the macro is one cell. "
+        f"The shipped-table figure is compared with ngspice on the deck that `write_path_spice` writes from the "
+        f"flattened kit netlist, and both of our own figures with one direct ngspice run of the macro's subcircuit "
+        f"driven by the kit's driver waveform. Every bound is {BOUND_PCT:g}%. The error is (STA − ngspice) / ngspice. "
+        f"Each OpenSTA figure names its script under `build/` and each ngspice figure its run folder under "
+        f"`build/runs/`.",
         "",
         "| point | table source | req_in edge | OpenSTA (ps) | ngspice (ps) | error | result | OpenSTA run | ngspice run |",
         "|---|---|---|---|---|---|---|---|---|",

@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-The plan carries two sets of findings. R1 to R13 came with the plan, each with the fix that the plan took. C1 to C5
-were found later by reading the plan and the specification. This table says what afmatch does about each and what
-covers it today. A part marked *not built* stands in ``signoff/pending`` under the key given.
+The plan carries three sets of findings. R1 to R13 came with the plan, each with the fix that the plan took. C1 to C5
+were found later by reading the plan and the specification, and R14 to R18 came from the review of the plan that
+took them in. These tables say what afmatch does about each and what covers it today. A part marked *not built*
+stands in ``signoff/pending`` under the key given.
 
 First review
 ------------
@@ -98,19 +99,67 @@ First review
      - At length 19 with a NOR2xp33 join the back segment sees the wrong edge, and at length 3 one stage is counted
        twice.
      - An odd length takes the front segment's waveform of the other edge, and chains under eight stages use whole
-       transients.
-     - Not built (``afmatch:build:macro/segments``).
+       transients. R17 inverted the edge rule (see below).
+     - Built in ``afmatch/segments.py`` with R17's rule. ``tests/test_segments.py`` compares the segment tables with
+       whole transients at lengths 8, 19 and 20 with a NOR2xp33 join, at three grid points and one point in the last
+       interval, both edges, and checks that lengths 3, 5 and 7 go by whole transients.
    * - R12
      - medium
      - One stage of 20 moves the macro delay by 4.7%, under both timing bounds.
      - The fault rewrites only the Verilog and netlist, so ``signoff`` logic sees the wrong parity. The timing checks
        list this fault as a miss.
-     - Not built (``afmatch:build:fault/chain_one_short``).
+     - ``tests/faults/chain_one_short.patch`` with two ``[[fault]]`` entries in ``signoff/macro.toml``. ``signoff``
+       logic catches it. ``afmatch time`` catches it too, because it compares the edge that OpenSTA finds at
+       ``req_out`` with the one that the request's length gives, so the delay bounds need not. One stage fewer moves
+       the direct ngspice path delay by -3.95% (rise) and -4.73% (fall) at tt 0.70 V with a 25 ps input and 3 fF
+       (``timing.direct_run`` on lengths 19 and 20, 2026-12-20), inside the 10% path bound.
    * - R13
      - medium
      - The full library was stated as several thousand transients, where it is about 77,000.
      - State the count, share join arcs across drives, use segments, and hand large jobs to Dask.
-     - Not built (``afmatch:build:macro/run_counts``, ``afmatch:build:scale/dask``).
+     - Counted in ``reports/macro_run_counts.md`` (``python3 -m afmatch.run_counts``). Dask is not built
+       (``afmatch:build:scale/dask``).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R14
+     - high
+     - A request arc's late value taken over all join slews books a slow join edge on the request arc.
+     - The request key ``join_slew_limit_ps`` bounds the join slews that the late and early views cover.
+     - Not built (``afmatch:build:request/study_keys``, ``afmatch:build:mis/views``).
+   * - R15
+     - medium
+     - A skew grid of fixed count misses the NAND2xp5 both-falling knee.
+     - Fine skew steps near the deciding-input change, and points added where interpolation misses.
+     - Not built (``afmatch:build:mis``).
+   * - R16
+     - medium
+     - Four join gates on a 3 x 3 grid cannot be played back off the grid.
+     - In CI those gates are played back on their swept slews and loads only.
+     - Not built (``afmatch:build:mis``).
+   * - R17
+     - medium
+     - The back-segment edge rule of R11 was inverted. At length 20 the back segment needs the front segment's
+       waveform of the other ``req_in`` edge.
+     - The rule follows the parity of length - 1 - 4, so even lengths take the other edge.
+     - Built in ``segments.back_source_edge``. ``tests/test_segments.py`` checks the rule at lengths 8, 9, 19 and 20,
+       compares the tables with whole transients at 19 and 20, and shows that the inverted rule stops the run,
+       because its edge runs the other way. The late-view comparison waits for ``afmatch:build:mis/views``.
+   * - R18
+     - medium
+     - A mirrored skew axis moves a prediction by the gap between +s and -s, which can be under the bound.
+     - Playback skews are chosen where that gap is more than twice the bound.
+     - Not built (``afmatch:build:fault/skew_sign``).
 
 Second review
 -------------

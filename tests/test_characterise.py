@@ -131,11 +131,22 @@ def hand_run(tmp_path_factory):
 
 def test_hand_deck_matches_the_table(nand2_a_rise, hand_run):
     (table,) = nand2_a_rise.tables
-    assert (table.slews[2], table.loads[3]) == (20.0, 2.88)
+    i, j = list(table.slews).index(20.0), list(table.loads).index(2.88)
     assert table.output_edge == "fall"
 
-    assert table.delay[2, 3] == pytest.approx(hand_run["delay"] / 1e-12, rel=0.01)
-    assert table.transition[2, 3] == pytest.approx(hand_run["transition"] / 1e-12, rel=0.01)
+    assert table.delay[i, j] == pytest.approx(hand_run["delay"] / 1e-12, rel=0.01)
+    assert table.transition[i, j] == pytest.approx(hand_run["transition"] / 1e-12, rel=0.01)
+
+
+def test_refined_grid_keeps_the_kit_grid(nand2_a_rise):
+    (table,) = nand2_a_rise.tables
+    arc = cell("NAND2xp5").arc("A")
+    assert set(arc.slews) <= set(table.slews) and set(arc.loads) <= set(table.loads)
+    assert (table.slews[0], table.slews[-1]) == (arc.slews[0], arc.slews[-1])
+    assert (table.loads[0], table.loads[-1]) == (arc.loads[0], arc.loads[-1])
+    for values in (table.delay, table.transition, table.charge, table.settled, table.input_end):
+        assert values.shape == (len(table.slews), len(table.loads))
+        assert np.all(np.isfinite(values))
 
 
 def test_hand_deck_matches_pin_capacitance(nand2_a_rise, hand_run):

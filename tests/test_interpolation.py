@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from afmatch import kit
+from afmatch import kit, tables
 
 AXIS_1 = [1.0, 2.0, 4.0]
 AXIS_2 = [1.0, 3.0, 4.0]
@@ -27,37 +27,37 @@ def test_table_is_not_a_plane():
 def test_off_grid():
     expected = by_hand(1.0, 2.0, 1.0, 3.0, 3.0, 5.0, 7.0, 12.0, 1.5, 2.5)
     assert expected == pytest.approx(8.125)
-    assert kit.bilinear(AXIS_1, AXIS_2, TABLE, 1.5, 2.5) == pytest.approx(expected)
+    assert tables.bilinear(AXIS_1, AXIS_2, TABLE, 1.5, 2.5) == pytest.approx(expected)
 
 
 def test_swapped_axes_differ():
     expected = by_hand(1.0, 2.0, 1.0, 3.0, 3.0, 5.0, 7.0, 12.0, 1.5, 2.5)
     assert by_hand(1.0, 2.0, 1.0, 3.0, 3.0, 7.0, 5.0, 12.0, 1.5, 2.5) != pytest.approx(expected)
-    assert kit.bilinear(AXIS_1, AXIS_2, TABLE.T, 1.5, 2.5) != pytest.approx(expected)
-    assert kit.bilinear(AXIS_1, AXIS_2, TABLE, 2.5, 1.5) != pytest.approx(expected)
+    assert tables.bilinear(AXIS_1, AXIS_2, TABLE.T, 1.5, 2.5) != pytest.approx(expected)
+    assert tables.bilinear(AXIS_1, AXIS_2, TABLE, 2.5, 1.5) != pytest.approx(expected)
 
 
 def test_last_interval():
     expected = by_hand(2.0, 4.0, 3.0, 4.0, 12.0, 17.0, 31.0, 60.0, 3.5, 3.25)
     assert expected == pytest.approx(25.0)
-    assert kit.bilinear(AXIS_1, AXIS_2, TABLE, 3.5, 3.25) == pytest.approx(expected)
+    assert tables.bilinear(AXIS_1, AXIS_2, TABLE, 3.5, 3.25) == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("i", range(3))
 @pytest.mark.parametrize("j", range(3))
 def test_on_grid(i, j):
-    assert kit.bilinear(AXIS_1, AXIS_2, TABLE, AXIS_1[i], AXIS_2[j]) == pytest.approx(TABLE[i, j], abs=1e-12)
+    assert tables.bilinear(AXIS_1, AXIS_2, TABLE, AXIS_1[i], AXIS_2[j]) == pytest.approx(TABLE[i, j], abs=1e-12)
 
 
 def test_beyond_last_index():
     expected = by_hand(2.0, 4.0, 3.0, 4.0, 12.0, 17.0, 31.0, 60.0, 5.0, 5.0)
     assert expected == pytest.approx(129.5)
-    assert kit.bilinear(AXIS_1, AXIS_2, TABLE, 5.0, 5.0) == pytest.approx(expected)
+    assert tables.bilinear(AXIS_1, AXIS_2, TABLE, 5.0, 5.0) == pytest.approx(expected)
 
 
 def test_beyond_last_index_of_one_axis():
     expected = by_hand(1.0, 2.0, 3.0, 4.0, 7.0, 12.0, 20.0, 31.0, 1.5, 4.5)
-    assert kit.bilinear(AXIS_1, AXIS_2, TABLE, 1.5, 4.5) == pytest.approx(expected)
+    assert tables.bilinear(AXIS_1, AXIS_2, TABLE, 1.5, 4.5) == pytest.approx(expected)
 
 
 # DRIVER WAVEFORM

@@ -95,8 +95,12 @@ def test_xor_is_non_unate():
 
 def test_write_gives_verilog_and_netlist(tmp_path):
     model = built(length=40)
-    verilog, netlist = macro.write(model, tmp_path)
+    verilog, netlist = macro.write(model, tmp_path, tmp_path / "kit")
     assert verilog == tmp_path / "verilog" / "afm_n40_xp5_a_nand2xp5_r.v"
     assert netlist == tmp_path / "netlist" / "afm_n40_xp5_a_nand2xp5_r.sp"
     assert verilog.read_text().count("NAND2xp5_ASAP7_75t_R ") == 41
-    assert netlist.read_text().count("\nX") == 41
+    text = netlist.read_text()
+    body = text[:text.index(".ends")]
+    assert body.count("\nX") == 41
+    assert text.count(".subckt NAND2xp5_ASAP7_75t_R ") == 1
+    assert "PM_NAND2xp5_ASAP7_75t_R" in text[text.index(".ends"):]

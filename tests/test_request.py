@@ -133,3 +133,20 @@ def test_run_refused_writes_nothing(tmp_path, monkeypatch, capsys, command, argu
     assert cli.main([command, argument]) == 1
     assert capsys.readouterr().err.startswith(f"afmatch: {argument}: ")
     assert sorted(path.name for path in tmp_path.iterdir()) == ["request.toml"]
+
+
+# PARSE
+
+def test_parse_matches_load():
+    data = request.read(CI)
+    assert request.parse(data, CI) == request.load(CI)
+
+
+def test_parse_names_the_path_it_is_given(tmp_path):
+    data = request.read(FIRST_CELLS)
+    data["flavour"] = "XL"
+    named = tmp_path / "elsewhere.toml"
+    with pytest.raises(request.RequestError) as refusal:
+        request.parse(data, named)
+    assert str(refusal.value).startswith(f"{named}: flavour: ")
+    assert not named.exists()

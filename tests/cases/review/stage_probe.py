@@ -5,7 +5,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from afmatch import characterise, kit, spice
+from afmatch import characterise, kit, spice, tables
 
 CELL = "NAND2xp5_ASAP7_75t_R"
 DECK = Path(__file__).resolve().parent / "stage_probe.sp"
@@ -30,8 +30,8 @@ def table_delay(slew_ps, load):
     output = next(group for group in cell.get_groups("pin") if group.args[0] == "Y")
     timing = next(group for group in output.get_groups("timing") if group["related_pin"] == "A" and not group["when"])
     table = timing.get_groups("cell_fall")[0]
-    return kit.bilinear(table.get_array("index_1")[0], table.get_array("index_2")[0], table.get_array("values"),
-                        slew_ps, load)
+    return tables.bilinear(table.get_array("index_1")[0], table.get_array("index_2")[0], table.get_array("values"),
+                          slew_ps, load)
 
 
 def source(cell, slew_ps, start_ps=20.0):

@@ -1,0 +1,12 @@
+{alter_wave}
+reset
+stop when v(stage5) {stop_sense} {stop_level}
+tran {step} {limit}
+meas tran tin when v(req_in)={input_mid} {input_edge}=1
+meas tran tout when v(stage4)={stage_mid} {stage_edge}=1
+meas tran charge integ i(vin)
+let tend = time[length(time) - 1]
+{level_meas}
+echo POINT {i} $&tin $&tout $&charge $&tend {level_values}
+delete all
+destroy all

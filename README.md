@@ -5,17 +5,18 @@ python3 -m pip install -e . && afmatch run requests/ci.toml
 python3 -m pip install -e '.[test]' && sh tests/run
 ```
 
-The first command installs the package and runs the main job: the macro `afm_n20_xp5_a_nand2xp5_r` and its chain cell at tt 0.70 V, tt 0.50 V and ss 0.63 V, with both path checks. The second installs the test tools and passes the tests: pytest, `requests/first_cells.toml` and `requests/ci.toml` from a clean build folder, `signoff run signoff/kitcells.toml` and `signoff run signoff/chain.toml` whole, and the open-item check on `signoff/pending`. `.ci/run` calls the second command.
+The first command installs the package and runs the main job: the macro `afm_n20_xp5_a_nand2xp5_r` and its chain cell at tt 0.70 V, tt 0.50 V and ss 0.63 V, their libraries and the path checks. The second installs the test tools and passes the tests: pytest, `requests/first_cells.toml` and `requests/ci.toml` from a clean build folder, `signoff run` whole on `signoff/kitcells.toml`, `signoff/chain.toml` and `signoff/macro.toml`, and the open-item check on `signoff/pending`. `.ci/run` calls the second command.
 
 afmatch characterises the matched delay line of a bundled-data stage (a chain of NAND2 cells at fan-out one) and the gate that joins its request with another signal, as one hard macro on ASAP7. Every number in the written Liberty comes from our own ngspice runs on the kit's device models and its `.sp` cell netlists. No table is copied from a shipped library.
 
-A request names kit cells, a macro, or both, with the flavour and the corners and their supply voltages (`doc/request.rst`). afmatch characterises the kit cells, and those of the macro, and writes one library per corner and voltage to `build/NAME/lib/kitcells_{flavour}_{corner}_{vdd}.lib`. For a macro it writes the gate-level Verilog and the transistor subcircuit (`build/NAME/verilog/`, `build/NAME/netlist/`) and times the path from `req_in` to `req_out` in OpenSTA against ngspice. The macro's own Liberty, the segmented characterisation and the four studies are not built yet, and each stands as a row in `signoff/pending`.
+A request names kit cells, a macro, or both, with the flavour and the corners and their supply voltages (`doc/request.rst`). afmatch characterises the kit cells, and those of the macro, and writes one library per corner and voltage to `build/NAME/lib/kitcells_{flavour}_{corner}_{vdd}.lib`. For a macro it writes the gate-level Verilog and the transistor subcircuit (`build/NAME/verilog/`, `build/NAME/netlist/`), characterises the macro as one cell into `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}.lib`, and times the path from `req_in` to `req_out` in OpenSTA against ngspice. The four studies and the macro's late and early views are not built yet, and each stands as a row in `signoff/pending`.
 
 | command | does |
 |---|---|
-| `afmatch characterise REQUEST` | kit-cell libraries at every corner and voltage |
-| `afmatch time REQUEST` | the macro's Verilog and netlist, and both path checks; exit 1 on a miss |
-| `afmatch run REQUEST` | both of the above |
+| `afmatch characterise REQUEST` | kit-cell and macro libraries at every corner and voltage |
+| `afmatch macro REQUEST` | the macro's Verilog and netlist only |
+| `afmatch time REQUEST` | the macro's Verilog and netlist, and the path checks; exit 1 on a miss |
+| `afmatch run REQUEST` | `characterise`, then `time` |
 
 ## Tools
 
@@ -23,7 +24,7 @@ A request names kit cells, a macro, or both, with the flavour and the corners an
 |---|---|
 | ngspice 45 with `bsimcmg.osdi` | every simulation, one process and one thread per run |
 | OpenSTA (`sta`) | times the macro with the kit's tables and ours, and writes the path deck (`write_path_spice`) |
-| Yosys | reads the written Liberty in the tests |
+| Yosys | reads the written Liberty and maps a small design with it in the tests |
 | `signoff` | the project's sign-off, run by `tests/run` |
 | ASAP7 in `$PDK_ROOT/asap7` and its NLDM Liberty in `$FLOW_HOME/platforms/asap7/lib/NLDM` | cell netlists, device models, the Liberty header and index grids |
 
@@ -35,36 +36,49 @@ A request names kit cells, a macro, or both, with the flavour and the corners an
 - The runtime netlist copy in `build/kit/FLAVOUR/CELL.sp` holds the cell and its parasitic subcircuits, with `N` device names for the OSDI model, no `W` and no `$` annotations.
 - Each input edge is the header's `normalized_driver_waveform` (PreDriver20.5) at the grid slew, as a PWL source. Every input pin of the written library names it, so `signoff` drives the same edge.
 - One deck holds every grid point of one arc, side state and input edge, swept in its `.control` block with `alterparam` and `reset`. A run stops once the output is within 2% of its final rail.
+- A second deck per arc runs the middle of every grid interval, each middle slew at every load and each middle load at every slew. Where bilinear interpolation misses that run by more than half the arc bound (5% or 2 ps), the row or column is added to the table for every side state and edge of the pin, and the points where an added row meets an added column are run as well (`afmatch/tables.py`). No point was added in any request so far.
 - Every side state that lets the pin switch the output is simulated. The arc without `when` carries the slowest state at each point, and each state has its own `when` arc where there is more than one.
 - Pin capacitance is the charge into the pin over the swing, at the fastest slew and lightest load, the larger over side states.
 - The macro is a list of instances built from the request alone: `length` NAND2 stages, each driving only the next through its `chain_pin` with the other pin tied high, and the join gate driven on its first input. Verilog and subcircuit are written from that list, the subcircuit in each kit cell's own port order. The function and the sense of `req_in` come from the length's parity and the join gate's function. The name is `afm_n{length}_{drive}_{chain_pin}_{join}_{flavour}` in lower case.
+- The macro's grid is the template that the chain cell's tables name, with the template's own indices (delay_template_7x7_x1 for NAND2xp5, 5 to 320 ps and 0.72 to 46.08 fF). A `req_in` table entry is the sum of three parts (`afmatch/segments.py`). The front segment is stages 1 to 4 driven by the driver waveform at each slew and loaded by stages 5 and 6. The middle, from stage 4 to stage length − 1, comes from one whole transient. The back segment is the last chain stage and the join gate at each load, driven by the stage-4 edge that the front segment gave, sampled at 50 levels. Stage length − 1 has the direction of stage 4 when length − 1 − 4 is even, so an even length takes the front segment of the other `req_in` edge. The transition is the back segment's. Chains under eight stages are characterised by whole transients.
+- Front and back segments are swept over the grid and the middle of every interval, and the table gains a point where interpolation misses by more than half the arc bound, as for kit cells. The join pins' arcs are the join gate's, with the chain's last stage held at the level that lets the pin switch, on the same grid and refinement.
+- The macro library has the kit header of the chain cell's file, with the point's voltage, one cell with pins `req_in`, the join gate's side pins (`join_b`) and `req_out`, the function and senses from the request, the area of its kit cells and the driver waveform named on its inputs. `signoff/macro.toml` simulates it through the macro's own subcircuit (`build/NAME/netlist/MACRO.sp`, which holds the kit cells it uses).
 - OpenSTA runs `sta/time_macro.tcl` with a 25 ps input transition and a 3 fF load. `report_checks` gives the path delay for each `req_in` edge and `report_dcalc` each stage's table lookup.
 - The shipped-table check runs only at the kit's corners. `write_path_spice` writes the path deck from a copy of the kit netlist with the `PM_` subcircuits flattened into each cell. We add `.temp`, the output load, a transient of three STA path delays and the measurements, and run it in ngspice. The bound is 10%, the extracted-netlist bound. At any other corner or voltage the report says why the check was not run.
-- The own-library check times the same Verilog with our kit-cell library of that corner and voltage, and compares with a direct ngspice run of the macro's subcircuit. The input is the driver waveform, rising and then falling after three STA path delays. Each output edge must come between its own input edge and the next, and the bound is 10%.
+- The own-library check times the same Verilog with our kit-cell library of that corner and voltage, and the macro-library check times a top module that holds the macro as one cell with our macro library. Both compare with one direct ngspice run of the macro's subcircuit. The input is the driver waveform, rising and then falling after three STA path delays. Each output edge must come between its own input edge and the next, and the bound is 10%. Before any ngspice run, the edge that OpenSTA finds at `req_out` must be the one that the request's length gives.
 - A result folder under `build/runs/` is named by a hash of the deck, its `.spiceinit` and every included file. Each run writes into a folder of its own (`HASH.SUFFIX.running`), locked while the run is live, and renames it to the hash folder only after a clean finish; when two processes run one deck at once, the later one keeps the first result and removes its own folder. A folder left by a killed or failed run is removed by the next run of that deck, and a locked one is never touched. A failed run stops the stage with a message that names the deck and its log. A missing `ngspice` stops the stage with one line naming it.
 
 ## Results
 
-The figures below are from `tests/run` on 2026-12-20, in a fresh clone with an empty HOME, except the CPU time, which is from `afmatch run requests/first_cells.toml` on the same day.
+The figures below are from `tests/run` on 2026-12-20, except the CPU time, which is from the run that its row names on the same day.
 
 | figure | value | run |
 |---|---|---|
 | median error against the kit's tables, R at tt 0.70 V, 784 entries | 3.49% (bound 25%, our goal 3%) | `signoff run signoff/kitcells.toml`, `reference` |
 | furthest cell | NOR2xp33_ASAP7_75t_R, 3.68% | the same run |
 | delay and slew against ngspice, on and between grid points | 36 of 36 items within 5% or 2 ps | the same run, `arcs` |
-| CPU time of the kit-cell job | 40 CPU-s for 392 grid points, 8 s on 8 cores | `afmatch run requests/first_cells.toml` from an empty `build/` |
+| CPU time of the kit-cell job | 103 CPU-s for 1,064 points (392 on the grid, 672 interval middles for refinement, none added) | the kit-cell stage of `afmatch characterise requests/first_cells.toml` from an empty `build/`, one worker |
 | NAND2xp5 median error against the kit's tables, tt 0.70 V and ss 0.63 V, 392 entries each | 3.35% and 4.50% (bound 25%, goal 10%) | `signoff run signoff/chain.toml`, `reference` |
 | NAND2xp5 delay and slew against ngspice at tt 0.70 V, tt 0.50 V and ss 0.63 V | 54 of 54 items within 5% or 2 ps | the same run, `arcs` |
 
+The macro's figures come from `tests/run` on the same day, the run counts from `AFMATCH_WORKERS=1 python3 -m afmatch.run_counts` (`reports/macro_run_counts.md`).
+
+| figure | value | run |
+|---|---|---|
+| macro delay and slew against ngspice through its own subcircuit, tt 0.70 V, tt 0.50 V and ss 0.63 V, on and between grid points | 48 of 48 items within 5% or 2 ps, the furthest 1.57 ps (1.7%, `join_b` rise between points at tt 0.50 V) | `signoff run signoff/macro.toml`, `arcs` |
+| chain-one-short fault | caught by `signoff` logic and by `afmatch time` | the same run, `faults` |
+| segment sum against whole transients, 49 grid points and both edges at tt 0.70 V | 0.013 ps in delay, 0.006 ps in transition | `python3 -m afmatch.run_counts` |
+| CPU of the `req_in` table, segments against whole transients | 28.7 s against 584.7 s (1/20, goal 1/10) | the same run |
+
 The path checks of `afmatch run requests/ci.toml` on the same day, for the macro `afm_n20_xp5_a_nand2xp5_r` with a 25 ps input transition and a 3 fF load (`reports/ci_timing.md` names each run):
 
-| point | kit's tables against `write_path_spice` deck, rise / fall | our libraries against the macro subcircuit, rise / fall |
-|---|---|---|
-| tt 0.70 V | +3.62% / +4.04% | +8.90% / +9.91% |
-| tt 0.50 V | not run, not a kit corner | +6.82% / +8.17% |
-| ss 0.63 V | +1.36% / +1.92% | +8.81% / +9.38% |
+| point | kit's tables against `write_path_spice` deck, rise / fall | our kit-cell libraries against the macro subcircuit, rise / fall | our macro library against the same run, rise / fall |
+|---|---|---|---|
+| tt 0.70 V | +3.62% / +4.04% | +8.90% / +9.91% | −0.06% / +0.90% |
+| tt 0.50 V | not run, not a kit corner | +6.82% / +8.17% | +0.01% / +1.21% |
+| ss 0.63 V | +1.36% / +1.92% | +8.81% / +9.38% | −0.03% / +0.50% |
 
-Both bounds are 10%, and our goal for the shipped-table check is 5%. Our own libraries are pessimistic on the chain by 7% to 10%, close to the bound. `python3 tests/cases/review/stage_probe.py` (run on 2026-12-20) takes stage 5 of a NAND2xp5 chain at tt 0.70 V, input rising with the chain's own 13.17 ps slew, and finds 9.29 ps in the chain, 9.85 ps with stage 6 replaced by our library's pin capacitance (0.471 fF), 9.70 ps with the input replaced by the driver waveform at the same slew, and 10.27 ps with both, where our `cell_fall` table gives 10.17 ps. So the lumped load that a pin capacitance stands for adds about 0.56 ps a stage and the driver waveform's shape about 0.41 ps, together about 10%. Our tables agree with the setup that Liberty defines, which `signoff` re-simulates. The segmented macro characterisation will measure the chain's own edges.
+Every bound is 10%, and our goal for the shipped-table check is 5%. Our kit-cell libraries are pessimistic on the chain by 7% to 10%, close to the bound, while the macro library, whose segments are the chain's own edges, is within 1.3%. `python3 tests/cases/review/stage_probe.py` (run on 2026-12-20) takes stage 5 of a NAND2xp5 chain at tt 0.70 V, input rising with the chain's own 13.17 ps slew, and finds 9.29 ps in the chain, 9.85 ps with stage 6 replaced by our library's pin capacitance (0.471 fF), 9.70 ps with the input replaced by the driver waveform at the same slew, and 10.27 ps with both, where our `cell_fall` table gives 10.17 ps. So the lumped load that a pin capacitance stands for adds about 0.56 ps a stage and the driver waveform's shape about 0.41 ps, together about 10%. Our tables agree with the setup that Liberty defines, which `signoff` re-simulates.
 
 The median misses our 3% goal by 0.49 points. The goal is the project's own, and the specification's bound is 25%. Our value lies above the kit's in 778 of the 784 entries that the same run compared (`build/signoff/kitcells/models/reference.tt.csv`), for example NAND2xp5 A to Y fall at 20 ps and 1.44 fF, which is 18.06 ps against the kit's 16.89 ps in that file. ngspice reports that the OSDI model ignores the parameters `version`, `coremod`, `capmod` and `nseg` of the kit's model cards. Whether that explains the gap was not tested.
 
@@ -84,4 +98,4 @@ A cell whose model misses a `signoff` bound is taken out of the request, so that
 | `signoff/` | `signoff` configurations, the locked limits and `pending` |
 | `lib/samples/` | committed libraries that `signoff` compares with a fresh build |
 | `doc/` | the design-review table and the request keys |
-| `tests/` | unit tests, `tests/run`, test inputs in `tests/cases/` |
+| `tests/` | unit tests, `tests/run`, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
