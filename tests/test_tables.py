@@ -4,19 +4,8 @@ import numpy as np
 import pytest
 
 from afmatch import characterise, tables
+from test_interpolation import AXIS_1, AXIS_2, TABLE, by_hand
 
-AXIS_1 = [1.0, 2.0, 4.0]
-AXIS_2 = [1.0, 3.0, 4.0]
-TABLE = np.array([[3.0, 7.0, 20.0],
-                  [5.0, 12.0, 31.0],
-                  [11.0, 17.0, 60.0]])
-
-
-def by_hand(x0, x1, y0, y1, q00, q10, q01, q11, x, y):
-    """q10 sits at (x1, y0) and q01 at (x0, y1)."""
-    u = (x - x0) / (x1 - x0)
-    v = (y - y0) / (y1 - y0)
-    return (1 - u) * (1 - v) * q00 + u * (1 - v) * q10 + (1 - u) * v * q01 + u * v * q11
 
 
 def lookups(axis_1, axis_2, table):
