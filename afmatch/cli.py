@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import characterise, kit, liberty, macro, request, segments, spice, sta, timing, tools
+from . import characterise, kit, liberty, macro, mis, request, segments, spice, sta, timing, tools
 
 BUILD = Path("build")
 
@@ -13,11 +13,7 @@ def characterise_request(path):
     written = []
     for point in job.points:
         cells = [kit.find_cell(base, job.flavour, point.corner) for base in job.cells]
-        header = cells[0].header
-        for cell in cells:
-            for arc in cell.arcs:
-                if arc.template not in header.templates:
-                    raise kit.KitError(f"{cell.name} names template {arc.template}, which {header.path.name} lacks")
+        header = kit.merged_header([cell.path for cell in cells])
         models = characterise.characterise(cells, point, BUILD / "kit", BUILD / "runs")
         target = BUILD / job.name / "lib" / liberty.file_name("kitcells", job.flavour, point)
         liberty.write_library(target, liberty.library_name("kitcells", job.flavour, point), header, point, models)
@@ -63,11 +59,30 @@ def characterise_command(path):
     return 0
 
 
+def mis_request(path):
+    """The skew sweep, side model and playback; a playback miss gives exit 1 after the report is written."""
+    job = request.load(path)
+    point, results = mis.run_request(job, BUILD)
+    report = Path("reports") / f"{job.name}_mis.md"
+    mis.write_report(report, job, point, results, mis.plot(report.with_suffix(".png"), results))
+    print(f"wrote {report}")
+    missed = [item for result in results for item in result.played if not item.passed]
+    for item in missed:
+        print(f"afmatch: mis playback {item.key} at {item.slew:g} ps, {item.load:g} fF, skew {item.skew:g} ps: "
+              f"ngspice {item.measured:.2f} ps against the side model's {item.predicted:.2f} ps is "
+              f"{item.error:+.2f} ps, past the {item.allowed:.2f} ps bound", file=sys.stderr)
+    return 1 if missed else 0
+
+
 def run_request(path):
     characterise_request(path)
-    if request.load(path).line is None:
+    job = request.load(path)
+    if job.line is None:
         return 0
-    return time_request(path)
+    status = time_request(path)
+    if job.mis_gates:
+        status = mis_request(path) or status
+    return status
 
 
 COMMANDS = {
@@ -75,6 +90,7 @@ COMMANDS = {
     "characterise": (characterise_command, "kit cells and the macro of a request at every point"),
     "macro": (macro_request, "the macro's Verilog and transistor netlist"),
     "time": (time_request, "the macro of a request in OpenSTA, against ngspice"),
+    "mis": (mis_request, "the skew sweep at the join gates, its side model and playback"),
 }
 
 
@@ -88,6 +104,7 @@ def main(argv=None):
     try:
         return COMMANDS[arguments.command][0](arguments.request)
     except (request.RequestError, kit.KitError, spice.SimulationError, characterise.CharacterisationError,
-            tools.ToolError, macro.MacroError, sta.StaError, timing.TimingError, segments.SegmentError) as error:
+            tools.ToolError, macro.MacroError, sta.StaError, timing.TimingError, segments.SegmentError,
+            mis.MisError) as error:
         print(f"afmatch: {error}", file=sys.stderr)
         return 1

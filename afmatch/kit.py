@@ -1,3 +1,4 @@
+import copy
 import dataclasses
 import functools
 import gzip
@@ -226,6 +227,101 @@ def header(real_path):
     return parse_header(_header_text(_text(path), path), path)
 
 
+# MERGED HEADER
+
+MERGED_GROUPS = ("lu_table_template", "normalized_driver_waveform")
+
+
+def _header_groups(text, kind):
+    """(name, text) of each group of one kind in a header, a driver waveform named by its driver_waveform_name
+    and the default one by an empty name. The text runs from the start of the group's line to its brace."""
+    found = []
+    for match in re.finditer(rf"^[ \t]*{kind}\s*\(([^)]*)\)\s*\{{", text, re.M):
+        body = text[match.start():_group_end(text, match.start())]
+        if kind == "normalized_driver_waveform":
+            named = re.search(r"\bdriver_waveform_name\s*:\s*\"?([^\";]*)\"?\s*;", body)
+            name = named[1].strip() if named else ""
+        else:
+            name = match[1].strip().strip('"')
+        found.append((name, body))
+    return found
+
+
+def _group_content(body):
+    """A group's arguments and attributes, number lists as floats, so that layout does not count."""
+    group = parse_liberty("library (cut) {\n" + body + "\n}\n").groups[0]
+    content = []
+    for attribute in group.attributes:
+        value = attribute.value
+        if isinstance(value, list):
+            words = [word.strip() for item in value for word in str(item).strip('"').split(",")]
+            try:
+                value = tuple(float(word) for word in words)
+            except ValueError:
+                value = tuple(words)
+        else:
+            value = str(value).strip('"')
+        content.append((attribute.name, value))
+    return tuple(str(arg).strip('"') for arg in group.args), tuple(sorted(content))
+
+
+def _max_transition(text):
+    found = re.search(r"\bdefault_max_transition\s*:\s*([^;]+);", text)
+    return _number(found[1]) if found else None
+
+
+def merge_headers(parts):
+    """One header from the headers of several kit files, given as (path, header text) in order. It is the first
+    file's, with every lu_table_template and normalized_driver_waveform group of the others that it lacks, and
+    the smallest default_max_transition. Two groups of one name must be equal."""
+    first_path, first_text = parts[0]
+    text = first_text
+    seen = {kind: {name: (first_path, _group_content(body)) for name, body in _header_groups(first_text, kind)}
+            for kind in MERGED_GROUPS}
+    added = {kind: [] for kind in MERGED_GROUPS}
+
+    # groups of the later files
+    for path, other in parts[1:]:
+        for kind in MERGED_GROUPS:
+            for name, body in _header_groups(other, kind):
+                content = _group_content(body)
+                if name not in seen[kind]:
+                    seen[kind][name] = (path, content)
+                    added[kind].append(body)
+                elif seen[kind][name][1] != content:
+                    raise KitError(f"{kind} {name or '(default)'} differs between {seen[kind][name][0]} and {path}")
+
+    # each kind goes after the last group of its kind in the first header, the later place first
+    places = []
+    for kind in MERGED_GROUPS:
+        if added[kind]:
+            last = list(re.finditer(rf"^[ \t]*{kind}\s*\(", text, re.M))
+            if not last:
+                raise KitError(f"{first_path}: the header has no {kind} to merge beside")
+            places.append((_group_end(text, last[-1].start()), "".join("\n" + body for body in added[kind])))
+    for at, insert in sorted(places, reverse=True):
+        text = text[:at] + insert + text[at:]
+
+    # smallest default_max_transition
+    limits = [limit for limit in (_max_transition(part) for _, part in parts) if limit is not None]
+    if limits:
+        smallest = f"{min(limits):g}"
+        if _max_transition(text) is None:
+            text = text.replace("{\n", "{\n" + f"  default_max_transition : {smallest};\n", 1)
+        else:
+            text = re.sub(r"(\bdefault_max_transition\s*:\s*)[^;]+;", rf"\g<1>{smallest};", text, count=1)
+    return parse_header(text, first_path)
+
+
+def merged_header(paths):
+    """The header for a library whose cells come from the given kit files, the first file's unchanged where
+    there is only one."""
+    files = list(dict.fromkeys(Path(path) for path in paths))
+    if len(files) == 1:
+        return header(files[0])
+    return merge_headers([(path, _header_text(_text(path), path)) for path in files])
+
+
 # CELLS
 
 @dataclasses.dataclass
@@ -294,13 +390,19 @@ def parse_cell(text, name, flavour, corner, path):
                 rise, fall, pg_pins)
 
 
+@functools.lru_cache(maxsize=None)
+def _parsed_cell(name, flavour, corner, path):
+    """One cell of one kit file, parsed once per process, or None where the file does not hold it."""
+    cell_text = _cell_text(_text(path), name)
+    return None if cell_text is None else parse_cell(cell_text, name, flavour, corner, path)
+
+
 def find_cell(base, flavour, corner):
-    """The kit's Liberty view of one cell, from the file that holds it."""
+    """The kit's Liberty view of one cell, from the file that holds it. Each call gets its own copy."""
     name = cell_name(base, flavour)
     for path in liberty_files(flavour, corner):
-        text = _text(path)
-        if (cell_text := _cell_text(text, name)) is not None:
-            cell = parse_cell(cell_text, name, flavour, corner, path)
+        if (cell := _parsed_cell(name, flavour, corner, path)) is not None:
+            cell = copy.deepcopy(cell)
             head = header(path)
             for arc in cell.arcs:
                 if arc.template not in head.templates:

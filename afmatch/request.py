@@ -8,6 +8,7 @@ from . import kit
 KEYS = {"name", "kit", "flavour", "corners", "vdd"}
 CELL_KEYS = {"cells"}
 MACRO_KEYS = {"length", "drive", "chain_pin", "join"}
+MIS_KEYS = {"skew_window_ps", "mis_gates", "mis_reduced"}
 VDD_RANGE = (0.3, 1.0)
 CHAIN_PINS = ("A", "B")
 JOINS = ("NAND2xp5", "NOR2xp33", "AOI22xp5", "OAI21xp5", "MAJIxp5")
@@ -48,6 +49,9 @@ class Request:
     points: tuple
     path: Path
     line: Line = None               # the macro, when the request has one
+    skew_window: tuple = None       # ps, join minus request arrival
+    mis_gates: tuple = ()           # join gates whose skew is swept
+    mis_reduced: tuple = ()         # of those, the ones swept at the first, middle and last slew and load only
 
     def cell_names(self):
         return [kit.cell_name(cell, self.flavour) for cell in self.cells]
@@ -76,7 +80,7 @@ def read(path):
 def parse(data, path):
     """The checked request of a TOML table read from path, which the messages name."""
     path = Path(path)
-    for key in sorted(set(data) - KEYS - CELL_KEYS - MACRO_KEYS):
+    for key in sorted(set(data) - KEYS - CELL_KEYS - MACRO_KEYS - MIS_KEYS):
         _fail(path, key, "unknown key")
     for key in sorted(KEYS - set(data)):
         _fail(path, key, "missing")
@@ -127,7 +131,26 @@ def parse(data, path):
                 _fail(path, f"vdd.{corner}", f"{value!r} V lies outside {VDD_RANGE[0]} to {VDD_RANGE[1]} V")
             points.append(Point(corner, round(float(value), 4), kit.CORNERS[corner].temp))
 
-    return Request(name, flavour, tuple(dict.fromkeys(cells)), tuple(points), path, line)
+    window, gates, reduced = _mis(path, data, line)
+    return Request(name, flavour, tuple(dict.fromkeys(cells)), tuple(points), path, line, window, gates, reduced)
+
+
+def _mis(path, data, line):
+    if not MIS_KEYS & set(data):
+        return None, (), ()
+    if line is None:
+        _fail(path, "mis_gates", "a skew sweep needs the macro keys, whose chain drives the request input")
+    window = data.get("skew_window_ps")
+    if not isinstance(window, list) or len(window) != 2 or any(isinstance(value, bool) or not isinstance(
+            value, (int, float)) for value in window) or not window[0] < 0 < window[1]:
+        _fail(path, "skew_window_ps", f"{window!r} must be two numbers, the first below zero and the second above")
+    gates = data.get("mis_gates", [])
+    if not isinstance(gates, list) or not gates or any(gate not in JOINS for gate in gates):
+        _fail(path, "mis_gates", f"{gates!r} must list join gates from {', '.join(JOINS)}")
+    reduced = data.get("mis_reduced", [])
+    if not isinstance(reduced, list) or any(gate not in gates for gate in reduced):
+        _fail(path, "mis_reduced", f"{reduced!r} must list gates of mis_gates")
+    return (float(window[0]), float(window[1])), tuple(gates), tuple(reduced)
 
 
 def _line(path, data, flavour):

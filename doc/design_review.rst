@@ -87,7 +87,9 @@ First review
      - With delay from the later input, a mirrored skew axis moves NAND2xp5 by at most 1.99 ps, under the 2 ps floor.
      - The side model stores the output time from the request input, and playback uses asymmetric skews at least
        10 ps from zero.
-     - Not built (``afmatch:build:mis``). C1 below changes where these times may be used.
+     - Built in ``afmatch/mis.py``. ``tests/faults/skew_sign_mirror.patch`` mirrors the side model's skew axis, and
+       its ``[[fault]]`` entry in ``signoff/macro.toml`` expects ``afmatch mis requests/ci.toml`` to report playback
+       misses. C1 below changes where these times may be used.
    * - R10
      - high
      - A straight ramp puts the NAND2xp5 rise arc at 320 ps and 11.52 fF 7.9% away from the PreDriver edge.
@@ -141,12 +143,17 @@ Review of the revised plan
      - medium
      - A skew grid of fixed count misses the NAND2xp5 both-falling knee.
      - Fine skew steps near the deciding-input change, and points added where interpolation misses.
-     - Not built (``afmatch:build:mis``).
+     - Built in ``mis.skew_axis`` and ``mis.refine_skews``: 2.5 ps steps within 20 ps of zero skew, 10 ps beyond, and
+       the middles of the 10 ps intervals inside the window kept, up to six a sweep, where linear interpolation
+       misses by more than half the bound. ``tests/test_mis.py`` checks a miss just past and just inside half the
+       bound and the count limit.
    * - R16
      - medium
      - Four join gates on a 3 x 3 grid cannot be played back off the grid.
      - In CI those gates are played back on their swept slews and loads only.
-     - Not built (``afmatch:build:mis``).
+     - Built: ``requests/ci.toml`` lists them under ``mis_reduced``, and ``mis.places_for`` plays them back at
+       their middle and last swept slew and load, at unseen skews. ``requests/mis_full.toml`` sweeps all five gates on
+       the full grid and plays them back off it; it has not been run (``afmatch:build:mis/full_request``).
    * - R17
      - medium
      - The back-segment edge rule of R11 was inverted. At length 20 the back segment needs the front segment's
@@ -159,7 +166,8 @@ Review of the revised plan
      - medium
      - A mirrored skew axis moves a prediction by the gap between +s and -s, which can be under the bound.
      - Playback skews are chosen where that gap is more than twice the bound.
-     - Not built (``afmatch:build:fault/skew_sign``).
+     - Built in ``mis.choose_skews``. ``reports/ci_mis.md`` gives the gap of every playback point, the smallest
+       8.85 ps against a 2.08 ps bound (OAI21xp5 A1 and A2 both rising, +11.25 ps).
 
 Second review
 -------------
@@ -182,7 +190,9 @@ Second review
      - The skew sweep has no load or slew axis, while the late and early tables have both, and the MIS effect grows
        with load.
      - Sweep skew at every load and join-pin slew of the written tables, and play back at unseen loads and slews.
-     - Not built (``afmatch:build:mis/load_and_slew``). A probe run is given below.
+     - Built in ``afmatch/mis.py``. ``afmatch mis requests/ci.toml`` sweeps NAND2xp5 on the full 7 x 7 grid of the
+       macro and plays it back off the grid in slew and load, inside the grid and in its last interval
+       (``reports/ci_mis.md``). A probe run is given below.
    * - C3
      - The shipped-table path check uses the 25% plain-netlist bound, though the ``.sp`` netlist carries extracted
        resistance and capacitance.

@@ -54,6 +54,15 @@ Keys read today
    * - ``join``
      - join gate, by kit name without the suffix
      - it is not one of NAND2xp5, NOR2xp33, AOI22xp5, OAI21xp5 and MAJIxp5, or the flavour lacks it
+   * - ``skew_window_ps``
+     - stated skew window at the join, join minus request arrival
+     - it is not two numbers with the first below zero and the second above, or the request has no macro
+   * - ``mis_gates``
+     - join gates whose skew is swept
+     - it is empty or names a gate that is not a join gate
+   * - ``mis_reduced``
+     - of those, the gates swept at the first, middle and last slew and load only
+     - it names a gate that ``mis_gates`` lacks
 
 The temperature of each corner is the kit's: 25 C at tt, 100 C at ss and 0 C at ff. An unknown or missing key and a
 file that is not valid TOML are refused too.
@@ -72,6 +81,9 @@ chain cell and the join gate join the request's kit cells, so they are character
    chain_pin = "A"
    join = "NAND2xp5"
    corners = ["tt", "ss"]
+   skew_window_ps = [-40, 40]
+   mis_gates = ["NAND2xp5", "NOR2xp33", "AOI22xp5", "OAI21xp5", "MAJIxp5"]
+   mis_reduced = ["NOR2xp33", "AOI22xp5", "OAI21xp5", "MAJIxp5"]
 
    [vdd]
    tt = [0.70, 0.50]
@@ -80,7 +92,7 @@ chain cell and the join gate join the request's kit cells, so they are character
 Keys still to come
 ------------------
 
-The studies add ``skew_window_ps``, ``join_slew_limit_ps``, ``spread`` and ``seed``. The macro name already
+The studies add ``join_slew_limit_ps``, ``spread`` and ``seed``. The macro name already
 carries the chain pin, so that two lines that differ only in ``chain_pin`` never share a Verilog module, subcircuit or
 Liberty cell name. One rule for the new keys is fixed now.
 

@@ -29,10 +29,10 @@ def test_first_cells():
     job = request.load(FIRST_CELLS)
     assert job.name == "first_cells"
     assert job.flavour == "R"
-    assert job.cells == ("NAND2xp5", "NOR2xp33")
+    assert job.cells == ("NAND2xp5", "NOR2xp33", "AOI22xp5", "OAI21xp5", "MAJIxp5")
     assert job.points == (request.Point("tt", 0.70, 25.0),)
     assert job.points[0].label == "tt_0p70"
-    assert job.cell_names() == ["NAND2xp5_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R"]
+    assert job.cell_names() == [f"{cell}_ASAP7_75t_R" for cell in job.cells]
 
 
 def test_ci_macro():
@@ -150,3 +150,31 @@ def test_parse_names_the_path_it_is_given(tmp_path):
         request.parse(data, named)
     assert str(refusal.value).startswith(f"{named}: flavour: ")
     assert not named.exists()
+
+
+
+
+@pytest.mark.parametrize("key, line, named", [
+    ("skew_window_ps", "skew_window_ps = [10, 40]", "[10, 40]"),
+    ("skew_window_ps", "skew_window_ps = [-40]", "[-40]"),
+    ("mis_gates", 'mis_gates = ["XOR2xp5"]', "XOR2xp5"),
+    ("mis_gates", "mis_gates = []", "[]"),
+    ("mis_reduced", 'mis_reduced = ["NOR2xp33"]', "NOR2xp33"),
+], ids=["window-sign", "window-short", "gate", "no-gates", "reduced"])
+def test_mis_keys_refused(tmp_path, key, line, named):
+    keys = {"skew_window_ps": "skew_window_ps = [-40, 40]", "mis_gates": 'mis_gates = ["NAND2xp5"]',
+            "mis_reduced": "mis_reduced = []"}
+    keys[key] = line
+    path = write_request(tmp_path, "corners", "\n".join(keys.values()) + "\n" + MACRO)
+    assert_refused(path, key, named)
+
+
+def test_mis_needs_a_macro(tmp_path):
+    path = write_request(tmp_path, "corners", 'skew_window_ps = [-40, 40]\nmis_gates = ["NAND2xp5"]\ncorners')
+    assert_refused(path, "mis_gates", "needs the macro keys")
+
+
+def test_mis_keys_read():
+    job = request.load(CI)
+    assert job.skew_window == (-40.0, 40.0)
+    assert job.mis_gates[0] == "NAND2xp5" and "NAND2xp5" not in job.mis_reduced

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from afmatch import kit, liberty, macro, request, segments, spice, tables
+from afmatch import characterise, kit, liberty, macro, request, segments, spice, tables
 
 TT = request.Point("tt", 0.70, 25.0)
 # Grid points by index, and an off-grid point in the last interval of both axes
@@ -76,10 +76,14 @@ def test_segment_sum_matches_whole_transients(compared, length, edge):
 @pytest.mark.parametrize("length", [19, 20])
 def test_swapped_edge_rule_fails(compared, build, monkeypatch, length):
     """With the parity rule inverted (finding R17), the back segment gets a stage-4 edge that runs the other way
-    from stage length - 1, and its measurement fails instead of giving a table."""
+    from stage length - 1, and its measurement fails instead of giving a table. The output of such a run never
+    settles, so each of its points would last the full LIMIT_NS of 50 ns. Here the limit is 2 ns, and the right
+    rule is first run at the same limit, so the failure comes from the swapped edge and not from the shorter limit."""
     model, _, _, _ = compared[length]
     _, netlist = built(build, length)
     _, slews, loads = segments.grid(model, TT)
+    monkeypatch.setattr(characterise, "LIMIT_NS", 2.0)
+    segments.run_segments(model, netlist, TT, build, slews, loads, len(slews) // 2)
     right = segments.back_source_edge
     monkeypatch.setattr(segments, "back_source_edge", lambda line, edge: segments.other(right(line, edge)))
     with pytest.raises(spice.SimulationError, match=r"/back/(rise|fall)/.*out of interval"):

@@ -1,4 +1,4 @@
-// Yosys gate-to-cell map onto the two kit cells that the first_cells library holds.
+// Yosys gate-to-cell map onto NAND2xp5 and NOR2xp33 of the first_cells library.
 module \$_NAND_ (input A, input B, output Y);
   NAND2xp5_ASAP7_75t_R _TECHMAP_REPLACE_ (.A(A), .B(B), .Y(Y));
 endmodule

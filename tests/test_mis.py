@@ -1,0 +1,421 @@
+import csv
+import functools
+import json
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from afmatch import kit, macro, mis, request
+
+CASES = Path(__file__).resolve().parent / "cases"
+REQUEST = Path(__file__).resolve().parent.parent / "requests" / "ci.toml"
+SKEW = 12.5
+JOIN_SLEW = 20.0
+LOAD = 1.44
+
+
+@functools.lru_cache(maxsize=None)
+def cell(base):
+    return kit.find_cell(base, "R", "tt")
+
+
+def edge_pair(gate, req_pin, join_pin, sides, req_edge, join_edge):
+    found = [pair for pair in mis.edge_pairs(cell(gate)) if (pair.req_pin, pair.join_pin, dict(pair.sides),
+                                                             pair.req_edge, pair.join_edge)
+             == (req_pin, join_pin, sides, req_edge, join_edge)]
+    assert len(found) == 1, found
+    return found[0]
+
+
+def nand2(req_edge, join_edge):
+    return edge_pair("NAND2xp5", "A", "B", {}, req_edge, join_edge)
+
+
+def sample(skew, from_request, measured=None):
+    return mis.Sample(skew, skew if measured is None else measured, from_request, 0.0, 10.0)
+
+
+# PLAYBACK CHECK
+
+def played(predicted, measured, deciding_delay):
+    return mis.Played("NAND2xp5/AB/none/rise-rise", JOIN_SLEW, LOAD, SKEW, predicted, measured, deciding_delay, 12.0)
+
+
+@pytest.mark.parametrize("deciding_delay, allowed", [(100.0, 5.0), (10.0, 2.0)])
+@pytest.mark.parametrize("offset, passed", [(0.01, False), (-0.01, True)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_playback_bound_edges(deciding_delay, allowed, offset, passed, sign):
+    item = played(130.0, 130.0 + sign * (allowed + offset), deciding_delay)
+    assert item.allowed == pytest.approx(allowed)
+    assert item.passed is passed
+
+
+def test_bound_takes_the_larger_of_share_and_floor():
+    assert mis.bound(100.0) == pytest.approx(5.0)
+    assert mis.bound(-100.0) == pytest.approx(5.0)
+    assert mis.bound(10.0) == pytest.approx(2.0)
+    assert mis.bound(40.0) == pytest.approx(2.0)
+
+
+def test_worst_is_the_largest_share_of_its_bound():
+    # the larger error in ps is the smaller share of its bound
+    large = played(130.0, 134.0, 100.0)
+    share = played(25.0, 23.1, 10.0)
+    assert mis.worst([large, share]) is share
+    assert mis.worst([share, large]) is share
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(mis.MisError, match="no playback point"):
+        mis.worst([])
+
+
+# SIDE MODEL FILE
+
+def written_model(path):
+    switching, glitch = nand2("rise", "rise"), nand2("rise", "fall")
+    sweeps = {}
+    for slew in (10.0, 40.0):
+        for load in (0.72, 2.88):
+            sweeps[switching.key, slew, load] = [
+                mis.Sample(skew, skew + 0.125, 15.25 + skew / 4 + load, 17.5 + load, 22.375 + slew / 8)
+                for skew in (-10.0, 0.0, 2.5, 10.0)]
+    sweeps[glitch.key, 10.0, 0.72] = [mis.Sample(skew, skew - 0.25, 0.4125, 18.5, float("nan"))
+                                      for skew in (-10.0, 0.0)]
+    model = mis.SideModel(sweeps)
+    mis.write_model(path, model, mis.edge_pairs(cell("NAND2xp5")))
+    return model
+
+
+def test_side_model_round_trip(tmp_path):
+    path = tmp_path / "side_model.csv"
+    model = written_model(path)
+    read = mis.read_model(path)
+    assert read.sweeps.keys() == model.sweeps.keys()
+    for key, sweeps in model.sweeps.items():
+        assert read.sweeps[key].keys() == sweeps.keys()
+        for place, samples in sweeps.items():
+            assert len(read.sweeps[key][place]) == len(samples)
+            for got, wanted in zip(read.sweeps[key][place], samples):
+                for field in ("skew", "measured", "from_request", "from_join", "slew"):
+                    value, expected = getattr(got, field), getattr(wanted, field)
+                    assert value == pytest.approx(expected, nan_ok=True), (key, place, field)
+
+
+@pytest.mark.parametrize("damage", ["missing", "header", "short", "word", "infinite", "output slew", "glitch"])
+def test_damaged_side_model_fails(tmp_path, damage):
+    path = tmp_path / "side_model.csv"
+    written_model(path)
+    rows = list(csv.reader(path.read_text().splitlines()))
+    # the glitch pair sorts first, so the last line is a switching one
+    assert rows[1][5] == "" and rows[-1][5] != ""
+    if damage == "missing":
+        path.unlink()
+    else:
+        if damage == "header":
+            rows[0][5] = "from_req_ps"
+        elif damage == "short":
+            rows[-1] = rows[-1][:-1]
+        elif damage == "word":
+            rows[-1][5] = "fast"
+        elif damage == "infinite":
+            rows[-1][5] = "inf"
+        elif damage == "output slew":
+            rows[-1][7] = "nan"
+        else:
+            rows[1][8] = "-inf"
+        path.write_text("".join(",".join(row) + "\n" for row in rows))
+    with pytest.raises(mis.MisError, match=re.escape(str(path))):
+        mis.read_model(path)
+
+
+# SIDE MODEL INTERPOLATION
+
+SLEWS = [10.0, 20.0, 40.0]
+LOADS = [1.0, 2.0, 4.0]
+SKEWS = [-20.0, -10.0, 0.0, 10.0, 20.0]
+REFINED = (20.0, 2.0)           # this sweep carries one more skew than the others
+
+
+def made_up(skew, slew, load):
+    return 3 * skew + 0.1 * skew ** 2 + 0.5 * slew * load + 0.02 * slew ** 2 + 7 * load + 0.3 * load ** 2
+
+
+def sweep_skews(slew, load):
+    return sorted(SKEWS + [5.0]) if (slew, load) == REFINED else SKEWS
+
+
+def made_up_model(drop=None):
+    sweeps = {}
+    for slew in SLEWS:
+        for load in LOADS:
+            if (slew, load) != drop:
+                sweeps["made/up", slew, load] = [sample(skew, made_up(skew, slew, load))
+                                                  for skew in sweep_skews(slew, load)]
+    return mis.SideModel(sweeps)
+
+
+def hand_value(skew, slew, load):
+    def along(x, y):
+        skews = sweep_skews(x, y)
+        low, high = next((a, b) for a, b in zip(skews, skews[1:]) if a <= skew <= b)
+        share = (skew - low) / (high - low)
+        return (1 - share) * made_up(low, x, y) + share * made_up(high, x, y)
+
+    x0, x1 = next((a, b) for a, b in zip(SLEWS, SLEWS[1:]) if a <= slew <= b)
+    y0, y1 = next((a, b) for a, b in zip(LOADS, LOADS[1:]) if a <= load <= b)
+    u, v = (slew - x0) / (x1 - x0), (load - y0) / (y1 - y0)
+    return ((1 - u) * (1 - v) * along(x0, y0) + u * (1 - v) * along(x1, y0)
+            + (1 - u) * v * along(x0, y1) + u * v * along(x1, y1))
+
+
+@pytest.mark.parametrize("skew, slew, load", [
+    (2.5, 15.0, 1.5),           # inside every axis, through the refined sweep's own 0 to 5 ps interval
+    (17.5, 15.0, 1.5),          # last skew interval
+    (2.5, 30.0, 1.5),           # last slew interval
+    (2.5, 15.0, 3.0),           # last load interval
+    (-12.5, 30.0, 3.0),
+    (17.5, 30.0, 3.0),          # last interval of all three
+])
+def test_side_model_prediction_matches_hand_interpolation(skew, slew, load):
+    model = made_up_model()
+    predicted = model.predict("made/up", skew, slew, load)
+    assert predicted == pytest.approx(hand_value(skew, slew, load), abs=1e-9)
+    # the quadratic terms keep interpolation away from the formula, so a wrong interval shows
+    assert abs(predicted - made_up(skew, slew, load)) > 0.1
+
+
+def test_side_model_at_a_swept_point_is_the_sample():
+    assert made_up_model().predict("made/up", -10.0, 40.0, 2.0) == pytest.approx(made_up(-10.0, 40.0, 2.0))
+
+
+@pytest.mark.parametrize("skew", [20.5, -21.0])
+def test_skew_outside_the_sweep_fails(skew):
+    with pytest.raises(mis.MisError, match="outside the swept -20 to 20 ps"):
+        made_up_model().predict("made/up", skew, 15.0, 1.5)
+
+
+def test_sweeps_that_do_not_fill_a_grid_fail():
+    with pytest.raises(mis.MisError, match="do not fill a grid"):
+        made_up_model(drop=(40.0, 4.0)).predict("made/up", 2.5, 15.0, 1.5)
+
+
+# DECIDING INPUT
+
+LIKE_NAND = [("NAND2xp5", "A", "B", {}), ("AOI22xp5", "A1", "A2", {"B1": False, "B2": False})]
+LIKE_NOR = [("NOR2xp33", "A", "B", {}), ("OAI21xp5", "A1", "A2", {"B": True})]
+DECIDING = [(*pins, "rise", "later") for pins in LIKE_NAND] + [(*pins, "fall", "earlier") for pins in LIKE_NAND] \
+    + [(*pins, "rise", "earlier") for pins in LIKE_NOR] + [(*pins, "fall", "later") for pins in LIKE_NOR]
+
+
+@pytest.mark.parametrize("gate, req_pin, join_pin, sides, edge, deciding", DECIDING)
+def test_deciding_input(gate, req_pin, join_pin, sides, edge, deciding):
+    pair = edge_pair(gate, req_pin, join_pin, sides, edge, edge)
+    assert pair.switches
+    assert pair.deciding == deciding
+    # join 12.5 ps after the request, then 12.5 ps before it
+    after, before = 112.5, 87.5
+    if deciding == "later":
+        assert (mis.deciding_time(pair, 100.0, after), mis.deciding_time(pair, 100.0, before)) == (after, 100.0)
+    else:
+        assert (mis.deciding_time(pair, 100.0, after), mis.deciding_time(pair, 100.0, before)) == (100.0, before)
+
+
+@pytest.mark.parametrize("gate, req_pin, join_pin, sides", LIKE_NAND + LIKE_NOR)
+@pytest.mark.parametrize("req_edge, join_edge", [("rise", "fall"), ("fall", "rise")])
+def test_opposite_edges_are_a_glitch_pair(gate, req_pin, join_pin, sides, req_edge, join_edge):
+    pair = edge_pair(gate, req_pin, join_pin, sides, req_edge, join_edge)
+    assert not pair.switches
+    with pytest.raises(mis.MisError, match="returns to its start"):
+        pair.deciding
+    with pytest.raises(mis.MisError):
+        mis.deciding_time(pair, 100.0, 110.0)
+
+
+# SKEW REFINEMENT
+
+@pytest.mark.parametrize("interpolated, added", [(11.01, True), (10.99, False)])
+def test_refinement_at_half_the_floor(interpolated, added):
+    # the request decides at -25 ps, 10 ps before the output: the bound is 2 ps
+    sweep = [sample(-30.0, interpolated), sample(-20.0, interpolated)]
+    assert mis.refine_skews(nand2("rise", "rise"), sweep, [sample(-25.0, 10.0)]) == ([-25.0] if added else [])
+
+
+@pytest.mark.parametrize("interpolated, added", [(142.51, True), (142.49, False)])
+def test_refinement_at_half_the_share(interpolated, added):
+    # the join decides at +40 ps, 100 ps before the output: the bound is 5 ps, not 5% of the 140 ps from the request
+    sweep = [sample(30.0, interpolated - 10.0), sample(50.0, interpolated + 10.0)]
+    assert mis.refine_skews(nand2("rise", "rise"), sweep, [sample(40.0, 140.0)]) == ([40.0] if added else [])
+
+
+MISSES = {-75.0: 1.5, -65.0: 3.0, -55.0: -2.2, -45.0: 4.1, -35.0: 1.2, -25.0: -5.0, -15.0: 2.7, -5.0: 0.5}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_refinement_keeps_the_largest_misses_up_to_the_limit(order):
+    sweep = [sample(skew, 10.0) for skew in np.arange(-80.0, 1.0, 10.0)]
+    direct = [sample(skew, 10.0 + miss) for skew, miss in list(MISSES.items())[::order]]
+    assert mis.refine_skews(nand2("rise", "rise"), sweep, direct, limit=3) == [-25.0, -45.0, -65.0]
+    added = mis.refine_skews(nand2("rise", "rise"), sweep, direct)
+    assert len(added) == mis.ADDED_PER_SWEEP
+    assert set(added) == {-75.0, -65.0, -55.0, -45.0, -25.0, -15.0}
+
+
+def test_glitch_pair_adds_nothing():
+    sweep = [sample(skew, 10.0) for skew in np.arange(-80.0, 1.0, 10.0)]
+    direct = [sample(skew, 10.0 + miss) for skew, miss in MISSES.items()]
+    assert mis.refine_skews(nand2("rise", "fall"), sweep, direct) == []
+
+
+def test_skew_axis_of_the_ci_window():
+    axis = mis.skew_axis((-40.0, 40.0))
+    coarse = list(np.arange(30.0, 141.0, 10.0))
+    fine = list(np.arange(-20.0, 20.1, 2.5))
+    assert list(axis) == pytest.approx([-value for value in coarse[::-1]] + fine + coarse)
+    assert (axis[0], axis[-1]) == (-140.0, 140.0)
+
+
+def test_candidates_are_the_middles_of_the_coarse_intervals_in_the_window():
+    assert mis.candidates(mis.skew_axis((-40.0, 40.0)), (-40.0, 40.0)) == pytest.approx([-35.0, -25.0, 25.0, 35.0])
+    assert mis.candidates(mis.skew_axis((-40.0, 40.0)), (-40.0, 24.0)) == pytest.approx([-35.0, -25.0])
+
+
+# ONE CROSSING AGAINST A HAND DECK
+
+@pytest.fixture(scope="module")
+def product_run(tmp_path_factory):
+    """NAND2xp5 both rising at +12.5 ps, 20 ps join slew and 1.44 fF through the product's decks, with the
+    absolute crossing times of its result line."""
+    build = tmp_path_factory.mktemp("mis")
+    job = request.load(REQUEST)
+    point = job.points[0]
+    assert (point.corner, point.vdd) == ("tt", 0.70)
+    model = macro.build(job.line, job.flavour, point.corner)
+    context = mis.setup(model, point, build)
+    pairs = mis.edge_pairs(cell("NAND2xp5"))
+    singles = mis.run_singles(context, pairs, [LOAD])
+    pair = nand2("rise", "rise")
+    found = mis.run_points(context, [pair], singles, {(pair, JOIN_SLEW, LOAD): [SKEW]}, "hand")
+    (swept,) = found[pair.key, JOIN_SLEW, LOAD]
+    name = f"mis/{pair.key}/{JOIN_SLEW:g}ps/{LOAD:g}fF/hand/{point.label}"
+    results = [json.loads(path.read_text()) for path in (build / "runs").glob("*/result.json")]
+    (rows,) = [result["points"] for result in results if result["deck"] == name]
+    single = singles[pair.gate, pair.req_pin, pair.join_pin, pair.sides, pair.req_edge]
+    return swept, rows[0], context.prior["rise"], float(single.delay[0]) * 1e12, build
+
+
+@pytest.fixture(scope="module")
+def hand_run(product_run):
+    """The join edge is the kit's own 20 ps row; the request pin is driven through one NAND2xp5 stage by the
+    sampled stage-4 edge, its first sample at 10 ps, where the product places it when the join edge starts later."""
+    _, (_, _, t_join, _, _, _, _), prior, _, build = product_run
+    folder = build / "hand"
+    netlist = kit.write_simulation_copy(kit.cell_name("NAND2xp5", "R"), "R", folder)
+    header = cell("NAND2xp5").header
+    waveform = header.waveforms[cell("NAND2xp5").waveform_rise]
+    row = list(waveform.slews).index(JOIN_SLEW)
+    times = waveform.times[row] * header.time_unit
+    middle = float(np.interp(0.5, waveform.levels, times))
+    join_start = t_join - middle
+    assert join_start > 10e-12
+    prior_text = "\n+ ".join(["0 0.7"] + [f"{10e-12 + time - prior[0][0]:.9e} {level:.6f}" for time, level in prior])
+    join_text = "\n+ ".join(["0 0"] + [f"{join_start + time:.9e} {0.7 * share:.6f}"
+                                       for time, share in zip(times, waveform.levels)])
+    text = (CASES / "hand_mis_nand2xp5_rise.sp").read_text()
+    (folder / "deck.sp").write_text(text.format(models=kit.model_path("tt"), netlist=netlist, prior=prior_text,
+                                                join=join_text))
+    (folder / ".spiceinit").write_text(f"osdi {kit.osdi_path()}\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    found = dict(re.findall(r"^(treq|tjoin|tout)\s*=\s*(\S+)", log, re.M))
+    assert set(found) == {"treq", "tjoin", "tout"}, log
+    return {key: float(value) for key, value in found.items()}
+
+
+def test_product_places_the_join_at_the_asked_skew(product_run):
+    swept, (index, t_request, t_join, t_out, _, _, _), _, _, _ = product_run
+    assert index == 0
+    assert swept.skew == SKEW
+    assert swept.measured == pytest.approx(SKEW, abs=0.5)
+    assert swept.measured == pytest.approx((t_join - t_request) * 1e12, abs=1e-6)
+    assert swept.from_request == pytest.approx((t_out - t_request) * 1e12, abs=1e-6)
+
+
+def test_hand_deck_matches_the_product_crossing(product_run, hand_run):
+    """At -12.5 ps the request decides and the join edge has nearly finished, so the side model's value there is
+    the request-alone delay to within a few tenths of a picosecond; a mirrored skew or a swapped edge lands there."""
+    swept, (_, t_request, t_join, _, _, _, _), _, alone, _ = product_run
+    assert hand_run["treq"] == pytest.approx(t_request, abs=0.1e-12)
+    assert hand_run["tjoin"] == pytest.approx(t_join, abs=0.05e-12)
+
+    hand = (hand_run["tout"] - hand_run["treq"]) * 1e12
+    mirrored = alone
+    margin = 2 * mis.bound(swept.from_join)
+    assert abs(hand - swept.from_request) <= 1.0
+    assert abs(hand - mirrored) - abs(hand - swept.from_request) > margin
+
+
+# RESULT LINES
+
+DECK = type("Item", (), {"name": "mis/hand"})()
+VDD = 0.70
+NEAR = mis.SETTLED_CHECK * VDD             # 28 mV at 0.70 V
+
+
+def result_row(end, tout=30e-12):
+    """A NAND2xp5 rise-rise line: request at 20 ps, join at 32.5 ps, output falling through 50% at tout."""
+    return [0.0, 20e-12, 32.5e-12, tout, tout + 3e-12, tout - 3e-12, end]
+
+
+@pytest.mark.parametrize("end, settled", [(NEAR - 1e-5, True), (NEAR + 1e-5, False), (-(NEAR + 1e-5), False)])
+def test_switching_run_must_end_near_its_final_rail(end, settled):
+    pair = nand2("rise", "rise")
+    if settled:
+        (found,) = mis.read_samples(DECK, [result_row(end)], [12.5], pair, VDD)
+        assert found.from_request == pytest.approx(10.0)
+        assert found.from_join == pytest.approx(-2.5)
+        assert found.measured == pytest.approx(12.5)
+    else:
+        with pytest.raises(mis.MisError, match="stopped before it settled"):
+            mis.read_samples(DECK, [result_row(end)], [12.5], pair, VDD)
+
+
+@pytest.mark.parametrize("end, settled", [(VDD - NEAR + 1e-5, True), (VDD - NEAR - 1e-5, False), (0.0, False)])
+def test_glitch_run_must_end_back_at_its_start_rail(end, settled):
+    """NAND2xp5 with the request rising and the join falling starts and ends high."""
+    pair = nand2("rise", "fall")
+    row = [0.0, 20e-12, 32.5e-12, 0.52, 6e-12, 0.0, end]
+    if settled:
+        (found,) = mis.read_samples(DECK, [row], [12.5], pair, VDD)
+        assert (found.from_request, found.from_join) == (pytest.approx(0.52), pytest.approx(6.0))
+    else:
+        with pytest.raises(mis.MisError, match="stopped before it settled"):
+            mis.read_samples(DECK, [row], [12.5], pair, VDD)
+
+
+@pytest.mark.parametrize("row", [result_row(0.0)[:6], result_row(0.0)[:6] + [float("nan")],
+                                 result_row(0.0)[:6] + [0.0, 0.0]])
+def test_short_or_garbled_result_line_fails(row):
+    with pytest.raises(mis.MisError, match="values, not 7 numbers"):
+        mis.read_samples(DECK, [row], [12.5], nand2("rise", "rise"), VDD)
+
+
+# DECKS
+
+def test_deck_groups_split_past_the_limit():
+    pair = nand2("rise", "rise")
+    wanted = {(pair, 5.0, 0.72): [0.0] * 30, (pair, 5.0, 1.44): [0.0] * 30, (pair, 5.0, 2.88): [0.0] * 1,
+              (pair, 10.0, 0.72): [0.0] * 61, (pair, 10.0, 1.44): [], (pair, 10.0, 2.88): [0.0] * 2}
+    groups = mis.deck_groups(wanted, limit=60)
+    assert [[(load, len(skews)) for load, skews in part] for part in groups[pair, 5.0]] == \
+        [[(0.72, 30), (1.44, 30)], [(2.88, 1)]]
+    # a sweep longer than the limit stays whole, and a load with no skews gives no run
+    assert [[(load, len(skews)) for load, skews in part] for part in groups[pair, 10.0]] == \
+        [[(0.72, 61)], [(2.88, 2)]]

@@ -9,14 +9,15 @@ The first command installs the package and runs the main job: the macro `afm_n20
 
 afmatch characterises the matched delay line of a bundled-data stage (a chain of NAND2 cells at fan-out one) and the gate that joins its request with another signal, as one hard macro on ASAP7. Every number in the written Liberty comes from our own ngspice runs on the kit's device models and its `.sp` cell netlists. No table is copied from a shipped library.
 
-A request names kit cells, a macro, or both, with the flavour and the corners and their supply voltages (`doc/request.rst`). afmatch characterises the kit cells, and those of the macro, and writes one library per corner and voltage to `build/NAME/lib/kitcells_{flavour}_{corner}_{vdd}.lib`. For a macro it writes the gate-level Verilog and the transistor subcircuit (`build/NAME/verilog/`, `build/NAME/netlist/`), characterises the macro as one cell into `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}.lib`, and times the path from `req_in` to `req_out` in OpenSTA against ngspice. The four studies and the macro's late and early views are not built yet, and each stands as a row in `signoff/pending`.
+A request names kit cells, a macro, or both, with the flavour and the corners and their supply voltages (`doc/request.rst`). afmatch characterises the kit cells, and those of the macro, and writes one library per corner and voltage to `build/NAME/lib/kitcells_{flavour}_{corner}_{vdd}.lib`. For a macro it writes the gate-level Verilog and the transistor subcircuit (`build/NAME/verilog/`, `build/NAME/netlist/`), characterises the macro as one cell into `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}.lib`, and times the path from `req_in` to `req_out` in OpenSTA against ngspice. With `mis_gates` it sweeps the skew at those join gates and plays the side model back (`afmatch mis`). The macro's late and early views and the other three studies (delay against VDD, sigma, SRBDHF) are not built yet, and each stands as a row in `signoff/pending`.
 
 | command | does |
 |---|---|
 | `afmatch characterise REQUEST` | kit-cell and macro libraries at every corner and voltage |
 | `afmatch macro REQUEST` | the macro's Verilog and netlist only |
 | `afmatch time REQUEST` | the macro's Verilog and netlist, and the path checks; exit 1 on a miss |
-| `afmatch run REQUEST` | `characterise`, then `time` |
+| `afmatch mis REQUEST` | the skew sweep at the join gates, its side model and playback; exit 1 on a miss |
+| `afmatch run REQUEST` | `characterise`, then `time`, then `mis` where the request names `mis_gates` |
 
 ## Tools
 
@@ -43,6 +44,8 @@ A request names kit cells, a macro, or both, with the flavour and the corners an
 - The macro's grid is the template that the chain cell's tables name, with the template's own indices (delay_template_7x7_x1 for NAND2xp5, 5 to 320 ps and 0.72 to 46.08 fF). A `req_in` table entry is the sum of three parts (`afmatch/segments.py`). The front segment is stages 1 to 4 driven by the driver waveform at each slew and loaded by stages 5 and 6. The middle, from stage 4 to stage length − 1, comes from one whole transient. The back segment is the last chain stage and the join gate at each load, driven by the stage-4 edge that the front segment gave, sampled at 50 levels. Stage length − 1 has the direction of stage 4 when length − 1 − 4 is even, so an even length takes the front segment of the other `req_in` edge. The transition is the back segment's. Chains under eight stages are characterised by whole transients.
 - Front and back segments are swept over the grid and the middle of every interval, and the table gains a point where interpolation misses by more than half the arc bound, as for kit cells. The join pins' arcs are the join gate's, with the chain's last stage held at the level that lets the pin switch, on the same grid and refinement.
 - The macro library has the kit header of the chain cell's file, with the point's voltage, one cell with pins `req_in`, the join gate's side pins (`join_b`) and `req_out`, the function and senses from the request, the area of its kit cells and the driver waveform named on its inputs. `signoff/macro.toml` simulates it through the macro's own subcircuit (`build/NAME/netlist/MACRO.sp`, which holds the kit cells it uses).
+- The skew sweep at the join (`afmatch mis`, `afmatch/mis.py`) takes each gate of `mis_gates` with the pairs and side inputs of `mis.PAIRS`. The request pin is driven by a chain stage whose input is the front segment's stage-4 edge, the join pin by the driver waveform at each slew of the macro's grid, and the output carries each load of it. Skew is the join pin's 50% crossing minus the request pin's, over the request's `skew_window_ps` and 2.5 times past it on each side, in 2.5 ps steps within 20 ps of zero and 10 ps beyond. Gates in `mis_reduced` are swept at the first, middle and last slew and load only. For the four edge pairs, a switching output gives its time from each input and its slew, and a glitch its peak and width, the glitch swept over the stated window only. Inside the window the middle of every 10 ps interval is run too, and up to six of them per sweep are kept where linear interpolation misses by more than half the bound. A switching run stops, as the kit-cell runs do, once both inputs have crossed 50%, the join edge has ended and the output is within 2% of VDD of its new rail; a glitch run stops once its output is back within 2% of VDD of its start, looked for from 1.5 request-alone settling times after that. A run whose output does not end within 2% of VDD of the rail it should end at fails the sweep.
+- The side model is that sweep as CSV (`build/NAME/mis/side_model_GATE_POINT.csv`), linear in skew along each sweep and bilinear in slew and load. Playback runs the same circuit at skews, slews and loads that the sweep did not use, at least 10 ps from zero and where the predictions at +s and −s differ by more than twice the bound, and holds the output time from the request input to 5% of the delay from the deciding input or 2 ps. The deciding input is the later one where both inputs must switch and the earlier one where either alone switches the output.
 - OpenSTA runs `sta/time_macro.tcl` with a 25 ps input transition and a 3 fF load. `report_checks` gives the path delay for each `req_in` edge and `report_dcalc` each stage's table lookup.
 - The shipped-table check runs only at the kit's corners. `write_path_spice` writes the path deck from a copy of the kit netlist with the `PM_` subcircuits flattened into each cell. We add `.temp`, the output load, a transient of three STA path delays and the measurements, and run it in ngspice. The bound is 10%, the extracted-netlist bound. At any other corner or voltage the report says why the check was not run.
 - The own-library check times the same Verilog with our kit-cell library of that corner and voltage, and the macro-library check times a top module that holds the macro as one cell with our macro library. Both compare with one direct ngspice run of the macro's subcircuit. The input is the driver waveform, rising and then falling after three STA path delays. Each output edge must come between its own input edge and the next, and the bound is 10%. Before any ngspice run, the edge that OpenSTA finds at `req_out` must be the one that the request's length gives.
@@ -50,14 +53,14 @@ A request names kit cells, a macro, or both, with the flavour and the corners an
 
 ## Results
 
-The figures below are from `tests/run` on 2026-12-20, except the CPU time, which is from the run that its row names on the same day.
+The figures below are from `tests/run` in a fresh clone under `.ci/run` on 2026-12-21, except the CPU time, which is from the run that its row names on the same day.
 
 | figure | value | run |
 |---|---|---|
-| median error against the kit's tables, R at tt 0.70 V, 784 entries | 3.49% (bound 25%, our goal 3%) | `signoff run signoff/kitcells.toml`, `reference` |
+| median error against the kit's tables of the five join gates, R at tt 0.70 V, 6,860 entries | 3.43% (bound 25%, our goal 3%) | `signoff run signoff/kitcells.toml`, `reference` |
 | furthest cell | NOR2xp33_ASAP7_75t_R, 3.68% | the same run |
-| delay and slew against ngspice, on and between grid points | 36 of 36 items within 5% or 2 ps | the same run, `arcs` |
-| CPU time of the kit-cell job | 103 CPU-s for 1,064 points (392 on the grid, 672 interval middles for refinement, none added) | the kit-cell stage of `afmatch characterise requests/first_cells.toml` from an empty `build/`, one worker |
+| delay and slew against ngspice, on and between grid points | 294 of 294 items within 5% or 2 ps | the same run, `arcs` |
+| CPU time of the kit-cell job, five join gates | 884 CPU-s for 7,182 points (2,646 on the grid, 4,536 interval middles for refinement, none added) | `AFMATCH_WORKERS=1 afmatch characterise requests/first_cells.toml` from an empty `build/` |
 | NAND2xp5 median error against the kit's tables, tt 0.70 V and ss 0.63 V, 392 entries each | 3.35% and 4.50% (bound 25%, goal 10%) | `signoff run signoff/chain.toml`, `reference` |
 | NAND2xp5 delay and slew against ngspice at tt 0.70 V, tt 0.50 V and ss 0.63 V | 54 of 54 items within 5% or 2 ps | the same run, `arcs` |
 
@@ -65,10 +68,13 @@ The macro's figures come from `tests/run` on the same day, the run counts from `
 
 | figure | value | run |
 |---|---|---|
-| macro delay and slew against ngspice through its own subcircuit, tt 0.70 V, tt 0.50 V and ss 0.63 V, on and between grid points | 48 of 48 items within 5% or 2 ps, the furthest 1.57 ps (1.7%, `join_b` rise between points at tt 0.50 V) | `signoff run signoff/macro.toml`, `arcs` |
+| macro delay and slew against ngspice through its own subcircuit, tt 0.70 V, tt 0.50 V and ss 0.63 V, on and between grid points | 108 of 108 items (48 delays, 48 slews, 12 pin capacitances) within their bounds, the furthest delay 1.57 ps (1.7%, `join_b` rise between points at tt 0.50 V) | `signoff run signoff/macro.toml`, `arcs` |
 | chain-one-short fault | caught by `signoff` logic and by `afmatch time` | the same run, `faults` |
 | segment sum against whole transients, 49 grid points and both edges at tt 0.70 V | 0.013 ps in delay, 0.006 ps in transition | `python3 -m afmatch.run_counts` |
 | CPU of the `req_in` table, segments against whole transients | 28.7 s against 584.7 s (1/20, goal 1/10) | the same run |
+| MIS playback of the five join gates at unseen skews, NAND2xp5 also off the grid in slew and load | 55 of 55 points within 5% of the delay from the deciding input or 2 ps; the furthest +3.99 ps against 8.27 ps (NAND2xp5 both falling, 240 ps, 34.56 fF, +26.25 ps) | `afmatch mis requests/ci.toml` (`reports/ci_mis.md`) |
+| mirrored skew axis of the side model | caught by the MIS playback | `signoff run signoff/macro.toml`, `faults` |
+| wall time of `.ci/run` with the MIS sweep, on two cores | 2,667 s (limit 3,600 s); the MIS sweep and playback took 1,337 s of it | a fresh clone under `taskset -c 0,1` with an empty HOME, other runs on the machine's remaining cores |
 
 The path checks of `afmatch run requests/ci.toml` on the same day, for the macro `afm_n20_xp5_a_nand2xp5_r` with a 25 ps input transition and a 3 fF load (`reports/ci_timing.md` names each run):
 
@@ -80,7 +86,7 @@ The path checks of `afmatch run requests/ci.toml` on the same day, for the macro
 
 Every bound is 10%, and our goal for the shipped-table check is 5%. Our kit-cell libraries are pessimistic on the chain by 7% to 10%, close to the bound, while the macro library, whose segments are the chain's own edges, is within 1.3%. `python3 tests/cases/review/stage_probe.py` (run on 2026-12-20) takes stage 5 of a NAND2xp5 chain at tt 0.70 V, input rising with the chain's own 13.17 ps slew, and finds 9.29 ps in the chain, 9.85 ps with stage 6 replaced by our library's pin capacitance (0.471 fF), 9.70 ps with the input replaced by the driver waveform at the same slew, and 10.27 ps with both, where our `cell_fall` table gives 10.17 ps. So the lumped load that a pin capacitance stands for adds about 0.56 ps a stage and the driver waveform's shape about 0.41 ps, together about 10%. Our tables agree with the setup that Liberty defines, which `signoff` re-simulates.
 
-The median misses our 3% goal by 0.49 points. The goal is the project's own, and the specification's bound is 25%. Our value lies above the kit's in 778 of the 784 entries that the same run compared (`build/signoff/kitcells/models/reference.tt.csv`), for example NAND2xp5 A to Y fall at 20 ps and 1.44 fF, which is 18.06 ps against the kit's 16.89 ps in that file. ngspice reports that the OSDI model ignores the parameters `version`, `coremod`, `capmod` and `nseg` of the kit's model cards. Whether that explains the gap was not tested.
+The median misses our 3% goal by 0.43 points. The goal is the project's own, and the specification's bound is 25%. Our value lies above the kit's in 6,643 of the 6,860 entries that the same run compared (`build/signoff/kitcells/models/reference.tt.csv`), for example NAND2xp5 A to Y fall at 20 ps and 1.44 fF, which is 18.06 ps against the kit's 16.89 ps in that file. ngspice reports that the OSDI model ignores the parameters `version`, `coremod`, `capmod` and `nseg` of the kit's model cards. Whether that explains the gap was not tested.
 
 `signoff/kitcells.toml` also holds the median to 10% as a goal, because the `.sp` netlists carry extracted resistance and capacitance while `signoff` judges ASAP7 against the plain bound of 25%.
 
