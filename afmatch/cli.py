@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -23,6 +24,9 @@ def characterise_request(path):
             model = macro.build(job.line, job.flavour, point.corner)
             _, netlist = macro.write(model, BUILD / job.name)
             tables = segments.characterise_macro(model, netlist, point, BUILD)
+            if job.views:
+                tables = dataclasses.replace(tables, join_slew_limit=job.join_slew_limit
+                                             / (tables.header.time_unit * 1e12))
             target = BUILD / job.name / "lib" / liberty.macro_file_name(job.flavour, point)
             liberty.write_macro_library(target, tables)
             print(f"wrote {target}")
@@ -63,15 +67,35 @@ def mis_request(path):
     """The skew sweep, side model and playback; a playback miss gives exit 1 after the report is written."""
     job = request.load(path)
     point, results = mis.run_request(job, BUILD)
+    views = mis.run_views(job, point, results, BUILD) if job.views else None
+    if views:
+        for view, path in views.paths.items():
+            print(f"wrote {path}")
     report = Path("reports") / f"{job.name}_mis.md"
-    mis.write_report(report, job, point, results, mis.plot(report.with_suffix(".png"), results))
+    mis.write_report(report, job, point, results, mis.plot(report.with_suffix(".png"), results), views)
     print(f"wrote {report}")
     missed = [item for result in results for item in result.played if not item.passed]
     for item in missed:
         print(f"afmatch: mis playback {item.key} at {item.slew:g} ps, {item.load:g} fF, skew {item.skew:g} ps: "
               f"ngspice {item.measured:.2f} ps against the side model's {item.predicted:.2f} ps is "
               f"{item.error:+.2f} ps, past the {item.allowed:.2f} ps bound", file=sys.stderr)
-    return 1 if missed else 0
+    view_missed = [item for item in views.entries if not item.passed] if views else []
+    for item in view_missed:
+        print(f"afmatch: mis {item.view} view {item.pin} {item.edge} {item.quantity} at {item.slew:g} ps, "
+              f"{item.load:g} fF: "
+              f"{item.table:.2f} ps against the direct sweep's {item.direct:.2f} ps is {item.error:+.2f} ps, past "
+              f"the {item.allowed:.2f} ps bound", file=sys.stderr)
+    outside = [item for item in views.brackets if not item.passed] if views else []
+    for item in outside:
+        print(f"afmatch: mis views {item.key} at {item.slew:g} ps, {item.load:g} fF, skew {item.skew:.2f} ps: "
+              f"ngspice {item.output:.2f} ps lies outside the STA arrivals {item.early:.2f} to {item.late:.2f} ps",
+              file=sys.stderr)
+    timed_missed = views is not None and not views.timed.passed
+    if timed_missed:
+        timed = views.timed
+        print(f"afmatch: mis views in OpenSTA: ngspice {timed.output:.2f} ps against early {timed.early:.2f} and late "
+              f"{timed.late:.2f} ps, {len(timed.warnings)} warnings", file=sys.stderr)
+    return 1 if missed or view_missed or outside or timed_missed else 0
 
 
 def run_request(path):

@@ -8,7 +8,7 @@ from . import kit
 KEYS = {"name", "kit", "flavour", "corners", "vdd"}
 CELL_KEYS = {"cells"}
 MACRO_KEYS = {"length", "drive", "chain_pin", "join"}
-MIS_KEYS = {"skew_window_ps", "mis_gates", "mis_reduced"}
+MIS_KEYS = {"skew_window_ps", "mis_gates", "mis_reduced", "join_slew_limit_ps"}
 VDD_RANGE = (0.3, 1.0)
 CHAIN_PINS = ("A", "B")
 JOINS = ("NAND2xp5", "NOR2xp33", "AOI22xp5", "OAI21xp5", "MAJIxp5")
@@ -52,6 +52,12 @@ class Request:
     skew_window: tuple = None       # ps, join minus request arrival
     mis_gates: tuple = ()           # join gates whose skew is swept
     mis_reduced: tuple = ()         # of those, the ones swept at the first, middle and last slew and load only
+    join_slew_limit: float = None   # ps, the slowest join-pin edge of the late and early views
+
+    @property
+    def views(self):
+        """Whether the late and early macro views are asked for: the macro's join gate is swept."""
+        return self.line is not None and self.line.join in self.mis_gates
 
     def cell_names(self):
         return [kit.cell_name(cell, self.flavour) for cell in self.cells]
@@ -132,7 +138,9 @@ def parse(data, path):
             points.append(Point(corner, round(float(value), 4), kit.CORNERS[corner].temp))
 
     window, gates, reduced = _mis(path, data, line)
-    return Request(name, flavour, tuple(dict.fromkeys(cells)), tuple(points), path, line, window, gates, reduced)
+    limit = _join_slew_limit(path, data, line, gates, reduced, flavour, corners)
+    return Request(name, flavour, tuple(dict.fromkeys(cells)), tuple(points), path, line, window, gates, reduced,
+                   limit)
 
 
 def _mis(path, data, line):
@@ -151,6 +159,30 @@ def _mis(path, data, line):
     if not isinstance(reduced, list) or any(gate not in gates for gate in reduced):
         _fail(path, "mis_reduced", f"{reduced!r} must list gates of mis_gates")
     return (float(window[0]), float(window[1])), tuple(gates), tuple(reduced)
+
+
+def _join_slew_limit(path, data, line, gates, reduced, flavour, corners):
+    """The late and early views are asked for when the macro's join gate is in mis_gates; they then need the join
+    gate's full grid and a join-pin slew limit from the chain cell's slew index at every corner."""
+    limit = data.get("join_slew_limit_ps")
+    if line is None or line.join not in gates:
+        if limit is not None:
+            _fail(path, "join_slew_limit_ps", "is for the late and early views, which need the macro's join gate "
+                                              "in mis_gates")
+        return None
+    if line.join in reduced:
+        _fail(path, "mis_reduced", f"{line.join} is the macro's join gate, whose late and early views need the "
+                                   f"full grid")
+    if limit is None:
+        _fail(path, "join_slew_limit_ps", f"missing; the late and early views of the {line.join} join need it")
+    for corner in corners:
+        chain = kit.find_cell(line.chain_cell, flavour, corner)
+        slews = [float(value) for value in chain.header.templates[chain.arc(line.chain_pin).template][0]]
+        if isinstance(limit, bool) or not isinstance(limit, (int, float)) or float(limit) not in slews:
+            _fail(path, "join_slew_limit_ps", f"{limit!r} is not a value of the slew index of "
+                                              f"{kit.cell_name(line.chain_cell, flavour)} at {corner} "
+                                              f"({', '.join(f'{value:g}' for value in slews)} ps)")
+    return float(limit)
 
 
 def _line(path, data, flavour):

@@ -337,6 +337,7 @@ class MacroModel:
     capacitance: dict               # pin -> (rise, fall) in the library's capacitance unit
     slews: np.ndarray
     loads: np.ndarray
+    join_slew_limit: float = None   # library time unit; written as the join pins' max_transition when set
 
 
 def _when(state):

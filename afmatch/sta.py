@@ -124,11 +124,11 @@ def sections(text, path="sta report"):
     return found
 
 
-def parse_path(text, edge, path="sta report"):
-    """One report_checks path from req_in to req_out. Every row between the rules must read."""
-    if not re.search(r"^Startpoint: req_in \(input port\)", text, re.M) \
+def parse_path(text, edge, path="sta report", start="req_in"):
+    """One report_checks path from start to req_out. Every row between the rules must read."""
+    if not re.search(rf"^Startpoint: {re.escape(start)} \(input port\)", text, re.M) \
             or not re.search(r"^Endpoint: req_out \(output port\)", text, re.M):
-        raise StaError(f"{path}: checks {edge}: no path from req_in to req_out")
+        raise StaError(f"{path}: checks {edge}: no path from {start} to req_out")
     rules = [match.end() for match in re.finditer(r"^-{20,}$", text, re.M)]
     if len(rules) < 2:
         raise StaError(f"{path}: checks {edge}: the path table is incomplete")
@@ -151,8 +151,8 @@ def parse_path(text, edge, path="sta report"):
         points.append(PathPoint(pin.group(1), EDGES[match.group(2)], pin.group(2), slew, numbers[-2], numbers[-1]))
     if arrival is None:
         raise StaError(f"{path}: checks {edge}: no data arrival time")
-    if not points or points[0].pin != "req_in" or points[0].edge != edge or points[-1].pin != "req_out":
-        raise StaError(f"{path}: checks {edge}: the path does not run from req_in {edge} to req_out")
+    if not points or points[0].pin != start or points[0].edge != edge or points[-1].pin != "req_out":
+        raise StaError(f"{path}: checks {edge}: the path does not run from {start} {edge} to req_out")
     if abs(points[-1].time - arrival) > 1e-3:
         raise StaError(f"{path}: checks {edge}: the arrival {arrival} differs from the last row's {points[-1].time}")
     return TimedPath(edge, arrival, points)
@@ -197,3 +197,61 @@ def time_macro(libraries, verilog, top, input_slew, load, stages, folder, path_s
     script = script_text(libraries, verilog, top, input_slew, load, stages, path_spice)
     text = run(script, folder)
     return parse_report(text, stages, Path(folder) / "run.tcl")
+
+
+# MIS VIEWS
+
+VIEWS_TEMPLATE = TEMPLATE.parent / "time_views.tcl"
+
+
+@dataclasses.dataclass
+class Arrivals:
+    late: TimedPath                 # max path, from whichever input sets it
+    early: TimedPath
+    late_from: str
+    early_from: str
+    warnings: list
+
+
+def views_script(late, early, verilog, top, join_pin, request_slew, join_slew, join_arrival, load, output_edge):
+    lines = [
+        f"set late {tcl_word(late)}",
+        f"set early {tcl_word(early)}",
+        f"set verilog {tcl_word(verilog)}",
+        f"set top {tcl_word(top)}",
+        f"set join_pin {tcl_word(join_pin)}",
+        f"set request_slew {request_slew:.6g}",
+        f"set join_slew {join_slew:.6g}",
+        f"set join_arrival {join_arrival:.6g}",
+        f"set load {load:.6g}",
+        f"set output_edge {tcl_word(output_edge)}",
+        f"source {tcl_word(VIEWS_TEMPLATE)}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def parse_arrivals(text, input_edge, inputs, script="sta report"):
+    """The max and min paths to req_out, each from one of inputs with input_edge there."""
+    found = sections(text, script)
+    paths = {}
+    for kind in ("max", "min"):
+        if kind not in found:
+            raise StaError(f"{script}: the report has no {kind} section")
+        start = re.search(r"^Startpoint: (\S+) \(input port\)", found[kind], re.M)
+        if not start or start.group(1) not in inputs:
+            raise StaError(f"{script}: {kind}: the path starts at no input of {', '.join(inputs)}")
+        kind_line = re.search(r"^Path Type: (\S+)$", found[kind], re.M)
+        if not kind_line or kind_line.group(1) != kind:
+            raise StaError(f"{script}: {kind}: the report is not a {kind} path")
+        paths[kind] = (start.group(1), parse_path(found[kind], input_edge, script, start.group(1)))
+    warnings = re.findall(r"^Warning.*$", text, re.M)
+    return Arrivals(paths["max"][1], paths["min"][1], paths["max"][0], paths["min"][0], warnings)
+
+
+def time_views(late, early, verilog, top, join_pin, request_slew, join_slew, join_arrival, load, input_edge,
+               output_edge, folder):
+    """Both inputs switching, req_in at time zero and the join pin at join_arrival, both in ps."""
+    script = views_script(late, early, verilog, top, join_pin, request_slew, join_slew, join_arrival, load,
+                          output_edge)
+    text = run(script, folder)
+    return parse_arrivals(text, input_edge, ["req_in", join_pin], Path(folder) / "run.tcl")

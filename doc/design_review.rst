@@ -138,7 +138,13 @@ Review of the revised plan
      - high
      - A request arc's late value taken over all join slews books a slow join edge on the request arc.
      - The request key ``join_slew_limit_ps`` bounds the join slews that the late and early views cover.
-     - Not built (``afmatch:build:request/study_keys``, ``afmatch:build:mis/views``).
+     - Built in ``mis.request_shift``, which takes the request arc's greatest and least over the swept join-pin
+       slews up to the limit, and ``liberty._max_transition``, which writes the limit as the join pins'
+       ``max_transition`` in the plain, late and early views. ``tests/test_mis.py``
+       (``test_request_pick_over_join_slews_up_to_the_limit``: a 320 ps join edge past an 80 ps limit does not
+       count), ``tests/test_request.py`` (a limit off the slew index or missing is refused) and
+       ``tests/test_macro_liberty.py`` (``test_views_write_the_join_slew_limit_as_max_transition``). The own check of
+       ``afmatch mis`` holds the request arc to a direct sweep with the join edge at the limit.
    * - R15
      - medium
      - A skew grid of fixed count misses the NAND2xp5 both-falling knee.
@@ -161,7 +167,8 @@ Review of the revised plan
      - The rule follows the parity of length - 1 - 4, so even lengths take the other edge.
      - Built in ``segments.back_source_edge``. ``tests/test_segments.py`` checks the rule at lengths 8, 9, 19 and 20,
        compares the tables with whole transients at 19 and 20, and shows that the inverted rule stops the run,
-       because its edge runs the other way. The late-view comparison waits for ``afmatch:build:mis/views``.
+       because its edge runs the other way. ``afmatch mis`` compares the late and early views in OpenSTA with a
+       whole-macro run at length 20; the comparison at length 19 is open (``afmatch:build:mis/views_length_19``).
    * - R18
      - medium
      - A mirrored skew axis moves a prediction by the gap between +s and -s, which can be under the bound.
@@ -185,7 +192,12 @@ Second review
        the join pin's arrival a second time.
      - Each pin's late and early arc is the delay from the input that decides the edge. Request-referenced times serve
        playback only.
-     - Not built (``afmatch:build:mis/arcs_from_deciding``). A probe run is given below.
+     - Built in ``mis.decides``, ``mis.request_shift``, ``mis.join_extreme`` and ``mis.view_model``.
+       ``tests/test_mis.py`` holds the case: NAND2xp5 both rising at +40 ps, where the request arc keeps to the skews
+       at which the request is the later input and does not carry the 40 ps
+       (``test_request_arc_does_not_carry_the_skew_where_the_join_decides``), and the join arc carries the delay from
+       the join input (``test_join_arc_is_the_delay_from_the_join_where_it_decides``). ``afmatch mis`` checks every
+       direct output time against the STA arrivals built from the views. A probe run is given below.
    * - C2
      - The skew sweep has no load or slew axis, while the late and early tables have both, and the MIS effect grows
        with load.

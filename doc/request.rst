@@ -62,7 +62,12 @@ Keys read today
      - it is empty or names a gate that is not a join gate
    * - ``mis_reduced``
      - of those, the gates swept at the first, middle and last slew and load only
-     - it names a gate that ``mis_gates`` lacks
+     - it names a gate that ``mis_gates`` lacks, or the macro's join gate when the views are asked for
+   * - ``join_slew_limit_ps``
+     - the slowest join-pin edge that the late and early views cover, written as the join pins' ``max_transition``
+       in every view
+     - it is missing where the views are asked for, is not a value of the chain cell's slew index at every corner
+       of the request, or is given where no view is asked for
 
 The temperature of each corner is the kit's: 25 C at tt, 100 C at ss and 0 C at ff. An unknown or missing key and a
 file that is not valid TOML are refused too.
@@ -84,6 +89,7 @@ chain cell and the join gate join the request's kit cells, so they are character
    skew_window_ps = [-40, 40]
    mis_gates = ["NAND2xp5", "NOR2xp33", "AOI22xp5", "OAI21xp5", "MAJIxp5"]
    mis_reduced = ["NOR2xp33", "AOI22xp5", "OAI21xp5", "MAJIxp5"]
+   join_slew_limit_ps = 80
 
    [vdd]
    tt = [0.70, 0.50]
@@ -92,7 +98,8 @@ chain cell and the join gate join the request's kit cells, so they are character
 Keys still to come
 ------------------
 
-The studies add ``join_slew_limit_ps``, ``spread`` and ``seed``. The macro name already
+The late and early views are asked for when the macro's join gate is in ``mis_gates``; they are written at the
+request's first point, where the sweep runs. The studies add ``spread`` and ``seed``. The macro name already
 carries the chain pin, so that two lines that differ only in ``chain_pin`` never share a Verilog module, subcircuit or
 Liberty cell name. One rule for the new keys is fixed now.
 

@@ -70,14 +70,18 @@ def test_layout_does_not_count():
     assert group_names(merged.text, "lu_table_template").count("delay_template_7x7_x1") == 1
 
 
+def assert_refused_naming_both(simple, other_path, other_text, group):
+    with pytest.raises(kit.KitError) as caught:
+        kit.merge_headers([simple, (other_path, other_text)])
+    message = str(caught.value)
+    assert group in message
+    assert simple[0].name in message and other_path.name in message
+
+
 def test_unequal_templates_fail_naming_both_files():
     simple, (ao_path, ao_text) = header_part("SIMPLE"), header_part("AO")
     wider = changed_index(ao_text, "delay_template_7x7_x1", "46.08", "46.5")
-    with pytest.raises(kit.KitError) as caught:
-        kit.merge_headers([simple, (ao_path, wider)])
-    message = str(caught.value)
-    assert "lu_table_template delay_template_7x7_x1" in message
-    assert simple[0].name in message and ao_path.name in message
+    assert_refused_naming_both(simple, ao_path, wider, "lu_table_template delay_template_7x7_x1")
 
 
 def test_unequal_driver_waveforms_fail_naming_both_files():
@@ -86,11 +90,7 @@ def test_unequal_driver_waveforms_fail_naming_both_files():
     row = '"0, 24, 40, 54,'
     at = oa_text.index(row, start)
     slower = oa_text[:at] + '"0, 25, 40, 54,' + oa_text[at + len(row):]
-    with pytest.raises(kit.KitError) as caught:
-        kit.merge_headers([simple, (oa_path, slower)])
-    message = str(caught.value)
-    assert "normalized_driver_waveform PreDriver20.5:fall" in message
-    assert simple[0].name in message and oa_path.name in message
+    assert_refused_naming_both(simple, oa_path, slower, "normalized_driver_waveform PreDriver20.5:fall")
 
 
 def test_merge_at_ff_keeps_both_delay_templates():

@@ -419,3 +419,174 @@ def test_deck_groups_split_past_the_limit():
     # a sweep longer than the limit stays whole, and a load with no skews gives no run
     assert [[(load, len(skews)) for load, skews in part] for part in groups[pair, 10.0]] == \
         [[(0.72, 61)], [(2.88, 2)]]
+
+
+# LATE AND EARLY ARCS
+
+VIEW_WINDOW = (-40.0, 40.0)
+VIEW_SLEWS = [5.0, 80.0, 320.0]
+VIEW_LOADS = [0.72, 1.44]
+ALONE = 15.0                    # ps, the request alone at every load
+
+
+def both_rising(skew):
+    """NAND2xp5 both rising, the output 19.11 ps after the later input and 3 ps slower near zero skew: from the
+    request, 19.11 ps plus the skew where the join is later."""
+    return 19.11 + max(skew, 0.0) + 3.0 * math.exp(-abs(skew) / 5.0)
+
+
+def view_model_of(values=None, skews=(-40.0, -20.0, 0.0, 20.0, 40.0)):
+    """Side model of NAND2xp5 both rising; values maps (slew, skew) to an output time from the request, else
+    both_rising. Output slew 10 ps throughout."""
+    key = nand2("rise", "rise").key
+    sweeps = {}
+    for slew in VIEW_SLEWS:
+        for load in VIEW_LOADS:
+            found = []
+            for skew in skews:
+                out = (values or {}).get((slew, skew), both_rising(skew))
+                found.append(mis.Sample(skew, skew, out, out - skew, 10.0))
+            sweeps[key, slew, load] = found
+    return mis.SideModel(sweeps)
+
+
+def singles_of(pair):
+    loads = np.array(VIEW_LOADS)
+    return {(pair.gate, pair.req_pin, pair.join_pin, pair.sides, pair.req_edge):
+            mis.Single(loads, np.full(2, 20e-12), np.full(2, ALONE * 1e-12), np.full(2, 30e-12), np.full(2, 9e-12))}
+
+
+@pytest.mark.parametrize("view", ["late", "early"])
+def test_request_arc_does_not_carry_the_skew_where_the_join_decides(view):
+    """Case C1: both rising at +40 ps the output is 59.11 ps after the request but 19.11 ps after the join, which
+    decides. The request arc keeps to skews at or below zero, where the request is the later input."""
+    pair = nand2("rise", "rise")
+    model = view_model_of()
+    delay, _ = mis.request_shift(model, [pair], singles_of(pair), VIEW_WINDOW, 80.0, 1.44, view)
+    expected = both_rising(0.0) - ALONE if view == "late" else 0.0     # early: the request alone is the least
+    assert delay == pytest.approx(expected)
+    assert delay < 40.0
+
+
+@pytest.mark.parametrize("view, expected", [("late", both_rising(0.0) - 0.0), ("early", both_rising(40.0) - 40.0)])
+def test_join_arc_is_the_delay_from_the_join_where_it_decides(view, expected):
+    pair = nand2("rise", "rise")
+    delay, slew = mis.join_extreme(view_model_of(), pair, VIEW_WINDOW, 80.0, 1.44, view)
+    assert delay == pytest.approx(expected)
+    assert slew == pytest.approx(10.0)
+    if view == "early":
+        assert delay == pytest.approx(19.11, abs=0.01)     # at +40 ps, from the join input
+
+
+@pytest.mark.parametrize("first, second", [(40.0, 25.0), (25.0, 40.0)])
+def test_request_pick_over_skew_in_both_orders(first, second):
+    pair = nand2("rise", "rise")
+    model = view_model_of({(slew, skew): value for slew in VIEW_SLEWS for skew, value in ((-40.0, first),
+                                                                                           (-20.0, second))})
+    late, _ = mis.request_shift(model, [pair], singles_of(pair), VIEW_WINDOW, 80.0, 1.44, "late")
+    assert late == pytest.approx(max(40.0, both_rising(0.0)) - ALONE)
+    model = view_model_of({(slew, skew): value - 30.0 for slew in VIEW_SLEWS for skew, value in ((-40.0, first),
+                                                                                                  (-20.0, second))})
+    early, _ = mis.request_shift(model, [pair], singles_of(pair), VIEW_WINDOW, 80.0, 1.44, "early")
+    assert early == pytest.approx(min(first, second) - 30.0 - ALONE)
+
+
+@pytest.mark.parametrize("fast, slow", [(30.0, 50.0), (50.0, 30.0)])
+def test_request_pick_over_join_slews_up_to_the_limit(fast, slow):
+    """A 320 ps join edge past the 80 ps limit carries 90 ps and must not count."""
+    pair = nand2("rise", "rise")
+    values = {(5.0, -20.0): fast, (80.0, -20.0): slow, (320.0, -20.0): 90.0}
+    model = view_model_of(values)
+    late, _ = mis.request_shift(model, [pair], singles_of(pair), VIEW_WINDOW, 80.0, 1.44, "late")
+    assert late == pytest.approx(max(fast, slow) - ALONE)
+    values = {key: value - 40.0 for key, value in values.items()}
+    early, _ = mis.request_shift(view_model_of(values), [pair], singles_of(pair), VIEW_WINDOW, 80.0, 1.44, "early")
+    assert early == pytest.approx(min(fast, slow) - 40.0 - ALONE)
+
+
+def test_request_limit_below_every_swept_slew_fails():
+    pair = nand2("rise", "rise")
+    with pytest.raises(mis.MisError, match="no swept join-pin slew at or below the limit of 2 ps"):
+        mis.request_shift(view_model_of(), [pair], singles_of(pair), VIEW_WINDOW, 2.0, 1.44, "late")
+
+
+@pytest.mark.parametrize("skew, pin, deciding", [
+    (-2.5, "request", True), (-2.5, "join", False), (2.5, "request", False), (2.5, "join", True),
+    (0.0, "request", True), (0.0, "join", True)])
+def test_later_input_decides_both_rising(skew, pin, deciding):
+    assert mis.decides(nand2("rise", "rise"), skew, pin) is deciding
+
+
+@pytest.mark.parametrize("skew, pin, deciding", [(-2.5, "request", False), (-2.5, "join", True),
+                                                 (2.5, "request", True), (2.5, "join", False)])
+def test_earlier_input_decides_both_falling(skew, pin, deciding):
+    assert mis.decides(nand2("fall", "fall"), skew, pin) is deciding
+
+
+# VIEW CHECK
+
+@pytest.mark.parametrize("offset, passed", [(-0.001, True), (0.001, False)])
+@pytest.mark.parametrize("direct, allowed", [(100.0, 5.0), (20.0, 2.0)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_view_entry_bound_edges(direct, allowed, offset, passed, sign):
+    entry = mis.ViewEntry("late", "req_in", "fall", 80.0, 2.0, direct + sign * (allowed + offset), direct)
+    assert entry.allowed == pytest.approx(allowed)
+    assert entry.passed is passed
+
+
+@pytest.mark.parametrize("output, passed", [(9.999, False), (10.0, True), (20.0, True), (20.001, False)])
+def test_bracket_holds_the_output_between_the_arrivals(output, passed):
+    assert mis.Bracket("k", 80.0, 2.0, 5.0, output, 10.0, 20.0).passed is passed
+
+
+def test_check_without_a_direct_run_fails():
+    pair = nand2("rise", "rise")
+    with pytest.raises(mis.MisError, match="the check has no direct runs at 30 ps and 2 fF"):
+        mis._check_samples({}, pair, 30.0, 2.0)
+    with pytest.raises(mis.MisError, match="the check has no single-input run at rise, 2"):
+        mis._alone({("rise", 1.44): 15.0}, ("rise", 2.0))
+
+
+def test_check_skews_are_off_the_sweep():
+    skews = mis.check_skews(VIEW_WINDOW)
+    swept = set(mis.skew_axis(VIEW_WINDOW)) | set(mis.candidates(mis.skew_axis(VIEW_WINDOW), VIEW_WINDOW))
+    assert not swept & set(skews)
+    assert skews[0] == -38.75 and skews[-1] == 38.75 and len(skews) == 32
+
+
+def test_lookup_of_a_missing_arc_fails():
+    """A view without the join pin's arc, as from a join gate that the sweep does not cover."""
+    model = type("Model", (), {"arcs": [], "macro": type("Macro", (), {"name": "afm_n20_xp5_a_nand2xp5_r"})()})()
+    with pytest.raises(mis.MisError, match="0 arcs from join_b without a when, not one"):
+        mis.lookup(model, "join_b", "fall", 80.0, 2.0)
+
+
+def hand_plain(derate):
+    """A plain macro model of the made-up NAND2xp5 join: req_in to req_out falling 100 ps with a 20 ps transition,
+    join_b 15 ps with a 2 ps transition, on the slews and loads of view_model_of."""
+    from types import SimpleNamespace
+    from afmatch import segments
+    header = SimpleNamespace(time_unit=1e-12, cap_unit=1e-15, slew_derate=derate)
+    line = SimpleNamespace(name="afm_made_up", join_cell="NAND2xp5_ASAP7_75t_R", join_pins={"B": "join_b"},
+                           stages=lambda: [("join_gate", "A", "Y")])
+    slews, loads = np.array(VIEW_SLEWS), np.array(VIEW_LOADS)
+    shape = (len(slews), len(loads))
+    arcs = [segments.MacroArc("req_in", "", {"fall": (slews, loads, np.full(shape, 100.0), np.full(shape, 20.0))}),
+            segments.MacroArc("join_b", "", {"fall": (slews, loads, np.full(shape, 15.0), np.full(shape, 2.0))})]
+    return segments.MacroModel(line, None, header, "made_up", "r", "f", arcs, {}, slews, loads)
+
+
+@pytest.mark.parametrize("derate", [1.0, 2.0])
+def test_late_view_by_hand(derate):
+    """The request arc moves by the greatest output time at or below zero skew, 22.11 ps, less the request alone,
+    15 ps; its transition by the sweep's 10 ps less the request alone's 9 ps, over the derate. The join arc takes
+    the join-referenced 22.11 ps at zero skew over its own 15 ps, and 10 ps over the derate over its own 2 ps."""
+    pair = nand2("rise", "rise")
+    late = mis.view_model(hand_plain(derate), view_model_of(), [pair], singles_of(pair), VIEW_WINDOW, 80.0, "late")
+    request, join = late.arcs
+    _, _, delay, transition = request.tables["fall"]
+    assert delay == pytest.approx(np.full(delay.shape, 100.0 + both_rising(0.0) - ALONE))
+    assert transition == pytest.approx(np.full(delay.shape, 20.0 + (10.0 - 9.0) / derate))
+    _, _, delay, transition = join.tables["fall"]
+    assert delay == pytest.approx(np.full(delay.shape, both_rising(0.0)))
+    assert transition == pytest.approx(np.full(delay.shape, 10.0 / derate))

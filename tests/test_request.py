@@ -160,10 +160,16 @@ def test_parse_names_the_path_it_is_given(tmp_path):
     ("mis_gates", 'mis_gates = ["XOR2xp5"]', "XOR2xp5"),
     ("mis_gates", "mis_gates = []", "[]"),
     ("mis_reduced", 'mis_reduced = ["NOR2xp33"]', "NOR2xp33"),
-], ids=["window-sign", "window-short", "gate", "no-gates", "reduced"])
+    ("join_slew_limit_ps", "join_slew_limit_ps = 70", "70 is not a value of the slew index"),
+    ("join_slew_limit_ps", "join_slew_limit_ps = 80.5", "80.5 is not a value of the slew index"),
+    ("join_slew_limit_ps", 'join_slew_limit_ps = "80"', "'80' is not a value of the slew index"),
+    ("join_slew_limit_ps", "", "missing; the late and early views of the NAND2xp5 join need it"),
+    ("mis_reduced", 'mis_reduced = ["NAND2xp5"]', "whose late and early views need the full grid"),
+], ids=["window-sign", "window-short", "gate", "no-gates", "reduced", "limit-off-index", "limit-between",
+        "limit-text", "limit-missing", "join-reduced"])
 def test_mis_keys_refused(tmp_path, key, line, named):
     keys = {"skew_window_ps": "skew_window_ps = [-40, 40]", "mis_gates": 'mis_gates = ["NAND2xp5"]',
-            "mis_reduced": "mis_reduced = []"}
+            "mis_reduced": "mis_reduced = []", "join_slew_limit_ps": "join_slew_limit_ps = 80"}
     keys[key] = line
     path = write_request(tmp_path, "corners", "\n".join(keys.values()) + "\n" + MACRO)
     assert_refused(path, key, named)
@@ -174,7 +180,22 @@ def test_mis_needs_a_macro(tmp_path):
     assert_refused(path, "mis_gates", "needs the macro keys")
 
 
+def test_limit_without_views_refused(tmp_path):
+    """A limit for a request whose sweep leaves out the macro's join gate, so that no view is asked for."""
+    keys = 'skew_window_ps = [-40, 40]\nmis_gates = ["NOR2xp33"]\njoin_slew_limit_ps = 80\n'
+    path = write_request(tmp_path, "corners", keys + MACRO)
+    assert_refused(path, "join_slew_limit_ps", "need the macro's join gate in mis_gates")
+
+
+@pytest.mark.parametrize("limit", [5, 320])
+def test_limit_at_the_ends_of_the_slew_index_read(tmp_path, limit):
+    keys = f'skew_window_ps = [-40, 40]\nmis_gates = ["NAND2xp5"]\njoin_slew_limit_ps = {limit}\n'
+    job = request.load(write_request(tmp_path, "corners", keys + MACRO))
+    assert job.join_slew_limit == limit and job.views
+
+
 def test_mis_keys_read():
     job = request.load(CI)
     assert job.skew_window == (-40.0, 40.0)
     assert job.mis_gates[0] == "NAND2xp5" and "NAND2xp5" not in job.mis_reduced
+    assert job.join_slew_limit == 80.0 and job.views

@@ -227,3 +227,34 @@ def test_path_deck_at_another_supply_fails(built, tmp_path):
     with pytest.raises(timing.TimingError, match=r"supplies its stages at \[0\.7\] V, not at 0\.5 V"):
         timing.playback_deck(written, header, low, "rise", "rise", 100.0, build / "runs")
     assert timing.playback_deck(written, header, TT, "rise", "rise", 100.0, build / "runs").expected == 1
+
+
+# OPENSTA REPORT OF THE MIS VIEWS
+
+VIEWS_REPORT = Path(__file__).resolve().parent / "cases" / "sta_views_report.txt"
+
+
+def test_views_report_reads():
+    """OpenSTA 3.1.0's report of the plain macro sample read as -max and as -min, both inputs rising, join_b at
+    150 ps: the max path comes from req_in and the min path from join_b."""
+    timed = sta.parse_arrivals(VIEWS_REPORT.read_text(), "rise", ["req_in", "join_b"])
+    assert (timed.late_from, timed.early_from) == ("req_in", "join_b")
+    assert timed.late.arrival == pytest.approx(219.2579)
+    assert timed.early.arrival == pytest.approx(197.3206)
+    assert timed.late.output_edge == timed.early.output_edge == "fall"
+
+
+@pytest.mark.parametrize("old, new, named", [
+    ("afmatch: min\n", "afmatch: mid\n", "no min section"),
+    ("afmatch: end\n", "", "stops before its end"),
+    ("Startpoint: join_b (input port)", "Startpoint: join_c (input port)", "starts at no input"),
+    ("Path Type: min", "Path Type: max", "is not a min path"),
+    ("  41.6070   47.3206  197.3206 v macro/req_out", "  41.6070   47.32x6  197.3206 v macro/req_out",
+     "cannot read the row"),
+    ("                     219.2579   data arrival time", "", "no data arrival time"),
+], ids=["section", "end", "start", "kind", "row", "arrival"])
+def test_garbled_views_report_fails(old, new, named):
+    text = VIEWS_REPORT.read_text()
+    assert old in text
+    with pytest.raises(sta.StaError, match=named):
+        sta.parse_arrivals(text.replace(old, new, 1), "rise", ["req_in", "join_b"])

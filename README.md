@@ -9,14 +9,14 @@ The first command installs the package and runs the main job: the macro `afm_n20
 
 afmatch characterises the matched delay line of a bundled-data stage (a chain of NAND2 cells at fan-out one) and the gate that joins its request with another signal, as one hard macro on ASAP7. Every number in the written Liberty comes from our own ngspice runs on the kit's device models and its `.sp` cell netlists. No table is copied from a shipped library.
 
-A request names kit cells, a macro, or both, with the flavour and the corners and their supply voltages (`doc/request.rst`). afmatch characterises the kit cells, and those of the macro, and writes one library per corner and voltage to `build/NAME/lib/kitcells_{flavour}_{corner}_{vdd}.lib`. For a macro it writes the gate-level Verilog and the transistor subcircuit (`build/NAME/verilog/`, `build/NAME/netlist/`), characterises the macro as one cell into `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}.lib`, and times the path from `req_in` to `req_out` in OpenSTA against ngspice. With `mis_gates` it sweeps the skew at those join gates and plays the side model back (`afmatch mis`). The macro's late and early views and the other three studies (delay against VDD, sigma, SRBDHF) are not built yet, and each stands as a row in `signoff/pending`.
+A request names kit cells, a macro, or both, with the flavour and the corners and their supply voltages (`doc/request.rst`). afmatch characterises the kit cells, and those of the macro, and writes one library per corner and voltage to `build/NAME/lib/kitcells_{flavour}_{corner}_{vdd}.lib`. For a macro it writes the gate-level Verilog and the transistor subcircuit (`build/NAME/verilog/`, `build/NAME/netlist/`), characterises the macro as one cell into `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}.lib`, and times the path from `req_in` to `req_out` in OpenSTA against ngspice. With `mis_gates` it sweeps the skew at those join gates (`afmatch mis`), and where the macro's own join gate is one of them it writes the late and early views beside the plain one, `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}_late.lib` and `_early.lib`, at the request's first point. The other three studies (delay against VDD, sigma, SRBDHF) are not built yet, and each stands as a row in `signoff/pending`.
 
 | command | does |
 |---|---|
 | `afmatch characterise REQUEST` | kit-cell and macro libraries at every corner and voltage |
 | `afmatch macro REQUEST` | the macro's Verilog and netlist only |
 | `afmatch time REQUEST` | the macro's Verilog and netlist, and the path checks; exit 1 on a miss |
-| `afmatch mis REQUEST` | the skew sweep at the join gates, its side model and playback; exit 1 on a miss |
+| `afmatch mis REQUEST` | the skew sweep at the join gates, its side model and playback, and the late and early views with their check; exit 1 on a miss |
 | `afmatch run REQUEST` | `characterise`, then `time`, then `mis` where the request names `mis_gates` |
 
 ## Tools
@@ -46,6 +46,8 @@ A request names kit cells, a macro, or both, with the flavour and the corners an
 - The macro library has the kit header of the chain cell's file, with the point's voltage, one cell with pins `req_in`, the join gate's side pins (`join_b`) and `req_out`, the function and senses from the request, the area of its kit cells and the driver waveform named on its inputs. `signoff/macro.toml` simulates it through the macro's own subcircuit (`build/NAME/netlist/MACRO.sp`, which holds the kit cells it uses).
 - The skew sweep at the join (`afmatch mis`, `afmatch/mis.py`) takes each gate of `mis_gates` with the pairs and side inputs of `mis.PAIRS`. The request pin is driven by a chain stage whose input is the front segment's stage-4 edge, the join pin by the driver waveform at each slew of the macro's grid, and the output carries each load of it. Skew is the join pin's 50% crossing minus the request pin's, over the request's `skew_window_ps` and 2.5 times past it on each side, in 2.5 ps steps within 20 ps of zero and 10 ps beyond. Gates in `mis_reduced` are swept at the first, middle and last slew and load only. For the four edge pairs, a switching output gives its time from each input and its slew, and a glitch its peak and width, the glitch swept over the stated window only. Inside the window the middle of every 10 ps interval is run too, and up to six of them per sweep are kept where linear interpolation misses by more than half the bound. A switching run stops, as the kit-cell runs do, once both inputs have crossed 50%, the join edge has ended and the output is within 2% of VDD of its new rail; a glitch run stops once its output is back within 2% of VDD of its start, looked for from 1.5 request-alone settling times after that. A run whose output does not end within 2% of VDD of the rail it should end at fails the sweep.
 - The side model is that sweep as CSV (`build/NAME/mis/side_model_GATE_POINT.csv`), linear in skew along each sweep and bilinear in slew and load. Playback runs the same circuit at skews, slews and loads that the sweep did not use, at least 10 ps from zero and where the predictions at +s and −s differ by more than twice the bound, and holds the output time from the request input to 5% of the delay from the deciding input or 2 ps. The deciding input is the later one where both inputs must switch and the earlier one where either alone switches the output.
+- The late and early views (`mis.view_model`) keep the plain view's header, pins and grid. A pin decides at the skews of the window where it is the deciding input, zero skew counting for both. The request arc is the plain arc moved, at each load, by the greatest (late) or least (early) change of the output time from the request against the request alone, over the swept skews of the window where the request decides and the swept join-pin slews up to `join_slew_limit_ps`, the request alone giving no change. The join arc at each slew and load is the greatest or least of its plain value and the delay from the join pin at the skews where the join decides. Transitions are taken the same way over the same points. Every view writes the limit as the join pins' `max_transition`.
+- The views' check (`mis.check_views`) runs the back segment directly at 32 skews across the window, 1.25 ps off the sweep's steps: for the join arc at join-pin slews and loads off the grid, inside it and in its last interval, and for the request arc at loads off the grid, inside and in the last interval, with the join edge at the fastest slew and at the limit, the ends of the range that the request arc is taken over. Each input alone is run too: the request through the sweep's single-input deck, the join pin as the plain view's join arc is characterised. Each view entry, delay and transition, must lie within 5% or 2 ps of the direct greatest or least, and every direct output time at a join-pin slew up to the limit must lie between the early and late arrivals built from the views as STA builds them, each input's arrival plus its arc, the least and the greatest. Past the limit STA flags the join pin's `max_transition`, and a slow join edge booked on the request arc lies outside the views by design (finding R14). OpenSTA then reads the late view with `read_liberty -max` and the early with `-min` (`sta/time_views.tcl`), times the macro with both inputs rising and the join edge at the limit reaching the join gate 10 ps before the request, and the whole macro in ngspice with the same edges must fall between the two arrivals with no warning from OpenSTA.
 - OpenSTA runs `sta/time_macro.tcl` with a 25 ps input transition and a 3 fF load. `report_checks` gives the path delay for each `req_in` edge and `report_dcalc` each stage's table lookup.
 - The shipped-table check runs only at the kit's corners. `write_path_spice` writes the path deck from a copy of the kit netlist with the `PM_` subcircuits flattened into each cell. We add `.temp`, the output load, a transient of three STA path delays and the measurements, and run it in ngspice. The bound is 10%, the extracted-netlist bound. At any other corner or voltage the report says why the check was not run.
 - The own-library check times the same Verilog with our kit-cell library of that corner and voltage, and the macro-library check times a top module that holds the macro as one cell with our macro library. Both compare with one direct ngspice run of the macro's subcircuit. The input is the driver waveform, rising and then falling after three STA path delays. Each output edge must come between its own input edge and the next, and the bound is 10%. Before any ngspice run, the edge that OpenSTA finds at `req_out` must be the one that the request's length gives.
@@ -74,7 +76,10 @@ The macro's figures come from `tests/run` on the same day, the run counts from `
 | CPU of the `req_in` table, segments against whole transients | 28.7 s against 584.7 s (1/20, goal 1/10) | the same run |
 | MIS playback of the five join gates at unseen skews, NAND2xp5 also off the grid in slew and load | 55 of 55 points within 5% of the delay from the deciding input or 2 ps; the furthest +3.99 ps against 8.27 ps (NAND2xp5 both falling, 240 ps, 34.56 fF, +26.25 ps) | `afmatch mis requests/ci.toml` (`reports/ci_mis.md`) |
 | mirrored skew axis of the side model | caught by the MIS playback | `signoff run signoff/macro.toml`, `faults` |
-| wall time of `.ci/run` with the MIS sweep, on two cores | 2,667 s (limit 3,600 s); the MIS sweep and playback took 1,337 s of it | a fresh clone under `taskset -c 0,1` with an empty HOME, other runs on the machine's remaining cores |
+| late and early views of `afm_n20_xp5_a_nand2xp5_r` at tt 0.70 V against a direct transistor sweep of the window, join arc off the grid in slew and load, request arc off the grid in load | 32 of 32 entries, delay and transition, within 5% or 2 ps; the furthest −4.28 ps against 7.74 ps (early `join_b` rise delay at 240 ps and 34.56 fF) | `afmatch mis requests/ci.toml` (`reports/ci_mis.md`) |
+| direct output times of that sweep between the early and late arrivals built from the views, join-pin slews up to the 80 ps limit | 320 of 320; the closest 0.11 ps inside the late arrival (NAND2xp5 both rising, 80 ps, 8.64 fF, +1.33 ps) | the same run |
+| OpenSTA with the late view as `-max` and the early as `-min`, both inputs rising, the join 9.78 ps ahead of the request at the join gate, against the whole macro in ngspice | 217.26 ps ≤ 234.08 ps ≤ 241.06 ps, no warning | the same run |
+| wall time of `.ci/run` with the MIS sweep and the late and early views, on two cores | 2,835 s (limit 3,600 s); `afmatch mis` took 1,436 s of it | a fresh clone of bea64cf under `taskset -c 0,1` with an empty HOME on 2026-12-21 |
 
 The path checks of `afmatch run requests/ci.toml` on the same day, for the macro `afm_n20_xp5_a_nand2xp5_r` with a 25 ps input transition and a 3 fF load (`reports/ci_timing.md` names each run):
 
