@@ -1,9 +1,10 @@
 import argparse
 import dataclasses
+import math
 import sys
 from pathlib import Path
 
-from . import characterise, kit, liberty, macro, mis, request, segments, spice, sta, timing, tools
+from . import characterise, kit, liberty, macro, mis, request, segments, spice, sta, timing, tools, vddfit
 
 BUILD = Path("build")
 
@@ -98,6 +99,26 @@ def mis_request(path):
     return 1 if missed or view_missed or outside or timed_missed else 0
 
 
+def vddfit_request(path):
+    """The VDD sweep, the fit and its check; a miss gives exit 1 after the report is written."""
+    job = request.load(path)
+    if job.vddfit is None:
+        raise request.RequestError(f"{path}: the request has no [vddfit] table")
+    results = vddfit.run_request(job, BUILD)
+    report = Path("reports") / f"{job.name}_vddfit.md"
+    vddfit.write_report(report, job, results, vddfit.plot(report.with_suffix(".png"), results, job.line.length))
+    print(f"wrote {report}")
+    missed = [(result.flavour, entry) for result in results for entry in result.judged if not entry.passed]
+    for flavour, entry in missed:
+        if math.isfinite(entry.predicted):
+            said = f"model {entry.predicted:.2f} ps against ngspice {entry.measured:.2f} ps is {entry.error_pct:+.2f}%"
+        else:
+            said = f"the model gives no line delay against ngspice {entry.measured:.2f} ps"
+        print(f"afmatch: vddfit {flavour} at {entry.vdd:.2f} V, req_in {entry.edge}: {said}, past the "
+              f"{entry.allowed:.2f} ps bound", file=sys.stderr)
+    return 1 if missed else 0
+
+
 def run_request(path):
     characterise_request(path)
     job = request.load(path)
@@ -106,6 +127,8 @@ def run_request(path):
     status = time_request(path)
     if job.mis_gates:
         status = mis_request(path) or status
+    if job.vddfit:
+        status = vddfit_request(path) or status
     return status
 
 
@@ -115,6 +138,7 @@ COMMANDS = {
     "macro": (macro_request, "the macro's Verilog and transistor netlist"),
     "time": (time_request, "the macro of a request in OpenSTA, against ngspice"),
     "mis": (mis_request, "the skew sweep at the join gates, its side model and playback"),
+    "vddfit": (vddfit_request, "delay against VDD: the sweep of the line, the fit of Equation (4) and its check"),
 }
 
 
@@ -129,6 +153,6 @@ def main(argv=None):
         return COMMANDS[arguments.command][0](arguments.request)
     except (request.RequestError, kit.KitError, spice.SimulationError, characterise.CharacterisationError,
             tools.ToolError, macro.MacroError, sta.StaError, timing.TimingError, segments.SegmentError,
-            mis.MisError) as error:
+            mis.MisError, vddfit.VddfitError) as error:
         print(f"afmatch: {error}", file=sys.stderr)
         return 1

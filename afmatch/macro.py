@@ -60,7 +60,7 @@ def macro_name(line, flavour):
     return f"afm_n{line.length}_{line.drive}_{line.chain_pin}_{line.join}_{flavour}".lower()
 
 
-def _chain_net(stage):
+def chain_net(stage):
     return REQUEST_IN if stage == 0 else f"stage{stage}"
 
 
@@ -103,11 +103,11 @@ def build(line, flavour, corner="tt"):
 
     instances = []
     for stage in range(1, line.length + 1):
-        pins = {line.chain_pin: _chain_net(stage - 1), tied: "1'b1", chain.output: _chain_net(stage)}
+        pins = {line.chain_pin: chain_net(stage - 1), tied: "1'b1", chain.output: chain_net(stage)}
         instances.append(Instance(f"chain{stage}", chain.name, pins))
     first, *sides = join.inputs
     join_pins = {pin: join_pin_name(pin) for pin in sides}
-    instances.append(Instance("join_gate", join.name, {first: _chain_net(line.length), **join_pins, join.output: REQUEST_OUT}))
+    instances.append(Instance("join_gate", join.name, {first: chain_net(line.length), **join_pins, join.output: REQUEST_OUT}))
 
     chain_out = REQUEST_IN if line.length % 2 == 0 else f"(!{REQUEST_IN})"
     function = substitute(join.function, {first: chain_out, **join_pins}).replace(f"!(!{REQUEST_IN})", REQUEST_IN)
@@ -121,7 +121,7 @@ def build(line, flavour, corner="tt"):
 def verilog_text(macro):
     ports = ", ".join([*macro.inputs, macro.output])
     lines = [f"module {macro.name} ({ports});", *(f"  input {pin};" for pin in macro.inputs), f"  output {macro.output};"]
-    nets = [_chain_net(stage) for stage in range(1, macro.length + 1)]
+    nets = [chain_net(stage) for stage in range(1, macro.length + 1)]
     lines += [f"  wire {net};" for net in nets]
     for instance in macro.instances:
         connections = ", ".join(f".{pin}({net})" for pin, net in instance.pins.items())

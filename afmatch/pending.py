@@ -43,8 +43,14 @@ def problems(text):
                     found.append(f"{where}: {item} is an accuracy check, which must pass and can't be listed")
                 elif not MEASURED.search(reason):
                     found.append(f"{where}: a miss gives its measured change")
+            elif check == "left_out":
+                if not item:
+                    found.append(f"{where}: a left-out row names its part")
+                elif not MEASURED.search(reason):
+                    found.append(f"{where}: a part left out gives its measured error")
             else:
-                found.append(f"{where}: the project's rows are afmatch:build:PART or afmatch:miss:CHECK")
+                found.append(f"{where}: the project's rows are afmatch:build:PART, afmatch:miss:CHECK or "
+                             f"afmatch:left_out:PART")
             continue
         if check in ACCURACY:
             found.append(f"{where}: {check} is an accuracy check, which must pass and can't be listed")

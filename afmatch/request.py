@@ -9,6 +9,10 @@ KEYS = {"name", "kit", "flavour", "corners", "vdd"}
 CELL_KEYS = {"cells"}
 MACRO_KEYS = {"length", "drive", "chain_pin", "join"}
 MIS_KEYS = {"skew_window_ps", "mis_gates", "mis_reduced", "join_slew_limit_ps"}
+STUDY_KEYS = {"vddfit"}
+VDDFIT_KEYS = {"sweep", "step", "fit", "flavours"}
+VDDFIT_CHECKED = (0.45, 1.0)    # V, the voltages where the fitted line delay must hold
+VDDFIT_END_STAGES = 4           # stages at each end of the line that the stage delays leave out
 VDD_RANGE = (0.3, 1.0)
 CHAIN_PINS = ("A", "B")
 JOINS = ("NAND2xp5", "NOR2xp33", "AOI22xp5", "OAI21xp5", "MAJIxp5")
@@ -42,6 +46,13 @@ class Line:
 
 
 @dataclasses.dataclass(frozen=True)
+class VddFit:
+    sweep: tuple                    # V, every swept voltage
+    fit: tuple                      # V, the voltages that the fit uses
+    flavours: tuple
+
+
+@dataclasses.dataclass(frozen=True)
 class Request:
     name: str
     flavour: str
@@ -53,6 +64,7 @@ class Request:
     mis_gates: tuple = ()           # join gates whose skew is swept
     mis_reduced: tuple = ()         # of those, the ones swept at the first, middle and last slew and load only
     join_slew_limit: float = None   # ps, the slowest join-pin edge of the late and early views
+    vddfit: "VddFit" = None         # the delay-against-VDD study, when asked for
 
     @property
     def views(self):
@@ -86,7 +98,7 @@ def read(path):
 def parse(data, path):
     """The checked request of a TOML table read from path, which the messages name."""
     path = Path(path)
-    for key in sorted(set(data) - KEYS - CELL_KEYS - MACRO_KEYS - MIS_KEYS):
+    for key in sorted(set(data) - KEYS - CELL_KEYS - MACRO_KEYS - MIS_KEYS - STUDY_KEYS):
         _fail(path, key, "unknown key")
     for key in sorted(KEYS - set(data)):
         _fail(path, key, "missing")
@@ -139,8 +151,70 @@ def parse(data, path):
 
     window, gates, reduced = _mis(path, data, line)
     limit = _join_slew_limit(path, data, line, gates, reduced, flavour, corners)
+    vddfit = _vddfit(path, data["vddfit"], line, flavour) if "vddfit" in data else None
     return Request(name, flavour, tuple(dict.fromkeys(cells)), tuple(points), path, line, window, gates, reduced,
-                   limit)
+                   limit, vddfit)
+
+
+def _volts(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float))
+
+
+def _vddfit(path, table, line, flavour):
+    """The swept voltages from the first to the last in steps, the fit voltages among them, and the flavours."""
+    if not isinstance(table, dict):
+        _fail(path, "vddfit", "must be a table with sweep, step and fit")
+    for key in sorted(set(table) - VDDFIT_KEYS):
+        _fail(path, f"vddfit.{key}", "unknown key")
+    for key in sorted({"sweep", "step", "fit"} - set(table)):
+        _fail(path, f"vddfit.{key}", "missing")
+    if line is None:
+        _fail(path, "vddfit", "the VDD fit sweeps the macro's line and needs the macro keys")
+    if line.length < 2 * VDDFIT_END_STAGES + 2:
+        _fail(path, "vddfit", f"the stage delays leave out {VDDFIT_END_STAGES} stages at each end, so the line "
+                              f"needs at least {2 * VDDFIT_END_STAGES + 2} stages, not {line.length}")
+
+    bounds = table["sweep"]
+    if not isinstance(bounds, list) or len(bounds) != 2 or not all(_volts(value) for value in bounds) \
+            or not bounds[0] < bounds[1]:
+        _fail(path, "vddfit.sweep", f"{bounds!r} must be the first and last voltage, the first the lower")
+    for value in bounds:
+        if not VDD_RANGE[0] <= value <= VDD_RANGE[1]:
+            _fail(path, "vddfit.sweep", f"{value!r} V lies outside {VDD_RANGE[0]} to {VDD_RANGE[1]} V")
+    step = table["step"]
+    if not _volts(step) or step <= 0:
+        _fail(path, "vddfit.step", f"{step!r} must be a positive number of volts")
+    count = (bounds[1] - bounds[0]) / step
+    if abs(count - round(count)) > 1e-6:
+        _fail(path, "vddfit.step", f"{step!r} V does not divide {bounds[0]} to {bounds[1]} V")
+    sweep = tuple(round(bounds[0] + index * step, 4) for index in range(round(count) + 1))
+    if sweep[0] > VDDFIT_CHECKED[0] + 1e-9 or sweep[-1] < VDDFIT_CHECKED[1] - 1e-9:
+        _fail(path, "vddfit.sweep", f"must reach from {VDDFIT_CHECKED[0]} to {VDDFIT_CHECKED[1]} V, where the "
+                                    f"fitted line delay is checked")
+
+    fit = table["fit"]
+    if not isinstance(fit, list) or not all(_volts(value) for value in fit):
+        _fail(path, "vddfit.fit", f"{fit!r} must be a list of voltages")
+    for value in fit:
+        if not VDD_RANGE[0] <= value <= VDD_RANGE[1]:
+            _fail(path, "vddfit.fit", f"{value!r} V lies outside {VDD_RANGE[0]} to {VDD_RANGE[1]} V")
+        if not any(abs(value - swept) < 1e-6 for swept in sweep):
+            _fail(path, "vddfit.fit", f"{value!r} V is not a voltage of the sweep")
+    fit = tuple(sorted({round(float(value), 4) for value in fit}))
+    if len(fit) < 3:
+        _fail(path, "vddfit.fit", f"needs at least three different voltages for five parameters over two edges, "
+                                  f"not {len(fit)}")
+
+    flavours = table.get("flavours", [flavour])
+    if not isinstance(flavours, list) or not flavours or len(set(flavours)) != len(flavours):
+        _fail(path, "vddfit.flavours", f"{flavours!r} must list flavours, each once")
+    for name in flavours:
+        if name not in kit.FLAVOURS:
+            _fail(path, "vddfit.flavours", f"{name!r} is not one of {', '.join(kit.FLAVOURS)}")
+        for cell in (line.chain_cell, line.join):
+            if not kit.has_netlist(kit.cell_name(cell, name), name):
+                _fail(path, "vddfit.flavours", f"{cell} is not a cell of the kit in flavour {name}")
+    return VddFit(sweep, fit, tuple(flavours))
 
 
 def _mis(path, data, line):

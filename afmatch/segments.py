@@ -47,7 +47,7 @@ def _cell(name, model, point):
     return kit.find_cell(name.rsplit(kit.SUFFIX, 1)[0], model.flavour, point.corner)
 
 
-def _relative(path, root):
+def relative(path, root):
     return os.path.relpath(Path(path).resolve(), (Path(root) / "run").resolve())
 
 
@@ -115,7 +115,7 @@ def front_deck(model, point, edge, slews, reference, build):
             i=index))
     text = spice.template("front_segment.sp").format(
         macro=model.name, edge=edge, corner=point.corner, vdd=f"{point.vdd:g}", models=kit.model_path(point.corner),
-        netlist=_relative(netlist, runs), temp=f"{point.temp:g}",
+        netlist=relative(netlist, runs), temp=f"{point.temp:g}",
         wave_params=" ".join(f"{key}={value:.6g}" for key, value in params.items()), pwl=pwl,
         stages="\n".join(stages), points="".join(points))
     name = f"{model.name}/front/{edge}/{point.label}"
@@ -147,7 +147,7 @@ def back_deck(model, point, edge, prior_wave, loads, state, build):
     text = spice.template("back_segment.sp").format(
         length=model.length, macro=model.name, state=characterise.state_text(state), prior=model.length - 1,
         edge=prior, corner=point.corner, vdd=f"{point.vdd:g}", models=kit.model_path(point.corner),
-        includes="\n".join(f'.include "{_relative(copy, runs)}"' for copy in copies), temp=f"{point.temp:g}",
+        includes="\n".join(f'.include "{relative(copy, runs)}"' for copy in copies), temp=f"{point.temp:g}",
         load=f"{loads[0] * header.cap_unit:.6g}", pwl=pwl, sources="\n".join(sources),
         last_ports=_nodes(chain, {model.chain_pin: "prior", _tied(chain, model.chain_pin): "vdd", chain.output: "last"}),
         chain_cell=chain.name, join_ports=_nodes(join, join_nets), join_cell=join.name,
@@ -181,7 +181,7 @@ def whole_deck(model, netlist, point, edge, state, points, build):
     sources = [f"v{pin} {pin} 0 {point.vdd if level else 0:g}" for pin, level in state.items()]
     text = spice.template("macro_whole.sp").format(
         macro=model.name, edge=edge, corner=point.corner, vdd=f"{point.vdd:g}", models=kit.model_path(point.corner),
-        netlist=_relative(netlist, runs), temp=f"{point.temp:g}", load=f"{points[0][3] * header.cap_unit:.6g}",
+        netlist=relative(netlist, runs), temp=f"{point.temp:g}", load=f"{points[0][3] * header.cap_unit:.6g}",
         wave_params=" ".join(f"{key}={value:.6g}" for key, value in params.items()), pwl=pwl,
         sources="\n".join(sources), ports=" ".join([*model.inputs, model.output, "vdd", "vss"]), points=blocks)
     name = f"{model.name}/whole/{edge}/{characterise.state_text(state).replace(' ', ',')}/{point.label}"

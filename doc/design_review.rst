@@ -51,7 +51,11 @@ First review
        separate the NMOS and PMOS terms.
      - Judge the 20-stage line delay within 5% or 2 ps at every unseen voltage from 0.45 to 1.00 V, with stage rise
        and fall from alternate mid-chain crossings. The lowest valid voltage is reported, not gated.
-     - Not built (``afmatch:build:vddfit``).
+     - Built in ``afmatch/vddfit.py``. ``afmatch vddfit requests/ci.toml``, which ``afmatch run`` calls in CI, holds
+       the R line delay at the voltages that the fit did not use from 0.45 to 1.00 V, both ``req_in`` edges, and
+       exits 1 on a miss. ``tests/faults/threshold_sign.patch`` flips the fitted \|Vthp\| in the prediction, which
+       moves it by 31% to 42% over that range, and ``signoff run signoff/macro.toml`` plants it. Its unit twin and
+       the bound's cases are in ``tests/test_vddfit.py``.
    * - R5
      - high
      - At correlation +0.8, dropping the covariance term moves sigma by at most 25.5%, which a 100-sample estimate

@@ -69,6 +69,13 @@ Keys read today
      - it is missing where the views are asked for, is not a value of the chain cell's slew index at every corner
        of the request, or is given where no view is asked for
 
+   * - ``vddfit``
+     - the delay-against-VDD study, a table with ``sweep`` (first and last voltage), ``step``, ``fit`` (the fit
+       voltages) and ``flavours`` (default: the request's flavour)
+     - a key is missing or unknown, the request has no macro or a line under 10 stages, a voltage lies outside 0.3 to
+       1.0 V, the sweep does not reach from 0.45 to 1.00 V, the step does not divide it, a fit voltage is not a
+       swept one, fewer than three different fit voltages are given, or a flavour lacks the chain cell or join gate
+
 The temperature of each corner is the kit's: 25 C at tt, 100 C at ss and 0 C at ff. An unknown or missing key and a
 file that is not valid TOML are refused too.
 
@@ -94,6 +101,15 @@ chain cell and the join gate join the request's kit cells, so they are character
    [vdd]
    tt = [0.70, 0.50]
    ss = [0.63]
+
+   [vddfit]
+   sweep = [0.30, 1.00]
+   step = 0.05
+   fit = [0.50, 0.60, 0.70, 0.80]
+
+The VDD sweep always runs at tt and 25 C, whatever corners the request lists, because Equation (4) is fitted at the
+typical corner. The line delay is checked from 0.45 to 1.00 V, so the sweep must cover that range, and five parameters
+over two edges need at least three fit voltages.
 
 Keys still to come
 ------------------

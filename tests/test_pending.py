@@ -30,6 +30,12 @@ def test_left_out_cell_needs_its_error():
     assert pending.problems("kitcells:liberty:AOI22xp5_ASAP7_75t_R/tt/present   A1 rise is 2.6 ps over\n") == []
 
 
+def test_left_out_part_needs_its_error():
+    assert pending.problems("afmatch:left_out:vddfit/L   the fit misses at the top of the range\n")
+    assert pending.problems("afmatch:left_out   the L fit is 5.17% low at 1.00 V\n")
+    assert pending.problems("afmatch:left_out:vddfit/L   the L fit is 5.17% low at 1.00 V\n") == []
+
+
 def test_tool_rows_pass():
     assert pending.problems("kitcells:reference:tt/plain   tool: the check reads the wrong file\n") == []
 

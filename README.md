@@ -5,11 +5,11 @@ python3 -m pip install -e . && afmatch run requests/ci.toml
 python3 -m pip install -e '.[test]' && sh tests/run
 ```
 
-The first command installs the package and runs the main job: the macro `afm_n20_xp5_a_nand2xp5_r` and its chain cell at tt 0.70 V, tt 0.50 V and ss 0.63 V, their libraries and the path checks. The second installs the test tools and passes the tests: pytest, `requests/first_cells.toml` and `requests/ci.toml` from a clean build folder, `signoff run` whole on `signoff/kitcells.toml`, `signoff/chain.toml` and `signoff/macro.toml`, and the open-item check on `signoff/pending`. `.ci/run` calls the second command.
+The first command installs the package and runs the main job: the macro `afm_n20_xp5_a_nand2xp5_r` and its chain cell at tt 0.70 V, tt 0.50 V and ss 0.63 V, their libraries, the path checks, the skew sweep at the join and the delay-against-VDD fit of the line. The second installs the test tools and passes the tests: pytest, `requests/first_cells.toml` and `requests/ci.toml` from a clean build folder, `signoff run` whole on `signoff/kitcells.toml`, `signoff/chain.toml` and `signoff/macro.toml`, and the open-item check on `signoff/pending`. `.ci/run` calls the second command.
 
 afmatch characterises the matched delay line of a bundled-data stage (a chain of NAND2 cells at fan-out one) and the gate that joins its request with another signal, as one hard macro on ASAP7. Every number in the written Liberty comes from our own ngspice runs on the kit's device models and its `.sp` cell netlists. No table is copied from a shipped library.
 
-A request names kit cells, a macro, or both, with the flavour and the corners and their supply voltages (`doc/request.rst`). afmatch characterises the kit cells, and those of the macro, and writes one library per corner and voltage to `build/NAME/lib/kitcells_{flavour}_{corner}_{vdd}.lib`. For a macro it writes the gate-level Verilog and the transistor subcircuit (`build/NAME/verilog/`, `build/NAME/netlist/`), characterises the macro as one cell into `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}.lib`, and times the path from `req_in` to `req_out` in OpenSTA against ngspice. With `mis_gates` it sweeps the skew at those join gates (`afmatch mis`), and where the macro's own join gate is one of them it writes the late and early views beside the plain one, `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}_late.lib` and `_early.lib`, at the request's first point. The other three studies (delay against VDD, sigma, SRBDHF) are not built yet, and each stands as a row in `signoff/pending`.
+A request names kit cells, a macro, or both, with the flavour and the corners and their supply voltages (`doc/request.rst`). afmatch characterises the kit cells, and those of the macro, and writes one library per corner and voltage to `build/NAME/lib/kitcells_{flavour}_{corner}_{vdd}.lib`. For a macro it writes the gate-level Verilog and the transistor subcircuit (`build/NAME/verilog/`, `build/NAME/netlist/`), characterises the macro as one cell into `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}.lib`, and times the path from `req_in` to `req_out` in OpenSTA against ngspice. With `mis_gates` it sweeps the skew at those join gates (`afmatch mis`), and where the macro's own join gate is one of them it writes the late and early views beside the plain one, `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}_late.lib` and `_early.lib`, at the request's first point. With a `[vddfit]` table it sweeps the line's delay against VDD at tt and fits Equation (4) of the reference paper to it (`afmatch vddfit`). The other two studies (sigma, SRBDHF) are not built yet, and each stands as a row in `signoff/pending`.
 
 | command | does |
 |---|---|
@@ -17,7 +17,8 @@ A request names kit cells, a macro, or both, with the flavour and the corners an
 | `afmatch macro REQUEST` | the macro's Verilog and netlist only |
 | `afmatch time REQUEST` | the macro's Verilog and netlist, and the path checks; exit 1 on a miss |
 | `afmatch mis REQUEST` | the skew sweep at the join gates, its side model and playback, and the late and early views with their check; exit 1 on a miss |
-| `afmatch run REQUEST` | `characterise`, then `time`, then `mis` where the request names `mis_gates` |
+| `afmatch vddfit REQUEST` | the VDD sweep of the line, the fit of Equation (4) and its check at the voltages that the fit did not use; exit 1 on a miss |
+| `afmatch run REQUEST` | `characterise`, then `time`, then `mis` where the request names `mis_gates`, then `vddfit` where it has a `[vddfit]` table |
 
 ## Tools
 
@@ -48,6 +49,7 @@ A request names kit cells, a macro, or both, with the flavour and the corners an
 - The side model is that sweep as CSV (`build/NAME/mis/side_model_GATE_POINT.csv`), linear in skew along each sweep and bilinear in slew and load. Playback runs the same circuit at skews, slews and loads that the sweep did not use, at least 10 ps from zero and where the predictions at +s and −s differ by more than twice the bound, and holds the output time from the request input to 5% of the delay from the deciding input or 2 ps. The deciding input is the later one where both inputs must switch and the earlier one where either alone switches the output.
 - The late and early views (`mis.view_model`) keep the plain view's header, pins and grid. A pin decides at the skews of the window where it is the deciding input, zero skew counting for both. The request arc is the plain arc moved, at each load, by the greatest (late) or least (early) change of the output time from the request against the request alone, over the swept skews of the window where the request decides and the swept join-pin slews up to `join_slew_limit_ps`, the request alone giving no change. The join arc at each slew and load is the greatest or least of its plain value and the delay from the join pin at the skews where the join decides. Transitions are taken the same way over the same points. Every view writes the limit as the join pins' `max_transition`.
 - The views' check (`mis.check_views`) runs the back segment directly at 32 skews across the window, 1.25 ps off the sweep's steps: for the join arc at join-pin slews and loads off the grid, inside it and in its last interval, and for the request arc at loads off the grid, inside and in the last interval, with the join edge at the fastest slew and at the limit, the ends of the range that the request arc is taken over. Each input alone is run too: the request through the sweep's single-input deck, the join pin as the plain view's join arc is characterised. Each view entry, delay and transition, must lie within 5% or 2 ps of the direct greatest or least, and every direct output time at a join-pin slew up to the limit must lie between the early and late arrivals built from the views as STA builds them, each input's arrival plus its arc, the least and the greatest. Past the limit STA flags the join pin's `max_transition`, and a slow join edge booked on the request arc lies outside the views by design (finding R14). OpenSTA then reads the late view with `read_liberty -max` and the early with `-min` (`sta/time_views.tcl`), times the macro with both inputs rising and the join edge at the limit reaching the join gate 10 ps before the request, and the whole macro in ngspice with the same edges must fall between the two arrivals with no warning from OpenSTA.
+- Delay against VDD (`afmatch vddfit`, `afmatch/vddfit.py`, `decks/vddfit_line.sp`) runs the request's line in its macro, loaded by the join gate, at tt and 25 C, one transient per voltage of the sweep. `req_in` gets the driver waveform at 20 ps, rising and then falling 100 estimated stage delays later, and the run stops once the last stage has settled after the second edge. Each run gives the line delay for both `req_in` edges and the stage fall and rise delays, the means over stages 5 to length − 4 and both edges. Equation (4) of *Statistical Performance Analysis Framework for Bundled-Data Asynchronous Circuits With Dynamic Voltage Scaling* (Section 4.1.1) is fitted with lmfit on the request's fit voltages, with relative residuals: the fall delay carries the NMOS term (K1, Vthn), the rise delay the PMOS term (K2, \|Vthp\|), and Esat·L is shared. Weights and Esat·L are bounded below by zero and the thresholds by 0 and the lowest fit voltage. The predicted line delay is the NMOS term times the stages whose output falls plus the PMOS term times those whose output rises, and it must lie within 5% or 2 ps of ngspice for both edges at every swept voltage from 0.45 to 1.00 V that the fit did not use. A prediction at or below a fitted threshold counts as none, and a missing, negative or non-finite one is a miss. The floor, the lowest voltage down to which every prediction holds walking down from the highest fit voltage, is reported and not gated. The sweep is written to `build/NAME/vddfit/sweep_FLAVOUR.csv` and the fit reads it back from there.
 - OpenSTA runs `sta/time_macro.tcl` with a 25 ps input transition and a 3 fF load. `report_checks` gives the path delay for each `req_in` edge and `report_dcalc` each stage's table lookup.
 - The shipped-table check runs only at the kit's corners. `write_path_spice` writes the path deck from a copy of the kit netlist with the `PM_` subcircuits flattened into each cell. We add `.temp`, the output load, a transient of three STA path delays and the measurements, and run it in ngspice. The bound is 10%, the extracted-netlist bound. At any other corner or voltage the report says why the check was not run.
 - The own-library check times the same Verilog with our kit-cell library of that corner and voltage, and the macro-library check times a top module that holds the macro as one cell with our macro library. Both compare with one direct ngspice run of the macro's subcircuit. The input is the driver waveform, rising and then falling after three STA path delays. Each output edge must come between its own input edge and the next, and the bound is 10%. Before any ngspice run, the edge that OpenSTA finds at `req_out` must be the one that the request's length gives.
@@ -66,7 +68,7 @@ The figures below are from `tests/run` in a fresh clone under `.ci/run` on 2026-
 | NAND2xp5 median error against the kit's tables, tt 0.70 V and ss 0.63 V, 392 entries each | 3.35% and 4.50% (bound 25%, goal 10%) | `signoff run signoff/chain.toml`, `reference` |
 | NAND2xp5 delay and slew against ngspice at tt 0.70 V, tt 0.50 V and ss 0.63 V | 54 of 54 items within 5% or 2 ps | the same run, `arcs` |
 
-The macro's figures come from `tests/run` on the same day, the run counts from `AFMATCH_WORKERS=1 python3 -m afmatch.run_counts` (`reports/macro_run_counts.md`).
+The macro's figures come from `tests/run` on the same day, the run counts from `AFMATCH_WORKERS=1 python3 -m afmatch.run_counts` on 2026-12-20 (`reports/macro_run_counts.md`).
 
 | figure | value | run |
 |---|---|---|
@@ -90,6 +92,16 @@ The path checks of `afmatch run requests/ci.toml` on the same day, for the macro
 | ss 0.63 V | +1.36% / +1.92% | +8.81% / +9.38% | −0.03% / +0.50% |
 
 Every bound is 10%, and our goal for the shipped-table check is 5%. Our kit-cell libraries are pessimistic on the chain by 7% to 10%, close to the bound, while the macro library, whose segments are the chain's own edges, is within 1.3%. `python3 tests/cases/review/stage_probe.py` (run on 2026-12-20) takes stage 5 of a NAND2xp5 chain at tt 0.70 V, input rising with the chain's own 13.17 ps slew, and finds 9.29 ps in the chain, 9.85 ps with stage 6 replaced by our library's pin capacitance (0.471 fF), 9.70 ps with the input replaced by the driver waveform at the same slew, and 10.27 ps with both, where our `cell_fall` table gives 10.17 ps. So the lumped load that a pin capacitance stands for adds about 0.56 ps a stage and the driver waveform's shape about 0.41 ps, together about 10%. Our tables agree with the setup that Liberty defines, which `signoff` re-simulates.
+
+Delay against VDD from `afmatch vddfit requests/vddfit_flavours.toml` on 2026-12-21 (`reports/vddfit_flavours_vddfit.md`), the 20-stage NAND2xp5 line at tt 25 C in each flavour, fitted at 0.50, 0.60, 0.70 and 0.80 V. The R figures are also those of `afmatch vddfit requests/ci.toml` in CI, whose sweep came out the same to the last digit.
+
+| flavour | worst error at unseen voltages, 0.45 to 1.00 V (bound 5% or 2 ps) | worst from 0.45 to 0.90 V (our goal 2%) | floor | first voltage below the floor | result |
+|---|---|---|---|---|---|
+| R | −4.30% at 1.00 V, `req_in` falling | +3.19% at 0.45 V | 0.45 V | 0.40 V, +13.03% | pass |
+| L | −5.17% at 1.00 V, `req_in` falling | −3.13% at 0.90 V | 0.40 V | 0.35 V, +17.70% | miss, `afmatch:left_out:vddfit/L` |
+| SL | −5.89% at 1.00 V, `req_in` falling | −3.60% at 0.90 V | 0.40 V | 0.35 V, +14.50% | miss, `afmatch:left_out:vddfit/SL` |
+
+The model runs low as the voltage rises past the fit voltages. At 1.00 V in R the fitted stage delays add up to 2.9% under the measured ones, and the line itself is 1.0% (rising input) and 1.4% (falling input) longer than 20 times the mean middle stage, which the prediction leaves out. Which end of the line adds that was not measured. With the fitted \|Vthp\| entering the prediction with its sign flipped (`tests/faults/threshold_sign.patch`, applied to a copy of the project and run with `afmatch vddfit requests/ci.toml` on 2026-12-21), the R prediction moves by 31% to 42% over 0.45 to 1.00 V.
 
 The median misses our 3% goal by 0.43 points. The goal is the project's own, and the specification's bound is 25%. Our value lies above the kit's in 6,643 of the 6,860 entries that the same run compared (`build/signoff/kitcells/models/reference.tt.csv`), for example NAND2xp5 A to Y fall at 20 ps and 1.44 fF, which is 18.06 ps against the kit's 16.89 ps in that file. ngspice reports that the OSDI model ignores the parameters `version`, `coremod`, `capmod` and `nseg` of the kit's model cards. Whether that explains the gap was not tested.
 
