@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import characterise, kit, liberty, macro, mis, request, segments, spice, sta, timing, tools, vddfit
+from . import characterise, kit, liberty, macro, mis, request, segments, sigma, spice, sta, timing, tools, vddfit
 
 BUILD = Path("build")
 
@@ -119,6 +119,23 @@ def vddfit_request(path):
     return 1 if missed else 0
 
 
+def sigma_request(path):
+    """Sensitivities, Equation (10) and the Monte Carlo check; a miss gives exit 1 after the report is written."""
+    job = request.load(path)
+    if job.spread is None:
+        raise request.RequestError(f"{path}: the request has no spread")
+    result = sigma.run_request(job, BUILD)
+    report = Path("reports") / f"{job.name}_sigma.md"
+    sigma.write_report(report, job, result, sigma.plot(report.with_suffix(".png"), result))
+    print(f"wrote {report}")
+    missed = [entry for case in result.cases for entry in case.entries if not entry.passed]
+    for entry in missed:
+        print(f"afmatch: sigma {entry.case} req_in {entry.quantity}: first order {entry.first_order:.3f} ps against "
+              f"Monte Carlo {entry.monte_carlo:.3f} ps is {entry.error_pct:+.2f}%, past the {entry.allowed:.3f} ps "
+              f"bound", file=sys.stderr)
+    return 1 if missed else 0
+
+
 def run_request(path):
     characterise_request(path)
     job = request.load(path)
@@ -129,6 +146,8 @@ def run_request(path):
         status = mis_request(path) or status
     if job.vddfit:
         status = vddfit_request(path) or status
+    if job.spread:
+        status = sigma_request(path) or status
     return status
 
 
@@ -138,6 +157,7 @@ COMMANDS = {
     "macro": (macro_request, "the macro's Verilog and transistor netlist"),
     "time": (time_request, "the macro of a request in OpenSTA, against ngspice"),
     "mis": (mis_request, "the skew sweep at the join gates, its side model and playback"),
+    "sigma": (sigma_request, "sigma of the macro delay by sensitivity, against a Monte Carlo"),
     "vddfit": (vddfit_request, "delay against VDD: the sweep of the line, the fit of Equation (4) and its check"),
 }
 
@@ -153,6 +173,6 @@ def main(argv=None):
         return COMMANDS[arguments.command][0](arguments.request)
     except (request.RequestError, kit.KitError, spice.SimulationError, characterise.CharacterisationError,
             tools.ToolError, macro.MacroError, sta.StaError, timing.TimingError, segments.SegmentError,
-            mis.MisError, vddfit.VddfitError) as error:
+            mis.MisError, vddfit.VddfitError, sigma.SigmaError) as error:
         print(f"afmatch: {error}", file=sys.stderr)
         return 1

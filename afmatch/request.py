@@ -1,7 +1,10 @@
 import dataclasses
+import math
 import re
 import tomllib
 from pathlib import Path
+
+import numpy as np
 
 from . import kit
 
@@ -9,7 +12,10 @@ KEYS = {"name", "kit", "flavour", "corners", "vdd"}
 CELL_KEYS = {"cells"}
 MACRO_KEYS = {"length", "drive", "chain_pin", "join"}
 MIS_KEYS = {"skew_window_ps", "mis_gates", "mis_reduced", "join_slew_limit_ps"}
-STUDY_KEYS = {"vddfit"}
+STUDY_KEYS = {"vddfit", "spread", "seed", "sigma"}
+SPREAD_SIGMAS = ("sigma_vthn", "sigma_abs_vthp", "sigma_l")                       # V, V, m
+SPREAD_CORRELATIONS = ("corr_vthn_abs_vthp", "corr_vthn_l", "corr_abs_vthp_l")   # pairs in SPREAD_SIGMAS order
+SIGMA_KEYS = {"slew_ps", "load_ff"}
 VDDFIT_KEYS = {"sweep", "step", "fit", "flavours"}
 VDDFIT_CHECKED = (0.45, 1.0)    # V, the voltages where the fitted line delay must hold
 VDDFIT_END_STAGES = 4           # stages at each end of the line that the stage delays leave out
@@ -53,6 +59,24 @@ class VddFit:
 
 
 @dataclasses.dataclass(frozen=True)
+class Spread:
+    sigmas: tuple                   # of Vthn (V), |Vthp| (V) and L (m)
+    correlations: tuple             # in SPREAD_CORRELATIONS order
+    seed: int
+    slew: float                     # ps, the req_in edge of the sensitivities and the Monte Carlo
+    load: float                     # fF on req_out
+
+    def covariance(self):
+        sigmas = np.array(self.sigmas, float)
+        return correlation_matrix(self.correlations) * np.outer(sigmas, sigmas)
+
+
+def correlation_matrix(correlations):
+    first, second, third = correlations
+    return np.array([[1.0, first, second], [first, 1.0, third], [second, third, 1.0]])
+
+
+@dataclasses.dataclass(frozen=True)
 class Request:
     name: str
     flavour: str
@@ -65,6 +89,7 @@ class Request:
     mis_reduced: tuple = ()         # of those, the ones swept at the first, middle and last slew and load only
     join_slew_limit: float = None   # ps, the slowest join-pin edge of the late and early views
     vddfit: "VddFit" = None         # the delay-against-VDD study, when asked for
+    spread: "Spread" = None         # the sigma study, when asked for
 
     @property
     def views(self):
@@ -152,8 +177,63 @@ def parse(data, path):
     window, gates, reduced = _mis(path, data, line)
     limit = _join_slew_limit(path, data, line, gates, reduced, flavour, corners)
     vddfit = _vddfit(path, data["vddfit"], line, flavour) if "vddfit" in data else None
+    spread = _spread(path, data, line, flavour, points) if {"spread", "seed", "sigma"} & set(data) else None
     return Request(name, flavour, tuple(dict.fromkeys(cells)), tuple(points), path, line, window, gates, reduced,
-                   limit, vddfit)
+                   limit, vddfit, spread)
+
+
+def _spread(path, data, line, flavour, points):
+    """The spreads and correlations of the sigma study, its seed, and the slew and load where it runs. ASAP7 ships
+    no statistics, so every value is the user's."""
+    for key in ("spread", "seed", "sigma"):
+        if key not in data:
+            _fail(path, key, "missing; the sigma study needs spread, seed and sigma together")
+    if line is None:
+        _fail(path, "spread", "the sigma study times the macro and needs the macro keys")
+    table = data["spread"]
+    if not isinstance(table, dict):
+        _fail(path, "spread", "must be a table of sigmas and correlations")
+    for key in sorted(set(table) - set(SPREAD_SIGMAS) - set(SPREAD_CORRELATIONS)):
+        _fail(path, f"spread.{key}", "unknown key")
+    for key in [*SPREAD_SIGMAS, *SPREAD_CORRELATIONS]:
+        if key not in table:
+            _fail(path, f"spread.{key}", "missing")
+        if not _volts(table[key]) or not math.isfinite(table[key]):
+            _fail(path, f"spread.{key}", f"{table[key]!r} must be a number")
+    for key in SPREAD_SIGMAS:
+        if table[key] < 0:
+            _fail(path, f"spread.{key}", f"{table[key]!r} is a negative sigma")
+    for key in SPREAD_CORRELATIONS:
+        if not -1 <= table[key] <= 1:
+            _fail(path, f"spread.{key}", f"{table[key]!r} lies outside -1 to 1")
+    correlations = tuple(float(table[key]) for key in SPREAD_CORRELATIONS)
+    sigmas = tuple(float(table[key]) for key in SPREAD_SIGMAS)
+    # A parameter without spread drops out of the covariance, so only the others' correlations must fit together.
+    varied = [index for index, sigma in enumerate(sigmas) if sigma > 0]
+    matrix = correlation_matrix(correlations)[np.ix_(varied, varied)]
+    if varied and np.linalg.eigvalsh(matrix).min() < -1e-9:
+        _fail(path, "spread", f"the correlations {', '.join(SPREAD_CORRELATIONS)} do not form a positive "
+                              f"semidefinite matrix")
+
+    seed = data["seed"]
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
+        _fail(path, "seed", f"{seed!r} must be a whole number, at least 0")
+    point = data["sigma"]
+    if not isinstance(point, dict):
+        _fail(path, "sigma", "must be a table with slew_ps and load_ff")
+    for key in sorted(set(point) - SIGMA_KEYS):
+        _fail(path, f"sigma.{key}", "unknown key")
+    corner = points[0].corner
+    chain = kit.find_cell(line.chain_cell, flavour, corner)
+    slews, loads = (sorted(float(value) for value in index)
+                    for index in chain.header.templates[chain.arc(line.chain_pin).template])
+    for key, index in (("slew_ps", slews), ("load_ff", loads)):
+        value = point.get(key)
+        if value is None:
+            _fail(path, f"sigma.{key}", "missing")
+        if not _volts(value) or not index[0] <= value <= index[-1]:
+            _fail(path, f"sigma.{key}", f"{value!r} must lie within the macro's grid, {index[0]:g} to {index[-1]:g}")
+    return Spread(sigmas, correlations, seed, float(point["slew_ps"]), float(point["load_ff"]))
 
 
 def _volts(value):

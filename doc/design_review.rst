@@ -62,7 +62,12 @@ First review
        misses for 17% to 61% of seeds.
      - The fault case uses correlation -0.8, 20 mV on each threshold and no L spread. The +0.8 case stays clean and its
        fault run is a listed miss.
-     - Not built (``afmatch:build:sigma``, ``afmatch:build:fault/covariance_dropped``).
+     - Built in ``afmatch/sigma.py``. ``afmatch sigma requests/ci.toml`` runs the three cases in CI and exits 1 on a
+       miss. ``tests/faults/covariance_dropped.patch`` leaves the covariance term out, and ``signoff run
+       signoff/macro.toml`` plants it with the -0.8 case as its catch. From the sensitivities and Monte Carlo
+       sigmas of that run with seed 1, the fault puts the -0.8 case 95% to 152% above the Monte Carlo sigma, and the
+       +0.8 case 21.0% (rise and mean) and 17.3% (fall) below it, so this seed catches the +0.8 case too, by one
+       point. No miss is listed for it.
    * - R6
      - high
      - A failed run, a failed ``.meas`` or a missing OSDI load left a cell out as a pending row, an interrupted run's
@@ -229,7 +234,9 @@ Second review
        gives sigma three times too small.
      - The request's correlation is between Vthn and the magnitude of Vthp, and the key says so. Correlations taken
        from signed Vthp change sign, including the one with L.
-     - Not built (``afmatch:build:sigma/correlation_sign``). The key is defined in ``doc/request.rst``.
+     - Built in ``afmatch/request.py`` as ``spread.corr_vthn_abs_vthp``, with ``corr_vthn_l`` and
+       ``corr_abs_vthp_l``, described in ``doc/request.rst``. ``tests/test_sigma.py`` holds Equation (10) against a
+       hand calculation with correlations of both signs and refuses a correlation outside -1 to 1.
 
 Probe runs for C1 and C2
 ------------------------

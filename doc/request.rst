@@ -76,6 +76,19 @@ Keys read today
        1.0 V, the sweep does not reach from 0.45 to 1.00 V, the step does not divide it, a fit voltage is not a
        swept one, fewer than three different fit voltages are given, or a flavour lacks the chain cell or join gate
 
+   * - ``seed``
+     - the seed of the sigma study's Monte Carlo draws
+     - it is missing where ``spread`` is given, or is not a whole number of at least 0
+   * - ``spread``
+     - the sigma study's spread, a table with ``sigma_vthn`` and ``sigma_abs_vthp`` in volts, ``sigma_l`` in metres,
+       and the correlations ``corr_vthn_abs_vthp``, ``corr_vthn_l`` and ``corr_abs_vthp_l``
+     - a key is missing or unknown, a value is not a number, a sigma is negative, a correlation lies outside -1 to 1,
+       the correlations of the parameters with spread do not form a positive semidefinite matrix, or the request has
+       no macro
+   * - ``sigma``
+     - where the sigma study runs, a table with ``slew_ps`` (the ``req_in`` edge) and ``load_ff`` (on ``req_out``)
+     - a key is missing or unknown, or a value lies outside the macro's grid
+
 The temperature of each corner is the kit's: 25 C at tt, 100 C at ss and 0 C at ff. An unknown or missing key and a
 file that is not valid TOML are refused too.
 
@@ -97,6 +110,7 @@ chain cell and the join gate join the request's kit cells, so they are character
    mis_gates = ["NAND2xp5", "NOR2xp33", "AOI22xp5", "OAI21xp5", "MAJIxp5"]
    mis_reduced = ["NOR2xp33", "AOI22xp5", "OAI21xp5", "MAJIxp5"]
    join_slew_limit_ps = 80
+   seed = 1
 
    [vdd]
    tt = [0.70, 0.50]
@@ -111,14 +125,28 @@ The VDD sweep always runs at tt and 25 C, whatever corners the request lists, be
 typical corner. The line delay is checked from 0.45 to 1.00 V, so the sweep must cover that range, and five parameters
 over two edges need at least three fit voltages.
 
-Keys still to come
-------------------
+The sigma study runs at the request's first corner and voltage. ``spread``, ``seed`` and ``sigma`` come together or
+not at all. ASAP7 ships no statistics, so every spread is the user's. The correlations are between Vthn and the
+magnitude of Vthp, and between each of them and L. A correlation taken from data with signed Vthp, which is negative,
+must change sign before it is entered, and so must a correlation between signed Vthp and L. ``requests/ci.toml``
+ends with:
+
+.. code-block:: toml
+
+   [spread]
+   sigma_vthn = 0.015
+   sigma_abs_vthp = 0.015
+   sigma_l = 0.5e-9
+   corr_vthn_abs_vthp = 0.3
+   corr_vthn_l = 0.2
+   corr_abs_vthp_l = 0.2
+
+   [sigma]
+   slew_ps = 40
+   load_ff = 5.76
+
+with ``seed = 1`` among its top keys.
 
 The late and early views are asked for when the macro's join gate is in ``mis_gates``; they are written at the
-request's first point, where the sweep runs. The studies add ``spread`` and ``seed``. The macro name already
-carries the chain pin, so that two lines that differ only in ``chain_pin`` never share a Verilog module, subcircuit or
-Liberty cell name. One rule for the new keys is fixed now.
-
-- ``spread`` gives the sigmas of Vthn, of the magnitude of Vthp and of L, and the correlation between Vthn and the
-  magnitude of Vthp (``corr_vthn_abs_vthp``). A correlation taken from data with signed Vthp, which is negative, must
-  change sign before it is entered, and so must a correlation between signed Vthp and L.
+request's first point, where the sweep runs. The macro name carries the chain pin, so that two lines that differ only
+in ``chain_pin`` never share a Verilog module, subcircuit or Liberty cell name.

@@ -114,6 +114,8 @@ def test_short_chains_go_by_whole_transients(build, monkeypatch, length):
 def test_length_3_table_is_its_whole_transients(build):
     model, netlist = built(build, 3, "NAND2xp5")
     _, slews, loads = segments.grid(model, TT)
+    # the first point and the last interval of each axis, where the off-grid point lies
+    slews, loads = slews[[0, -2, -1]], loads[[0, -2, -1]]
     arcs, charges = segments.whole_arcs(model, netlist, TT, slews, loads, build)
     (arc,) = arcs
     points = [(0, 0, slews[0], loads[0]), (1, 1, *OFF_GRID)]

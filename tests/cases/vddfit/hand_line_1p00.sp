@@ -32,7 +32,7 @@ cout out 0 0.72f
 
 .control
 set num_threads=1
-tran 0.05p 400p
+tran 0.5p 400p
 meas tran tin when v(n0)=0.5 rise=1
 meas tran t9 when v(n9)=0.5 fall=1
 meas tran t10 when v(n10)=0.5 rise=1

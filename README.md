@@ -9,7 +9,7 @@ The first command installs the package and runs the main job: the macro `afm_n20
 
 afmatch characterises the matched delay line of a bundled-data stage (a chain of NAND2 cells at fan-out one) and the gate that joins its request with another signal, as one hard macro on ASAP7. Every number in the written Liberty comes from our own ngspice runs on the kit's device models and its `.sp` cell netlists. No table is copied from a shipped library.
 
-A request names kit cells, a macro, or both, with the flavour and the corners and their supply voltages (`doc/request.rst`). afmatch characterises the kit cells, and those of the macro, and writes one library per corner and voltage to `build/NAME/lib/kitcells_{flavour}_{corner}_{vdd}.lib`. For a macro it writes the gate-level Verilog and the transistor subcircuit (`build/NAME/verilog/`, `build/NAME/netlist/`), characterises the macro as one cell into `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}.lib`, and times the path from `req_in` to `req_out` in OpenSTA against ngspice. With `mis_gates` it sweeps the skew at those join gates (`afmatch mis`), and where the macro's own join gate is one of them it writes the late and early views beside the plain one, `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}_late.lib` and `_early.lib`, at the request's first point. With a `[vddfit]` table it sweeps the line's delay against VDD at tt and fits Equation (4) of the reference paper to it (`afmatch vddfit`). The other two studies (sigma, SRBDHF) are not built yet, and each stands as a row in `signoff/pending`.
+A request names kit cells, a macro, or both, with the flavour and the corners and their supply voltages (`doc/request.rst`). afmatch characterises the kit cells, and those of the macro, and writes one library per corner and voltage to `build/NAME/lib/kitcells_{flavour}_{corner}_{vdd}.lib`. For a macro it writes the gate-level Verilog and the transistor subcircuit (`build/NAME/verilog/`, `build/NAME/netlist/`), characterises the macro as one cell into `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}.lib`, and times the path from `req_in` to `req_out` in OpenSTA against ngspice. With `mis_gates` it sweeps the skew at those join gates (`afmatch mis`), and where the macro's own join gate is one of them it writes the late and early views beside the plain one, `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}_late.lib` and `_early.lib`, at the request's first point. With a `[vddfit]` table it sweeps the line's delay against VDD at tt and fits Equation (4) of the reference paper to it (`afmatch vddfit`). With `spread`, `seed` and `[sigma]` it computes the first-order sigma of the macro delay from sensitivities and checks it against a Monte Carlo (`afmatch sigma`). The SRBDHF benchmark is not built yet and stands as a row in `signoff/pending`.
 
 | command | does |
 |---|---|
@@ -18,7 +18,8 @@ A request names kit cells, a macro, or both, with the flavour and the corners an
 | `afmatch time REQUEST` | the macro's Verilog and netlist, and the path checks; exit 1 on a miss |
 | `afmatch mis REQUEST` | the skew sweep at the join gates, its side model and playback, and the late and early views with their check; exit 1 on a miss |
 | `afmatch vddfit REQUEST` | the VDD sweep of the line, the fit of Equation (4) and its check at the voltages that the fit did not use; exit 1 on a miss |
-| `afmatch run REQUEST` | `characterise`, then `time`, then `mis` where the request names `mis_gates`, then `vddfit` where it has a `[vddfit]` table |
+| `afmatch sigma REQUEST` | the sensitivities of the macro delay, Equation (10) and the 100-sample Monte Carlo check on three cases; exit 1 on a miss |
+| `afmatch run REQUEST` | `characterise`, then `time`, then `mis` where the request names `mis_gates`, then `vddfit` where it has a `[vddfit]` table, then `sigma` where it has a `spread` |
 
 ## Tools
 
@@ -50,6 +51,7 @@ A request names kit cells, a macro, or both, with the flavour and the corners an
 - The late and early views (`mis.view_model`) keep the plain view's header, pins and grid. A pin decides at the skews of the window where it is the deciding input, zero skew counting for both. The request arc is the plain arc moved, at each load, by the greatest (late) or least (early) change of the output time from the request against the request alone, over the swept skews of the window where the request decides and the swept join-pin slews up to `join_slew_limit_ps`, the request alone giving no change. The join arc at each slew and load is the greatest or least of its plain value and the delay from the join pin at the skews where the join decides. Transitions are taken the same way over the same points. Every view writes the limit as the join pins' `max_transition`.
 - The views' check (`mis.check_views`) runs the back segment directly at 32 skews across the window, 1.25 ps off the sweep's steps: for the join arc at join-pin slews and loads off the grid, inside it and in its last interval, and for the request arc at loads off the grid, inside and in the last interval, with the join edge at the fastest slew and at the limit, the ends of the range that the request arc is taken over. Each input alone is run too: the request through the sweep's single-input deck, the join pin as the plain view's join arc is characterised. Each view entry, delay and transition, must lie within 5% or 2 ps of the direct greatest or least, and every direct output time at a join-pin slew up to the limit must lie between the early and late arrivals built from the views as STA builds them, each input's arrival plus its arc, the least and the greatest. Past the limit STA flags the join pin's `max_transition`, and a slow join edge booked on the request arc lies outside the views by design (finding R14). OpenSTA then reads the late view with `read_liberty -max` and the early with `-min` (`sta/time_views.tcl`), times the macro with both inputs rising and the join edge at the limit reaching the join gate 10 ps before the request, and the whole macro in ngspice with the same edges must fall between the two arrivals with no warning from OpenSTA.
 - Delay against VDD (`afmatch vddfit`, `afmatch/vddfit.py`, `decks/vddfit_line.sp`) runs the request's line in its macro, loaded by the join gate, at tt and 25 C, one transient per voltage of the sweep. `req_in` gets the driver waveform at 20 ps, rising and then falling 100 estimated stage delays later, and the run stops once the last stage has settled after the second edge. Each run gives the line delay for both `req_in` edges and the stage fall and rise delays, the means over stages 5 to length − 4 and both edges. Equation (4) of *Statistical Performance Analysis Framework for Bundled-Data Asynchronous Circuits With Dynamic Voltage Scaling* (Section 4.1.1) is fitted with lmfit on the request's fit voltages, with relative residuals: the fall delay carries the NMOS term (K1, Vthn), the rise delay the PMOS term (K2, \|Vthp\|), and Esat·L is shared. Weights and Esat·L are bounded below by zero and the thresholds by 0 and the lowest fit voltage. The predicted line delay is the NMOS term times the stages whose output falls plus the PMOS term times those whose output rises, and it must lie within 5% or 2 ps of ngspice for both edges at every swept voltage from 0.45 to 1.00 V that the fit did not use. A prediction at or below a fitted threshold counts as none, and a missing, negative or non-finite one is a miss. The floor, the lowest voltage down to which every prediction holds walking down from the highest fit voltage, is reported and not gated. The sweep is written to `build/NAME/vddfit/sweep_FLAVOUR.csv` and the fit reads it back from there.
+- Sigma by sensitivity (`afmatch sigma`, `afmatch/sigma.py`, `decks/sigma_macro.sp`) runs the macro whole at the request's first corner and voltage, `req_in` driven by the driver waveform at the request's `sigma.slew_ps`, rising and then falling, into `sigma.load_ff`. The macro netlist is copied with every transistor's threshold raised by a deck parameter of its type, written as `DELVTRAND = -shift` because a positive DELVTRAND lowers the threshold magnitude of both types in BSIM-CMG, and its L lengthened by another. One deck runs the nominal and each parameter 10 mV (Vthn, \|Vthp\|) or 0.5 nm (L) down and up, and the sensitivities are central differences. Equation (10) of the reference paper, covariance term included, gives the first-order sigma of each edge's delay and of their mean. The check draws 100 global shifts per case from the request's seed with numpy's generator, correlated by the Cholesky factor of the covariance, runs them in one deck per case, and holds the first-order sigma within 20% of the sample sigma or 0.5 ps. The cases are the request's spread and 20 mV on each threshold with a correlation of -0.8 and of +0.8, without L spread. The values of each deck are lists in its `.control` block, looped with `alterparam` and `reset`. Each run of the loop starts from a new operating point, so the deck gives the chain's starting levels as `.nodeset` and uses KLU. In a probe of 10 runs of the request case on 2026-12-21 the two together took 20.7 s against 32.2 s, with the same delays to six digits. `tests/run` starts `afmatch sigma` first, in the background, so that its Monte Carlo decks run beside the unit tests, the kit cells and the macro.
 - OpenSTA runs `sta/time_macro.tcl` with a 25 ps input transition and a 3 fF load. `report_checks` gives the path delay for each `req_in` edge and `report_dcalc` each stage's table lookup.
 - The shipped-table check runs only at the kit's corners. `write_path_spice` writes the path deck from a copy of the kit netlist with the `PM_` subcircuits flattened into each cell. We add `.temp`, the output load, a transient of three STA path delays and the measurements, and run it in ngspice. The bound is 10%, the extracted-netlist bound. At any other corner or voltage the report says why the check was not run.
 - The own-library check times the same Verilog with our kit-cell library of that corner and voltage, and the macro-library check times a top module that holds the macro as one cell with our macro library. Both compare with one direct ngspice run of the macro's subcircuit. The input is the driver waveform, rising and then falling after three STA path delays. Each output edge must come between its own input edge and the next, and the bound is 10%. Before any ngspice run, the edge that OpenSTA finds at `req_out` must be the one that the request's length gives.
@@ -81,7 +83,7 @@ The macro's figures come from `tests/run` on the same day, the run counts from `
 | late and early views of `afm_n20_xp5_a_nand2xp5_r` at tt 0.70 V against a direct transistor sweep of the window, join arc off the grid in slew and load, request arc off the grid in load | 32 of 32 entries, delay and transition, within 5% or 2 ps; the furthest −4.28 ps against 7.74 ps (early `join_b` rise delay at 240 ps and 34.56 fF) | `afmatch mis requests/ci.toml` (`reports/ci_mis.md`) |
 | direct output times of that sweep between the early and late arrivals built from the views, join-pin slews up to the 80 ps limit | 320 of 320; the closest 0.11 ps inside the late arrival (NAND2xp5 both rising, 80 ps, 8.64 fF, +1.33 ps) | the same run |
 | OpenSTA with the late view as `-max` and the early as `-min`, both inputs rising, the join 9.78 ps ahead of the request at the join gate, against the whole macro in ngspice | 217.26 ps ≤ 234.08 ps ≤ 241.06 ps, no warning | the same run |
-| wall time of `.ci/run` with the MIS sweep and the late and early views, on two cores | 2,835 s (limit 3,600 s); `afmatch mis` took 1,436 s of it | a fresh clone of bea64cf under `taskset -c 0,1` with an empty HOME on 2026-12-21 |
+| wall time of `.ci/run` with the MIS sweep, the late and early views, the VDD fit and the sigma study, on two cores | 2,724 s (limit 3,600 s) | a fresh clone of 2cca01c under `taskset -c 0,1` with an empty HOME on 2026-12-21 |
 
 The path checks of `afmatch run requests/ci.toml` on the same day, for the macro `afm_n20_xp5_a_nand2xp5_r` with a 25 ps input transition and a 3 fF load (`reports/ci_timing.md` names each run):
 
@@ -102,6 +104,16 @@ Delay against VDD from `afmatch vddfit requests/vddfit_flavours.toml` on 2026-12
 | SL | −5.89% at 1.00 V, `req_in` falling | −3.60% at 0.90 V | 0.40 V | 0.35 V, +14.50% | miss, `afmatch:left_out:vddfit/SL` |
 
 The model runs low as the voltage rises past the fit voltages. At 1.00 V in R the fitted stage delays add up to 2.9% under the measured ones, and the line itself is 1.0% (rising input) and 1.4% (falling input) longer than 20 times the mean middle stage, which the prediction leaves out. Which end of the line adds that was not measured. With the fitted \|Vthp\| entering the prediction with its sign flipped (`tests/faults/threshold_sign.patch`, applied to a copy of the project and run with `afmatch vddfit requests/ci.toml` on 2026-12-21), the R prediction moves by 31% to 42% over 0.45 to 1.00 V.
+
+Sigma of the macro delay from `afmatch sigma requests/ci.toml` on 2026-12-21 (`reports/ci_sigma.md`), at tt 0.70 V with `req_in` at 40 ps into 5.76 fF, seed 1. ASAP7 ships no statistics, so the request's spread is our own choice.
+
+| case | Equation (10), rise / fall / mean (ps) | Monte Carlo, 100 runs (ps) | error | result (bound 20% or 0.5 ps, our goal 10%) |
+|---|---|---|---|---|
+| the request's spread: 15 mV, 15 mV, 0.5 nm; correlations +0.3, +0.2, +0.2 | 11.89 / 11.60 / 11.62 | 10.42 / 9.73 / 9.93 | +14.1% / +19.3% / +17.0% | pass |
+| 20 mV on each threshold, correlation −0.8 | 6.25 / 6.80 / 5.43 | 5.73 / 6.25 / 4.79 | +9.0% / +8.8% / +13.4% | pass |
+| the same, correlation +0.8 | 16.57 / 15.84 / 16.16 | 15.86 / 14.74 / 15.25 | +4.5% / +7.5% / +6.0% | pass |
+
+The first-order sigma lies above the Monte Carlo sigma in every entry. Applied to the same 100 draws, the sensitivities give 10.26 / 9.66 / 9.82 ps for the request's spread, within 1.5% of the Monte Carlo, so most of the gap is the draws' own sampling error: with seed 1 the 100 normal draws have sample sigmas of 0.96, 0.88 and 0.89. The covariance term left out (`tests/faults/covariance_dropped.patch`) puts the −0.8 case 95% to 152% above the Monte Carlo sigma and the +0.8 case 17% to 21% below it.
 
 The median misses our 3% goal by 0.43 points. The goal is the project's own, and the specification's bound is 25%. Our value lies above the kit's in 6,643 of the 6,860 entries that the same run compared (`build/signoff/kitcells/models/reference.tt.csv`), for example NAND2xp5 A to Y fall at 20 ps and 1.44 fF, which is 18.06 ps against the kit's 16.89 ps in that file. ngspice reports that the OSDI model ignores the parameters `version`, `coremod`, `capmod` and `nseg` of the kit's model cards. Whether that explains the gap was not tested.
 
