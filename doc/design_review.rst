@@ -54,7 +54,8 @@ First review
      - Built in ``afmatch/vddfit.py``. ``afmatch vddfit requests/ci.toml``, which ``afmatch run`` calls in CI, holds
        the R line delay at the voltages that the fit did not use from 0.45 to 1.00 V, both ``req_in`` edges, and
        exits 1 on a miss. ``tests/faults/threshold_sign.patch`` flips the fitted \|Vthp\| in the prediction, which
-       moves it by 31% to 42% over that range, and ``signoff run signoff/macro.toml`` plants it. Its unit twin and
+       moved it by 31% to 42% over that range when applied to a copy of the project and run with ``afmatch vddfit
+       requests/ci.toml`` on 2026-12-21, and ``signoff run signoff/macro.toml`` plants it. Its unit twin and
        the bound's cases are in ``tests/test_vddfit.py``.
    * - R5
      - high
