@@ -172,7 +172,7 @@ class Table:
     loads: np.ndarray
     delay: np.ndarray           # library time unit
     transition: np.ndarray      # library time unit
-    charge: np.ndarray          # coulomb, into the related pin over the run
+    charge: np.ndarray          # coulomb, into the related pin up to its input threshold
     settled: np.ndarray         # seconds, when the run stopped
     input_end: np.ndarray       # seconds, when the input edge ends
 
@@ -249,13 +249,24 @@ def slowest(tables):
     return delays[pick, rows, columns], transitions[pick, rows, columns]
 
 
-def pin_capacitance(tables, vdd, cap_unit):
-    """Charge into the pin over the swing, at the fastest slew and lightest load, largest over side states."""
+def threshold_swing(header, edge, vdd):
+    """Volts from an input edge's start rail to its delay threshold."""
+    share = header.thresholds["input"][edge]
+    return (share if edge == "rise" else 1 - share) * vdd
+
+
+def pin_capacitance(tables, vdd, header):
+    """Charge into the pin from the start of its edge to the input threshold, over the swing to that threshold, at
+    the fastest slew and lightest load, largest over side states.
+
+    The charge stops at the threshold because the Miller charge of the pin's own output switching comes after its
+    driver has crossed, so it does not slow the driver's delay. Over the whole swing it made NAND2xp5 pin A 0.489 fF
+    rising against 0.344 fF that times a driving stage the same as the real pin (tt 0.70 V)."""
     values = []
     for table in tables:
         if table.settled[0, 0] <= table.input_end[0, 0]:
             raise CharacterisationError(f"pin {table.related}: the run stopped before the input edge ended, so its charge is incomplete")
-        values.append(abs(table.charge[0, 0]) / vdd / cap_unit)
+        values.append(abs(table.charge[0, 0]) / threshold_swing(header, table.input_edge, vdd) / header.cap_unit)
     return max(values)
 
 
@@ -276,7 +287,7 @@ class CellModel:
 
     def capacitance(self, pin, edge):
         tables = [table for table in self.tables if table.related == pin and table.input_edge == edge]
-        return pin_capacitance(tables, self.vdd, self.cell.header.cap_unit)
+        return pin_capacitance(tables, self.vdd, self.cell.header)
 
 
 def jobs_for(cell, point):

@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import characterise, kit, liberty, macro, mis, request, segments, sigma, spice, sta, timing, tools, vddfit
+from . import characterise, kit, liberty, macro, mis, request, segments, sigma, spice, srbdhf, sta, timing, tools, vddfit
 
 BUILD = Path("build")
 
@@ -122,8 +122,8 @@ def vddfit_request(path):
 def sigma_request(path):
     """Sensitivities, Equation (10) and the Monte Carlo check; a miss gives exit 1 after the report is written."""
     job = request.load(path)
-    if job.spread is None:
-        raise request.RequestError(f"{path}: the request has no spread")
+    if not job.sigma_study:
+        raise request.RequestError(f"{path}: the request has no spread and [sigma] table")
     result = sigma.run_request(job, BUILD)
     report = Path("reports") / f"{job.name}_sigma.md"
     sigma.write_report(report, job, result, sigma.plot(report.with_suffix(".png"), result))
@@ -133,6 +133,23 @@ def sigma_request(path):
         print(f"afmatch: sigma {entry.case} req_in {entry.quantity}: first order {entry.first_order:.3f} ps against "
               f"Monte Carlo {entry.monte_carlo:.3f} ps is {entry.error_pct:+.2f}%, past the {entry.allowed:.3f} ps "
               f"bound", file=sys.stderr)
+    return 1 if missed else 0
+
+
+def srbdhf_request(path):
+    """The SRBDHF benchmark; an OpenSTA path past its bound gives exit 1 after the report is written."""
+    job = request.load(path)
+    if job.srbdhf is None:
+        raise request.RequestError(f"{path}: the request has no [srbdhf] table")
+    result = srbdhf.run_request(job, BUILD)
+    report = Path("reports") / f"{job.name}_srbdhf.md"
+    srbdhf.write_report(report, job, result, srbdhf.plot(report.with_suffix(".png"), result))
+    print(f"wrote {report}")
+    missed = [check for found in result.points for check in found.checks if not check.passed]
+    for check in missed:
+        print(f"afmatch: srbdhf {check.check.removeprefix('srbdhf_')} {check.point} input {check.edge}: OpenSTA "
+              f"{check.sta_ps:.2f} ps against ngspice {check.spice_ps:.2f} ps is {check.error_pct:+.2f}%, past the "
+              f"{check.bound_pct:g}% bound", file=sys.stderr)
     return 1 if missed else 0
 
 
@@ -146,8 +163,10 @@ def run_request(path):
         status = mis_request(path) or status
     if job.vddfit:
         status = vddfit_request(path) or status
-    if job.spread:
+    if job.sigma_study:
         status = sigma_request(path) or status
+    if job.srbdhf:
+        status = srbdhf_request(path) or status
     return status
 
 
@@ -159,6 +178,7 @@ COMMANDS = {
     "mis": (mis_request, "the skew sweep at the join gates, its side model and playback"),
     "sigma": (sigma_request, "sigma of the macro delay by sensitivity, against a Monte Carlo"),
     "vddfit": (vddfit_request, "delay against VDD: the sweep of the line, the fit of Equation (4) and its check"),
+    "srbdhf": (srbdhf_request, "the SRBDHF benchmark: margins three ways, their sigmas and the timing yield"),
 }
 
 
@@ -173,6 +193,6 @@ def main(argv=None):
         return COMMANDS[arguments.command][0](arguments.request)
     except (request.RequestError, kit.KitError, spice.SimulationError, characterise.CharacterisationError,
             tools.ToolError, macro.MacroError, sta.StaError, timing.TimingError, segments.SegmentError,
-            mis.MisError, vddfit.VddfitError, sigma.SigmaError) as error:
+            mis.MisError, vddfit.VddfitError, sigma.SigmaError, srbdhf.SrbdhfError) as error:
         print(f"afmatch: {error}", file=sys.stderr)
         return 1

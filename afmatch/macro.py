@@ -118,11 +118,17 @@ def build(line, flavour, corner="tt"):
 
 # VIEWS
 
+def _wires(macro):
+    """Nets of the instances that are neither ports nor constants, in the order they first appear."""
+    ports = {*macro.inputs, macro.output, "1'b0", "1'b1"}
+    return [net for net in dict.fromkeys(net for instance in macro.instances for net in instance.pins.values())
+            if net not in ports]
+
+
 def verilog_text(macro):
     ports = ", ".join([*macro.inputs, macro.output])
     lines = [f"module {macro.name} ({ports});", *(f"  input {pin};" for pin in macro.inputs), f"  output {macro.output};"]
-    nets = [chain_net(stage) for stage in range(1, macro.length + 1)]
-    lines += [f"  wire {net};" for net in nets]
+    lines += [f"  wire {net};" for net in _wires(macro)]
     for instance in macro.instances:
         connections = ", ".join(f".{pin}({net})" for pin, net in instance.pins.items())
         lines.append(f"  {instance.cell} {instance.name} ({connections});")
@@ -159,11 +165,95 @@ def netlist_text(macro, kit_folder):
 
 
 def write(macro, folder, kit_folder=None):
-    """build/NAME/verilog/MACRO.v and build/NAME/netlist/MACRO.sp."""
+    """build/NAME/verilog/MACRO.v and build/NAME/netlist/MACRO.sp, and the copy of the netlist that decks include.
+
+    Decks name the netlist by its path, which is part of their run folder's hash, so they include one copy per
+    macro name in the kit folder, build/kit/macros/MACRO.sp. Requests that share a macro then share its runs."""
     folder = Path(folder)
+    kit_folder = Path(kit_folder or folder.parent / "kit")
     verilog = folder / "verilog" / f"{macro.name}.v"
     netlist = folder / "netlist" / f"{macro.name}.sp"
+    text = netlist_text(macro, kit_folder)
     tools.write_atomic(verilog, verilog_text(macro))
-    tools.write_atomic(verilog.with_name(f"{macro.name}_top.v"), top_text(macro))
-    tools.write_atomic(netlist, netlist_text(macro, Path(kit_folder or folder.parent / "kit")))
-    return verilog, netlist
+    if isinstance(macro, Macro):
+        tools.write_atomic(verilog.with_name(f"{macro.name}_top.v"), top_text(macro))
+    tools.write_atomic(netlist, text)
+    return verilog, simulation_copy(macro.name, text, kit_folder)
+
+
+def simulation_copy(name, text, kit_folder):
+    path = Path(kit_folder) / "macros" / f"{name}.sp"
+    if not path.is_file() or path.read_text() != text:
+        tools.write_atomic(path, text)
+    return path
+
+
+# LOGIC PATHS AND FAN-OUT LOADS
+
+PATH_IN = "path_in"
+PATH_OUT = "path_out"
+CAPTURE_OUT = "capture_y"
+
+
+@dataclasses.dataclass
+class LogicPath:
+    """A chain of NAND2 stages at fan-out one, its last stage loaded by one more NAND2 of the same kind, the capture
+    gate, which stands for the pin that takes the path's output and is not part of the path."""
+    name: str
+    flavour: str
+    length: int
+    chain_cell: str
+    chain_pin: str
+    instances: list
+    area: float
+
+    @property
+    def inputs(self):
+        return [PATH_IN]
+
+    @property
+    def output(self):
+        return PATH_OUT
+
+    def stages(self):
+        return [(instance.name, self.chain_pin, "Y") for instance in self.instances[:-1]]
+
+
+def path_name(length, drive, chain_pin, flavour):
+    return f"afm_path_n{length}_{drive}_{chain_pin}_{flavour}".lower()
+
+
+def capture_instance(chain, chain_pin, net):
+    """One chain cell taking net on the chain pin, the other pin tied high, its output left open."""
+    tied = next(pin for pin in chain.inputs if pin != chain_pin)
+    return Instance("capture", chain.name, {chain_pin: net, tied: "1'b1", chain.output: CAPTURE_OUT})
+
+
+def build_path(length, drive, chain_pin, flavour, corner="tt"):
+    """A logic path of length NAND2 stages on chain_pin, with its capture gate."""
+    if length < 1:
+        raise MacroError(f"a logic path needs at least one stage, not {length}")
+    chain = kit.find_cell(f"NAND2{drive}", flavour, corner)
+    if chain_pin not in chain.inputs:
+        raise MacroError(f"{chain.name} has no pin {chain_pin}")
+    tied = next(pin for pin in chain.inputs if pin != chain_pin)
+    nets = [PATH_IN, *(f"stage{stage}" for stage in range(1, length)), PATH_OUT]
+    instances = [Instance(f"chain{stage}", chain.name, {chain_pin: nets[stage - 1], tied: "1'b1",
+                                                         chain.output: nets[stage]})
+                 for stage in range(1, length + 1)]
+    instances.append(capture_instance(chain, chain_pin, PATH_OUT))
+    return LogicPath(path_name(length, drive, chain_pin, flavour), flavour, length, chain.name, chain_pin, instances,
+                     round(length * chain.area, 6))
+
+
+def fanout_top_text(macro, capture):
+    """A top module holding the macro as one cell with the capture gate on req_out, so that req_out has fan-out
+    one. Read with the macro's own Verilog it is timed through the kit cells, and with the macro's Liberty through
+    the macro view."""
+    ports = [*macro.inputs, macro.output]
+    connections = ", ".join(f".{pin}({net})" for pin, net in capture.pins.items())
+    lines = [f"module {macro.name}_fo1 ({', '.join(ports)});", *(f"  input {pin};" for pin in macro.inputs),
+             f"  output {macro.output};", f"  wire {CAPTURE_OUT};",
+             f"  {macro.name} line ({', '.join(f'.{pin}({pin})' for pin in ports)});",
+             f"  {capture.cell} {capture.name} ({connections});", "endmodule", ""]
+    return "\n".join(lines)

@@ -12,11 +12,12 @@ KEYS = {"name", "kit", "flavour", "corners", "vdd"}
 CELL_KEYS = {"cells"}
 MACRO_KEYS = {"length", "drive", "chain_pin", "join"}
 MIS_KEYS = {"skew_window_ps", "mis_gates", "mis_reduced", "join_slew_limit_ps"}
-STUDY_KEYS = {"vddfit", "spread", "seed", "sigma"}
+STUDY_KEYS = {"vddfit", "spread", "seed", "sigma", "srbdhf"}
 SPREAD_SIGMAS = ("sigma_vthn", "sigma_abs_vthp", "sigma_l")                       # V, V, m
 SPREAD_CORRELATIONS = ("corr_vthn_abs_vthp", "corr_vthn_l", "corr_abs_vthp_l")   # pairs in SPREAD_SIGMAS order
 SIGMA_KEYS = {"slew_ps", "load_ff"}
 VDDFIT_KEYS = {"sweep", "step", "fit", "flavours"}
+SRBDHF_KEYS = {"short", "long", "monte_carlo"}
 VDDFIT_CHECKED = (0.45, 1.0)    # V, the voltages where the fitted line delay must hold
 VDDFIT_END_STAGES = 4           # stages at each end of the line that the stage delays leave out
 VDD_RANGE = (0.3, 1.0)
@@ -59,12 +60,19 @@ class VddFit:
 
 
 @dataclasses.dataclass(frozen=True)
+class Srbdhf:
+    short: int                      # NAND2 stages of the short logic path
+    long: int                       # of the long logic path
+    monte_carlo: "Point"            # where the setup margin's Monte Carlo runs
+
+
+@dataclasses.dataclass(frozen=True)
 class Spread:
     sigmas: tuple                   # of Vthn (V), |Vthp| (V) and L (m)
     correlations: tuple             # in SPREAD_CORRELATIONS order
     seed: int
-    slew: float                     # ps, the req_in edge of the sensitivities and the Monte Carlo
-    load: float                     # fF on req_out
+    slew: float = None              # ps, the req_in edge of the sigma study; None without a [sigma] table
+    load: float = None              # fF on req_out
 
     def covariance(self):
         sigmas = np.array(self.sigmas, float)
@@ -89,7 +97,12 @@ class Request:
     mis_reduced: tuple = ()         # of those, the ones swept at the first, middle and last slew and load only
     join_slew_limit: float = None   # ps, the slowest join-pin edge of the late and early views
     vddfit: "VddFit" = None         # the delay-against-VDD study, when asked for
-    spread: "Spread" = None         # the sigma study, when asked for
+    spread: "Spread" = None         # spread and seed of the sigma study and the SRBDHF benchmark
+    srbdhf: "Srbdhf" = None         # the SRBDHF benchmark, when asked for
+
+    @property
+    def sigma_study(self):
+        return self.spread is not None and self.spread.slew is not None
 
     @property
     def views(self):
@@ -178,18 +191,47 @@ def parse(data, path):
     limit = _join_slew_limit(path, data, line, gates, reduced, flavour, corners)
     vddfit = _vddfit(path, data["vddfit"], line, flavour) if "vddfit" in data else None
     spread = _spread(path, data, line, flavour, points) if {"spread", "seed", "sigma"} & set(data) else None
+    srbdhf = _srbdhf(path, data, line, points, vddfit, spread) if "srbdhf" in data else None
     return Request(name, flavour, tuple(dict.fromkeys(cells)), tuple(points), path, line, window, gates, reduced,
-                   limit, vddfit, spread)
+                   limit, vddfit, spread, srbdhf)
+
+
+def _srbdhf(path, data, line, points, vddfit, spread):
+    """The benchmark's two logic paths and the point of its Monte Carlo. The line is the macro."""
+    table = data["srbdhf"]
+    if not isinstance(table, dict):
+        _fail(path, "srbdhf", "must be a table with short, long and monte_carlo")
+    for key in sorted(set(table) - SRBDHF_KEYS):
+        _fail(path, f"srbdhf.{key}", "unknown key")
+    for key in sorted(SRBDHF_KEYS - set(table)):
+        _fail(path, f"srbdhf.{key}", "missing")
+    if line is None:
+        _fail(path, "srbdhf", "the benchmark's delay line is the macro and needs the macro keys")
+    if vddfit is None:
+        _fail(path, "srbdhf", "the benchmark's model margins need a [vddfit] table")
+    if spread is None:
+        _fail(path, "srbdhf", "the benchmark's margin sigmas and yields need spread and seed")
+    for key in ("short", "long"):
+        value = table[key]
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            _fail(path, f"srbdhf.{key}", f"{value!r} must be a whole number of stages, at least 1")
+    if table["short"] > table["long"]:
+        _fail(path, "srbdhf.short", f"{table['short']} stages is longer than the long path's {table['long']}")
+    labels = {point.label: point for point in points}
+    if not isinstance(table["monte_carlo"], str) or table["monte_carlo"] not in labels:
+        _fail(path, "srbdhf.monte_carlo", f"{table['monte_carlo']!r} is not a point of the request "
+                                          f"({', '.join(labels)})")
+    return Srbdhf(table["short"], table["long"], labels[table["monte_carlo"]])
 
 
 def _spread(path, data, line, flavour, points):
     """The spreads and correlations of the sigma study, its seed, and the slew and load where it runs. ASAP7 ships
     no statistics, so every value is the user's."""
-    for key in ("spread", "seed", "sigma"):
+    for key in ("spread", "seed"):
         if key not in data:
-            _fail(path, key, "missing; the sigma study needs spread, seed and sigma together")
+            _fail(path, key, "missing; spread and seed come together")
     if line is None:
-        _fail(path, "spread", "the sigma study times the macro and needs the macro keys")
+        _fail(path, "spread", "the sigma study and the benchmark time the macro and need the macro keys")
     table = data["spread"]
     if not isinstance(table, dict):
         _fail(path, "spread", "must be a table of sigmas and correlations")
@@ -218,6 +260,10 @@ def _spread(path, data, line, flavour, points):
     seed = data["seed"]
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
         _fail(path, "seed", f"{seed!r} must be a whole number, at least 0")
+    if "sigma" not in data:
+        if "srbdhf" not in data:
+            _fail(path, "sigma", "missing; spread and seed serve the sigma study, which needs it, or the benchmark")
+        return Spread(sigmas, correlations, seed)
     point = data["sigma"]
     if not isinstance(point, dict):
         _fail(path, "sigma", "must be a table with slew_ps and load_ff")

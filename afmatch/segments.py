@@ -417,13 +417,13 @@ def _input_end(chain, edge, slew, vdd):
 
 
 def request_capacitance(model, chain, charges, vdd):
-    """Charge into req_in over the swing at the fastest slew, as for kit-cell pins. charges: {edge: (slew, coulomb,
-    seconds when the run stopped)}."""
+    """Charge into req_in up to its input threshold at the fastest slew, as for kit-cell pins. charges: {edge: (slew,
+    coulomb, seconds when the run stopped)}."""
     values = {}
     for edge, (slew, charge, settled) in charges.items():
         if not settled > _input_end(chain, edge, slew, vdd):
             raise SegmentError(f"{model.name} req_in {edge}: the run stopped before the input edge ended")
-        values[edge] = abs(charge) / vdd / chain.header.cap_unit
+        values[edge] = abs(charge) / characterise.threshold_swing(chain.header, edge, vdd) / chain.header.cap_unit
     return values["rise"], values["fall"]
 
 
@@ -448,7 +448,7 @@ def join_arcs(model, point, slews, loads, build):
         arcs += _arcs(model.join_pins[pin], by_state)
         capacitance[model.join_pins[pin]] = tuple(
             characterise.pin_capacitance([table for table in results if table.related == pin and table.input_edge == edge],
-                                         point.vdd, join.header.cap_unit) for edge in ("rise", "fall"))
+                                         point.vdd, join.header) for edge in ("rise", "fall"))
     return arcs, capacitance
 
 

@@ -127,48 +127,64 @@ def _values(column):
     return " ".join(f"{value:.6g}" for value in column)
 
 
-def macro_deck(model, netlist, point, spread, shifts, window, purpose, build):
-    """One deck that runs the macro once per row of shifts, req_in rising and then falling after window seconds."""
-    chain = kit.find_cell(model.chain_cell.rsplit(kit.SUFFIX, 1)[0], model.flavour, point.corner)
-    header = chain.header
+def shifted_deck(circuit, netlist, point, header, waveforms, slew, nets, output_rise, body, shifts, window, purpose,
+                 build, step_ps=STEP_PS):
+    """One deck that runs a circuit once per row of shifts, its input nets[0] rising and then falling after window
+    seconds, and measures its output nets[1]. body is (instance lines, source lines, .nodeset text)."""
+    instances, sources, nodeset = body
     first = characterise.START_PS * 1e-12
     second = first + window
-    slew = spread.slew * 1e-12 / header.time_unit
-    rising = characterise.edge_points(header, chain.waveform_rise, slew, "rise", point.vdd)
-    falling = characterise.edge_points(header, chain.waveform_fall, slew, "fall", point.vdd)
+    edge_slew = slew * 1e-12 / header.time_unit
+    rising = characterise.edge_points(header, waveforms[0], edge_slew, "rise", point.vdd)
+    falling = characterise.edge_points(header, waveforms[1], edge_slew, "fall", point.vdd)
     pwl = [(0.0, 0.0), *((first + time, level) for time, level in rising),
            *((second + time, level) for time, level in falling)]
-    out_rise = segments.output_edge(model, "rise")
-    _, state = segments.join_states(model, point)[0]
     shifts = np.asarray(shifts, float)
-    # Each run of the loop starts from a new operating point. Without a first guess for the chain, ngspice steps
-    # gmin for some 500 iterations there, a fifth of the run.
-    nodeset = " ".join(f"v(xmacro.{macro.chain_net(stage)})="
-                       f"{point.vdd if segments.stage_edge('rise', stage) == 'fall' else 0:g}"
-                       for stage in range(1, model.length + 1))
     # a threshold shift is a rise of its magnitude; dl is in metres
-    text = spice.template("sigma_macro.sp").format(
-        macro=model.name, purpose=purpose, corner=point.corner, vdd=f"{point.vdd:g}", slew=f"{spread.slew:g}",
-        nodeset=nodeset,
-        load=f"{spread.load:g}", models=kit.model_path(point.corner), netlist=segments.relative(netlist, build / "runs"),
-        temp=f"{point.temp:g}", pwl=" ".join(f"{time:.6g} {level:.6g}" for time, level in pwl),
-        sources="\n".join(f"v{pin} {pin} 0 {point.vdd if level else 0:g}" for pin, level in state.items()),
-        ports=" ".join([*model.inputs, model.output, "vdd", "vss"]), load_f=f"{spread.load * header.cap_unit:.6g}",
-        shiftn=_values(shifts[:, 0]), shiftp=_values(shifts[:, 1]), dl=_values(shifts[:, 2]), count=len(shifts),
-        step=f"{STEP_PS}p", limit=f"{second + window:.6g}", input_mid=f"{header.thresholds['input']['rise'] * point.vdd:.6g}",
-        output_mid=f"{header.thresholds['output'][out_rise] * point.vdd:.6g}", out_rise=out_rise,
-        out_fall=segments.other(out_rise), second=f"{second:.6g}")
-    return spice.Deck(f"{model.name}/sigma/{purpose}/{point.label}", text, [kit.model_path(point.corner), netlist],
+    text = spice.template("shifted_runs.sp").format(
+        circuit=circuit, purpose=purpose, corner=point.corner, vdd=f"{point.vdd:g}", slew=f"{slew:g}",
+        nodeset=nodeset, input=nets[0], output=nets[1], models=kit.model_path(point.corner),
+        netlist=segments.relative(netlist, build / "runs"), temp=f"{point.temp:g}",
+        pwl=" ".join(f"{time:.6g} {level:.6g}" for time, level in pwl), sources="\n".join(sources),
+        instances="\n".join(instances), shiftn=_values(shifts[:, 0]), shiftp=_values(shifts[:, 1]),
+        dl=_values(shifts[:, 2]), count=len(shifts), step=f"{step_ps}p", limit=f"{second + window:.6g}",
+        input_mid=f"{header.thresholds['input']['rise'] * point.vdd:.6g}",
+        output_mid=f"{header.thresholds['output'][output_rise] * point.vdd:.6g}", out_rise=output_rise,
+        out_fall=segments.other(output_rise), second=f"{second:.6g}")
+    return spice.Deck(f"{circuit}/{purpose}/{point.label}", text, [kit.model_path(point.corner), netlist],
                       len(shifts))
 
 
-def read_delays(deck, rows, model, vdd):
-    """(rise, fall) delays in ps of each run, req_in to req_out. Every run must print one line of numbers, in order,
-    with req_out settled before the falling edge and at the end."""
+def chain_nodeset(instance, nets, start_high):
+    """.nodeset of a chain's nets inside one instance, alternating from the level of the first."""
+    return " ".join(f"v({instance}.{net})={high:g}" for net, high in zip(nets, start_high))
+
+
+def macro_deck(model, netlist, point, spread, shifts, window, purpose, build):
+    """The macro once per row of shifts into the sigma study's load, req_in rising and then falling."""
+    chain = kit.find_cell(model.chain_cell.rsplit(kit.SUFFIX, 1)[0], model.flavour, point.corner)
+    header = chain.header
+    _, state = segments.join_states(model, point)[0]
+    # Each run of the loop starts from a new operating point. Without a first guess for the chain, ngspice steps
+    # gmin for some 500 iterations there, a fifth of the run.
+    nodeset = chain_nodeset("xmacro", [macro.chain_net(stage) for stage in range(1, model.length + 1)],
+                            [point.vdd if segments.stage_edge("rise", stage) == "fall" else 0
+                             for stage in range(1, model.length + 1)])
+    instances = [f"xmacro {' '.join([*model.inputs, model.output, 'vdd', 'vss'])} {model.name}",
+                 f"cload {model.output} 0 {spread.load * header.cap_unit:.6g}"]
+    sources = [f"v{pin} {pin} 0 {point.vdd if level else 0:g}" for pin, level in state.items()]
+    return shifted_deck(model.name, netlist, point, header, (chain.waveform_rise, chain.waveform_fall), spread.slew,
+                        (macro.REQUEST_IN, model.output), segments.output_edge(model, "rise"),
+                        (instances, sources, nodeset), shifts, window, purpose, build)
+
+
+def read_delays(deck, rows, out_rise, vdd):
+    """(rise, fall) delays in ps of each run, input to output, by the input edge; out_rise is the output edge that a
+    rising input gives. Every run must print one line of numbers, in order, with the output settled before the
+    falling edge and at the end."""
     count = deck.expected
     if len(rows) != count:
         raise SigmaError(f"deck {deck.name}: {len(rows)} of {count} runs printed a result")
-    out_rise = segments.output_edge(model, "rise")
     held_rail = vdd if out_rise == "rise" else 0.0
     delays = []
     for number, row in enumerate(rows, start=1):
@@ -180,7 +196,7 @@ def read_delays(deck, rows, model, vdd):
         for name, value, rail in (("before the falling edge", held, held_rail),
                                   ("at the end of the run", end, vdd - held_rail)):
             if abs(value - rail) > SETTLED_CHECK * vdd:
-                raise SigmaError(f"deck {deck.name}: run {number}: req_out is at {value:.4g} V {name}, not within "
+                raise SigmaError(f"deck {deck.name}: run {number}: the output is at {value:.4g} V {name}, not within "
                                  f"{SETTLED_CHECK:g} of VDD from its rail")
         delays.append((1e12 * (tout_rise - tin_rise), 1e12 * (tout_fall - tin_fall)))
     return np.array(delays)
@@ -259,8 +275,8 @@ def cases(spread):
 
 
 def run_request(job, build=Path("build")):
-    if job.spread is None:
-        raise SigmaError(f"{job.path}: the request has no spread")
+    if not job.sigma_study:
+        raise SigmaError(f"{job.path}: the request has no spread and [sigma] table")
     point = job.points[0]
     model = macro.build(job.line, job.flavour, point.corner)
     _, plain = macro.write(model, build / job.name)
@@ -270,7 +286,7 @@ def run_request(job, build=Path("build")):
     estimate = vddfit.estimate_ps(point.vdd, job.flavour) * 1e-12 * (job.line.length + 1)
     first = macro_deck(model, netlist, point, job.spread, shift_runs(), FIRST_GAP * estimate, "sensitivities", build)
     (rows,) = spice.run_all([first], build / "runs", f"{point.label} sigma sensitivities")
-    runs = read_delays(first, rows, model, point.vdd)
+    runs = read_delays(first, rows, segments.output_edge(model, "rise"), point.vdd)
 
     window = GAP * float(runs[0].max()) * 1e-12 + 2 * job.spread.slew * 1e-12
     chosen = cases(job.spread)
@@ -280,7 +296,7 @@ def run_request(job, build=Path("build")):
     results = spice.run_all(decks, build / "runs", f"{point.label} sigma Monte Carlo")
     found = []
     for (name, sigmas, correlations), shifts, mc_deck, rows in zip(chosen, draws, decks, results):
-        delays = read_delays(mc_deck, rows, model, point.vdd)
+        delays = read_delays(mc_deck, rows, segments.output_edge(model, "rise"), point.vdd)
         found.append(Case(name, sigmas, correlations, shifts, delays,
                           check_case(name, runs, delays, sigmas, correlations)))
     sensitivity = {quantity: sensitivities(column) for quantity, column in _columns(runs).items()}

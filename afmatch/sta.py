@@ -28,8 +28,8 @@ class PathPoint:
 
 @dataclasses.dataclass
 class TimedPath:
-    edge: str                       # at req_in
-    arrival: float                  # ps at req_out
+    edge: str                       # at the input port
+    arrival: float                  # ps at the output port
     points: list
 
     @property
@@ -81,11 +81,13 @@ def tcl_list(values):
     return " ".join(tcl_word(value) for value in values)
 
 
-def script_text(libraries, verilog, top, input_slew, load, stages, path_spice=()):
+def script_text(libraries, verilog, top, input_slew, load, stages, path_spice=(), ports=("req_in", "req_out")):
     lines = [
         f"set libraries [list {tcl_list(libraries)}]",
         f"set verilog {tcl_word(verilog)}",
         f"set top {tcl_word(top)}",
+        f"set input_port {tcl_word(ports[0])}",
+        f"set output_port {tcl_word(ports[1])}",
         f"set input_slew {input_slew:.6g}",
         f"set load {load:.6g}",
         f"set stages [list {' '.join('{' + tcl_list(stage) + '}' for stage in stages)}]",
@@ -124,11 +126,11 @@ def sections(text, path="sta report"):
     return found
 
 
-def parse_path(text, edge, path="sta report", start="req_in"):
-    """One report_checks path from start to req_out. Every row between the rules must read."""
+def parse_path(text, edge, path="sta report", start="req_in", end="req_out"):
+    """One report_checks path from start to end. Every row between the rules must read."""
     if not re.search(rf"^Startpoint: {re.escape(start)} \(input port\)", text, re.M) \
-            or not re.search(r"^Endpoint: req_out \(output port\)", text, re.M):
-        raise StaError(f"{path}: checks {edge}: no path from {start} to req_out")
+            or not re.search(rf"^Endpoint: {re.escape(end)} \(output port\)", text, re.M):
+        raise StaError(f"{path}: checks {edge}: no path from {start} to {end}")
     rules = [match.end() for match in re.finditer(r"^-{20,}$", text, re.M)]
     if len(rules) < 2:
         raise StaError(f"{path}: checks {edge}: the path table is incomplete")
@@ -151,8 +153,8 @@ def parse_path(text, edge, path="sta report", start="req_in"):
         points.append(PathPoint(pin.group(1), EDGES[match.group(2)], pin.group(2), slew, numbers[-2], numbers[-1]))
     if arrival is None:
         raise StaError(f"{path}: checks {edge}: no data arrival time")
-    if not points or points[0].pin != start or points[0].edge != edge or points[-1].pin != "req_out":
-        raise StaError(f"{path}: checks {edge}: the path does not run from {start} {edge} to req_out")
+    if not points or points[0].pin != start or points[0].edge != edge or points[-1].pin != end:
+        raise StaError(f"{path}: checks {edge}: the path does not run from {start} {edge} to {end}")
     if abs(points[-1].time - arrival) > 1e-3:
         raise StaError(f"{path}: checks {edge}: the arrival {arrival} differs from the last row's {points[-1].time}")
     return TimedPath(edge, arrival, points)
@@ -175,13 +177,13 @@ def parse_lookups(text, instance, from_pin, to_pin, path="sta report"):
     return lookups
 
 
-def parse_report(text, stages, script="sta report"):
+def parse_report(text, stages, script="sta report", ports=("req_in", "req_out")):
     found = sections(text, script)
     paths = {}
     for edge in ("rise", "fall"):
         if f"checks {edge}" not in found:
             raise StaError(f"{script}: the report has no checks {edge} section")
-        paths[edge] = parse_path(found[f"checks {edge}"], edge, script)
+        paths[edge] = parse_path(found[f"checks {edge}"], edge, script, *ports)
     lookups = []
     for instance, from_pin, to_pin in stages:
         name = f"dcalc {instance} {from_pin} {to_pin}"
@@ -192,11 +194,11 @@ def parse_report(text, stages, script="sta report"):
     return Report(paths, lookups, Path(script), warnings)
 
 
-def time_macro(libraries, verilog, top, input_slew, load, stages, folder, path_spice=()):
-    """Time the macro in OpenSTA. Returns the parsed report."""
-    script = script_text(libraries, verilog, top, input_slew, load, stages, path_spice)
+def time_macro(libraries, verilog, top, input_slew, load, stages, folder, path_spice=(), ports=("req_in", "req_out")):
+    """Time a path from one input port to one output port in OpenSTA. Returns the parsed report."""
+    script = script_text(libraries, verilog, top, input_slew, load, stages, path_spice, ports)
     text = run(script, folder)
-    return parse_report(text, stages, Path(folder) / "run.tcl")
+    return parse_report(text, stages, Path(folder) / "run.tcl", ports)
 
 
 # MIS VIEWS

@@ -4,7 +4,7 @@ stop when v(stage5) {stop_sense} {stop_level}
 tran {step} {limit}
 meas tran tin when v(req_in)={input_mid} {input_edge}=1
 meas tran tout when v(stage4)={stage_mid} {stage_edge}=1
-meas tran charge integ i(vin)
+meas tran charge integ i(vin) from=0 to=tin
 let tend = time[length(time) - 1]
 {level_meas}
 echo POINT {i} $&tin $&tout $&charge $&tend {level_values}

@@ -44,7 +44,9 @@ First review
      - Built in ``afmatch/timing.py``. ``afmatch time requests/ci.toml`` runs the shipped-table check at tt 0.70 V and
        ss 0.63 V, reports it as not run at tt 0.50 V with the reason, and runs the own-library check at all three
        points (``reports/ci_timing.md``). ``signoff run signoff/chain.toml`` signs off NAND2xp5 at the three points.
-       The SRBDHF paths wait for ``afmatch:build:srbdhf``.
+       ``afmatch srbdhf tests/cases/srbdhf/request.toml`` holds the benchmark's short and long paths and its line,
+       through the kit cells and through the macro view, to 10% of their transistor runs at tt 0.50, 0.60, 0.70 and
+       0.80 V and ss 0.63 V (``reports/bench_srbdhf.md``).
    * - R4
      - high
      - A per-stage bound of 2 ps on the VDD fit lets both sign-flip faults pass, and end-to-end rise and fall cannot
@@ -282,30 +284,42 @@ load therefore misses the rising output by tens of picoseconds at heavy load.
 Probe run for the own-library path check
 ----------------------------------------
 
-The own-library path check of R3 passes at all three CI points with +6.8% to +9.9% against a 10% bound
-(``reports/ci_timing.md``), while the kit's tables give +1.4% to +4.0%. ``python3 tests/cases/review/stage_probe.py``
-runs stage 5 of a NAND2xp5 chain at tt, 0.70 V and 25 C in four setups, with the input rising at the chain's own
-13.17 ps slew. The figures below are from its run on 2026-12-20.
+With the pin capacitance taken as the charge over the whole swing, the own-library path check of R3 passed at all
+three CI points with +6.8% to +9.9% against a 10% bound, while the kit's tables give +1.4% to +4.0%.
+``python3 tests/cases/review/stage_probe.py`` runs stage 5 of a NAND2xp5 chain at tt, 0.70 V and 25 C in four setups,
+with the input rising at the chain's own 13.17 ps slew. The figures below are from its run on 2026-12-20, with the
+library of that day, and from its run on 2026-12-21 with today's sample, whose pin capacitance is the charge to the
+input threshold.
 
 .. list-table::
    :header-rows: 1
 
    * - input
      - load
-     - delay (ps)
+     - delay (ps), whole-swing capacitance 0.471 fF
+     - delay (ps), threshold capacitance 0.383 fF
    * - stage 4 of the chain
      - stage 6
      - 9.29
+     - 9.29
    * - stage 4 of the chain
-     - 0.471 fF, our pin capacitance
+     - our pin capacitance
      - 9.85
+     - 9.26
    * - driver waveform
      - stage 6
      - 9.70
+     - 9.70
    * - driver waveform
-     - 0.471 fF
+     - our pin capacitance
      - 10.27
+     - 9.67
 
-Our ``cell_fall`` table gives 10.17 ps at that slew and load. The lumped load adds about 0.56 ps a stage and the
-driver waveform about 0.41 ps. The margin to the bound is small, so a later change to the kit-cell method that moves
-the tables by one more percent fails this check.
+Our ``cell_fall`` table gives 10.17 ps at that slew and load with the whole-swing capacitance and 9.59 ps with the
+threshold capacitance. The whole-swing capacitance added about 0.56 ps a stage, and the SRBDHF logic paths, chains
+that carry that load at every stage, missed the 10% bound with it (+11.5% on the five-stage path at tt 0.70 V, falling
+input, in a probe on 2026-12-21). The charge to the input threshold is the load that the next stage puts on its
+driver while the driver's delay is made: ``tests/test_pin_capacitance.py`` finds it within 3.2% of the lumped
+capacitance that gives a NAND2xp5 stage the same delay as the real next stage, for both edges. The own-library check
+now gives −5.2% to −1.4% at the CI points (``reports/ci_timing.md``). The driver waveform's shape, about 0.41 ps a
+stage, is what is left, and it makes our kit-cell libraries slightly optimistic on chains, most at low voltage.

@@ -77,17 +77,24 @@ Keys read today
        swept one, fewer than three different fit voltages are given, or a flavour lacks the chain cell or join gate
 
    * - ``seed``
-     - the seed of the sigma study's Monte Carlo draws
+     - the seed of the Monte Carlo draws of the sigma study and the benchmark
      - it is missing where ``spread`` is given, or is not a whole number of at least 0
    * - ``spread``
-     - the sigma study's spread, a table with ``sigma_vthn`` and ``sigma_abs_vthp`` in volts, ``sigma_l`` in metres,
-       and the correlations ``corr_vthn_abs_vthp``, ``corr_vthn_l`` and ``corr_abs_vthp_l``
+     - the spread of the sigma study and the benchmark, a table with ``sigma_vthn`` and ``sigma_abs_vthp`` in volts,
+       ``sigma_l`` in metres, and the correlations ``corr_vthn_abs_vthp``, ``corr_vthn_l`` and ``corr_abs_vthp_l``
      - a key is missing or unknown, a value is not a number, a sigma is negative, a correlation lies outside -1 to 1,
        the correlations of the parameters with spread do not form a positive semidefinite matrix, or the request has
        no macro
    * - ``sigma``
      - where the sigma study runs, a table with ``slew_ps`` (the ``req_in`` edge) and ``load_ff`` (on ``req_out``)
-     - a key is missing or unknown, or a value lies outside the macro's grid
+     - a key is missing or unknown, a value lies outside the macro's grid, or it is left out where ``spread`` is
+       given and the request has no ``srbdhf`` table
+   * - ``srbdhf``
+     - the SRBDHF benchmark, a table with ``short`` and ``long`` (NAND2 stages of the two logic paths) and
+       ``monte_carlo`` (the point of its Monte Carlo, by label, such as ``tt_0p70``)
+     - a key is missing or unknown, a length is not a whole number of at least 1, the short path is longer than the
+       long one, the label is not a point of the request, or the request has no macro, no ``vddfit`` table or no
+       ``spread`` and ``seed``
 
 The temperature of each corner is the kit's: 25 C at tt, 100 C at ss and 0 C at ff. An unknown or missing key and a
 file that is not valid TOML are refused too.
@@ -150,3 +157,19 @@ with ``seed = 1`` among its top keys.
 The late and early views are asked for when the macro's join gate is in ``mis_gates``; they are written at the
 request's first point, where the sweep runs. The macro name carries the chain pin, so that two lines that differ only
 in ``chain_pin`` never share a Verilog module, subcircuit or Liberty cell name.
+
+The benchmark takes the macro as its delay line and times it with two logic paths built from the chain cell, each
+ending in one more chain cell so that every net has fan-out one. It reads the request's libraries and VDD sweep, so
+``afmatch run`` characterises and sweeps first. ``spread`` and ``seed`` serve it without a ``sigma`` table, and the
+sigma study then does not run. ``tests/cases/srbdhf/request.toml`` is the benchmark of CI:
+
+.. code-block:: toml
+
+   [srbdhf]
+   short = 5
+   long = 7
+   monte_carlo = "tt_0p70"
+
+with the macro, ``[vddfit]``, ``[spread]`` and ``seed`` of ``requests/ci.toml`` and the points tt 0.50, 0.60,
+0.70 and 0.80 V and ss 0.63 V. The VDD model counts the line's join gate as one more stage, so where the join gate
+is not the chain cell it gives no line delay and the benchmark has no model margins.

@@ -7,12 +7,12 @@ read_verilog $verilog
 link_design $top
 
 set_cmd_units -time ps -capacitance fF
-set_input_transition $input_slew [get_ports req_in]
-set_load $load [get_ports req_out]
+set_input_transition $input_slew [get_ports $input_port]
+set_load $load [get_ports $output_port]
 
 foreach edge {rise fall} {
     puts "afmatch: checks $edge"
-    report_checks -unconstrained -${edge}_from [get_ports req_in] -to [get_ports req_out] \
+    report_checks -unconstrained -${edge}_from [get_ports $input_port] -to [get_ports $output_port] \
         -digits 4 -fields {slew cap input_pins}
 }
 
@@ -27,7 +27,7 @@ if {$path_spice ne ""} {
     foreach edge {rise fall} {
         puts "afmatch: path_spice $edge"
         file mkdir $folder/$edge
-        write_path_spice -path_args [list -unconstrained -${edge}_from [get_ports req_in] -to [get_ports req_out]] \
+        write_path_spice -path_args [list -unconstrained -${edge}_from [get_ports $input_port] -to [get_ports $output_port]] \
             -spice_file $folder/$edge/path -lib_subckt_file $subckt_file -model_file $model_file \
             -power VDD -ground VSS -simulator ngspice
     }

@@ -149,6 +149,7 @@ def test_refined_grid_keeps_the_kit_grid(nand2_a_rise):
         assert np.all(np.isfinite(values))
 
 
-def test_hand_deck_matches_pin_capacitance(nand2_a_rise, hand_run):
-    capacitance = nand2_a_rise.capacitance("A", "rise")
-    assert capacitance == pytest.approx(abs(hand_run["charge"]) / 0.7 / 1e-15, rel=0.05)
+def test_hand_deck_matches_the_charge_to_the_threshold(nand2_a_rise, hand_run):
+    (table,) = nand2_a_rise.tables
+    i, j = list(table.slews).index(20.0), list(table.loads).index(2.88)
+    assert table.charge[i, j] == pytest.approx(hand_run["charge"], rel=0.01)

@@ -97,10 +97,37 @@ def test_write_gives_verilog_and_netlist(tmp_path):
     model = built(length=40)
     verilog, netlist = macro.write(model, tmp_path, tmp_path / "kit")
     assert verilog == tmp_path / "verilog" / "afm_n40_xp5_a_nand2xp5_r.v"
-    assert netlist == tmp_path / "netlist" / "afm_n40_xp5_a_nand2xp5_r.sp"
+    assert netlist == tmp_path / "kit" / "macros" / "afm_n40_xp5_a_nand2xp5_r.sp"
+    assert (tmp_path / "netlist" / "afm_n40_xp5_a_nand2xp5_r.sp").read_text() == netlist.read_text()
     assert verilog.read_text().count("NAND2xp5_ASAP7_75t_R ") == 41
     text = netlist.read_text()
     body = text[:text.index(".ends")]
     assert body.count("\nX") == 41
     assert text.count(".subckt NAND2xp5_ASAP7_75t_R ") == 1
     assert "PM_NAND2xp5_ASAP7_75t_R" in text[text.index(".ends"):]
+
+
+# LOGIC PATHS
+
+def test_logic_path_ends_in_a_capture_gate_off_the_path(tmp_path):
+    path = macro.build_path(5, "xp5", "B", "R")
+    assert path.name == "afm_path_n5_xp5_b_r"
+    assert [stage for stage, _, _ in path.stages()] == [f"chain{stage}" for stage in range(1, 6)]
+    capture = path.instances[-1]
+    assert capture.name == "capture" and capture.pins["B"] == macro.PATH_OUT and capture.pins["A"] == "1'b1"
+    verilog, netlist = macro.write(path, tmp_path, tmp_path / "kit")
+    assert verilog.read_text().count("NAND2xp5_ASAP7_75t_R ") == 6
+    assert f"Xcapture VSS VDD VDD {macro.PATH_OUT} {macro.CAPTURE_OUT} NAND2xp5_ASAP7_75t_R" in netlist.read_text()
+
+
+@pytest.mark.parametrize("length, pin", [(0, "A"), (5, "C")])
+def test_logic_path_refusals(length, pin):
+    with pytest.raises(macro.MacroError):
+        macro.build_path(length, "xp5", pin, "R")
+
+
+def test_requests_share_the_netlist_that_decks_include(tmp_path):
+    model = built()
+    _, first = macro.write(model, tmp_path / "one", tmp_path / "kit")
+    _, second = macro.write(model, tmp_path / "two", tmp_path / "kit")
+    assert first == second and (tmp_path / "one" / "netlist" / f"{model.name}.sp").is_file()

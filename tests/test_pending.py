@@ -18,6 +18,7 @@ def test_signoff_accuracy_rows_fail():
 def test_own_accuracy_miss_fails():
     assert pending.problems("afmatch:miss:vddfit   the line delay is 5.2% off at 0.45 V\n")
     assert pending.problems("afmatch:miss:own_path/tt_0p50   11% from the transistor run\n")
+    assert pending.problems("afmatch:miss:srbdhf_paths/tt_0p80   the short path is 10.4% from its transistor run\n")
 
 
 def test_other_miss_needs_its_measured_change():

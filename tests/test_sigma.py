@@ -76,7 +76,7 @@ def _row(number, tin_rise=1e-11, tout_rise=2.5e-10, tin_fall=6e-10, tout_fall=8.
 
 def test_monte_carlo_result_lines_are_read():
     deck = spice.Deck("mc", "", [], 2)
-    delays = sigma.read_delays(deck, [_row(1), _row(2, tout_rise=2.6e-10)], _model(), 0.7)
+    delays = sigma.read_delays(deck, [_row(1), _row(2, tout_rise=2.6e-10)], "fall", 0.7)
     assert delays[1, 0] == pytest.approx(250.0) and delays[0, 1] == pytest.approx(240.0)
 
 
@@ -91,7 +91,7 @@ def test_monte_carlo_result_lines_are_read():
 ])
 def test_missing_or_garbled_monte_carlo_result_fails(rows):
     with pytest.raises(sigma.SigmaError):
-        sigma.read_delays(spice.Deck("mc", "", [], 2), rows, _model(), 0.7)
+        sigma.read_delays(spice.Deck("mc", "", [], 2), rows, "fall", 0.7)
 
 
 # DRAWS
@@ -211,7 +211,7 @@ def runs(tmp_path_factory):
     netlist.write_text(sigma.varied_netlist(plain.read_text()))
     spread = request.Spread((0.0, 0.0, 0.0), (0.0, 0.0, 0.0), 1, 40.0, 5.76)
     deck = sigma.macro_deck(model, netlist, TT, spread, sigma.shift_runs(), 600e-12, "sensitivities", build)
-    return build, sigma.read_delays(deck, spice.run(deck, build / "runs"), model, 0.7)
+    return build, sigma.read_delays(deck, spice.run(deck, build / "runs"), "fall", 0.7)
 
 
 def test_threshold_increase_slows_the_line(runs):

@@ -32,9 +32,10 @@ cload y 0 2.88f
 
 .tran 0.1p 300p
 
-* Delay 50% to 50%, fall transition 90% to 10%, charge drawn from the A source
+* Delay 50% to 50%, fall transition 90% to 10%, and the charge drawn from the A source until A crosses 0.35 V,
+* at 29.9716 ps by linear interpolation between the PWL points at 28.5 ps and 30.75 ps
 .meas tran delay trig v(a) val=0.35 rise=1 targ v(y) val=0.35 fall=1
 .meas tran transition trig v(y) val=0.63 fall=1 targ v(y) val=0.07 fall=1
-.meas tran charge integ i(va) from=0 to=300p
+.meas tran charge integ i(va) from=0 to=29.9716p
 
 .end

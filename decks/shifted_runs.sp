@@ -1,4 +1,4 @@
-* afmatch sigma: {macro}, {purpose} at {corner} {vdd} V, req_in at {slew} ps into {load} fF
+* afmatch shifted runs: {circuit}, {purpose} at {corner} {vdd} V, {input} at {slew} ps
 .include "{models}"
 .include "{netlist}"
 .temp {temp}
@@ -8,10 +8,9 @@
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vin req_in 0 pwl({pwl})
+vin {input} 0 pwl({pwl})
 {sources}
-xmacro {ports} {macro}
-cload req_out 0 {load_f}
+{instances}
 
 .control
 set num_threads=1
@@ -28,12 +27,12 @@ while index <= {count}
   alterparam dl=$value
   reset
   tran {step} {limit}
-  meas tran tin_rise when v(req_in)={input_mid} rise=1
-  meas tran tout_rise when v(req_out)={output_mid} {out_rise}=1
-  meas tran tin_fall when v(req_in)={input_mid} fall=1
-  meas tran tout_fall when v(req_out)={output_mid} {out_fall}=1 td={second}
-  meas tran vheld find v(req_out) at={second}
-  let vend = v(req_out)[length(v(req_out)) - 1]
+  meas tran tin_rise when v({input})={input_mid} rise=1
+  meas tran tout_rise when v({output})={output_mid} {out_rise}=1
+  meas tran tin_fall when v({input})={input_mid} fall=1
+  meas tran tout_fall when v({output})={output_mid} {out_fall}=1 td={second}
+  meas tran vheld find v({output}) at={second}
+  let vend = v({output})[length(v({output})) - 1]
   echo POINT $&index $&tin_rise $&tout_rise $&tin_fall $&tout_fall $&vheld $&vend
   destroy all
   let index = index + 1

@@ -5,11 +5,11 @@ python3 -m pip install -e . && afmatch run requests/ci.toml
 python3 -m pip install -e '.[test]' && sh tests/run
 ```
 
-The first command installs the package and runs the main job: the macro `afm_n20_xp5_a_nand2xp5_r` and its chain cell at tt 0.70 V, tt 0.50 V and ss 0.63 V, their libraries, the path checks, the skew sweep at the join and the delay-against-VDD fit of the line. The second installs the test tools and passes the tests: pytest, `requests/first_cells.toml` and `requests/ci.toml` from a clean build folder, `signoff run` whole on `signoff/kitcells.toml`, `signoff/chain.toml` and `signoff/macro.toml`, and the open-item check on `signoff/pending`. `.ci/run` calls the second command.
+The first command installs the package and runs the main job: the macro `afm_n20_xp5_a_nand2xp5_r` and its chain cell at tt 0.70 V, tt 0.50 V and ss 0.63 V, their libraries, the path checks, the skew sweep at the join and the delay-against-VDD fit of the line. The second installs the test tools and passes the tests: pytest, `requests/first_cells.toml`, `requests/ci.toml` and the SRBDHF benchmark `tests/cases/srbdhf/request.toml` from a clean build folder, `signoff run` whole on `signoff/kitcells.toml`, `signoff/chain.toml` and `signoff/macro.toml`, and the open-item check on `signoff/pending`. `.ci/run` calls the second command.
 
 afmatch characterises the matched delay line of a bundled-data stage (a chain of NAND2 cells at fan-out one) and the gate that joins its request with another signal, as one hard macro on ASAP7. Every number in the written Liberty comes from our own ngspice runs on the kit's device models and its `.sp` cell netlists. No table is copied from a shipped library.
 
-A request names kit cells, a macro, or both, with the flavour and the corners and their supply voltages (`doc/request.rst`). afmatch characterises the kit cells, and those of the macro, and writes one library per corner and voltage to `build/NAME/lib/kitcells_{flavour}_{corner}_{vdd}.lib`. For a macro it writes the gate-level Verilog and the transistor subcircuit (`build/NAME/verilog/`, `build/NAME/netlist/`), characterises the macro as one cell into `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}.lib`, and times the path from `req_in` to `req_out` in OpenSTA against ngspice. With `mis_gates` it sweeps the skew at those join gates (`afmatch mis`), and where the macro's own join gate is one of them it writes the late and early views beside the plain one, `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}_late.lib` and `_early.lib`, at the request's first point. With a `[vddfit]` table it sweeps the line's delay against VDD at tt and fits Equation (4) of the reference paper to it (`afmatch vddfit`). With `spread`, `seed` and `[sigma]` it computes the first-order sigma of the macro delay from sensitivities and checks it against a Monte Carlo (`afmatch sigma`). The SRBDHF benchmark is not built yet and stands as a row in `signoff/pending`.
+A request names kit cells, a macro, or both, with the flavour and the corners and their supply voltages (`doc/request.rst`). afmatch characterises the kit cells, and those of the macro, and writes one library per corner and voltage to `build/NAME/lib/kitcells_{flavour}_{corner}_{vdd}.lib`. For a macro it writes the gate-level Verilog and the transistor subcircuit (`build/NAME/verilog/`, `build/NAME/netlist/`), characterises the macro as one cell into `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}.lib`, and times the path from `req_in` to `req_out` in OpenSTA against ngspice. With `mis_gates` it sweeps the skew at those join gates (`afmatch mis`), and where the macro's own join gate is one of them it writes the late and early views beside the plain one, `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}_late.lib` and `_early.lib`, at the request's first point. With a `[vddfit]` table it sweeps the line's delay against VDD at tt and fits Equation (4) of the reference paper to it (`afmatch vddfit`). With `spread`, `seed` and `[sigma]` it computes the first-order sigma of the macro delay from sensitivities and checks it against a Monte Carlo (`afmatch sigma`). With `spread`, `seed` and `[srbdhf]` it runs the SRBDHF benchmark of the reference paper on the macro and two logic paths, and reports the setup and hold margins three ways with their sigmas and timing yield (`afmatch srbdhf`).
 
 | command | does |
 |---|---|
@@ -19,7 +19,8 @@ A request names kit cells, a macro, or both, with the flavour and the corners an
 | `afmatch mis REQUEST` | the skew sweep at the join gates, its side model and playback, and the late and early views with their check; exit 1 on a miss |
 | `afmatch vddfit REQUEST` | the VDD sweep of the line, the fit of Equation (4) and its check at the voltages that the fit did not use; exit 1 on a miss |
 | `afmatch sigma REQUEST` | the sensitivities of the macro delay, Equation (10) and the 100-sample Monte Carlo check on three cases; exit 1 on a miss |
-| `afmatch run REQUEST` | `characterise`, then `time`, then `mis` where the request names `mis_gates`, then `vddfit` where it has a `[vddfit]` table, then `sigma` where it has a `spread` |
+| `afmatch srbdhf REQUEST` | the benchmark's paths in ngspice and OpenSTA, the model's, the margins, their sigmas and yields, and the setup margin's Monte Carlo; exit 1 when an OpenSTA path misses |
+| `afmatch run REQUEST` | `characterise`, then `time`, then `mis` where the request names `mis_gates`, then `vddfit` where it has a `[vddfit]` table, then `sigma` where it has a `[sigma]` table, then `srbdhf` where it has an `[srbdhf]` table |
 
 ## Tools
 
@@ -41,7 +42,7 @@ A request names kit cells, a macro, or both, with the flavour and the corners an
 - One deck holds every grid point of one arc, side state and input edge, swept in its `.control` block with `alterparam` and `reset`. A run stops once the output is within 2% of its final rail.
 - A second deck per arc runs the middle of every grid interval, each middle slew at every load and each middle load at every slew. Where bilinear interpolation misses that run by more than half the arc bound (5% or 2 ps), the row or column is added to the table for every side state and edge of the pin, and the points where an added row meets an added column are run as well (`afmatch/tables.py`). No point was added in any request so far.
 - Every side state that lets the pin switch the output is simulated. The arc without `when` carries the slowest state at each point, and each state has its own `when` arc where there is more than one.
-- Pin capacitance is the charge into the pin over the swing, at the fastest slew and lightest load, the larger over side states.
+- Pin capacitance is the charge drawn by the pin from the start of its edge until it crosses the input threshold, over the swing to that threshold, at the fastest slew and lightest load, the larger over side states. It is written as `rise_capacitance` and `fall_capacitance`, and `capacitance` is the larger. The Miller charge of the pin's own output comes after its driver has crossed 50%, so it does not slow the driver, and a charge taken over the whole swing times every chain stage about 0.6 ps long (NAND2xp5 pin A at tt 0.70 V: 0.489 fF rising over the whole swing against 0.334 fF to the threshold). `tests/test_pin_capacitance.py` compares both edges with a second simulation, the lumped capacitance that gives a NAND2xp5 stage the same delay as the real next stage.
 - The macro is a list of instances built from the request alone: `length` NAND2 stages, each driving only the next through its `chain_pin` with the other pin tied high, and the join gate driven on its first input. Verilog and subcircuit are written from that list, the subcircuit in each kit cell's own port order. The function and the sense of `req_in` come from the length's parity and the join gate's function. The name is `afm_n{length}_{drive}_{chain_pin}_{join}_{flavour}` in lower case.
 - The macro's grid is the template that the chain cell's tables name, with the template's own indices (delay_template_7x7_x1 for NAND2xp5, 5 to 320 ps and 0.72 to 46.08 fF). A `req_in` table entry is the sum of three parts (`afmatch/segments.py`). The front segment is stages 1 to 4 driven by the driver waveform at each slew and loaded by stages 5 and 6. The middle, from stage 4 to stage length − 1, comes from one whole transient. The back segment is the last chain stage and the join gate at each load, driven by the stage-4 edge that the front segment gave, sampled at 50 levels. Stage length − 1 has the direction of stage 4 when length − 1 − 4 is even, so an even length takes the front segment of the other `req_in` edge. The transition is the back segment's. Chains under eight stages are characterised by whole transients.
 - Front and back segments are swept over the grid and the middle of every interval, and the table gains a point where interpolation misses by more than half the arc bound, as for kit cells. The join pins' arcs are the join gate's, with the chain's last stage held at the level that lets the pin switch, on the same grid and refinement.
@@ -52,10 +53,12 @@ A request names kit cells, a macro, or both, with the flavour and the corners an
 - The views' check (`mis.check_views`) runs the back segment directly at 32 skews across the window, 1.25 ps off the sweep's steps: for the join arc at join-pin slews and loads off the grid, inside it and in its last interval, and for the request arc at loads off the grid, inside and in the last interval, with the join edge at the fastest slew and at the limit, the ends of the range that the request arc is taken over. Each input alone is run too: the request through the sweep's single-input deck, the join pin as the plain view's join arc is characterised. Each view entry, delay and transition, must lie within 5% or 2 ps of the direct greatest or least, and every direct output time at a join-pin slew up to the limit must lie between the early and late arrivals built from the views as STA builds them, each input's arrival plus its arc, the least and the greatest. Past the limit STA flags the join pin's `max_transition`, and a slow join edge booked on the request arc lies outside the views by design (finding R14). OpenSTA then reads the late view with `read_liberty -max` and the early with `-min` (`sta/time_views.tcl`), times the macro with both inputs rising and the join edge at the limit reaching the join gate 10 ps before the request, and the whole macro in ngspice with the same edges must fall between the two arrivals with no warning from OpenSTA.
 - Delay against VDD (`afmatch vddfit`, `afmatch/vddfit.py`, `decks/vddfit_line.sp`) runs the request's line in its macro, loaded by the join gate, at tt and 25 C, one transient per voltage of the sweep. `req_in` gets the driver waveform at 20 ps, rising and then falling 100 estimated stage delays later, and the run stops once the last stage has settled after the second edge. Each run gives the line delay for both `req_in` edges and the stage fall and rise delays, the means over stages 5 to length − 4 and both edges. Equation (4) of *Statistical Performance Analysis Framework for Bundled-Data Asynchronous Circuits With Dynamic Voltage Scaling* (Section 4.1.1) is fitted with lmfit on the request's fit voltages, with relative residuals: the fall delay carries the NMOS term (K1, Vthn), the rise delay the PMOS term (K2, \|Vthp\|), and Esat·L is shared. Weights and Esat·L are bounded below by zero and the thresholds by 0 and the lowest fit voltage. The predicted line delay is the NMOS term times the stages whose output falls plus the PMOS term times those whose output rises, and it must lie within 5% or 2 ps of ngspice for both edges at every swept voltage from 0.45 to 1.00 V that the fit did not use. A prediction at or below a fitted threshold counts as none, and a missing, negative or non-finite one is a miss. The floor, the lowest voltage down to which every prediction holds walking down from the highest fit voltage, is reported and not gated. The sweep is written to `build/NAME/vddfit/sweep_FLAVOUR.csv` and the fit reads it back from there.
 - Sigma by sensitivity (`afmatch sigma`, `afmatch/sigma.py`, `decks/sigma_macro.sp`) runs the macro whole at the request's first corner and voltage, `req_in` driven by the driver waveform at the request's `sigma.slew_ps`, rising and then falling, into `sigma.load_ff`. The macro netlist is copied with every transistor's threshold raised by a deck parameter of its type, written as `DELVTRAND = -shift` because a positive DELVTRAND lowers the threshold magnitude of both types in BSIM-CMG, and its L lengthened by another. One deck runs the nominal and each parameter 10 mV (Vthn, \|Vthp\|) or 0.5 nm (L) down and up, and the sensitivities are central differences. Equation (10) of the reference paper, covariance term included, gives the first-order sigma of each edge's delay and of their mean. The check draws 100 global shifts per case from the request's seed with numpy's generator, correlated by the Cholesky factor of the covariance, runs them in one deck per case, and holds the first-order sigma within 20% of the sample sigma or 0.5 ps. The cases are the request's spread and 20 mV on each threshold with a correlation of -0.8 and of +0.8, without L spread. The values of each deck are lists in its `.control` block, looped with `alterparam` and `reset`. Each run of the loop starts from a new operating point, so the deck gives the chain's starting levels as `.nodeset` and uses KLU. In a probe of 10 runs of the request case on 2026-12-21 the two together took 20.7 s against 32.2 s, with the same delays to six digits. `tests/run` starts `afmatch sigma` first, in the background, so that its Monte Carlo decks run beside the unit tests, the kit cells and the macro.
+- The SRBDHF benchmark (`afmatch srbdhf`, `afmatch/srbdhf.py`) is the single-stage pipeline of Section 5 of the reference paper, built on the request's macro. The delay line is the macro, and the short and long logic paths are chains of `short` and `long` chain cells (`macro.build_path`, for example `afm_path_n5_xp5_a_r`). Each path ends in one more chain cell, the capture gate, so that every net has fan-out one, and its input is the driver waveform at 25 ps, rising and then falling. ngspice runs each path at each point in one deck of seven runs (`decks/shifted_runs.sp`, which the sigma study shares): the nominal run and the shifts of the sensitivities. OpenSTA times the logic paths on our kit-cell library and the line both on the kit-cell library and through the macro view, and each OpenSTA delay must lie within 10% of the nominal run for both input edges. The model's delays are the VDD fit's, the stages of a path times the stage delays of its edges, with the line's join gate as one more stage. They exist at tt only and are reported, not gated.
+- The setup margin is the line's faster edge less the long path's slower one, and the hold margin is the short path's faster edge, from each of the three sources. The OpenSTA margins take the line through the macro view. Each margin's sigma is Equation (10) on the margin's own sensitivities, because one global shift moves the line and the long path together, and the paper's form from independent path sigmas is given beside it. Equations (26) to (28) give the yields, and the loss 1 − Y is taken from erfc because Y rounds to 1. At the request's Monte Carlo point the line and the long path run on the same 100 draws, drawn as in the sigma study. The report is `reports/NAME_srbdhf.md` with its PNG, and the tables are CSV under `build/NAME/srbdhf/`.
 - OpenSTA runs `sta/time_macro.tcl` with a 25 ps input transition and a 3 fF load. `report_checks` gives the path delay for each `req_in` edge and `report_dcalc` each stage's table lookup.
 - The shipped-table check runs only at the kit's corners. `write_path_spice` writes the path deck from a copy of the kit netlist with the `PM_` subcircuits flattened into each cell. We add `.temp`, the output load, a transient of three STA path delays and the measurements, and run it in ngspice. The bound is 10%, the extracted-netlist bound. At any other corner or voltage the report says why the check was not run.
 - The own-library check times the same Verilog with our kit-cell library of that corner and voltage, and the macro-library check times a top module that holds the macro as one cell with our macro library. Both compare with one direct ngspice run of the macro's subcircuit. The input is the driver waveform, rising and then falling after three STA path delays. Each output edge must come between its own input edge and the next, and the bound is 10%. Before any ngspice run, the edge that OpenSTA finds at `req_out` must be the one that the request's length gives.
-- A result folder under `build/runs/` is named by a hash of the deck, its `.spiceinit` and every included file. Each run writes into a folder of its own (`HASH.SUFFIX.running`), locked while the run is live, and renames it to the hash folder only after a clean finish; when two processes run one deck at once, the later one keeps the first result and removes its own folder. A folder left by a killed or failed run is removed by the next run of that deck, and a locked one is never touched. A failed run stops the stage with a message that names the deck and its log. A missing `ngspice` stops the stage with one line naming it.
+- A result folder under `build/runs/` is named by a hash of the deck, its `.spiceinit` and every included file. Decks include a macro's netlist by its copy in `build/kit/macros/`, one per macro name, so that requests that share a macro share its runs. Each run writes into a folder of its own (`HASH.SUFFIX.running`), locked while the run is live, and renames it to the hash folder only after a clean finish; when two processes run one deck at once, the later one keeps the first result and removes its own folder. A folder left by a killed or failed run is removed by the next run of that deck, and a locked one is never touched. A failed run stops the stage with a message that names the deck and its log. A missing `ngspice` stops the stage with one line naming it.
 
 ## Results
 
@@ -74,7 +77,7 @@ The macro's figures come from `tests/run` on the same day, the run counts from `
 
 | figure | value | run |
 |---|---|---|
-| macro delay and slew against ngspice through its own subcircuit, tt 0.70 V, tt 0.50 V and ss 0.63 V, on and between grid points | 108 of 108 items (48 delays, 48 slews, 12 pin capacitances) within their bounds, the furthest delay 1.57 ps (1.7%, `join_b` rise between points at tt 0.50 V) | `signoff run signoff/macro.toml`, `arcs` |
+| macro delay and slew against ngspice through its own subcircuit, tt 0.70 V, tt 0.50 V and ss 0.63 V, on and between grid points | 105 of 108 items (48 delays, 48 slews, 9 of 12 pin capacitances) within their bounds, the furthest delay 1.57 ps (1.7%, `join_b` rise between points at tt 0.50 V); the other three, `req_in`'s `rise_capacitance` at each point, stand open as a `tool:` row of `signoff/pending`, so `signoff` says OPEN | `signoff run signoff/macro.toml`, `arcs` |
 | chain-one-short fault | caught by `signoff` logic and by `afmatch time` | the same run, `faults` |
 | segment sum against whole transients, 49 grid points and both edges at tt 0.70 V | 0.013 ps in delay, 0.006 ps in transition | `python3 -m afmatch.run_counts` |
 | CPU of the `req_in` table, segments against whole transients | 28.7 s against 584.7 s (1/20, goal 1/10) | the same run |
@@ -89,11 +92,11 @@ The path checks of `afmatch run requests/ci.toml` on the same day, for the macro
 
 | point | kit's tables against `write_path_spice` deck, rise / fall | our kit-cell libraries against the macro subcircuit, rise / fall | our macro library against the same run, rise / fall |
 |---|---|---|---|
-| tt 0.70 V | +3.62% / +4.04% | +8.90% / +9.91% | −0.06% / +0.90% |
-| tt 0.50 V | not run, not a kit corner | +6.82% / +8.17% | +0.01% / +1.21% |
-| ss 0.63 V | +1.36% / +1.92% | +8.81% / +9.38% | −0.03% / +0.50% |
+| tt 0.70 V | +3.62% / +4.04% | −2.45% / −1.40% | −0.06% / +0.92% |
+| tt 0.50 V | not run, not a kit corner | −5.15% / −3.87% | +0.01% / +1.25% |
+| ss 0.63 V | +1.36% / +1.92% | −3.47% / −2.78% | −0.03% / +0.54% |
 
-Every bound is 10%, and our goal for the shipped-table check is 5%. Our kit-cell libraries are pessimistic on the chain by 7% to 10%, close to the bound, while the macro library, whose segments are the chain's own edges, is within 1.3%. `python3 tests/cases/review/stage_probe.py` (run on 2026-12-20) takes stage 5 of a NAND2xp5 chain at tt 0.70 V, input rising with the chain's own 13.17 ps slew, and finds 9.29 ps in the chain, 9.85 ps with stage 6 replaced by our library's pin capacitance (0.471 fF), 9.70 ps with the input replaced by the driver waveform at the same slew, and 10.27 ps with both, where our `cell_fall` table gives 10.17 ps. So the lumped load that a pin capacitance stands for adds about 0.56 ps a stage and the driver waveform's shape about 0.41 ps, together about 10%. Our tables agree with the setup that Liberty defines, which `signoff` re-simulates.
+Every bound is 10%, and our goal for the shipped-table check is 5%. Our kit-cell libraries lie 1.4% to 5.2% under ngspice on the chain, and the macro library, whose segments are the chain's own edges, within 1.3%. Before the pin capacitance became the charge to the input threshold, the same check gave +6.8% to +9.9%. `python3 tests/cases/review/stage_probe.py` takes stage 5 of a NAND2xp5 chain at tt 0.70 V, input rising with the chain's own 13.17 ps slew. With the library of 2026-12-20, whose pin capacitance of 0.471 fF was the charge over the whole swing, it found 9.29 ps in the chain and 9.85 ps with stage 6 replaced by that capacitance. With today's sample (0.383 fF) the lumped load gives 9.26 ps, so the load now stands for the next stage. The driver waveform's shape is what is left: with stage 6 as the load, the driver waveform at the same slew gives 9.70 ps against the chain's 9.29 ps. On whole paths it leaves our kit-cell libraries slightly optimistic, most at low voltage (−6.6% on the line at tt 0.45 V in the DVS run below). A pure chain carries the lumped load at every stage, so with the whole-swing capacitance the SRBDHF logic paths missed the 10% bound (+11.5% on the five-stage path at tt 0.70 V, falling input, in a probe on 2026-12-21).
 
 Delay against VDD from `afmatch vddfit requests/vddfit_flavours.toml` on 2026-12-21 (`reports/vddfit_flavours_vddfit.md`), the 20-stage NAND2xp5 line at tt 25 C in each flavour, fitted at 0.50, 0.60, 0.70 and 0.80 V. The R figures are also those of `afmatch vddfit requests/ci.toml` in CI, whose sweep came out the same to the last digit.
 
@@ -114,6 +117,40 @@ Sigma of the macro delay from `afmatch sigma requests/ci.toml` on 2026-12-21 (`r
 | the same, correlation +0.8 | 16.57 / 15.84 / 16.16 | 15.86 / 14.74 / 15.25 | +4.5% / +7.5% / +6.0% | pass |
 
 The first-order sigma lies above the Monte Carlo sigma in every entry. Applied to the same 100 draws, the sensitivities give 10.26 / 9.66 / 9.82 ps for the request's spread, within 1.5% of the Monte Carlo, so most of the gap is the draws' own sampling error: with seed 1 the 100 normal draws have sample sigmas of 0.96, 0.88 and 0.89. The covariance term left out (`tests/faults/covariance_dropped.patch`) puts the −0.8 case 95% to 152% above the Monte Carlo sigma and the +0.8 case 17% to 21% below it.
+
+The SRBDHF benchmark of CI from `afmatch run tests/cases/srbdhf/request.toml` in `tests/run` on 2026-12-21 (`reports/bench_srbdhf.md`): the R macro `afm_n20_xp5_a_nand2xp5_r` as the delay line, logic paths of 5 and 7 NAND2xp5, every path ending in one more NAND2xp5, inputs at 25 ps. ASAP7 ships no statistics, and the spread is that of `requests/ci.toml` (15 mV, 15 mV, 0.5 nm, correlations +0.3, +0.2, +0.2), seed 1. MS is the setup margin and MH the hold margin, each from ngspice, OpenSTA and the VDD model, and the last columns use the sigma from the margin's own sensitivities and, after the slash, the paper's sigma from independent paths.
+
+| point | furthest OpenSTA path against ngspice (bound 10%) | MS ngspice / OpenSTA / model (ps) | MH ngspice / OpenSTA / model (ps) | MS mu/sigma | 1 − Y |
+|---|---|---|---|---|---|
+| tt 0.50 V | −5.53% (line through kit cells, rise) | 278.01 / 288.85 / 282.44 | 102.40 / 99.01 / 100.81 | 10.4 / 6.5 | 1.9e-25 / 3.8e-11 |
+| tt 0.60 V | −4.13% (line through kit cells, rise) | 176.06 / 178.27 / 177.17 | 66.91 / 65.13 / 63.20 | 15.4 / 9.8 | 1.1e-53 / 7.2e-23 |
+| tt 0.70 V | −2.88% (line through kit cells, rise) | 132.43 / 132.05 / 133.05 | 50.63 / 49.73 / 47.42 | 19.5 / 12.5 | 9.0e-85 / 6.1e-36 |
+| tt 0.80 V | −2.19% (line through kit cells, rise) | 108.79 / 108.27 / 109.49 | 41.49 / 40.97 / 39.01 | 24.3 / 15.2 | 1.4e-111 / 1.1e-52 |
+| ss 0.63 V | −3.78% (line through kit cells, rise) | 202.35 / 204.09 / none | 74.32 / 72.36 / none | 17.3 / 11.1 | 1.2e-64 / 7.9e-29 |
+
+All 40 OpenSTA paths pass. The model is fitted at tt only, so it gives no margin at ss. At tt 0.70 V the 100-draw Monte Carlo of the setup margin has a sigma of 5.58 ± 0.40 ps against 6.79 ps from Equation (10) on the margin's own sensitivities (+21.5%) and 10.63 ps from independent paths. The own sensitivities applied to the same draws give 5.85 ps, so most of that gap is the draws' sampling error, as in the sigma study. Losses this small say only that the margins lie many sigma above zero. The normal model is not known to hold that far into its tail.
+
+`python3 -m afmatch.srbdhf_faults tests/cases/srbdhf/request.toml` on 2026-12-21 (`reports/bench_srbdhf_faults.md`) applied both benchmark faults to copies. The chain-one-short copy stops before any ngspice run, because OpenSTA finds the line's output edge against the request's length. That fault is also a `[[fault]]` of `signoff/bench.toml`. The threshold-sign copy passes the benchmark, which gates no model margin, while its model setup margin moves by −137.06 ps (−48.5%) at tt 0.50 V. It stands in `signoff/pending` as a miss, and `afmatch vddfit` catches it.
+
+The benchmark over every corner and DVS voltage from `afmatch run requests/srbdhf_dvs.toml` on 2026-12-21 (`reports/srbdhf_dvs_srbdhf.md`, `reports/srbdhf_dvs_timing.md`): R, the xp5 chain on pin A, tt, ss and ff at 0.45, 0.55, 0.63, 0.70, 0.77, 0.85, 0.92 and 1.00 V, 24 points. This is the library run of the benchmark. The L and SL flavours and the other drives of `requests/srbdhf_full.toml` wait for their kit-cell libraries and stand in `signoff/pending`.
+
+| point | furthest OpenSTA path against ngspice (bound 10%) | MS ngspice / OpenSTA / model (ps) | MH ngspice / OpenSTA / model (ps) | MS mu/sigma |
+|---|---|---|---|---|
+| tt 0.45 V | −6.66% (line through kit cells, rise) | 393.8 / 415.3 / 408.2 | 140.5 / 135.9 / 145.4 | 7.9 / 5.0 |
+| tt 0.70 V | −2.88% (line through kit cells, rise) | 132.4 / 132.1 / 133.1 | 50.6 / 49.7 / 47.4 | 19.5 / 12.5 |
+| tt 1.00 V | −1.92% (line through kit cells, rise) | 86.6 / 86.0 / 85.3 | 32.3 / 32.0 / 30.4 | 32.6 / 21.0 |
+| ss 0.45 V | −6.07% (line through kit cells, rise) | 444.1 / 462.5 / none | 154.8 / 149.8 / none | 9.3 / 5.8 |
+| ss 0.70 V | −3.46% (line through kit cells, rise) | 169.0 / 169.8 / none | 62.4 / 60.9 / none | 19.2 / 12.6 |
+| ss 1.00 V | −1.91% (line through kit cells, rise) | 110.3 / 110.2 / none | 40.6 / 40.1 / none | 31.2 / 20.7 |
+| ff 0.45 V | −6.56% (line through kit cells, rise) | 329.2 / 345.7 / none | 120.1 / 115.5 / none | 7.6 / 4.8 |
+| ff 0.70 V | −2.51% (line through kit cells, rise) | 108.3 / 107.7 / none | 42.5 / 42.0 / none | 20.5 / 12.8 |
+| ff 1.00 V | −1.94% (line through kit cells, rise) | 72.3 / 71.5 / none | 27.2 / 26.9 / none | 32.8 / 21.5 |
+
+The table shows three voltages of each corner, and the report gives all 24. All 192 OpenSTA paths lie within −6.66% and +1.92% of ngspice.
+
+The setup margin's mu/sigma is lowest at ff 0.45 V: 7.6 with its own sensitivities (a loss of 1.5e-14) and 4.8 from independent paths (7.0e-7). The macro path checks of `afmatch time` in the same run hold our kit-cell libraries between −6.21% and −0.24% of ngspice, and the macro library between −0.06% and +1.45%, at all 24 points. At R ff 0.77 V, the hold corner, our kit-cell libraries give −1.44% and −0.64%.
+
+On a request unlike CI's, `tests/cases/srbdhf/unlike_ci.toml` (the L flavour, a 19-stage line, tt 0.70 V and ff 0.77 V, seed 3), `afmatch run` on 2026-12-21 (`reports/bench_l19_srbdhf.md`, `reports/bench_l19_timing.md`) held all 16 OpenSTA paths within 2.33% of ngspice. Its VDD fit misses at 1.00 V as `afmatch:left_out:vddfit/L` says, and its model margins are reported all the same. The same request on chain pin B stops in the macro's front segment (`measure l49 ... out of interval`), the fault that the chain-pin-B repair is to fix.
 
 The median misses our 3% goal by 0.43 points. The goal is the project's own, and the specification's bound is 25%. Our value lies above the kit's in 6,643 of the 6,860 entries that the same run compared (`build/signoff/kitcells/models/reference.tt.csv`), for example NAND2xp5 A to Y fall at 20 ps and 1.44 fF, which is 18.06 ps against the kit's 16.89 ps in that file. ngspice reports that the OSDI model ignores the parameters `version`, `coremod`, `capmod` and `nseg` of the kit's model cards. Whether that explains the gap was not tested.
 

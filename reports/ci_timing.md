@@ -6,22 +6,22 @@ Written by `afmatch time requests/ci.toml` (afmatch/timing.py). OpenSTA times `r
 |---|---|---|---|---|---|---|---|---|
 | tt_0p70 | kit's shipped tables | rise | 227.33 | 219.38 | +3.62% | pass | `build/ci/timing/tt_0p70/shipped/run.tcl` | `build/runs/99da348902c50c6c7570` |
 | tt_0p70 | kit's shipped tables | fall | 231.74 | 222.74 | +4.04% | pass | `build/ci/timing/tt_0p70/shipped/run.tcl` | `build/runs/3db2e4b1ecae2730892a` |
-| tt_0p70 | our kit-cell libraries | rise | 238.90 | 219.38 | +8.90% | pass | `build/ci/timing/tt_0p70/own/run.tcl` | `build/runs/47c9c0f33ad29ecb0c33` |
-| tt_0p70 | our kit-cell libraries | fall | 242.42 | 220.55 | +9.91% | pass | `build/ci/timing/tt_0p70/own/run.tcl` | `build/runs/47c9c0f33ad29ecb0c33` |
-| tt_0p70 | our macro library | rise | 219.26 | 219.38 | -0.06% | pass | `build/ci/timing/tt_0p70/macro/run.tcl` | `build/runs/47c9c0f33ad29ecb0c33` |
-| tt_0p70 | our macro library | fall | 222.53 | 220.55 | +0.90% | pass | `build/ci/timing/tt_0p70/macro/run.tcl` | `build/runs/47c9c0f33ad29ecb0c33` |
+| tt_0p70 | our kit-cell libraries | rise | 214.00 | 219.38 | -2.45% | pass | `build/ci/timing/tt_0p70/own/run.tcl` | `build/runs/30023fb332289e3807cc` |
+| tt_0p70 | our kit-cell libraries | fall | 217.42 | 220.50 | -1.40% | pass | `build/ci/timing/tt_0p70/own/run.tcl` | `build/runs/30023fb332289e3807cc` |
+| tt_0p70 | our macro library | rise | 219.26 | 219.38 | -0.06% | pass | `build/ci/timing/tt_0p70/macro/run.tcl` | `build/runs/30023fb332289e3807cc` |
+| tt_0p70 | our macro library | fall | 222.53 | 220.50 | +0.92% | pass | `build/ci/timing/tt_0p70/macro/run.tcl` | `build/runs/30023fb332289e3807cc` |
 | tt_0p50 | kit's shipped tables | rise |  |  |  | not run |  |  |
 | tt_0p50 | kit's shipped tables | fall |  |  |  | not run |  |  |
-| tt_0p50 | our kit-cell libraries | rise | 492.93 | 461.45 | +6.82% | pass | `build/ci/timing/tt_0p50/own/run.tcl` | `build/runs/8bc27f26619ceecebfee` |
-| tt_0p50 | our kit-cell libraries | fall | 494.95 | 457.59 | +8.17% | pass | `build/ci/timing/tt_0p50/own/run.tcl` | `build/runs/8bc27f26619ceecebfee` |
-| tt_0p50 | our macro library | rise | 461.49 | 461.45 | +0.01% | pass | `build/ci/timing/tt_0p50/macro/run.tcl` | `build/runs/8bc27f26619ceecebfee` |
-| tt_0p50 | our macro library | fall | 463.10 | 457.59 | +1.21% | pass | `build/ci/timing/tt_0p50/macro/run.tcl` | `build/runs/8bc27f26619ceecebfee` |
+| tt_0p50 | our kit-cell libraries | rise | 437.67 | 461.45 | -5.15% | pass | `build/ci/timing/tt_0p50/own/run.tcl` | `build/runs/50e47935427577b8a08d` |
+| tt_0p50 | our kit-cell libraries | fall | 439.73 | 457.41 | -3.87% | pass | `build/ci/timing/tt_0p50/own/run.tcl` | `build/runs/50e47935427577b8a08d` |
+| tt_0p50 | our macro library | rise | 461.49 | 461.45 | +0.01% | pass | `build/ci/timing/tt_0p50/macro/run.tcl` | `build/runs/50e47935427577b8a08d` |
+| tt_0p50 | our macro library | fall | 463.10 | 457.41 | +1.25% | pass | `build/ci/timing/tt_0p50/macro/run.tcl` | `build/runs/50e47935427577b8a08d` |
 | ss_0p63 | kit's shipped tables | rise | 337.36 | 332.82 | +1.36% | pass | `build/ci/timing/ss_0p63/shipped/run.tcl` | `build/runs/f3e2332c63c4f71669b8` |
 | ss_0p63 | kit's shipped tables | fall | 343.26 | 336.81 | +1.92% | pass | `build/ci/timing/ss_0p63/shipped/run.tcl` | `build/runs/ceff8a638472c3f3f094` |
-| ss_0p63 | our kit-cell libraries | rise | 362.14 | 332.81 | +8.81% | pass | `build/ci/timing/ss_0p63/own/run.tcl` | `build/runs/d2557121dae1d5005545` |
-| ss_0p63 | our kit-cell libraries | fall | 366.41 | 334.99 | +9.38% | pass | `build/ci/timing/ss_0p63/own/run.tcl` | `build/runs/d2557121dae1d5005545` |
-| ss_0p63 | our macro library | rise | 332.71 | 332.81 | -0.03% | pass | `build/ci/timing/ss_0p63/macro/run.tcl` | `build/runs/d2557121dae1d5005545` |
-| ss_0p63 | our macro library | fall | 336.66 | 334.99 | +0.50% | pass | `build/ci/timing/ss_0p63/macro/run.tcl` | `build/runs/d2557121dae1d5005545` |
+| ss_0p63 | our kit-cell libraries | rise | 321.25 | 332.81 | -3.47% | pass | `build/ci/timing/ss_0p63/own/run.tcl` | `build/runs/fbad362391b1662e5404` |
+| ss_0p63 | our kit-cell libraries | fall | 325.57 | 334.87 | -2.78% | pass | `build/ci/timing/ss_0p63/own/run.tcl` | `build/runs/fbad362391b1662e5404` |
+| ss_0p63 | our macro library | rise | 332.71 | 332.81 | -0.03% | pass | `build/ci/timing/ss_0p63/macro/run.tcl` | `build/runs/fbad362391b1662e5404` |
+| ss_0p63 | our macro library | fall | 336.66 | 334.87 | +0.54% | pass | `build/ci/timing/ss_0p63/macro/run.tcl` | `build/runs/fbad362391b1662e5404` |
 
 Checks not run:
 
