@@ -5,7 +5,7 @@ python3 -m pip install -e . && afmatch run requests/ci.toml
 python3 -m pip install -e '.[test]' && sh tests/run
 ```
 
-The first command installs the package and runs the main job: the macro `afm_n20_xp5_a_nand2xp5_r` and its chain cell at tt 0.70 V, tt 0.50 V and ss 0.63 V, their libraries, the path checks, the skew sweep at the join and the delay-against-VDD fit of the line. The second installs the test tools and passes the tests: pytest, `requests/first_cells.toml`, `requests/ci.toml` and the SRBDHF benchmark `tests/cases/srbdhf/request.toml` from a clean build folder, `signoff run` whole on `signoff/kitcells.toml`, `signoff/chain.toml` and `signoff/macro.toml`, and the open-item check on `signoff/pending`. `.ci/run` calls the second command.
+The first command installs the package and runs the main job: the macro `afm_n20_xp5_a_nand2xp5_r` and its chain cell at tt 0.70 V, tt 0.50 V and ss 0.63 V, their libraries, the path checks, the skew sweep at the join and the delay-against-VDD fit of the line. The second installs the test tools and passes the tests: pytest, `requests/first_cells.toml`, `requests/ci.toml` and the SRBDHF benchmark `tests/cases/srbdhf/request.toml` from a clean build folder, `signoff run` whole on `signoff/kitcells.toml`, `signoff/chain.toml`, `signoff/macro.toml` and `signoff/bench.toml` (the benchmark's libraries at tt 0.60 and 0.80 V), and the open-item check on `signoff/pending`. `.ci/run` calls the second command.
 
 afmatch characterises the matched delay line of a bundled-data stage (a chain of NAND2 cells at fan-out one) and the gate that joins its request with another signal, as one hard macro on ASAP7. Every number in the written Liberty comes from our own ngspice runs on the kit's device models and its `.sp` cell netlists. No table is copied from a shipped library.
 
@@ -86,7 +86,7 @@ The macro's figures come from `tests/run` on the same day, the run counts from `
 | late and early views of `afm_n20_xp5_a_nand2xp5_r` at tt 0.70 V against a direct transistor sweep of the window, join arc off the grid in slew and load, request arc off the grid in load | 32 of 32 entries, delay and transition, within 5% or 2 ps; the furthest −4.28 ps against 7.74 ps (early `join_b` rise delay at 240 ps and 34.56 fF) | `afmatch mis requests/ci.toml` (`reports/ci_mis.md`) |
 | direct output times of that sweep between the early and late arrivals built from the views, join-pin slews up to the 80 ps limit | 320 of 320; the closest 0.11 ps inside the late arrival (NAND2xp5 both rising, 80 ps, 8.64 fF, +1.33 ps) | the same run |
 | OpenSTA with the late view as `-max` and the early as `-min`, both inputs rising, the join 9.78 ps ahead of the request at the join gate, against the whole macro in ngspice | 217.26 ps ≤ 234.08 ps ≤ 241.06 ps, no warning | the same run |
-| wall time of `.ci/run` with the MIS sweep, the late and early views, the VDD fit and the sigma study, on two cores | 2,724 s (limit 3,600 s) | a fresh clone of 2cca01c under `taskset -c 0,1` with an empty HOME on 2026-12-21 |
+| wall time of `.ci/run` with the MIS sweep, the late and early views, the VDD fit, the sigma study and the SRBDHF benchmark, on two cores | 2,703 s (limit 3,600 s), pytest 612 passed | a fresh clone of 05a3f12 under `taskset -c 0,1` with an empty HOME on 2026-12-21 |
 
 The path checks of `afmatch run requests/ci.toml` on the same day, for the macro `afm_n20_xp5_a_nand2xp5_r` with a 25 ps input transition and a 3 fF load (`reports/ci_timing.md` names each run):
 
@@ -148,7 +148,7 @@ The benchmark over every corner and DVS voltage from `afmatch run requests/srbdh
 
 The table shows three voltages of each corner, and the report gives all 24. All 192 OpenSTA paths lie within −6.66% and +1.92% of ngspice.
 
-The setup margin's mu/sigma is lowest at ff 0.45 V: 7.6 with its own sensitivities (a loss of 1.5e-14) and 4.8 from independent paths (7.0e-7). The macro path checks of `afmatch time` in the same run hold our kit-cell libraries between −6.21% and −0.24% of ngspice, and the macro library between −0.06% and +1.45%, at all 24 points. At R ff 0.77 V, the hold corner, our kit-cell libraries give −1.44% and −0.64%.
+The setup margin's mu/sigma is lowest at ff 0.45 V: 7.6 with its own sensitivities (a loss of 1.5e-14) and 4.8 from independent paths (7.0e-7). `signoff run signoff/srbdhf_dvs.toml` on 2026-12-21, outside CI, judged the macro and NAND2xp5 libraries of that run at all 24 points: liberty 240 of 240, logic 48 of 48, the kit median at tt 0.70 V, ss 0.63 V and ff 0.77 V, and 840 of 864 arcs items. The other 24 are `req_in`'s `rise_capacitance`, up to a factor of 1.45 below `signoff`'s charge over the whole swing, which stand open as a `tool:` row, so the run says OPEN. The macro path checks of `afmatch time` in the same run hold our kit-cell libraries between −6.21% and −0.24% of ngspice, and the macro library between −0.06% and +1.45%, at all 24 points. At R ff 0.77 V, the hold corner, our kit-cell libraries give −1.44% and −0.64%.
 
 On a request unlike CI's, `tests/cases/srbdhf/unlike_ci.toml` (the L flavour, a 19-stage line, tt 0.70 V and ff 0.77 V, seed 3), `afmatch run` on 2026-12-21 (`reports/bench_l19_srbdhf.md`, `reports/bench_l19_timing.md`) held all 16 OpenSTA paths within 2.33% of ngspice. Its VDD fit misses at 1.00 V as `afmatch:left_out:vddfit/L` says, and its model margins are reported all the same. The same request on chain pin B stops in the macro's front segment (`measure l49 ... out of interval`), the fault that the chain-pin-B repair is to fix.
 
