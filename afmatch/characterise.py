@@ -260,8 +260,8 @@ def pin_capacitance(tables, vdd, header):
     the fastest slew and lightest load, largest over side states.
 
     The charge stops at the threshold because the Miller charge of the pin's own output switching comes after its
-    driver has crossed, so it does not slow the driver's delay. Over the whole swing it made NAND2xp5 pin A 0.489 fF
-    rising against 0.344 fF that times a driving stage the same as the real pin (tt 0.70 V)."""
+    driver has crossed, so it does not slow the driver's delay. Taken over the whole swing it lumps that charge into
+    the load and times every stage of a chain long."""
     values = []
     for table in tables:
         if table.settled[0, 0] <= table.input_end[0, 0]:

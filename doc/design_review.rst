@@ -317,8 +317,9 @@ input threshold.
 
 Our ``cell_fall`` table gives 10.17 ps at that slew and load with the whole-swing capacitance and 9.59 ps with the
 threshold capacitance. The whole-swing capacitance added about 0.56 ps a stage, and the SRBDHF logic paths, chains
-that carry that load at every stage, missed the 10% bound with it (+11.5% on the five-stage path at tt 0.70 V, falling
-input, in a probe on 2026-12-21). The charge to the input threshold is the load that the next stage puts on its
+that carry that load at every stage, missed the 10% bound with it (+11.53% on the five-stage path at tt 0.70 V, falling
+input, from ``python3 tests/cases/review/path_probe.py`` on the tt 0.70 V sample of 47edec9, run on 2026-12-21; today's
+sample gives −2.19% to −0.05% in the same probe). The charge to the input threshold is the load that the next stage puts on its
 driver while the driver's delay is made: ``tests/test_pin_capacitance.py`` finds it within 3.2% of the lumped
 capacitance that gives a NAND2xp5 stage the same delay as the real next stage, for both edges. The own-library check
 now gives −5.2% to −1.4% at the CI points (``reports/ci_timing.md``). The driver waveform's shape, about 0.41 ps a

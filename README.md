@@ -42,7 +42,7 @@ A request names kit cells, a macro, or both, with the flavour and the corners an
 - One deck holds every grid point of one arc, side state and input edge, swept in its `.control` block with `alterparam` and `reset`. A run stops once the output is within 2% of its final rail.
 - A second deck per arc runs the middle of every grid interval, each middle slew at every load and each middle load at every slew. Where bilinear interpolation misses that run by more than half the arc bound (5% or 2 ps), the row or column is added to the table for every side state and edge of the pin, and the points where an added row meets an added column are run as well (`afmatch/tables.py`). No point was added in any request so far.
 - Every side state that lets the pin switch the output is simulated. The arc without `when` carries the slowest state at each point, and each state has its own `when` arc where there is more than one.
-- Pin capacitance is the charge drawn by the pin from the start of its edge until it crosses the input threshold, over the swing to that threshold, at the fastest slew and lightest load, the larger over side states. It is written as `rise_capacitance` and `fall_capacitance`, and `capacitance` is the larger. The Miller charge of the pin's own output comes after its driver has crossed 50%, so it does not slow the driver, and a charge taken over the whole swing times every chain stage about 0.6 ps long (NAND2xp5 pin A at tt 0.70 V: 0.489 fF rising over the whole swing against 0.334 fF to the threshold). `tests/test_pin_capacitance.py` compares both edges with a second simulation, the lumped capacitance that gives a NAND2xp5 stage the same delay as the real next stage.
+- Pin capacitance is the charge drawn by the pin from the start of its edge until it crosses the input threshold, over the swing to that threshold, at the fastest slew and lightest load, the larger over side states. It is written as `rise_capacitance` and `fall_capacitance`, and `capacitance` is the larger. The Miller charge of the pin's own output comes after its driver has crossed 50%, so it does not slow the driver, and a charge taken over the whole swing times every chain stage about 0.6 ps long (at tt 0.70 V the macro's `req_in`, which is chain1's pin A, takes 0.334 fF rising to the threshold, where `signoff run signoff/macro.toml` in CI measures 0.480 to 0.489 fF over the whole swing). `tests/test_pin_capacitance.py` compares both edges with a second simulation, the lumped capacitance that gives a NAND2xp5 stage the same delay as the real next stage.
 - The macro is a list of instances built from the request alone: `length` NAND2 stages, each driving only the next through its `chain_pin` with the other pin tied high, and the join gate driven on its first input. Verilog and subcircuit are written from that list, the subcircuit in each kit cell's own port order. The function and the sense of `req_in` come from the length's parity and the join gate's function. The name is `afm_n{length}_{drive}_{chain_pin}_{join}_{flavour}` in lower case.
 - The macro's grid is the template that the chain cell's tables name, with the template's own indices (delay_template_7x7_x1 for NAND2xp5, 5 to 320 ps and 0.72 to 46.08 fF). A `req_in` table entry is the sum of three parts (`afmatch/segments.py`). The front segment is stages 1 to 4 driven by the driver waveform at each slew and loaded by stages 5 and 6. The middle, from stage 4 to stage length − 1, comes from one whole transient. The back segment is the last chain stage and the join gate at each load, driven by the stage-4 edge that the front segment gave, sampled at 50 levels. Stage length − 1 has the direction of stage 4 when length − 1 − 4 is even, so an even length takes the front segment of the other `req_in` edge. The transition is the back segment's. Chains under eight stages are characterised by whole transients.
 - Front and back segments are swept over the grid and the middle of every interval, and the table gains a point where interpolation misses by more than half the arc bound, as for kit cells. The join pins' arcs are the join gate's, with the chain's last stage held at the level that lets the pin switch, on the same grid and refinement.
@@ -96,7 +96,7 @@ The path checks of `afmatch run requests/ci.toml` on the same day, for the macro
 | tt 0.50 V | not run, not a kit corner | −5.15% / −3.87% | +0.01% / +1.25% |
 | ss 0.63 V | +1.36% / +1.92% | −3.47% / −2.78% | −0.03% / +0.54% |
 
-Every bound is 10%, and our goal for the shipped-table check is 5%. Our kit-cell libraries lie 1.4% to 5.2% under ngspice on the chain, and the macro library, whose segments are the chain's own edges, within 1.3%. Before the pin capacitance became the charge to the input threshold, the same check gave +6.8% to +9.9%. `python3 tests/cases/review/stage_probe.py` takes stage 5 of a NAND2xp5 chain at tt 0.70 V, input rising with the chain's own 13.17 ps slew. With the library of 2026-12-20, whose pin capacitance of 0.471 fF was the charge over the whole swing, it found 9.29 ps in the chain and 9.85 ps with stage 6 replaced by that capacitance. With today's sample (0.383 fF) the lumped load gives 9.26 ps, so the load now stands for the next stage. The driver waveform's shape is what is left: with stage 6 as the load, the driver waveform at the same slew gives 9.70 ps against the chain's 9.29 ps. On whole paths it leaves our kit-cell libraries slightly optimistic, most at low voltage (−6.6% on the line at tt 0.45 V in the DVS run below). A pure chain carries the lumped load at every stage, so with the whole-swing capacitance the SRBDHF logic paths missed the 10% bound (+11.5% on the five-stage path at tt 0.70 V, falling input, in a probe on 2026-12-21).
+Every bound is 10%, and our goal for the shipped-table check is 5%. Our kit-cell libraries lie 1.4% to 5.2% under ngspice on the chain, and the macro library, whose segments are the chain's own edges, within 1.3%. Before the pin capacitance became the charge to the input threshold, the same check gave +6.8% to +9.9%. `python3 tests/cases/review/stage_probe.py` takes stage 5 of a NAND2xp5 chain at tt 0.70 V, input rising with the chain's own 13.17 ps slew. With the library of 2026-12-20, whose pin capacitance of 0.471 fF was the charge over the whole swing, it found 9.29 ps in the chain and 9.85 ps with stage 6 replaced by that capacitance. With today's sample (0.383 fF) the lumped load gives 9.26 ps, so the load now stands for the next stage. The driver waveform's shape is what is left: with stage 6 as the load, the driver waveform at the same slew gives 9.70 ps against the chain's 9.29 ps. On whole paths it leaves our kit-cell libraries slightly optimistic, most at low voltage (−6.6% on the line at tt 0.45 V in the DVS run below). A pure chain carries the lumped load at every stage, so with the whole-swing capacitance the SRBDHF logic paths missed the 10% bound (+11.53% on the five-stage path at tt 0.70 V, falling input, from `python3 tests/cases/review/path_probe.py` on the tt 0.70 V sample of 47edec9, run on 2026-12-21, where today's sample gives −2.19% to −0.05%).
 
 Delay against VDD from `afmatch vddfit requests/vddfit_flavours.toml` on 2026-12-21 (`reports/vddfit_flavours_vddfit.md`), the 20-stage NAND2xp5 line at tt 25 C in each flavour, fitted at 0.50, 0.60, 0.70 and 0.80 V. The R figures are also those of `afmatch vddfit requests/ci.toml` in CI, whose sweep came out the same to the last digit.
 
