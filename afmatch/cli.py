@@ -7,6 +7,7 @@ from pathlib import Path
 from . import characterise, kit, liberty, macro, mis, request, segments, sigma, spice, srbdhf, sta, timing, tools, vddfit
 
 BUILD = Path("build")
+INTERRUPTED = 130            # the exit status of a shell command ended by SIGINT
 
 
 def characterise_request(path):
@@ -114,7 +115,7 @@ def vddfit_request(path):
             said = f"model {entry.predicted:.2f} ps against ngspice {entry.measured:.2f} ps is {entry.error_pct:+.2f}%"
         else:
             said = f"the model gives no line delay against ngspice {entry.measured:.2f} ps"
-        print(f"afmatch: vddfit {flavour} at {entry.vdd:.2f} V, req_in {entry.edge}: {said}, past the "
+        print(f"afmatch: vddfit {flavour} at {request.volts(entry.vdd)} V, req_in {entry.edge}: {said}, past the "
               f"{entry.allowed:.2f} ps bound", file=sys.stderr)
     return 1 if missed else 0
 
@@ -196,3 +197,7 @@ def main(argv=None):
             mis.MisError, vddfit.VddfitError, sigma.SigmaError, srbdhf.SrbdhfError) as error:
         print(f"afmatch: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print(f"afmatch: interrupted; the finished runs are kept in {BUILD / 'runs'}, and a rerun resumes from them",
+              file=sys.stderr)
+        return INTERRUPTED

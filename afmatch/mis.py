@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, kit, liberty, macro, segments, spice, sta, tables, tools
+from . import characterise, kit, liberty, macro, request, segments, spice, sta, tables, tools
 
 # gate -> (request pin, join pin, side inputs) of each swept pair; the request pin is the one the chain drives
 PAIRS = {
@@ -1125,7 +1125,8 @@ def write_report(path, job, point, results, figure=None, views=None):
     lines = [
         "# Multiple-input switching at the join",
         "",
-        f"Written by `afmatch mis {job.path}` (afmatch/mis.py) at {point.corner} {point.vdd:.2f} V {point.temp:g} C. "
+        f"Written by `afmatch mis {job.path}` (afmatch/mis.py) at {point.corner} {request.volts(point.vdd)} V "
+        f"{point.temp:g} C. "
         f"The request input of each gate is driven by a {job.line.chain_cell} chain stage whose input is the front "
         f"segment's stage-4 edge; the join input by the kit's driver waveform. Skew is the join input's 50% "
         f"crossing minus the request input's, swept over {job.skew_window[0]:g} to {job.skew_window[1]:g} ps and "

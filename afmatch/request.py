@@ -29,6 +29,13 @@ class RequestError(Exception):
     pass
 
 
+def volts(value):
+    """A voltage as requested or swept: requests hold voltages to 4 decimals, printed here with at least 2, so
+    0.7 is 0.70 and 0.475 is 0.475."""
+    text = f"{value:.4f}".rstrip("0")
+    return text + "0" * max(0, 2 - len(text.split(".")[1]))
+
+
 @dataclasses.dataclass(frozen=True)
 class Point:
     corner: str
@@ -37,7 +44,7 @@ class Point:
 
     @property
     def label(self):
-        return f"{self.corner}_{self.vdd:.2f}".replace(".", "p")
+        return f"{self.corner}_{volts(self.vdd)}".replace(".", "p")
 
 
 @dataclasses.dataclass(frozen=True)

@@ -250,7 +250,7 @@ def _command():
 def _voltages(jobs):
     by_corner = {}
     for point in jobs[0].points:
-        by_corner.setdefault(point.corner, []).append(f"{point.vdd:.2f}")
+        by_corner.setdefault(point.corner, []).append(request.volts(point.vdd))
     lists = {", ".join(values) for values in by_corner.values()}
     if len(lists) == 1:
         return f"{lists.pop()} V at every corner"
@@ -278,7 +278,7 @@ def report_text(model, point, workers, segment_side, whole_side, jobs, counts, t
         "",
         f"Written by `{command}` (afmatch/run_counts.py) on {date}. Every figure below comes from that run.",
         "",
-        f"## Segments against whole transients at {point.corner} {point.vdd:.2f} V",
+        f"## Segments against whole transients at {point.corner} {request.volts(point.vdd)} V",
         "",
         f"We characterise the `req_in` table of `{model.name}` (`requests/ci.toml`) at {point.label} twice in one "
         "run, one method after the other, each from an empty runs folder under a temporary directory. The segments "
@@ -350,7 +350,8 @@ def report_text(model, point, workers, segment_side, whole_side, jobs, counts, t
         f"{macro_transients['segments']:,}, and the kit cells add {counts['segments']['kit cells'].transients:,} "
         "to either.",
         "",
-        f"As an estimate at the {point.corner} {point.vdd:.2f} V cost per run measured above ({segment_side.cpu:.1f} s "
+        f"As an estimate at the {point.corner} {request.volts(point.vdd)} V cost per run measured above "
+        f"({segment_side.cpu:.1f} s "
         f"and {whole_side.cpu:.1f} s a macro), the `req_in` runs of the {macros} macros would take "
         f"{segment_hours:.1f} CPU-hours by segments and {whole_hours:.1f} by whole transients. "
         "The join-arc and kit-cell runs are left out of that estimate, as the measurement above does not hold them. "

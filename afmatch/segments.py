@@ -10,6 +10,7 @@ from . import characterise, kit, macro, spice, tables
 FRONT_STAGES = 4            # the front segment ends at this stage's output
 WHOLE_BELOW = 8             # shorter chains are characterised by whole transients, as their segments would overlap
 LEVELS = [0.01 + 0.02 * step for step in range(50)]     # shares of VDD at which the stage-4 edge is sampled
+FRONT_WIDTH = 7             # values on a front result line before the sampled times
 
 
 class SegmentError(Exception):
@@ -89,7 +90,9 @@ def _tied(cell, chain_pin):
 
 def front_deck(model, point, edge, slews, reference, build):
     """Stages 1 to 4 driven by the driver waveform at each slew, loaded by stages 5 and 6 as in the chain. At the
-    reference slew the stage-4 edge is also sampled at LEVELS, for the back segment."""
+    reference slew the stage-4 edge is also sampled at LEVELS, for the back segment. A result line holds the slew's
+    index, the two 50% times, the charge into req_in, when the run stopped, the final levels of stages 5 and 6 and
+    the sampled times."""
     chain = _cell(model.chain_cell, model, point)
     header, runs = chain.header, build / "runs"
     netlist = kit.write_simulation_copy(chain.name, model.flavour, build / "kit")
@@ -99,14 +102,20 @@ def front_deck(model, point, edge, slews, reference, build):
     stages = [_instance(chain, {model.chain_pin: "req_in" if stage == 1 else f"stage{stage - 1}", tied: "vdd",
                                 chain.output: f"stage{stage}"}, stage) for stage in range(1, FRONT_STAGES + 3)]
     front = stage_edge(edge, FRONT_STAGES)
-    sense, level = _settle(stage_edge(edge, FRONT_STAGES + 1), point.vdd)
     shares = LEVELS if front == "rise" else LEVELS[::-1]
+    # A run lasts until stage 4 has crossed the last level that the back segment samples and both loading stages
+    # have settled. Through pin B stage 5 settles while stage 4 is still short of 99% of VDD (finding of issue 21).
+    last_sense, last_level = (">" if front == "rise" else "<"), f"{shares[-1] * point.vdd:.6g}"
+    sense, level = _settle(stage_edge(edge, FRONT_STAGES + 1), point.vdd)
+    load_sense, load_level = _settle(stage_edge(edge, FRONT_STAGES + 2), point.vdd)
     points = []
     for index, slew in enumerate(slews):
         sampled = index == reference
         points.append(spice.template("front_point.sp").format(
             alter_wave=_alter(_wave(header, waveform, slew, edge, point.vdd)[0]),
-            stop_sense=sense, stop_level=level, step=f"{characterise.STEP_PS}p", limit=f"{characterise.LIMIT_NS}n",
+            last_sense=last_sense, last_level=last_level, stop_sense=sense, stop_level=level,
+            load_sense=load_sense, load_level=load_level, step=f"{characterise.STEP_PS}p",
+            limit=f"{characterise.LIMIT_NS}n",
             input_mid=_levels(header, edge, point.vdd)["input"], input_edge=edge,
             stage_mid=_levels(header, front, point.vdd)["input"], stage_edge=front,
             level_meas="\n".join(f"meas tran l{step} when v(stage4)={share * point.vdd:.6g} {front}=1"
@@ -216,14 +225,20 @@ def read_front(deck, rows, slews, reference, edge, vdd):
     wide = [row for row in rows if int(row[0]) == reference]
     if len(wide) != 1:
         raise SegmentError(f"deck {deck.name}: no sampled edge at the reference slew")
-    _check_rows(deck, [row for row in rows if int(row[0]) != reference], 5)
-    _check_rows(deck, wide, 5 + len(LEVELS))
+    _check_rows(deck, [row for row in rows if int(row[0]) != reference], FRONT_WIDTH)
+    _check_rows(deck, wide, FRONT_WIDTH + len(LEVELS))
     by_index = {int(row[0]): row for row in rows}
     if sorted(by_index) != list(range(len(slews))):
         raise SegmentError(f"deck {deck.name}: the slews {sorted(by_index)} do not cover the sweep")
     ordered = [by_index[index] for index in range(len(slews))]
+    for row in ordered:
+        for stage, level in ((FRONT_STAGES + 1, row[5]), (FRONT_STAGES + 2, row[6])):
+            rail = vdd if stage_edge(edge, stage) == "rise" else 0.0
+            if abs(level - rail) > characterise.SETTLED * vdd:
+                raise SegmentError(f"deck {deck.name}: at slew index {int(row[0])} stage {stage} ended at "
+                                   f"{level:.4g} V, not settled at {rail:g} V")
     shares = LEVELS if stage_edge(edge, FRONT_STAGES) == "rise" else LEVELS[::-1]
-    times = wide[0][5:]
+    times = wide[0][FRONT_WIDTH:]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise SegmentError(f"deck {deck.name}: the sampled stage-4 edge does not move in one direction")
     return Front(np.asarray(slews, float), np.array([row[2] - row[1] for row in ordered]),

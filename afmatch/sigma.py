@@ -328,7 +328,8 @@ def write_report(path, job, result, figure=None):
         f"`{job.path}`, and the two fixed cases of the check.",
         "",
         f"Written by `afmatch sigma {job.path}` (afmatch/sigma.py). The macro `{result.model.name}` is run whole in "
-        f"ngspice at {point.corner} {point.vdd:.2f} V {point.temp:g} C, `req_in` driven by the kit's driver waveform "
+        f"ngspice at {point.corner} {request.volts(point.vdd)} V {point.temp:g} C, `req_in` driven by the kit's "
+        f"driver waveform "
         f"at {spread.slew:g} ps, rising and then falling, into {spread.load:g} fF. The delay is `req_in` to `req_out` "
         f"at 50% for each `req_in` edge, and the mean is that of the two edges. Threshold shifts are global, a rise "
         f"of the magnitude of every device's threshold of that type written as `DELVTRAND = -shift`, and the L shift "

@@ -9,6 +9,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import threading
 from pathlib import Path
 
 from . import kit, tools
@@ -26,6 +27,31 @@ ERROR = re.compile(r"^\s*error\b|\berror:|failed!|could not find|no such vector|
 
 class SimulationError(Exception):
     pass
+
+
+class Stop:
+    """The ngspice processes of one run_all. Once stopped, each live process is killed and none is started."""
+
+    def __init__(self):
+        self.lock, self.live, self.stopped = threading.Lock(), set(), False
+
+    def start(self, arguments, **options):
+        with self.lock:
+            if self.stopped:
+                raise SimulationError("the stage was stopped before this run started")
+            process = tools.start(SIMULATOR, arguments, **options)
+            self.live.add(process)
+        return process
+
+    def finish(self, process):
+        with self.lock:
+            self.live.discard(process)
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            for process in self.live:
+                process.kill()
 
 
 @dataclasses.dataclass
@@ -116,20 +142,30 @@ def _clean(root, name):
             shutil.rmtree(folder, ignore_errors=True)
 
 
-def _simulate(deck, folder):
+def _simulate(deck, folder, stop):
     (folder / "deck.sp").write_text(deck.text)
     (folder / ".spiceinit").write_text(deck.init_text())
     with open(folder / "ngspice.log", "w") as log:
-        done = tools.call(SIMULATOR, ["-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                          stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        process = stop.start(["-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                             stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        try:
+            returncode = process.wait()
+        except BaseException:
+            # an interrupt in the thread that waits, when a deck is run outside run_all
+            process.kill()
+            process.wait()
+            raise
+        finally:
+            stop.finish(process)
     try:
-        return check_log(deck, done.returncode, (folder / "ngspice.log").read_text(errors="replace"))
+        return check_log(deck, returncode, (folder / "ngspice.log").read_text(errors="replace"))
     except SimulationError as error:
         raise SimulationError(f"{error} (log: {folder / 'ngspice.log'})") from None
 
 
-def run(deck, root):
-    """Run one deck, or reuse the result of an earlier clean run of the same deck.
+def run(deck, root, stop=None):
+    """Run one deck, or reuse the result of an earlier clean run of the same deck. stop, a Stop, lets run_all end
+    the run from another thread.
 
     The result folder root/KEY appears only by renaming a finished run's folder, so it always holds result.json.
     Each run writes into a folder of its own, root/KEY.SUFFIX.running, locked while the run is live. When two
@@ -143,7 +179,7 @@ def run(deck, root):
     _clean(root, name)
     folder = Path(tempfile.mkdtemp(prefix=f"{name}.", suffix=RUNNING, dir=root))
     with _lock(folder):
-        rows = _simulate(deck, folder)
+        rows = _simulate(deck, folder, stop or Stop())
         tools.write_atomic(folder / RESULT, json.dumps({"deck": deck.name, "points": rows}))
         for attempt in range(2):
             try:
@@ -163,10 +199,11 @@ def workers():
 
 
 def run_all(decks, root, label="ngspice runs"):
-    """Run decks on a pool, one ngspice process per worker. The first failure stops the stage."""
-    results, done = [None] * len(decks), 0
+    """Run decks on a pool, one ngspice process per worker. The first failure, or an interrupt, stops the stage:
+    the runs not started are dropped and the live ones killed, and the finished ones keep their results."""
+    results, done, stop = [None] * len(decks), 0, Stop()
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
-        futures = {pool.submit(run, deck, root): index for index, deck in enumerate(decks)}
+        futures = {pool.submit(run, deck, root, stop): index for index, deck in enumerate(decks)}
         try:
             for future in concurrent.futures.as_completed(futures):
                 results[futures[future]] = future.result()
@@ -175,6 +212,7 @@ def run_all(decks, root, label="ngspice runs"):
         except BaseException:
             for future in futures:
                 future.cancel()
+            stop.stop()
             raise
     return results
 

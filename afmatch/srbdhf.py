@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pandas
 
-from . import kit, liberty, macro, segments, sigma, spice, sta, timing, tools, vddfit
+from . import kit, liberty, macro, request, segments, sigma, spice, sta, timing, tools, vddfit
 
 EDGES = ("rise", "fall")
 PATHS = ("line", "long", "short")
@@ -475,7 +475,7 @@ def write_report(path, job, result, figure=None):
     first = result.points[0].bench
     spread = job.spread
     monte_carlo = result.monte_carlo
-    fit_text = ", ".join(f"{vdd:.2f}" for vdd in job.vddfit.fit)
+    fit_text = ", ".join(request.volts(vdd) for vdd in job.vddfit.fit)
     lines = [
         "# SRBDHF benchmark",
         "",
@@ -547,7 +547,7 @@ def write_report(path, job, result, figure=None):
             paths_loss = yield_loss(reference.setup, stats.setup_sigma_paths)
             hold_loss = yield_loss(reference.hold, stats.hold_sigma)
             lines.append(
-                f"| {found.bench.point.vdd:.2f} | {' | '.join(texts)} | {stats.setup_sigma:.3f} / "
+                f"| {request.volts(found.bench.point.vdd)} | {' | '.join(texts)} | {stats.setup_sigma:.3f} / "
                 f"{stats.setup_sigma_paths:.3f} | {stats.hold_sigma:.3f} | "
                 f"{reference.setup / stats.setup_sigma:.1f} / {reference.setup / stats.setup_sigma_paths:.1f} | "
                 f"{reference.hold / stats.hold_sigma:.1f} | {_yield_text(setup_loss)} / {_yield_text(paths_loss)} | "

@@ -110,7 +110,7 @@ def _move_text(row, kind="setup"):
     if row is None:
         return "none"
     return (f"{row[f'{kind}_move_ps']:+.2f} ps ({row[f'{kind}_move_pct']:+.1f}%) at {row['corner']} "
-            f"{row['vdd_v']:.2f} V")
+            f"{request.volts(row['vdd_v'])} V")
 
 
 def write_report(path, job, found, date):

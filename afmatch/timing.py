@@ -6,7 +6,7 @@ import os
 import re
 from pathlib import Path
 
-from . import characterise, kit, liberty, macro, spice, sta, tools
+from . import characterise, kit, liberty, macro, request, spice, sta, tools
 
 INPUT_SLEW_PS = 25.0            # off the kit's slew index, so the first stage interpolates
 LOAD_FF = 3.0                   # off the kit's load index, between 2.88 and 5.76 fF
@@ -137,9 +137,10 @@ def kit_libraries(model, point):
 
 def not_run_reason(point):
     corner = kit.CORNERS[point.corner]
-    return (f"the kit ships {point.corner} tables only at {corner.vdd:.2f} V and {corner.temp:g} C, and the deck that "
-            f"write_path_spice writes takes its supply from the library, so both sides would be at {corner.vdd:.2f} V "
-            f"and not at {point.vdd:.2f} V")
+    shipped = request.volts(corner.vdd)
+    return (f"the kit ships {point.corner} tables only at {shipped} V and {corner.temp:g} C, and the deck that "
+            f"write_path_spice writes takes its supply from the library, so both sides would be at {shipped} V "
+            f"and not at {request.volts(point.vdd)} V")
 
 
 def own_path(job, model, verilog, netlist, point, build):

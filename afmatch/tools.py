@@ -9,15 +9,24 @@ class ToolError(Exception):
     pass
 
 
-def call(tool, arguments, **options):
-    """Run an outside program (ngspice, sta, yosys) and stop with one line naming it when it cannot be started."""
+def _launch(launcher, tool, arguments, options):
     path = shutil.which(tool, path=options.get("env", os.environ).get("PATH"))
     if path is None:
         raise ToolError(f"{tool} is not on the PATH")
     try:
-        return subprocess.run([path, *arguments], **options)
+        return launcher([path, *arguments], **options)
     except OSError as error:
         raise ToolError(f"{tool} could not be started: {error.strerror}") from None
+
+
+def call(tool, arguments, **options):
+    """Run an outside program (ngspice, sta, yosys) and stop with one line naming it when it cannot be started."""
+    return _launch(subprocess.run, tool, arguments, options)
+
+
+def start(tool, arguments, **options):
+    """Start an outside program and return its process, with the errors of call."""
+    return _launch(subprocess.Popen, tool, arguments, options)
 
 
 def write_atomic(path, text):

@@ -77,7 +77,8 @@ def fit_samples(samples, voltages, flavour):
     by_vdd = {round(sample.vdd, 4): sample for sample in samples}
     missing = [vdd for vdd in voltages if round(vdd, 4) not in by_vdd]
     if missing:
-        raise VddfitError(f"{flavour}: the sweep has no run at fit voltage {', '.join(f'{v:.2f}' for v in missing)} V")
+        raise VddfitError(f"{flavour}: the sweep has no run at fit voltage "
+                          f"{', '.join(request.volts(v) for v in missing)} V")
     chosen = [by_vdd[round(vdd, 4)] for vdd in voltages]
     vdd = np.array([sample.vdd for sample in chosen])
     fall = np.array([sample.stage_fall for sample in chosen])
@@ -178,7 +179,7 @@ def unseen(found, sweep):
     for vdd in wanted:
         here = [entry for entry in found if abs(entry.vdd - vdd) < 1e-6]
         if not here:
-            raise VddfitError(f"the sweep has no run at {vdd:.2f} V")
+            raise VddfitError(f"the sweep has no run at {request.volts(vdd)} V")
         judged += [entry for entry in here if not entry.fitted]
     if not judged:
         raise VddfitError("no swept voltage in the checked range is left over from the fit")
@@ -386,15 +387,16 @@ def _error_text(entry):
 def write_report(path, job, results, figure=None):
     model = macro.build(job.line, job.flavour, CORNER)
     sweep = job.vddfit.sweep
-    fit_text = ", ".join(f"{vdd:.2f}" for vdd in job.vddfit.fit)
+    fit_text = ", ".join(request.volts(vdd) for vdd in job.vddfit.fit)
     lines = [
         "# Delay against VDD",
         "",
         f"Written by `afmatch vddfit {job.path}` (afmatch/vddfit.py). The line is the {job.line.length}-stage "
         f"{job.line.chain_cell} chain of `{model.name}` in each flavour, loaded by its {job.line.join} join gate, at "
-        f"{CORNER} {kit.CORNERS[CORNER].temp:g} C. One ngspice transient per voltage, from {sweep[0]:.2f} to "
-        f"{sweep[-1]:.2f} V in steps of {sweep[1] - sweep[0]:.2f} V, drives `req_in` with the kit's driver waveform "
-        f"at {SLEW_PS:g} ps, rising and then falling. The line delay is `req_in` to the last stage at 50%. The stage "
+        f"{CORNER} {kit.CORNERS[CORNER].temp:g} C. One ngspice transient per voltage, from "
+        f"{request.volts(sweep[0])} to {request.volts(sweep[-1])} V in steps of "
+        f"{request.volts(round(sweep[1] - sweep[0], 4))} V, drives `req_in` with the kit's driver waveform at "
+        f"{SLEW_PS:g} ps, rising and then falling. The line delay is `req_in` to the last stage at 50%. The stage "
         f"fall and rise delays are the means over stages {END_STAGES + 1} to {job.line.length - END_STAGES} and both "
         f"input edges, each stage from the 50% crossing of its input to that of its output.",
         "",
@@ -405,7 +407,8 @@ def write_report(path, job, results, figure=None):
         f"times those whose output rises, and at or below a fitted threshold there is none. The standard errors are "
         f"lmfit's, from the covariance scaled by the reduced chi-square. The prediction must lie within "
         f"{BOUND_PCT:g}% or {BOUND_PS:g} ps of ngspice, whichever "
-        f"is larger, for both input edges at every swept voltage from {CHECK_RANGE[0]:.2f} to {CHECK_RANGE[1]:.2f} V "
+        f"is larger, for both input edges at every swept voltage from {request.volts(CHECK_RANGE[0])} to "
+        f"{request.volts(CHECK_RANGE[1])} V "
         f"that the fit did not use. The floor is the lowest voltage down to which every prediction holds, walking "
         f"down from the highest fit voltage; it is reported and not gated. The sweeps are in "
         f"`build/{job.name}/vddfit/`.",
@@ -415,9 +418,9 @@ def write_report(path, job, results, figure=None):
     ]
     for result in results:
         worst_entry, miss = result.worst, result.first_miss
-        floor_text = "none" if result.floor is None else f"{result.floor:.2f} V"
-        miss_text = "none" if miss is None else f"{miss.vdd:.2f} V, {_error_text(miss)} ({miss.edge})"
-        lines.append(f"| {result.flavour} | {_error_text(worst_entry)} | {worst_entry.vdd:.2f} V, req_in "
+        floor_text = "none" if result.floor is None else f"{request.volts(result.floor)} V"
+        miss_text = "none" if miss is None else f"{request.volts(miss.vdd)} V, {_error_text(miss)} ({miss.edge})"
+        lines.append(f"| {result.flavour} | {_error_text(worst_entry)} | {request.volts(worst_entry.vdd)} V, req_in "
                      f"{worst_entry.edge} | {floor_text} | {miss_text} | {'pass' if result.passed else 'MISS'} |")
     if figure:
         lines += ["", f"![line delay against VDD]({Path(figure).name})"]
@@ -447,7 +450,7 @@ def write_report(path, job, results, figure=None):
             model_text = "none" if not math.isfinite(rise.predicted) else f"{rise.predicted:.2f}"
             if fall.predicted != rise.predicted and math.isfinite(fall.predicted):
                 model_text += f" / {fall.predicted:.2f}"
-            lines.append(f"| {sample.vdd:.2f} | {sample.stage_fall:.3f} | {sample.stage_rise:.3f} | "
+            lines.append(f"| {request.volts(sample.vdd)} | {sample.stage_fall:.3f} | {sample.stage_rise:.3f} | "
                          f"{sample.line_rise:.2f} | {sample.line_fall:.2f} | {model_text} | {_error_text(rise)} | "
                          f"{_error_text(fall)} | {use} |")
     Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -81,29 +81,39 @@ def test_pin_capacitance_takes_a_run_that_stopped_just_after_the_edge():
 
 # PRODUCT CAPACITANCE
 
+PINS = ("A", "B")
+
+
+def other_pin(pin):
+    return "B" if pin == "A" else "A"
+
+
 @pytest.fixture(scope="module")
 def product_capacitance(tmp_path_factory):
-    """NAND2xp5 pin A's capacitance per input edge with B high, from the fastest, lightest point of its arc."""
+    """The capacitance of each NAND2xp5 input per input edge with the other input high, from the fastest, lightest
+    point of its arc: {(pin, edge): fF}."""
     folder = tmp_path_factory.mktemp("product")
     cell = nand2()
     netlist = kit.write_simulation_copy(cell.name, cell.flavour, folder / "kit")
-    arc = cell.arc("A")
-    slew, load = float(arc.slews[0]), float(arc.loads[0])
-    point = (0, 0, slew, load)
     found = {}
-    for edge in EDGES:
-        job = characterise.Job(cell, "A", {"B": True}, edge, TT.vdd, TT.temp, arc.slews, arc.loads)
-        deck = characterise.build_deck(job, netlist, TT.corner, f"pin_capacitance/{edge}", folder / "runs", [point])
+    for pin, edge in ((pin, edge) for pin in PINS for edge in EDGES):
+        arc = cell.arc(pin)
+        slew, load = float(arc.slews[0]), float(arc.loads[0])
+        point = (0, 0, slew, load)
+        side = {other_pin(pin): True}
+        job = characterise.Job(cell, pin, side, edge, TT.vdd, TT.temp, arc.slews, arc.loads)
+        deck = characterise.build_deck(job, netlist, TT.corner, f"pin_capacitance/{pin}/{edge}", folder / "runs",
+                                       [point])
         measured = characterise.measures(job, [point], spice.run(deck, folder / "runs"))[slew, load]
 
         waveform = cell.waveform_rise if edge == "rise" else cell.waveform_fall
         edge_end = characterise.edge_points(cell.header, waveform, slew, edge, TT.vdd)[-1][0]
-        table = characterise.Table("A", {"B": True}, edge, job.output_edge, np.array([slew]), np.array([load]),
+        table = characterise.Table(pin, side, edge, job.output_edge, np.array([slew]), np.array([load]),
                                    np.array([[measured["delay"]]]), np.array([[measured["transition"]]]),
                                    np.array([[measured["charge"]]]), np.array([[measured["settled"]]]),
                                    np.array([[characterise.START_PS * 1e-12 + edge_end]]))
         model = characterise.CellModel(cell, TT.vdd, TT.temp, TT.corner, [table])
-        found[edge] = model.capacitance("A", edge)
+        found[pin, edge] = model.capacitance(pin, edge)
     return found
 
 
@@ -119,35 +129,59 @@ def chain_input(cell):
     return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
 
 
+def chain_inputs(pin):
+    """The input nodes of stage k + 1, in the kit's port order A B, for a chain on the given pin."""
+    return {f"in{stage}": f"a{stage} vdd" if pin == "A" else f"vdd a{stage}" for stage in range(5)}
+
+
 @pytest.fixture(scope="module")
 def matched_capacitance(tmp_path_factory):
-    """The lumped load at which the twin of stage 3 has the delay of stage 3 driving stage 4's pin A, per edge of
-    stage 4's input."""
+    """The lumped load at which the twin of stage 3 has the delay of stage 3 driving stage 4's chain pin, per chain
+    pin and edge of stage 4's input: {(pin, edge): fF}."""
     folder = tmp_path_factory.mktemp("chain")
     cell = nand2()
     assert kit.ports(cell.name, cell.flavour) == ["VSS", "VDD", "A", "B", "Y"]
     netlist = kit.write_simulation_copy(cell.name, cell.flavour, folder / "kit")
     models = kit.model_path(TT.corner)
-    text = (CASES / "pin_capacitance_chain.sp").read_text().format(
-        cell=cell.name, models=models, netlist=netlist, temp=f"{TT.temp:g}", vdd=f"{TT.vdd:g}",
-        first_load=f"{CHAIN_LOADS[0] * 1e-15:.6g}", input=chain_input(cell),
-        loads=" ".join(f"{load * 1e-15:.6g}" for load in CHAIN_LOADS),
-        step=f"{characterise.STEP_PS}p", stop=f"{2 * FALL_START_PS:g}p",
-        mid=f"{cell.header.thresholds['input']['rise'] * TT.vdd:.6g}")
-    rows = np.array(spice.run(spice.Deck("pin_capacitance/chain", text, [models, netlist], len(CHAIN_LOADS)),
-                              folder / "runs"))
-    np.testing.assert_allclose(rows[:, 0], CHAIN_LOADS * 1e-15, rtol=1e-5)
+    decks = []
+    for pin in PINS:
+        text = (CASES / "pin_capacitance_chain.sp").read_text().format(
+            cell=cell.name, pin=pin, **chain_inputs(pin), models=models, netlist=netlist, temp=f"{TT.temp:g}",
+            vdd=f"{TT.vdd:g}", first_load=f"{CHAIN_LOADS[0] * 1e-15:.6g}", input=chain_input(cell),
+            loads=" ".join(f"{load * 1e-15:.6g}" for load in CHAIN_LOADS),
+            step=f"{characterise.STEP_PS}p", stop=f"{2 * FALL_START_PS:g}p",
+            mid=f"{cell.header.thresholds['input']['rise'] * TT.vdd:.6g}")
+        decks.append(spice.Deck(f"pin_capacitance/chain_{pin}", text, [models, netlist], len(CHAIN_LOADS)))
 
     found = {}
-    for edge, column in zip(EDGES, (1, 4)):
-        real = rows[:, column + 1] - rows[:, column]
-        twin = rows[:, column + 2] - rows[:, column]
-        gap = twin - real
-        assert np.all(np.diff(gap) > 0) and gap[0] < 0 < gap[-1]
-        found[edge] = float(np.interp(0.0, gap, CHAIN_LOADS))
+    for pin, result in zip(PINS, spice.run_all(decks, folder / "runs")):
+        rows = np.array(result)
+        np.testing.assert_allclose(rows[:, 0], CHAIN_LOADS * 1e-15, rtol=1e-5)
+        for edge, column in zip(EDGES, (1, 4)):
+            real = rows[:, column + 1] - rows[:, column]
+            twin = rows[:, column + 2] - rows[:, column]
+            gap = twin - real
+            assert np.all(np.diff(gap) > 0) and gap[0] < 0 < gap[-1], (pin, edge)
+            found[pin, edge] = float(np.interp(0.0, gap, CHAIN_LOADS))
     return found
 
 
+# A listed miss (afmatch:miss:pin_capacitance/B in signoff/pending): through pin B the charge to the input threshold
+# lies 5.17% (rising) and 6.54% (falling) under the delay-matched load at tt 0.70 V, past the 4% that pin A meets.
+PIN_B_MISS = pytest.mark.xfail(strict=True, reason="afmatch:miss:pin_capacitance/B: 5.17% and 6.54% under the "
+                                                   "delay-matched load")
+
+
+@pytest.mark.parametrize("pin", ["A", pytest.param("B", marks=PIN_B_MISS)])
 @pytest.mark.parametrize("edge", EDGES)
-def test_pin_capacitance_times_a_chain_stage_like_the_real_pin(edge, product_capacitance, matched_capacitance):
-    assert product_capacitance[edge] == pytest.approx(matched_capacitance[edge], rel=0.04)
+def test_pin_capacitance_times_a_chain_stage_like_the_real_pin(pin, edge, product_capacitance, matched_capacitance):
+    assert product_capacitance[pin, edge] == pytest.approx(matched_capacitance[pin, edge], rel=0.04)
+
+
+def test_pin_capacitance_report(product_capacitance, matched_capacitance, capsys):
+    """Prints the figures that signoff/pending quotes."""
+    with capsys.disabled():
+        for key in product_capacitance:
+            ours, matched = product_capacitance[key], matched_capacitance[key]
+            print(f"\nNAND2xp5 pin {key[0]} {key[1]}: ours {ours:.4f} fF, delay-matched {matched:.4f} fF, "
+                  f"{(ours - matched) / matched * 100:+.2f}%")

@@ -199,3 +199,9 @@ def test_mis_keys_read():
     assert job.skew_window == (-40.0, 40.0)
     assert job.mis_gates[0] == "NAND2xp5" and "NAND2xp5" not in job.mis_reduced
     assert job.join_slew_limit == 80.0 and job.views
+
+
+def test_point_label_keeps_every_swept_digit():
+    assert request.Point("tt", 0.70, 25.0).label == "tt_0p70"
+    assert request.Point("tt", 0.475, 25.0).label == "tt_0p475"
+    assert request.Point("tt", 0.47, 25.0).label != request.Point("tt", 0.475, 25.0).label

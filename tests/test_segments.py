@@ -12,8 +12,8 @@ GRID = [(0, 0), (3, 5), (6, 6)]
 OFF_GRID = (250.0, 30.0)
 
 
-def built(build, length, join="NOR2xp33"):
-    model = macro.build(request.Line(length, "xp5", "A", join), "R", "tt")
+def built(build, length, join="NOR2xp33", pin="A"):
+    model = macro.build(request.Line(length, "xp5", pin, join), "R", "tt")
     _, netlist = macro.write(model, build / model.name, build / "kit")
     return model, netlist
 
@@ -37,6 +37,19 @@ def compared(build):
         whole = segments.run_whole(model, netlist, TT, build, points, state)
         found[length] = model, arc, whole, parts
     return found
+
+
+@pytest.fixture(scope="module")
+def compared_pin_b(build):
+    """The segment table and whole transients of the line of requests/pin_b.toml: length 20 on chain pin B, joined
+    by NAND2xp5, at the first grid point and at the off-grid point in the last interval of both axes."""
+    model, netlist = built(build, 20, "NAND2xp5", "B")
+    _, slews, loads = segments.grid(model, TT)
+    parts = segments.run_segments(model, netlist, TT, build, slews, loads, len(slews) // 2)
+    arc, = segments.request_arcs(model, TT, parts, 1e-12)
+    (_, state), = segments.join_states(model, TT)
+    whole = segments.run_whole(model, netlist, TT, build, [(0, 0, slews[0], loads[0]), (7, 7, *OFF_GRID)], state)
+    return model, arc, whole
 
 
 # RULES
@@ -71,6 +84,37 @@ def test_segment_sum_matches_whole_transients(compared, length, edge):
     for table, value in ((delay, direct.delay), (transition, direct.transition)):
         interpolated = tables.bilinear(slews, loads, table, *OFF_GRID)
         assert abs(interpolated - value * 1e12) <= max(0.05 * value * 1e12, 2.0)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_pin_b_segment_sum_matches_whole_transients(compared_pin_b, edge):
+    """The bounds of the pin-A comparison above: 0.5 ps on the grid, and 5% or 2 ps off it."""
+    model, arc, whole = compared_pin_b
+    slews, loads, delay, transition = arc.tables[segments.output_edge(model, edge)]
+    assert delay[0, 0] == pytest.approx(whole[edge][(0, 0)].delay * 1e12, abs=0.5)
+    assert transition[0, 0] == pytest.approx(whole[edge][(0, 0)].transition * 1e12, abs=0.5)
+    direct = whole[edge][(7, 7)]
+    for table, value in ((delay, direct.delay), (transition, direct.transition)):
+        interpolated = tables.bilinear(slews, loads, table, *OFF_GRID)
+        assert abs(interpolated - value * 1e12) <= max(0.05 * value * 1e12, 2.0)
+
+
+@pytest.mark.parametrize("pin", ["A", "B"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_front_run_crosses_every_sampled_level(build, pin, edge):
+    """The front deck of the R line at tt 0.70 V, at one slew, crosses every level at which the back segment
+    samples the stage-4 edge, and its loading stages settle. Through pin B stage 5 settles while stage 4 is short
+    of 99% of VDD, so a run stopped on stage 5 alone leaves the last level unmeasured."""
+    model = macro.build(request.Line(20, "xp5", pin, "NAND2xp5"), "R", "tt")
+    slews = [20.0]
+    deck = segments.front_deck(model, TT, edge, slews, 0, build)
+    try:
+        rows, = spice.run_all([deck], build / "runs")
+        front = segments.read_front(deck, rows, slews, 0, edge, TT.vdd)
+    except (spice.SimulationError, segments.SegmentError) as error:
+        pytest.fail(f"the stage-4 edge of chain pin {pin} was not sampled at every level: {error}")
+    assert len(front.wave) == len(segments.LEVELS) == 50
+    assert sorted(level for _, level in front.wave) == pytest.approx([share * TT.vdd for share in segments.LEVELS])
 
 
 @pytest.mark.parametrize("length", [19, 20])
@@ -132,7 +176,8 @@ def test_length_3_table_is_its_whole_transients(build):
 # RESULT LINES
 
 def front_rows(reference=1, slews=3):
-    rows = [[index, 10e-12, 50e-12, -1e-16, 300e-12] for index in range(slews)]
+    # a rising req_in: stage 5 ends low and stage 6 high, both settled
+    rows = [[index, 10e-12, 50e-12, -1e-16, 300e-12, 0.001, 0.699] for index in range(slews)]
     rows[reference] += [60e-12 + 1e-12 * step for step in range(len(segments.LEVELS))]
     return rows
 
@@ -158,8 +203,22 @@ def test_damaged_front_rows_fail(damage):
     elif damage == "sample":
         rows[1] = rows[1][:-1]
     else:
-        rows[1][7], rows[1][8] = rows[1][8], rows[1][7]
+        rows[1][9], rows[1][10] = rows[1][10], rows[1][9]
     with pytest.raises(segments.SegmentError, match="deck front: "):
+        segments.read_front(deck, rows, [5.0, 10.0, 20.0], 1, "rise", 0.7)
+
+
+@pytest.mark.parametrize("column, stage", [(5, 5), (6, 6)])
+def test_unsettled_loading_stage_fails(column, stage):
+    """A loading stage within 2% of its rail passes and one just past it fails, on either stage."""
+    deck = spice.Deck("front", "", [], 3)
+    rows = front_rows()
+    rail = 0.0 if stage == 5 else 0.7
+    inward = 1 if stage == 5 else -1
+    rows[2][column] = rail + inward * 0.0139
+    segments.read_front(deck, rows, [5.0, 10.0, 20.0], 1, "rise", 0.7)
+    rows[2][column] = rail + inward * 0.0141
+    with pytest.raises(segments.SegmentError, match=f"slew index 2 stage {stage} ended at .* not settled"):
         segments.read_front(deck, rows, [5.0, 10.0, 20.0], 1, "rise", 0.7)
 
 

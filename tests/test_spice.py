@@ -80,7 +80,8 @@ def test_interrupted_run_is_simulated_again_then_reused(tmp_path, monkeypatch):
         raise AssertionError("ngspice was started for a finished run folder")
 
     stamp = (folder / "ngspice.log").stat().st_mtime_ns
-    monkeypatch.setattr(subprocess, "run", no_ngspice)
+    monkeypatch.setattr(tools, "start", no_ngspice)
+    monkeypatch.setattr(subprocess, "Popen", no_ngspice)
     assert spice.run(deck, tmp_path) == rows
     assert (folder / "ngspice.log").stat().st_mtime_ns == stamp
 
@@ -202,3 +203,55 @@ def test_cli_exits_naming_the_failed_deck(tmp_path, monkeypatch, capsys):
     assert re.search(rf"afmatch: deck {NAND2}/[AB]/(rise|fall)/[AB]=1/tt_0p70: ", error), error
     assert not list(tmp_path.rglob("*.lib"))
     assert not list(tmp_path.rglob(spice.RESULT))
+
+
+# INTERRUPTS
+
+def _session_ngspice(session):
+    """The ngspice processes of a session, from /proc."""
+    found = []
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            text = stat.read_text()
+        except OSError:
+            continue
+        name, fields = text[text.index("(") + 1:text.rindex(")")], text[text.rindex(")") + 2:].split()
+        if name == "ngspice" and int(fields[3]) == session:
+            found.append(int(stat.parent.name))
+    return found
+
+
+@pytest.mark.parametrize("target", ["group", "process"])
+def test_interrupt_is_one_line_exit_130_and_leaves_no_ngspice(tmp_path, target):
+    """afmatch characterise on NAND2xp5 at tt 0.70 V, two workers, interrupted with SIGINT once one run has
+    finished and ngspice is live: to the process group, as Ctrl-C sends it, or to the afmatch process alone, when
+    afmatch must kill its ngspice itself."""
+    (tmp_path / "short.toml").write_text(
+        'name = "short"\nkit = "asap7"\nflavour = "R"\ncells = ["NAND2xp5"]\ncorners = ["tt"]\n\n[vdd]\ntt = [0.70]\n')
+    child = subprocess.Popen([sys.executable, "-m", "afmatch", "characterise", "short.toml"], cwd=tmp_path,
+                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True,
+                             env={**os.environ, "AFMATCH_WORKERS": "2"})
+    runs = tmp_path / "build" / "runs"
+    for _ in range(1200):
+        finished = list(runs.glob(f"*/{spice.RESULT}")) if runs.is_dir() else []
+        if (finished and _session_ngspice(child.pid)) or child.poll() is not None:
+            break
+        time.sleep(0.05)
+    assert child.poll() is None and finished, "the run ended or did not start ngspice before the interrupt"
+    if target == "group":
+        os.killpg(child.pid, signal.SIGINT)
+    else:
+        os.kill(child.pid, signal.SIGINT)
+    try:
+        _, stderr = child.communicate(timeout=30)
+    except subprocess.TimeoutExpired:
+        os.killpg(child.pid, signal.SIGKILL)
+        child.communicate()
+        pytest.fail("afmatch did not end within 30 s of the interrupt")
+    assert child.returncode == 130, stderr
+    assert "Traceback" not in stderr and "KeyboardInterrupt" not in stderr, stderr
+    said = [line for line in stderr.splitlines() if line.startswith("afmatch:")]
+    assert said == ["afmatch: interrupted; the finished runs are kept in build/runs, and a rerun resumes from them"]
+    assert stderr.splitlines()[-1] == said[0]
+    assert _session_ngspice(child.pid) == []
+    assert all(path.is_file() for path in finished)

@@ -240,3 +240,37 @@ def test_sweep_run_against_a_line_written_out(tmp_path):
     assert sample.stage_rise == pytest.approx(1e12 * (t10 - t9), rel=0.01)
     assert sample.stage_fall == pytest.approx(1e12 * (t11 - t10), rel=0.01)
     assert abs(sample.stage_rise - sample.stage_fall) > 0.1 * sample.stage_fall
+
+
+# REPORT
+
+def test_report_prints_voltages_as_swept(tmp_path):
+    """A sweep at a 0.025 V step, from Equation (4) with known parameters and the line 20% slower at 0.425 V and
+    below, so that 0.45 V is the floor and 0.425 V the first voltage below it that misses."""
+    job = request.load(_request(tmp_path, "sweep = [0.30, 1.00]\nstep = 0.025\nfit = [0.50, 0.60, 0.70, 0.80]\n"))
+    assert 0.475 in job.vddfit.sweep and 0.325 in job.vddfit.sweep
+    known = {"k1": 1.1, "k2": 1.3, "vthn": 0.20, "abs_vthp": 0.18, "esat_l": 0.45}
+    samples = []
+    for vdd in job.vddfit.sweep:
+        fall = vddfit.alpha_power(vdd, known["k1"], known["vthn"], known["esat_l"])
+        rise = vddfit.alpha_power(vdd, known["k2"], known["abs_vthp"], known["esat_l"])
+        line = 10 * (fall + rise) * (1.2 if vdd <= 0.425 else 1.0)
+        samples.append(vddfit.Sample(vdd, line, line, fall, rise))
+    sweep = tmp_path / "sweep_R.csv"
+    sweep.write_text(vddfit.sweep_text(samples))
+    result = vddfit.analyse(job, "R", sweep)
+    assert result.floor == 0.45 and result.first_miss.vdd == 0.425
+    text = vddfit.write_report(tmp_path / "vddfit.md", job, [result]).read_text()
+    rows = [line.split(" | ")[0].lstrip("| ") for line in text.splitlines() if line.startswith("| 0.") or
+            line.startswith("| 1.")]
+    assert rows == [request.volts(vdd) for vdd in job.vddfit.sweep]
+    assert {"0.475", "0.325", "0.425"} <= set(rows) and "0.47" not in rows and "0.33" not in rows
+    assert "in steps of 0.025 V" in text
+    summary = next(line for line in text.splitlines() if line.startswith("| R |"))
+    assert "| 0.45 V |" in summary and "| 0.425 V, " in summary
+
+
+@pytest.mark.parametrize("value, text", [(0.7, "0.70"), (0.475, "0.475"), (0.3125, "0.3125"), (1.0, "1.00"),
+                                         (0.425, "0.425")])
+def test_volts_prints_as_swept(value, text):
+    assert request.volts(value) == text

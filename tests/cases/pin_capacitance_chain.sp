@@ -1,4 +1,4 @@
-* afmatch pin capacitance: {cell} chain on pin A, stage 3 loaded by stage 4 and a twin of stage 3 by a capacitor
+* afmatch pin capacitance: {cell} chain on pin {pin}, stage 3 loaded by stage 4 and a twin of stage 3 by a capacitor
 .include "{models}"
 .include "{netlist}"
 .temp {temp}
@@ -7,16 +7,16 @@
 vdd vdd 0 {vdd}
 vin a0 0 pwl({input})
 
-* chain, B tied to vdd
-x1 0 vdd a0 vdd a1 {cell}
-x2 0 vdd a1 vdd a2 {cell}
-x3 0 vdd a2 vdd a3 {cell}
-x4 0 vdd a3 vdd a4 {cell}
-x5 0 vdd a4 vdd a5 {cell}
+* chain, the other input tied to vdd
+x1 0 vdd {in0} a1 {cell}
+x2 0 vdd {in1} a2 {cell}
+x3 0 vdd {in2} a3 {cell}
+x4 0 vdd {in3} a4 {cell}
+x5 0 vdd {in4} a5 {cell}
 
 * The twin hangs on a2 beside stage 3, so that both see one input edge. Stage 2 then drives two pins, which
 * shapes that edge for both alike.
-xt 0 vdd a2 vdd t3 {cell}
+xt 0 vdd {in2} t3 {cell}
 ct t3 0 {{load}}
 
 .control

@@ -1,5 +1,5 @@
-# The benchmark on a request unlike CI's: the L flavour, a line of 19 stages, at tt and ff. Chain pin B is left out,
-# because a pin-B macro stops in its front segment today.
+# The benchmark on a request unlike CI's: the L flavour, a line of 19 stages, at tt and ff. The same line on chain
+# pin B is tests/cases/srbdhf/unlike_ci_pin_b.toml.
 name = "bench_l19"
 kit = "asap7"
 flavour = "L"

@@ -22,6 +22,8 @@ A request names kit cells, a macro, or both, with the flavour and the corners an
 | `afmatch srbdhf REQUEST` | the benchmark's paths in ngspice and OpenSTA, the model's, the margins, their sigmas and yields, and the setup margin's Monte Carlo; exit 1 when an OpenSTA path misses |
 | `afmatch run REQUEST` | `characterise`, then `time`, then `mis` where the request names `mis_gates`, then `vddfit` where it has a `[vddfit]` table, then `sigma` where it has a `[sigma]` table, then `srbdhf` where it has an `[srbdhf]` table |
 
+An interrupt (Ctrl-C, or SIGINT to the afmatch process alone) kills the live ngspice runs and ends with one line and exit status 130. Finished runs stay in `build/runs`, and a rerun resumes from them.
+
 ## Tools
 
 | tool | use |
@@ -79,6 +81,7 @@ The macro's figures come from `tests/run` on the same day, the run counts from `
 |---|---|---|
 | macro delay and slew against ngspice through its own subcircuit, tt 0.70 V, tt 0.50 V and ss 0.63 V, on and between grid points | 105 of 108 items (48 delays, 48 slews, 9 of 12 pin capacitances) within their bounds, the furthest delay 1.57 ps (1.7%, `join_b` rise between points at tt 0.50 V); the other three, `req_in`'s `rise_capacitance` at each point, stand open as a `tool:` row of `signoff/pending`, so `signoff` says OPEN | `signoff run signoff/macro.toml`, `arcs` |
 | chain-one-short fault | caught by `signoff` logic and by `afmatch time` | the same run, `faults` |
+| front run stopped once stage 5 alone has settled (`tests/faults/front_stop_stage5.patch`) | caught by the pin-B front-deck test of `tests/test_segments.py`, `measure l49 ... out of interval` | the same run, `faults` |
 | segment sum against whole transients, 49 grid points and both edges at tt 0.70 V | 0.013 ps in delay, 0.006 ps in transition | `python3 -m afmatch.run_counts` |
 | CPU of the `req_in` table, segments against whole transients | 28.7 s against 584.7 s (1/20, goal 1/10) | the same run |
 | MIS playback of the five join gates at unseen skews, NAND2xp5 also off the grid in slew and load | 55 of 55 points within 5% of the delay from the deciding input or 2 ps; the furthest +3.99 ps against 8.27 ps (NAND2xp5 both falling, 240 ps, 34.56 fF, +26.25 ps) | `afmatch mis requests/ci.toml` (`reports/ci_mis.md`) |
@@ -150,7 +153,20 @@ The table shows three voltages of each corner, and the report gives all 24. All 
 
 The setup margin's mu/sigma is lowest at ff 0.45 V: 7.6 with its own sensitivities (a loss of 1.5e-14) and 4.8 from independent paths (7.0e-7). `signoff run signoff/srbdhf_dvs.toml` on 2026-12-21, outside CI, judged the macro and NAND2xp5 libraries of that run at all 24 points: liberty 240 of 240, logic 48 of 48, the kit median at tt 0.70 V, ss 0.63 V and ff 0.77 V, and 840 of 864 arcs items. The other 24 are `req_in`'s `rise_capacitance`, up to a factor of 1.45 below `signoff`'s charge over the whole swing, which stand open as a `tool:` row, so the run says OPEN. The macro path checks of `afmatch time` in the same run hold our kit-cell libraries between −6.21% and −0.24% of ngspice, and the macro library between −0.06% and +1.45%, at all 24 points. At R ff 0.77 V, the hold corner, our kit-cell libraries give −1.44% and −0.64%.
 
-On a request unlike CI's, `tests/cases/srbdhf/unlike_ci.toml` (the L flavour, a 19-stage line, tt 0.70 V and ff 0.77 V, seed 3), `afmatch run` on 2026-12-21 (`reports/bench_l19_srbdhf.md`, `reports/bench_l19_timing.md`) held all 16 OpenSTA paths within 2.33% of ngspice. Its VDD fit misses at 1.00 V as `afmatch:left_out:vddfit/L` says, and its model margins are reported all the same. The same request on chain pin B stops in the macro's front segment (`measure l49 ... out of interval`), the fault that the chain-pin-B repair is to fix.
+On a request unlike CI's, `tests/cases/srbdhf/unlike_ci.toml` (the L flavour, a 19-stage line, tt 0.70 V and ff 0.77 V, seed 3), `afmatch run` on 2026-12-21 (`reports/bench_l19_srbdhf.md`, `reports/bench_l19_timing.md`) held all 16 OpenSTA paths within 2.33% of ngspice. Its VDD fit misses at 1.00 V as `afmatch:left_out:vddfit/L` says, and its model margins are reported all the same. The same request with the line on chain pin B, `tests/cases/srbdhf/unlike_ci_pin_b.toml` (tt 0.70 V only), `afmatch run` on 2026-12-21 (`reports/bench_l19_b_srbdhf.md`, `reports/bench_l19_b_timing.md`), held all 8 OpenSTA paths of the benchmark within 4.31% of ngspice, with MS 91.05 / 91.88 / 91.13 ps and MH 37.54 / 36.65 / 34.94 ps from ngspice, OpenSTA and the model. It exits 1 twice over: the VDD fit misses at 1.00 V, and the kit's shipped tables time the pin-B macro path +12.14% and +12.24%, past the shipped-table check's 10%, for the reason given below.
+
+Macros on chain pin B run since issue 21. Through pin B, stage 5 of the front segment settles while stage 4 is still short of 99% of VDD, so a front run stopped on stage 5 left the last sampled level unmeasured. The run now lasts until stage 4 has crossed that level and stages 5 and 6 have settled (`decks/front_point.sp`). `afmatch run requests/pin_b.toml` and `signoff run signoff/pin_b.toml`, outside CI on 2026-12-21, give these figures for `afm_n20_xp5_b_nand2xp5_r` at R tt 0.70 V (`reports/pin_b_timing.md`, `lib/samples/pin_b/`):
+
+| figure | value | run |
+|---|---|---|
+| macro delay and slew against ngspice through its own subcircuit, on and between grid points | 16 of 16 items within 5% or 2 ps, the furthest `join_b` rise between points, 139.0 ps against 142.8 ps (−2.7%) | `signoff run signoff/pin_b.toml`, `arcs` |
+| `req_in` pin capacitance | 0.339 fF against `signoff`'s charge over the whole swing of 0.515 fF (a factor of 1.52), open as a `tool:` row | the same run |
+| faults: chain one short (`logic`, `afmatch time`), front run stopped on stage 5 | 3 of 3 caught | the same run, `faults` |
+| segment sum against whole transients, both `req_in` edges | 0.02 ps in delay and 0.03 ps in transition at the first grid point; −0.14% in delay and 0.00% in transition at 250 ps and 30 fF | `tests/test_segments.py` |
+| path delay, 25 ps and 3 fF: kit's tables / our kit-cell libraries / our macro library, rise | +9.30% / −5.43% / −0.09% | `afmatch time requests/pin_b.toml` |
+| the same, fall | +9.66% / −5.25% / −0.09% | the same run |
+
+Two figures of that run differ from pin A, and both come from pin capacitance. Our NAND2xp5 pin B capacitance, the charge to the input threshold, lies 5.17% (rising) and 6.54% (falling) under the lumped load that gives a chain stage the delay of the real pin B at tt 0.70 V, past the 4% that pin A meets (`tests/test_pin_capacitance.py`). So our kit-cell library times the pin-B line −5.4% against −2.45% on pin A, and the miss stands in `signoff/pending` as `afmatch:miss:pin_capacitance/B`. The kit's Liberty gives pin B 0.524 fF at R tt and 0.602 fF at L ff, the charge over the whole swing, so the kit's tables time pin-B lines long: +9.30% here against +3.62% on pin A. On `tests/cases/pin_b/l19_nor2.toml` (L, 19 stages, NOR2xp33, tt 0.60 V and ff 0.77 V) at ff 0.77 V they give +12.85% and +12.57%, past the shipped-table check's 10%, so `afmatch time` fails that request. The same line on pin A gives +5.59% and +5.38% there (a request of the same keys with `chain_pin = "A"`, run the same day). The kit's file is not ours to edit, so this stands in `signoff/pending` as `afmatch:miss:kit_liberty/pin_b_capacitance`. On that request our kit-cell libraries give −4.46% to −2.44% and our macro library −0.14% to −0.08% (`reports/pin_b_l19_timing.md`). `tests/cases/pin_b/l19_x1.toml`, the same line with the x1 drive at tt 0.60 V, passes every check: −5.33% to −5.06% for our kit-cell libraries and −0.23% to −0.19% for the macro library (`reports/pin_b_l19_x1_timing.md`).
 
 The median misses our 3% goal by 0.43 points. The goal is the project's own, and the specification's bound is 25%. Our value lies above the kit's in 6,643 of the 6,860 entries that the same run compared (`build/signoff/kitcells/models/reference.tt.csv`), for example NAND2xp5 A to Y fall at 20 ps and 1.44 fF, which is 18.06 ps against the kit's 16.89 ps in that file. ngspice reports that the OSDI model ignores the parameters `version`, `coremod`, `capmod` and `nseg` of the kit's model cards. Whether that explains the gap was not tested.
 
