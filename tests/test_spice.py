@@ -228,9 +228,12 @@ def test_interrupt_is_one_line_exit_130_and_leaves_no_ngspice(tmp_path, target):
     afmatch must kill its ngspice itself."""
     (tmp_path / "short.toml").write_text(
         'name = "short"\nkit = "asap7"\nflavour = "R"\ncells = ["NAND2xp5"]\ncorners = ["tt"]\n\n[vdd]\ntt = [0.70]\n')
+    # A shell starts a background command with SIGINT ignored, and a child keeps that; a terminal's Ctrl-C reaches
+    # a command whose SIGINT is at its default, so the child starts with the default.
     child = subprocess.Popen([sys.executable, "-m", "afmatch", "characterise", "short.toml"], cwd=tmp_path,
                              stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True,
-                             env={**os.environ, "AFMATCH_WORKERS": "2"})
+                             env={**os.environ, "AFMATCH_WORKERS": "2"},
+                             preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     runs = tmp_path / "build" / "runs"
     for _ in range(1200):
         finished = list(runs.glob(f"*/{spice.RESULT}")) if runs.is_dir() else []
