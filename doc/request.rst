@@ -40,7 +40,9 @@ Keys read today
      - kit process corners
      - a corner is not ``tt``, ``ss`` or ``ff``
    * - ``vdd``
-     - supply voltages in volts, a list for each corner
+     - supply voltages in volts, a list for each corner, kept to four decimals; a point's label, which names its
+       libraries and reports, gives the voltage with two decimals or as many as it has (``tt_0p70``,
+       ``tt_0p475``)
      - a corner has no list, a list names a corner that ``corners`` lacks, or a voltage lies outside 0.3 to 1.0 V
    * - ``length``
      - NAND2 stages in the line
