@@ -199,8 +199,8 @@ def workers():
 
 
 def run_all(decks, root, label="ngspice runs"):
-    """Run decks on a pool, one ngspice process per worker. The first failure, or an interrupt, stops the stage:
-    the runs not started are dropped and the live ones killed, and the finished ones keep their results."""
+    """Run decks on a pool, one ngspice process per worker. The first failure stops the stage: the runs not started
+    are dropped, and the live ones finish and keep their results. An interrupt also kills the live runs."""
     results, done, stop = [None] * len(decks), 0, Stop()
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
         futures = {pool.submit(run, deck, root, stop): index for index, deck in enumerate(decks)}
@@ -209,10 +209,11 @@ def run_all(decks, root, label="ngspice runs"):
                 results[futures[future]] = future.result()
                 done += 1
                 _progress(label, done, len(decks))
-        except BaseException:
+        except BaseException as error:
             for future in futures:
                 future.cancel()
-            stop.stop()
+            if not isinstance(error, Exception):
+                stop.stop()
             raise
     return results
 

@@ -171,6 +171,25 @@ def test_run_all_stops_on_one_failure(tmp_path, monkeypatch):
     assert not (tmp_path / spice.key(bad) / spice.RESULT).exists()
 
 
+def test_failure_lets_live_runs_finish_and_an_interrupt_kills_them(tmp_path, monkeypatch):
+    """Two workers: rc_slow (about a second) beside a deck that ends at once. When that deck fails, rc_slow finishes
+    and keeps its result; when an interrupt comes as that deck finishes, rc_slow is killed and leaves none."""
+    monkeypatch.setenv("AFMATCH_WORKERS", "2")
+    slow = rc_deck("rc_slow")
+    with pytest.raises(spice.SimulationError, match="deck rc_meas_never:"):
+        spice.run_all([slow, rc_deck("rc_meas_never")], tmp_path / "failed")
+    assert (tmp_path / "failed" / spice.key(slow) / spice.RESULT).is_file()
+
+    def interrupt(*arguments):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(spice, "_progress", interrupt)
+    with pytest.raises(KeyboardInterrupt):
+        spice.run_all([slow, rc_deck()], tmp_path / "interrupted")
+    assert (tmp_path / "interrupted" / spice.key(rc_deck()) / spice.RESULT).is_file()
+    assert not (tmp_path / "interrupted" / spice.key(slow)).exists()
+
+
 # COMMAND LINE
 
 def test_missing_simulator_is_one_line_and_exit_1(tmp_path):
