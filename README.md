@@ -166,7 +166,7 @@ Macros on chain pin B run since issue 21. Through pin B, stage 5 of the front se
 | path delay, 25 ps and 3 fF: kit's tables / our kit-cell libraries / our macro library, rise | +9.30% / −5.43% / −0.09% | `afmatch time requests/pin_b.toml` |
 | the same, fall | +9.66% / −5.25% / −0.09% | the same run |
 
-Two figures of that run differ from pin A, and the pin capacitances point the same way, though no run swapped the capacitance alone to show it. Our NAND2xp5 pin B capacitance, the charge to the input threshold, lies 5.17% (rising) and 6.54% (falling) under the lumped load that gives a chain stage the delay of the real pin B at tt 0.70 V, past the 4% that pin A meets (`tests/test_pin_capacitance.py`); it stands in `signoff/pending` as `afmatch:miss:pin_capacitance/B`. Our kit-cell library times the pin-B line −5.4% against −2.45% on pin A. The kit's Liberty gives pin B 0.524 fF at R tt and 0.602 fF at L ff, the charge over the whole swing, and the kit's tables time pin-B lines long: +9.30% here against +3.62% on pin A. On `tests/cases/pin_b/l19_nor2.toml` (L, 19 stages, NOR2xp33, tt 0.60 V and ff 0.77 V) at ff 0.77 V they give +12.85% and +12.57%, past the shipped-table check's 10%, so `afmatch time` fails that request. The same line on pin A gives +5.59% and +5.38% there (a request of the same keys with `chain_pin = "A"`, run the same day). The kit's file is not ours to edit, so this stands in `signoff/pending` as `afmatch:miss:kit_liberty/pin_b_capacitance`. On that request our kit-cell libraries give −4.46% to −2.44% and our macro library −0.14% to −0.08% (`reports/pin_b_l19_timing.md`). `tests/cases/pin_b/l19_x1.toml`, the same line with the x1 drive at tt 0.60 V, passes every check: −5.33% to −5.06% for our kit-cell libraries and −0.23% to −0.19% for the macro library (`reports/pin_b_l19_x1_timing.md`).
+Two figures of that run differ from pin A, and the pin capacitances point the same way, though no run swapped the capacitance alone to show it. Our NAND2xp5 pin B capacitance, the charge to the input threshold, lies 5.17% (rising) and 6.54% (falling) under the lumped load that gives a chain stage the delay of the real pin B at tt 0.70 V, past the 4% that pin A meets (`tests/test_pin_capacitance.py`); it stands in `signoff/pending` as `afmatch:miss:pin_capacitance/B`. Our kit-cell library times the pin-B line −5.4% against −2.45% on pin A. The kit's Liberty gives pin B 0.524 fF at R tt and 0.602 fF at L ff, the charge over the whole swing, and the kit's tables time pin-B lines long: +9.30% here against +3.62% on pin A. On `tests/cases/pin_b/l19_nor2.toml` (L, 19 stages, NOR2xp33, tt 0.60 V and ff 0.77 V) at ff 0.77 V they give +12.85% and +12.57%, past the shipped-table check's 10%, so `afmatch time` fails that request. The same line on pin A gives +5.59% and +5.38% there (`afmatch run tests/cases/pin_b/l19_nor2_a.toml` on the same day, `reports/l19_nor2_a_timing.md`). The kit's file is not ours to edit, so this stands in `signoff/pending` as `afmatch:miss:kit_liberty/pin_b_capacitance`. On that request our kit-cell libraries give −4.46% to −2.44% and our macro library −0.14% to −0.08% (`reports/pin_b_l19_timing.md`). `tests/cases/pin_b/l19_x1.toml`, the same line with the x1 drive at tt 0.60 V, passes every check: −5.33% to −5.06% for our kit-cell libraries and −0.23% to −0.19% for the macro library (`reports/pin_b_l19_x1_timing.md`).
 
 The median misses our 3% goal by 0.43 points. The goal is the project's own, and the specification's bound is 25%. Our value lies above the kit's in 6,643 of the 6,860 entries that the same run compared (`build/signoff/kitcells/models/reference.tt.csv`), for example NAND2xp5 A to Y fall at 20 ps and 1.44 fF, which is 18.06 ps against the kit's 16.89 ps in that file. ngspice reports that the OSDI model ignores the parameters `version`, `coremod`, `capmod` and `nseg` of the kit's model cards. Whether that explains the gap was not tested.
 
