@@ -57,6 +57,10 @@ def time_request(path):
         print(f"afmatch: {check.check} {check.point} req_in {check.edge}: OpenSTA {check.sta_ps:.2f} ps against "
               f"ngspice {check.spice_ps:.2f} ps is {check.error_pct:+.2f}%, past the {check.bound_pct:g}% bound",
               file=sys.stderr)
+    for target, found in timing.leave_out(job, checks, BUILD):
+        errors = ", ".join(f"{check.edge} {check.error_pct:+.2f}%" for check in found)
+        print(f"afmatch: left out {target.name}, moved to {target.parent}, because it times the macro past the "
+              f"bound ({errors})", file=sys.stderr)
     return 1 if missed else 0
 
 

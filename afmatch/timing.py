@@ -266,6 +266,54 @@ def time_request(job, build=Path("build")):
     return checks
 
 
+# LEFT OUT
+
+OWN_CHECKS = ("own_path", "macro_path")     # each times one of our libraries
+
+
+def library_file(job, check, point):
+    if check == "own_path":
+        return liberty.file_name("kitcells", job.flavour, point)
+    return liberty.macro_file_name(job.flavour, point)
+
+
+def missed_libraries(job, checks):
+    """[(library file name, its missed checks)] for every point where our kit-cell or macro library times the macro
+    past the bound. A miss of the kit's shipped tables names none of ours."""
+    points = {point.label: point for point in job.points}
+    missed = {}
+    for check in checks:
+        if check.check not in OWN_CHECKS or check.not_run or check.passed:
+            continue
+        if check.point not in points:
+            raise TimingError(f"{job.path}: a {check.check} check at {check.point}, which is not a point of the request")
+        missed.setdefault(library_file(job, check.check, points[check.point]), []).append(check)
+    return sorted(missed.items())
+
+
+def leave_out(job, checks, build=Path("build")):
+    """Move each library that missed its path check out of build/NAME/lib into build/NAME/left_out, so that it is
+    not among the written libraries, and drop a copy left out by an earlier run of a library that now passes.
+    Returns [(moved library, its misses)]."""
+    missed = dict(missed_libraries(job, checks))
+    points = {point.label: point for point in job.points}
+    for check in checks:
+        if check.check in OWN_CHECKS and check.passed and check.point in points:
+            file = library_file(job, check.check, points[check.point])
+            if file not in missed:
+                (build / job.name / "left_out" / file).unlink(missing_ok=True)
+    moved = []
+    for file, found in missed.items():
+        library = build / job.name / "lib" / file
+        if not library.is_file():
+            raise TimingError(f"{library} is missing, so the library that missed its path check cannot be left out")
+        target = build / job.name / "left_out" / file
+        target.parent.mkdir(parents=True, exist_ok=True)
+        os.replace(library, target)
+        moved.append((target, found))
+    return moved
+
+
 def check_row(check):
     row = {"check": check.check, "point": check.point, "edge": check.edge, "sta_ps": "", "ngspice_ps": "",
            "error_pct": "", "bound_pct": f"{check.bound_pct:g}", "result": "not run", "sta_run": "",
@@ -311,6 +359,12 @@ def write_report(path, job, name, checks):
         cells = [row["point"], CHECK_NAMES[check.check], row["edge"], row["sta_ps"], row["ngspice_ps"], error,
                  row["result"], *runs]
         lines.append("| " + " | ".join(cells) + " |")
+    left = missed_libraries(job, checks)
+    if left:
+        lines += ["", f"Left out of `build/{job.name}/lib/`, moved to `build/{job.name}/left_out/`, because they "
+                      f"time the macro past the bound:", ""]
+        lines += [f"- `{file}`: " + ", ".join(f"{check.point} req_in {check.edge} {check.error_pct:+.2f}%"
+                                               for check in found) for file, found in left]
     reasons = sorted({(check.point, check.not_run) for check in checks if check.not_run})
     if reasons:
         lines += ["", "Checks not run:", ""]

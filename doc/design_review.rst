@@ -3,7 +3,8 @@ Design review findings
 
 The plan carries three sets of findings. R1 to R13 came with the plan, each with the fix that the plan took. C1 to C5
 were found later by reading the plan and the specification, and R14 to R18 came from the review of the plan that
-took them in. These tables say what afmatch does about each and what covers it today. A part marked *not built*
+took them in. R19 and later came from the review of the work items for the full library. These tables say what
+afmatch does about each and what covers it today. A part marked *not built*
 stands in ``signoff/pending`` under the key given.
 
 First review
@@ -241,6 +242,34 @@ Second review
        ``corr_abs_vthp_l``, described in ``doc/request.rst``. ``tests/test_sigma.py`` holds Equation (10) against a
        hand calculation with correlations of both signs and refuses a correlation outside -1 to 1.
 
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R19
+     - high
+     - R ff 0.77 V, ``req_in`` falling, 25 ps, 3 fF: our kit-cell library timed the macro +10.35% against ngspice
+       while every kit-cell arc passed ``signoff``, so the library would have shipped. ff is the hold corner, and a
+       short SRBDHF path timed 10% long signs off hold margin that the transistors lack.
+     - A kit-cell library that misses the path bound at a corner is left out of the written library there and listed
+       by name with its error.
+     - Built in ``timing.leave_out``: ``afmatch time`` moves a kit-cell or macro library whose path check misses from
+       ``build/NAME/lib/`` to ``build/NAME/left_out/`` and names it in its report and on stderr.
+       ``tests/test_timing.py`` holds a miss just past and just inside the bound on both libraries, a shipped-table
+       miss that leaves nothing out, and the path decks at the ff header's 0 C and 0.77 V. The +10.35% came while
+       CI's tt 0.70 V point gave +9.91%, before the pin capacitance became the charge to the input threshold. The
+       library run on 2026-12-21 (``sh requests/library/run``, ``reports/library_r_timing.md``) gives
+       -1.44% (rising) and -0.64% (falling) at R ff 0.77 V, and the L and SL rows of ``reports/library.md`` pass
+       there too, so nothing is left out.
+
 Probe runs for C1 and C2
 ------------------------
 
@@ -322,5 +351,41 @@ input, from ``python3 tests/cases/review/path_probe.py`` on the tt 0.70 V sample
 sample gives −2.19% to −0.05% in the same probe). The charge to the input threshold is the load that the next stage puts on its
 driver while the driver's delay is made: ``tests/test_pin_capacitance.py`` finds it within 3.2% of the lumped
 capacitance that gives a NAND2xp5 stage the same delay as the real next stage, for both edges. The own-library check
-now gives −5.2% to −1.4% at the CI points (``reports/ci_timing.md``). The driver waveform's shape, about 0.41 ps a
-stage, is what is left, and it makes our kit-cell libraries slightly optimistic on chains, most at low voltage.
+now gives −5.2% to −1.4% at the CI points (``reports/ci_timing.md``). The driver waveform's shape is what is left at
+stage 5: with stage 6 as the load it gives 0.41 ps more than the chain's own edge, and our table lies 0.30 ps (3.2%)
+over the chain there. On whole paths our kit-cell libraries come out 1.4% to 6.6% short of ngspice instead, so this
+probe does not account for the sign of the path error, and no run has isolated it.
+
+On 2026-12-21 the probe ran at R ff 0.77 V and 0 C on the NAND2xp5 tables of that point
+(``python3 tests/cases/review/stage_probe.py --corner ff --vdd 0.77 --library build/library_r/lib/kitcells_R_ff_0p77.lib``,
+the library run's tables) and at R ss 0.63 V and 100 C on CI's library of that point
+(``--corner ss --vdd 0.63 --library build/ci/lib/kitcells_R_ss_0p63.lib``). At ff the pin
+capacitance of 0.436 fF stands for stage 6 within 0.01 ps and the table lies 0.21 ps (3.2%) over the chain, as at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - load
+     - ff 0.77 V (ps)
+     - ss 0.63 V (ps)
+   * - stage 4 of the chain
+     - stage 6
+     - 6.57
+     - 14.38
+   * - stage 4 of the chain
+     - our pin capacitance
+     - 6.56
+     - 14.32
+   * - driver waveform
+     - stage 6
+     - 6.81
+     - 15.03
+   * - driver waveform
+     - our pin capacitance
+     - 6.80
+     - 14.97
+   * - our ``cell_fall`` table
+     - our pin capacitance
+     - 6.78
+     - 14.96

@@ -89,3 +89,41 @@ def test_sta_with_a_missing_view_fails(tmp_path):
     with pytest.raises(sta.StaError):
         sta.time_views(tmp_path / "afmatch_R_tt_0p70_late.lib", VIEWS["early"], top, "top", "join_b", 20.0, 80.0,
                        150.0, 2.88, "rise", "fall", tmp_path / "sta")
+
+
+# THE L AND SL SAMPLES
+
+FLAVOUR_SAMPLES = {flavour: ROOT / "lib" / "samples" / f"afmatch_{flavour}_tt_0p70.lib" for flavour in ("R", "L", "SL")}
+
+
+def flavour_top(folder, flavour):
+    name = f"afm_n20_xp5_a_nand2xp5_{flavour.lower()}"
+    top = folder / f"top_{flavour}.v"
+    top.write_text(f"module top_{flavour} (req_in, join_b, req_out);\n  input req_in, join_b;\n  output req_out;\n"
+                   f"  {name} line (.req_in(req_in), .join_b(join_b), .req_out(req_out));\nendmodule\n")
+    return top
+
+
+@pytest.mark.parametrize("flavour", ["L", "SL"])
+def test_yosys_keeps_the_flavour_macro_as_one_cell(tmp_path, flavour):
+    name = f"afm_n20_xp5_a_nand2xp5_{flavour.lower()}"
+    top = flavour_top(tmp_path, flavour)
+    yosys(f"read_liberty -lib {FLAVOUR_SAMPLES[flavour]}; read_verilog {top}; synth -top top_{flavour}; "
+          f"write_verilog -noattr mapped.v", tmp_path)
+    mapped = (tmp_path / "mapped.v").read_text()
+    assert re.search(rf"^\s*{name} line \(", mapped, re.M), mapped
+
+
+def test_sta_times_the_flavours_in_threshold_order(tmp_path):
+    """OpenSTA reads each flavour's macro at tt 0.70 V without a warning, and the lower the threshold, the shorter
+    the path: SL under L under R, for both req_in edges."""
+    from afmatch import sta
+    found = {}
+    for flavour, sample in FLAVOUR_SAMPLES.items():
+        report = sta.time_macro([sample], flavour_top(tmp_path, flavour), f"top_{flavour}", 25.0, 3.0,
+                                [["line", "req_in", "req_out"]], tmp_path / flavour)
+        text = (tmp_path / flavour / "sta.log").read_text()
+        assert "Warning" not in text, text
+        found[flavour] = {edge: report.paths[edge].arrival for edge in ("rise", "fall")}
+    for edge in ("rise", "fall"):
+        assert found["SL"][edge] < found["L"][edge] < found["R"][edge], found

@@ -210,10 +210,15 @@ def test_time_exits_1_on_a_miss(tmp_path, monkeypatch, capsys):
     checks = [timing.judge("own_path", "tt_0p70", "rise", 110.01, 100.0),
               timing.judge("own_path", "tt_0p70", "fall", 109.99, 100.0)]
     monkeypatch.setattr(timing, "time_request", lambda job, build: checks)
+    (tmp_path / "build" / "short" / "lib").mkdir(parents=True)
+    (tmp_path / "build" / "short" / "lib" / "kitcells_R_tt_0p70.lib").write_text("library")
     assert cli.main(["time", "short.toml"]) == 1
     error = capsys.readouterr().err.splitlines()
     assert error == ["afmatch: own_path tt_0p70 req_in rise: OpenSTA 110.01 ps against ngspice 100.00 ps is "
-                     "+10.01%, past the 10% bound"]
+                     "+10.01%, past the 10% bound",
+                     "afmatch: left out kitcells_R_tt_0p70.lib, moved to build/short/left_out, because it times the "
+                     "macro past the bound (rise +10.01%)"]
+    assert not (tmp_path / "build" / "short" / "lib" / "kitcells_R_tt_0p70.lib").exists()
 
 
 def test_path_deck_at_another_supply_fails(built, tmp_path):
@@ -227,6 +232,90 @@ def test_path_deck_at_another_supply_fails(built, tmp_path):
     with pytest.raises(timing.TimingError, match=r"supplies its stages at \[0\.7\] V, not at 0\.5 V"):
         timing.playback_deck(written, header, low, "rise", "rise", 100.0, build / "runs")
     assert timing.playback_deck(written, header, TT, "rise", "rise", 100.0, build / "runs").expected == 1
+
+
+# THE FF CORNER
+
+FF_REQUEST = BASE.replace('corners = ["tt"]', 'corners = ["ff"]').replace("tt = [0.70]", "ff = [0.77]")
+
+
+def test_ff_header_reaches_both_path_decks(tmp_path, monkeypatch):
+    """The ff point as the request gives it, from the kit's ff header: the write_path_spice deck and our direct
+    deck both run at 0 C on 0.77 V with the FF models, and the path comes out faster than at tt."""
+    (tmp_path / "ff.toml").write_text(FF_REQUEST.format(name="ff", length=1))
+    job = request.load(tmp_path / "ff.toml")
+    point, = job.points
+    assert (point.corner, point.vdd, point.temp) == ("ff", 0.77, 0.0)
+    header = kit.find_cell("NAND2xp5", "R", "ff").header
+    assert header.operating_conditions["voltage"] == 0.77
+    assert header.operating_conditions["temperature"] == 0.0
+
+    decks, run_all = [], spice.run_all
+    monkeypatch.setattr(spice, "run_all", lambda found, *rest: decks.extend(found) or run_all(found, *rest))
+    model = macro.build(job.line, "R", "ff")
+    verilog, netlist = macro.write(model, tmp_path / job.name)
+    shipped = timing.shipped_path(job, model, verilog, point, tmp_path)
+    direct = timing.direct_run(model, netlist, point, max(check.sta_ps for check in shipped), tmp_path / "runs")
+    assert [deck.name.split()[0].split("/")[0] for deck in decks] == ["write_path_spice"] * 2 + [model.name]
+    for deck in decks:
+        lines = deck.text.splitlines()
+        assert ".temp 0" in lines, deck.name
+        assert "7nm_FF.pm" in deck.text and "7nm_TT.pm" not in deck.text, deck.name
+        supplies = [line.split()[-1] for line in lines if line.lower().startswith("v") and "vdd 0" in line.lower()]
+        assert supplies and {float(value) for value in supplies} == {0.77}, (deck.name, supplies)
+
+    (tmp_path / "tt.toml").write_text(BASE.format(name="tt", length=1))
+    typical = request.load(tmp_path / "tt.toml")
+    model_tt = macro.build(typical.line, "R", "tt")
+    verilog_tt, _ = macro.write(model_tt, tmp_path / typical.name)
+    for fast, slow in zip(shipped, timing.shipped_path(typical, model_tt, verilog_tt, TT, tmp_path)):
+        assert fast.spice_ps < slow.spice_ps, (fast, slow)
+        assert fast.spice_ps == pytest.approx(direct[fast.edge][0], rel=0.05)
+
+
+# LEFT OUT
+
+def left_out_job(folder):
+    (folder / "two.toml").write_text(BASE.replace('corners = ["tt"]', 'corners = ["tt", "ff"]')
+                                     .replace("tt = [0.70]", "tt = [0.70]\nff = [0.77]").format(name="two", length=2))
+    job = request.load(folder / "two.toml")
+    for file in ("kitcells_R_tt_0p70.lib", "kitcells_R_ff_0p77.lib", "afmatch_R_tt_0p70.lib",
+                 "afmatch_R_ff_0p77.lib"):
+        (folder / "build" / "two" / "lib").mkdir(parents=True, exist_ok=True)
+        (folder / "build" / "two" / "lib" / file).write_text(file)
+    return job
+
+
+def test_only_a_library_past_the_bound_is_left_out(tmp_path):
+    job = left_out_job(tmp_path)
+    checks = [timing.judge("own_path", "ff_0p77", "fall", 110.01, 100.0),
+              timing.judge("own_path", "ff_0p77", "rise", 109.99, 100.0),
+              timing.judge("own_path", "tt_0p70", "fall", 109.99, 100.0),
+              timing.judge("macro_path", "ff_0p77", "rise", 90.01, 100.0),
+              timing.judge("macro_path", "tt_0p70", "rise", 89.99, 100.0),
+              timing.judge("shipped_path", "tt_0p70", "rise", 150.0, 100.0)]
+    moved = timing.leave_out(job, checks, tmp_path / "build")
+    assert [(target.name, [check.edge for check in found]) for target, found in moved] == \
+        [("afmatch_R_tt_0p70.lib", ["rise"]), ("kitcells_R_ff_0p77.lib", ["fall"])]
+    assert sorted(path.name for path in (tmp_path / "build" / "two" / "lib").iterdir()) == \
+        ["afmatch_R_ff_0p77.lib", "kitcells_R_tt_0p70.lib"]
+    assert (tmp_path / "build" / "two" / "left_out" / "kitcells_R_ff_0p77.lib").read_text() == "kitcells_R_ff_0p77.lib"
+
+    # the next run passes at ff, so the copy left out before goes
+    (tmp_path / "build" / "two" / "lib" / "kitcells_R_ff_0p77.lib").write_text("again")
+    again = [timing.judge("own_path", "ff_0p77", "fall", 109.99, 100.0)]
+    assert timing.leave_out(job, again, tmp_path / "build") == []
+    assert not (tmp_path / "build" / "two" / "left_out" / "kitcells_R_ff_0p77.lib").exists()
+    assert (tmp_path / "build" / "two" / "lib" / "kitcells_R_ff_0p77.lib").read_text() == "again"
+
+
+def test_leaving_out_a_missing_library_fails(tmp_path):
+    job = left_out_job(tmp_path)
+    (tmp_path / "build" / "two" / "lib" / "kitcells_R_ff_0p77.lib").unlink()
+    with pytest.raises(timing.TimingError, match="kitcells_R_ff_0p77.lib is missing"):
+        timing.leave_out(job, [timing.judge("own_path", "ff_0p77", "fall", 111.0, 100.0)], tmp_path / "build")
+    with pytest.raises(timing.TimingError, match="ss_0p63, which is not a point of the request"):
+        timing.leave_out(job, [timing.judge("own_path", "ss_0p63", "fall", 111.0, 100.0)], tmp_path / "build")
 
 
 # OPENSTA REPORT OF THE MIS VIEWS

@@ -1,8 +1,8 @@
 * afmatch stage probe: NAND2xp5 stage 5 of a chain, real and lumped load, real and driver-waveform input
 .include "{models}"
 .include "{netlist}"
-.temp 25
-vdd vdd 0 0.7
+.temp {temp}
+vdd vdd 0 {vdd}
 
 * chain driven at req_in, stage 5 loaded by stage 6
 vina a0 0 {chain_input}
@@ -35,31 +35,31 @@ cd d5 0 {load}f
 .control
 set num_threads=1
 tran 0.1p 300p
-meas tran tin when v(a4)=0.35 rise=1
-meas tran tout when v(a5)=0.35 fall=1
-meas tran low when v(a4)=0.07 rise=1
-meas tran high when v(a4)=0.63 rise=1
+meas tran tin when v(a4)={input_mid} rise=1
+meas tran tout when v(a5)={output_mid} fall=1
+meas tran low when v(a4)={low} rise=1
+meas tran high when v(a4)={high} rise=1
 let delay = tout - tin
 let slew = high - low
 echo POINT 0 $&delay $&slew
-meas tran tin when v(b4)=0.35 rise=1
-meas tran tout when v(b5)=0.35 fall=1
-meas tran low when v(b4)=0.07 rise=1
-meas tran high when v(b4)=0.63 rise=1
+meas tran tin when v(b4)={input_mid} rise=1
+meas tran tout when v(b5)={output_mid} fall=1
+meas tran low when v(b4)={low} rise=1
+meas tran high when v(b4)={high} rise=1
 let delay = tout - tin
 let slew = high - low
 echo POINT 1 $&delay $&slew
-meas tran tin when v(c4)=0.35 rise=1
-meas tran tout when v(c5)=0.35 fall=1
-meas tran low when v(c4)=0.07 rise=1
-meas tran high when v(c4)=0.63 rise=1
+meas tran tin when v(c4)={input_mid} rise=1
+meas tran tout when v(c5)={output_mid} fall=1
+meas tran low when v(c4)={low} rise=1
+meas tran high when v(c4)={high} rise=1
 let delay = tout - tin
 let slew = high - low
 echo POINT 2 $&delay $&slew
-meas tran tin when v(d4)=0.35 rise=1
-meas tran tout when v(d5)=0.35 fall=1
-meas tran low when v(d4)=0.07 rise=1
-meas tran high when v(d4)=0.63 rise=1
+meas tran tin when v(d4)={input_mid} rise=1
+meas tran tout when v(d5)={output_mid} fall=1
+meas tran low when v(d4)={low} rise=1
+meas tran high when v(d4)={high} rise=1
 let delay = tout - tin
 let slew = high - low
 echo POINT 3 $&delay $&slew

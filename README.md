@@ -59,7 +59,7 @@ An interrupt (Ctrl-C, or SIGINT to the afmatch process alone) kills the live ngs
 - The setup margin is the line's faster edge less the long path's slower one, and the hold margin is the short path's faster edge, from each of the three sources. The OpenSTA margins take the line through the macro view. Each margin's sigma is Equation (10) on the margin's own sensitivities, because one global shift moves the line and the long path together, and the paper's form from independent path sigmas is given beside it. Equations (26) to (28) give the yields, and the loss 1 − Y is taken from erfc because Y rounds to 1. At the request's Monte Carlo point the line and the long path run on the same 100 draws, drawn as in the sigma study. The report is `reports/NAME_srbdhf.md` with its PNG, and the tables are CSV under `build/NAME/srbdhf/`.
 - OpenSTA runs `sta/time_macro.tcl` with a 25 ps input transition and a 3 fF load. `report_checks` gives the path delay for each `req_in` edge and `report_dcalc` each stage's table lookup.
 - The shipped-table check runs only at the kit's corners. `write_path_spice` writes the path deck from a copy of the kit netlist with the `PM_` subcircuits flattened into each cell. We add `.temp`, the output load, a transient of three STA path delays and the measurements, and run it in ngspice. The bound is 10%, the extracted-netlist bound. At any other corner or voltage the report says why the check was not run.
-- The own-library check times the same Verilog with our kit-cell library of that corner and voltage, and the macro-library check times a top module that holds the macro as one cell with our macro library. Both compare with one direct ngspice run of the macro's subcircuit. The input is the driver waveform, rising and then falling after three STA path delays. Each output edge must come between its own input edge and the next, and the bound is 10%. Before any ngspice run, the edge that OpenSTA finds at `req_out` must be the one that the request's length gives.
+- The own-library check times the same Verilog with our kit-cell library of that corner and voltage, and the macro-library check times a top module that holds the macro as one cell with our macro library. Both compare with one direct ngspice run of the macro's subcircuit. The input is the driver waveform, rising and then falling after three STA path delays. Each output edge must come between its own input edge and the next, and the bound is 10%. Before any ngspice run, the edge that OpenSTA finds at `req_out` must be the one that the request's length gives. A kit-cell or macro library whose check misses is moved from `build/NAME/lib/` to `build/NAME/left_out/`, and the report and the exit message name it with its errors, so it is never among the written libraries (finding R19 of `doc/design_review.rst`).
 - A result folder under `build/runs/` is named by a hash of the deck, its `.spiceinit` and every included file. Decks include a macro's netlist by its copy in `build/kit/macros/`, one per macro name, so that requests that share a macro share its runs. Each run writes into a folder of its own (`HASH.SUFFIX.running`), locked while the run is live, and renames it to the hash folder only after a clean finish; when two processes run one deck at once, the later one keeps the first result and removes its own folder. A folder left by a killed or failed run is removed by the next run of that deck, and a locked one is never touched. A failed run stops the stage with a message that names the deck and its log. A missing `ngspice` stops the stage with one line naming it.
 
 ## Results
@@ -99,7 +99,29 @@ The path checks of `afmatch run requests/ci.toml` on the same day, for the macro
 | tt 0.50 V | not run, not a kit corner | −5.15% / −3.87% | +0.01% / +1.25% |
 | ss 0.63 V | +1.36% / +1.92% | −3.47% / −2.78% | −0.03% / +0.54% |
 
-Every bound is 10%, and our goal for the shipped-table check is 5%. Our kit-cell libraries lie 1.4% to 5.2% under ngspice on the chain, and the macro library, whose segments are the chain's own edges, within 1.3%. Before the pin capacitance became the charge to the input threshold, the same check gave +6.8% to +9.9%. `python3 tests/cases/review/stage_probe.py` takes stage 5 of a NAND2xp5 chain at tt 0.70 V, input rising with the chain's own 13.17 ps slew. With the library of 2026-12-20, whose pin capacitance of 0.471 fF was the charge over the whole swing, it found 9.29 ps in the chain and 9.85 ps with stage 6 replaced by that capacitance. With today's sample (0.383 fF) the lumped load gives 9.26 ps, so the load now stands for the next stage. The driver waveform's shape is what is left: with stage 6 as the load, the driver waveform at the same slew gives 9.70 ps against the chain's 9.29 ps. On whole paths it leaves our kit-cell libraries slightly optimistic, most at low voltage (−6.6% on the line at tt 0.45 V in the DVS run below). A pure chain carries the lumped load at every stage, so with the whole-swing capacitance the SRBDHF logic paths missed the 10% bound (+11.53% on the five-stage path at tt 0.70 V, falling input, from `python3 tests/cases/review/path_probe.py` on the tt 0.70 V sample of 47edec9, run on 2026-12-21, where today's sample gives −2.19% to −0.05%).
+Every bound is 10%, and our goal for the shipped-table check is 5%. Our kit-cell libraries lie 1.4% to 5.2% under ngspice on the chain, and the macro library, whose segments are the chain's own edges, within 1.3%. Before the pin capacitance became the charge to the input threshold, the same check gave +6.8% to +9.9%. `python3 tests/cases/review/stage_probe.py` takes stage 5 of a NAND2xp5 chain at tt 0.70 V, input rising with the chain's own 13.17 ps slew. With the library of 2026-12-20, whose pin capacitance of 0.471 fF was the charge over the whole swing, it found 9.29 ps in the chain and 9.85 ps with stage 6 replaced by that capacitance. With today's sample (0.383 fF) the lumped load gives 9.26 ps, so the load now stands for the next stage. The driver waveform's shape is what is left at that stage: with stage 6 as the load, the driver waveform at the same slew gives 9.70 ps against the chain's 9.29 ps, and our table gives 9.59 ps. At R ff 0.77 V on the library run's tables (`--corner ff --vdd 0.77 --library build/library_r/lib/kitcells_R_ff_0p77.lib`, 2026-12-21) the chain gives 6.57 ps, the lumped load 6.56 ps and our table 6.78 ps. Per stage our table lies about 3% over the chain, yet on whole paths our kit-cell libraries come out short of ngspice, most at low voltage (−6.6% on the line at tt 0.45 V in the DVS run below), so the probe does not account for the sign of the path error, and no run has isolated it. A pure chain carries the lumped load at every stage, so with the whole-swing capacitance the SRBDHF logic paths missed the 10% bound (+11.53% on the five-stage path at tt 0.70 V, falling input, from `python3 tests/cases/review/path_probe.py` on the tt 0.70 V sample of 47edec9, run on 2026-12-21, where today's sample gives −2.19% to −0.05%).
+
+The library run builds every flavour at the kit's three corners, outside CI, with one command:
+
+```sh
+sh requests/library/run
+```
+
+It runs `afmatch run` on `requests/library/library_r.toml`, `library_l.toml` and `library_sl.toml` (the five join gates as kit cells and the macro `afm_n20_xp5_a_nand2xp5_{flavour}` at tt 0.70 V 25 C, ss 0.63 V 100 C and ff 0.77 V 0 C, the kit headers' operating conditions, with the path checks), then `signoff run` whole on `signoff/library_r.toml`, `library_l.toml` and `library_sl.toml`, and writes `reports/library.md` from their results. ngspice runs on the local pool (`AFMATCH_WORKERS`, by default one run per core), and a second start resumes from the finished runs in `build/runs`. On 2026-12-21 the three `afmatch run` calls took 18.7 minutes on eight cores, starting from the runs that CI and the DVS run had left, and the whole script then took 4.0 minutes with every ngspice run in place. The table is that run's (`reports/library.md`, `reports/library_{r,l,sl}_timing.md`). The run column names the request and the `signoff` configuration.
+
+| point | kit median (bound 25%, goal 10%) | `arcs`, five kit cells | `arcs`, macro | kit's tables against `write_path_spice` deck, rise / fall | our kit-cell libraries, rise / fall | our macro library, rise / fall | run |
+|---|---|---|---|---|---|---|---|
+| R tt 0.70 V 25 C | 3.43% | 294 of 294 | 17 of 18, `req_in` capacitance open | +3.62% / +4.04% | −2.45% / −1.40% | −0.06% / +0.92% | `library_r`, 2026-12-21 |
+| R ss 0.63 V 100 C | 4.60% | 294 of 294 | 17 of 18, `req_in` capacitance open | +1.36% / +1.92% | −3.47% / −2.78% | −0.03% / +0.54% | `library_r`, 2026-12-21 |
+| R ff 0.77 V 0 C | 2.31% | 294 of 294 | 17 of 18, `req_in` capacitance open | +5.87% / +6.03% | −1.44% / −0.64% | −0.05% / +0.85% | `library_r`, 2026-12-21 |
+| L tt 0.70 V 25 C | 2.69% | 294 of 294 | 17 of 18, `req_in` capacitance open | +4.79% / +4.90% | −1.72% / −1.34% | −0.04% / +0.46% | `library_l`, 2026-12-21 |
+| L ss 0.63 V 100 C | 3.77% | 294 of 294 | 17 of 18, `req_in` capacitance open | +2.81% / +3.15% | −2.84% / −2.68% | −0.05% / +0.04% | `library_l`, 2026-12-21 |
+| L ff 0.77 V 0 C | 1.96% | 294 of 294 | 17 of 18, `req_in` capacitance open | +6.13% / +6.07% | −1.15% / −0.81% | −0.05% / +0.53% | `library_l`, 2026-12-21 |
+| SL tt 0.70 V 25 C | 2.22% | 294 of 294 | 17 of 18, `req_in` capacitance open | +5.93% / +5.89% | −1.00% / −1.13% | −0.04% / +0.05% | `library_sl`, 2026-12-21 |
+| SL ss 0.63 V 100 C | 3.17% | 294 of 294 | 17 of 18, `req_in` capacitance open | +4.25% / +4.42% | −1.72% / −1.83% | −0.03% / −0.05% | `library_sl`, 2026-12-21 |
+| SL ff 0.77 V 0 C | 1.76% | 294 of 294 | 18 of 18 | +6.76% / +6.57% | −0.35% / −0.51% | −0.04% / +0.12% | `library_sl`, 2026-12-21 |
+
+Every path check passes at all nine points, and every kit-cell arc. The macro's `req_in` `rise_capacitance` stands open at eight points as a `tool:` row for each flavour, as in CI, so each configuration ends SIGNOFF OPEN. Each configuration also catches the chain-one-short fault in `logic` and in `afmatch time`. At R ff 0.77 V, the hold corner, our kit-cell library times the macro −1.44% and −0.64%. Finding R19 measured +10.35% there for `req_in` falling while CI's tt 0.70 V point gave +9.91%, which dates it before the pin capacitance became the charge to the input threshold. This run did not repeat the older library at ff. A library whose path check misses is left out of `build/NAME/lib/` (see Method), and none was in this run. The L and SL macro libraries at tt 0.70 V are committed as `lib/samples/afmatch_L_tt_0p70.lib` and `lib/samples/afmatch_SL_tt_0p70.lib`, which `signoff` compares with the rebuilt ones and `tests/test_macro_liberty.py` reads with OpenSTA and Yosys. In OpenSTA the path is shorter the lower the threshold: SL under L under R.
 
 Delay against VDD from `afmatch vddfit requests/vddfit_flavours.toml` on 2026-12-21 (`reports/vddfit_flavours_vddfit.md`), the 20-stage NAND2xp5 line at tt 25 C in each flavour, fitted at 0.50, 0.60, 0.70 and 0.80 V. The R figures are also those of `afmatch vddfit requests/ci.toml` in CI, whose sweep came out the same to the last digit.
 
@@ -182,7 +204,7 @@ A cell whose model misses a `signoff` bound is taken out of the request, so that
 | `decks/` | SPICE deck templates |
 | `sta/` | the OpenSTA script template |
 | `reports/` | short reports written by the flow, each naming its runs |
-| `requests/` | requests |
+| `requests/` | requests, and the library run's requests and script in `requests/library/` |
 | `signoff/` | `signoff` configurations, the locked limits and `pending` |
 | `lib/samples/` | committed libraries that `signoff` compares with a fresh build |
 | `doc/` | the design-review table and the request keys |
