@@ -448,6 +448,16 @@ def ports(name, flavour):
     return _subcircuits(netlist_path(flavour))[name][0].split()[2:]
 
 
+SHORT_OHMS = 1e-3       # an extracted resistor below this is written as a short
+
+
+def _ohms(text):
+    try:
+        return float(text)
+    except ValueError:
+        return None
+
+
 def simulation_line(line):
     """One netlist line in the form that ngspice and the OSDI model take."""
     line = re.sub(r"\s\$\S+", "", line).rstrip()
@@ -455,6 +465,12 @@ def simulation_line(line):
     if words and words[0][0] in "Mm":
         # The OSDI model is instantiated with an N device, and BSIM-CMG takes nfin, not W.
         line = "N" + " ".join(word for word in words if not re.match(r"[Ww]=", word))
+    elif len(words) == 4 and words[0][0] in "Rr" and _ohms(words[3]) is not None and _ohms(words[3]) < SHORT_OHMS:
+        # The extraction leaves 10 micro-ohm resistors in the output net of NAND2xp67 and larger. Their 1e5 S
+        # beside the devices' picosiemens leaves ngspice's matrix without usable precision, and chains of those
+        # cells stop on "Timestep too small" or take ten times the Newton iterations. A 0 V source is the same short
+        # without that conductance. Below 1 milliohm no current in these cells drops 1 microvolt (ngspice's vntol).
+        line = f"v{words[0]} {words[1]} {words[2]} 0"
     return line
 
 
@@ -494,7 +510,7 @@ def _flat_cell(name, subcircuits):
             parts = simulation_line(inner).split()
             if not parts or inner.startswith("*"):
                 continue
-            if parts[0][0] not in "RrCc" or len(parts) != 4:
+            if parts[0][0] not in "RrCcVv" or len(parts) != 4:
                 raise KitError(f"{words[-1]}: line {inner.strip()} is not a plain resistor or capacitor")
             element, first, second, value = parts
             lines.append(f"{element}_{tag} {nodes.get(first, f'{tag}_{first}')} "

@@ -9,6 +9,7 @@ import pandas
 from . import kit, macro, request, timing, tools
 
 FLAVOURS = ("R", "L", "SL")
+DRIVES = ("xp33", "xp5", "xp67", "x1", "x1p5", "x2")
 CHECKS = ("shipped_path", "own_path", "macro_path")
 
 
@@ -68,57 +69,110 @@ def path_errors(table, check, point):
     return text + (f" (miss: {', '.join(missed)})" if missed else "")
 
 
-def flavour_rows(flavour, build=Path("build"), requests=Path("requests")):
-    name = f"library_{flavour.lower()}"
+def request_rows(name, build=Path("build"), requests=Path("requests")):
+    """One row per point of the library request NAME, and the runs that gave them."""
     job = request.load(requests / "library" / f"{name}.toml")
     report = build / "signoff" / name / "report.json"
     verdict, medians, items = read_signoff(report)
     table = read_paths(build / name / "timing" / "paths.csv")
-    kit_cells = {kit.find_cell(base, flavour, "tt").name for base in job.cells}
-    line = {macro.macro_name(job.line, flavour)}
+    kit_cells = {kit.find_cell(base, job.flavour, "tt").name for base in job.cells}
+    line = {macro.macro_name(job.line, job.flavour)}
     rows = []
     for point in job.points:
         median = medians.get(f"kit_median_error_{point.label}_plain_pct")
         if median is None:
             raise ReportError(f"{report} has no kit median at {point.label}")
         rows.append({
-            "flavour": flavour, "point": f"{point.corner} {request.volts(point.vdd)} V {point.temp:g} C",
+            "flavour": job.flavour, "drive": job.line.drive,
+            "point": f"{point.corner} {request.volts(point.vdd)} V {point.temp:g} C",
             "kit median": f"{median:.2f}%",
             "arcs, kit cells": arcs_summary(items, kit_cells, point.label),
             "arcs, macro": arcs_summary(items, line, point.label),
             **{timing.CHECK_NAMES[check]: path_errors(table, check, point.label) for check in CHECKS},
-            "signoff, whole flavour": verdict,
+            "signoff, whole request": verdict,
         })
     stamp = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc).date()
     return rows, f"`afmatch run requests/library/{name}.toml` and `signoff run signoff/{name}.toml` on {stamp}"
 
 
-def write(path, flavours=FLAVOURS, build=Path("build"), requests=Path("requests")):
-    rows, runs = [], []
-    for flavour in flavours:
-        found, run = flavour_rows(flavour, build, requests)
-        rows += found
-        runs.append(f"- {flavour}: {run}")
+def library_names(requests=Path("requests")):
+    """The library run's requests, by flavour and then drive as the kit sizes them."""
+    found = []
+    for path in sorted((requests / "library").glob("library_*.toml")):
+        job = request.load(path)
+        found.append(((FLAVOURS.index(job.flavour), DRIVES.index(job.line.drive)), path.stem))
+    if not found:
+        raise ReportError(f"{requests / 'library'} holds no library request")
+    return [name for _, name in sorted(found)]
+
+
+def _span(values):
+    low, high = min(values), max(values)
+    return f"{low:+.2f}%" if low == high else f"{low:+.2f}% to {high:+.2f}%"
+
+
+def summary_row(name, rows, table):
+    """One request's points in one row: the range of each figure over its corners and both edges."""
+    counts = {}
+    for column in ("arcs, kit cells", "arcs, macro"):
+        passed = total = 0
+        others = []
+        for row in rows:
+            head, _, rest = row[column].partition(", ")
+            done, _, of = head.partition(" of ")
+            passed, total = passed + int(done), total + int(of)
+            others += [f"{row['point'].split()[0]} {item}" for item in rest.split(", ") if item]
+        counts[column] = f"{passed} of {total}" + (f" ({', '.join(others)})" if others else "")
+    paths = {}
+    for check in CHECKS:
+        chosen = table[(table["check"] == check) & (table["result"] != "not run")]
+        values = [float(value) for value in chosen["error_pct"]]
+        missed = int((chosen["result"] != "pass").sum())
+        paths[timing.CHECK_NAMES[check]] = (_span(values) if values else "not run") + (f", {missed} miss" if missed else "")
+    medians = [float(row["kit median"].rstrip("%")) for row in rows]
+    return {"flavour": rows[0]["flavour"], "drive": rows[0]["drive"],
+            "kit median": f"{min(medians):.2f}% to {max(medians):.2f}%", **counts, **paths,
+            "signoff": rows[0]["signoff, whole request"], "run": f"`{name}`"}
+
+
+def _table(rows):
     columns = list(rows[0])
+    return ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns),
+            *("| " + " | ".join(row[column] for column in columns) + " |" for row in rows)]
+
+
+def write(path, names=None, build=Path("build"), requests=Path("requests")):
+    rows, runs, summary = [], [], []
+    for name in names or library_names(requests):
+        found, run = request_rows(name, build, requests)
+        rows += found
+        runs.append(f"- {name}: {run}")
+        summary.append(summary_row(name, found, read_paths(build / name / "timing" / "paths.csv")))
     lines = [
         "# The library run",
         "",
         "Written by `python3 -m afmatch.library_report` (afmatch/library_report.py) from signoff's "
-        "`build/signoff/library_*/report.json` and afmatch's `build/library_*/timing/paths.csv`. Each flavour holds "
-        "the five join gates as kit cells and the macro `afm_n20_xp5_a_nand2xp5_{flavour}` at the kit's corners. The "
-        "kit median is signoff's `reference` figure over the kit cells. The arcs columns count signoff's `arcs` "
-        "items at that point and name each one that did not pass. The path columns are `afmatch time`'s errors, "
-        "(OpenSTA − ngspice) / ngspice, for `req_in` rising / falling, 25 ps and 3 fF, bound 10%. The verdict is "
-        "signoff's last line for the whole flavour, where OPEN means that every item which failed stands in "
-        "`signoff/pending`.",
+        "`build/signoff/library_*/report.json` and afmatch's `build/library_*/timing/paths.csv`. Each request holds "
+        "the macro `afm_n20_{drive}_a_nand2xp5_{flavour}` and its kit cells at the kit's corners, and the xp5 "
+        "request of each flavour also the five join gates. The kit median is signoff's `reference` figure over the "
+        "request's kit cells. The arcs columns count signoff's `arcs` items at that point and name each one that "
+        "did not pass. The path columns are `afmatch time`'s errors, (OpenSTA − ngspice) / ngspice, for `req_in` "
+        "rising / falling, 25 ps and 3 fF, bound 10%. The verdict is signoff's last line for the whole request, "
+        "where OPEN means that every item which failed stands in `signoff/pending`.",
         "",
         "Runs:",
         "",
         *runs,
         "",
-        "| " + " | ".join(columns) + " |",
-        "|" + "---|" * len(columns),
-        *("| " + " | ".join(row[column] for column in columns) + " |" for row in rows),
+        "## By request",
+        "",
+        "Each figure's range over the request's three corners and, for the path checks, both `req_in` edges.",
+        "",
+        *_table(summary),
+        "",
+        "## By point",
+        "",
+        *_table(rows),
     ]
     tools.write_atomic(path, "\n".join(lines) + "\n")
     return rows
@@ -126,11 +180,11 @@ def write(path, flavours=FLAVOURS, build=Path("build"), requests=Path("requests"
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m afmatch.library_report")
-    parser.add_argument("--flavours", nargs="+", default=list(FLAVOURS), choices=FLAVOURS)
+    parser.add_argument("--requests", nargs="+", metavar="NAME", help="library requests by name, by default all")
     parser.add_argument("--output", type=Path, default=Path("reports") / "library.md")
     arguments = parser.parse_args(argv)
     try:
-        write(arguments.output, arguments.flavours)
+        write(arguments.output, arguments.requests)
     except (ReportError, request.RequestError, kit.KitError) as error:
         print(f"library_report: {error}", file=sys.stderr)
         return 1

@@ -1,9 +1,11 @@
+import argparse
 import dataclasses
 import datetime
 import itertools
 import json
 import os
 import resource
+import shlex
 import sys
 import tempfile
 from pathlib import Path
@@ -242,9 +244,18 @@ def within_bound(segment_side, whole_side):
 
 # REPORT
 
-def _command():
+def _command(arguments=()):
     workers = os.environ.get("AFMATCH_WORKERS")
-    return f"{f'AFMATCH_WORKERS={workers} ' if workers else ''}python3 -m afmatch.run_counts"
+    options = "".join(f" {shlex.quote(argument)}" for argument in arguments)
+    return f"{f'AFMATCH_WORKERS={workers} ' if workers else ''}python3 -m afmatch.run_counts{options}"
+
+
+def _shown(path):
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
 
 
 def _voltages(jobs):
@@ -266,8 +277,12 @@ def _template_text(templates):
     return " and ".join(f"`{name}` at {', '.join(places)}" for name, places in names.items())
 
 
-def report_text(model, point, workers, segment_side, whole_side, jobs, counts, templates, date):
-    command = _command()
+def report_text(model, point, workers, segment_side, whole_side, jobs, counts, templates, date, source=CI,
+                arguments=()):
+    """The report of one run. source is the request whose macro was measured and arguments are the run's options,
+    both named in the text."""
+    command = _command(arguments)
+    rows, columns = next(iter(segment_side.tables.values())).shape
     agreed = agreement(segment_side, whole_side)
     ratio = segment_side.cpu / whole_side.cpu
     bounded = within_bound(segment_side, whole_side)
@@ -280,11 +295,12 @@ def report_text(model, point, workers, segment_side, whole_side, jobs, counts, t
         "",
         f"## Segments against whole transients at {point.corner} {request.volts(point.vdd)} V",
         "",
-        f"We characterise the `req_in` table of `{model.name}` (`requests/ci.toml`) at {point.label} twice in one "
+        f"We characterise the `req_in` table of `{model.name}` (`{_shown(source)}`) at {point.label} twice in one "
         "run, one method after the other, each from an empty runs folder under a temporary directory. The segments "
-        "are swept as `characterise_macro` sweeps them: the front and back segments over the 7 x 7 grid and its "
-        "candidates (13 slews, 13 loads), and one whole transient per edge for the middle. The whole transients "
-        "run `run_whole` at the 49 grid points for both `req_in` edges. "
+        f"are swept as `characterise_macro` sweeps them: the front and back segments over the {rows} x {columns} "
+        f"grid and its candidates ({2 * rows - 1} slews, {2 * columns - 1} loads), and one whole transient per edge "
+        f"for the middle. The whole transients run `run_whole` at the {rows * columns} grid points for both "
+        "`req_in` edges. "
         f"The run used {workers} worker{'s' if workers != 1 else ''}"
         f"{', so one ngspice process ran at a time while another job used the second core' if workers == 1 else ''}. "
         "CPU is the user and system time of the ngspice processes, from `getrusage(RUSAGE_CHILDREN)` read "
@@ -298,9 +314,9 @@ def report_text(model, point, workers, segment_side, whole_side, jobs, counts, t
                      f"{side.cpu / side.transients:.3f} |")
     lines += [
         "",
-        "The agreement is the largest |segment table − whole transient| over the 49 grid points and both `req_in` "
-        "edges, with the segment table read at the grid points and no interpolation. The share is of the whole "
-        "transient at the same point.",
+        f"The agreement is the largest |segment table − whole transient| over the {rows * columns} grid points and "
+        "both `req_in` edges, with the segment table read at the grid points and no interpolation. The share is of "
+        "the whole transient at the same point.",
         "",
         "| quantity | largest difference (ps) | largest difference (%) |",
         "|---|---|---|",
@@ -362,11 +378,32 @@ def report_text(model, point, workers, segment_side, whole_side, jobs, counts, t
     return "\n".join(lines)
 
 
-def main():
-    job = request.load(CI)
+def measured(path):
+    """The checked request whose macro is measured, and its point."""
+    job = request.load(path)
+    if job.line is None:
+        keys = ", ".join(sorted(request.MACRO_KEYS))
+        raise request.RequestError(f"{path}: no macro to measure; the measured request needs {keys}")
     point = next((point for point in job.points if point.label == MEASURED_AT), None)
     if point is None:
-        raise request.RequestError(f"{CI}: vdd.tt: no {MEASURED_AT} point to measure at")
+        raise request.RequestError(f"{path}: vdd.tt: no {MEASURED_AT} point to measure at")
+    return job, point
+
+
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m afmatch.run_counts",
+                                     description="Segments against whole transients for one macro's req_in table, "
+                                                 "and the run counts of the full library.")
+    parser.add_argument("--request", type=Path, default=CI, help="request of the measured macro (requests/ci.toml)")
+    parser.add_argument("--report", type=Path, default=REPORT,
+                        help="report to write (reports/macro_run_counts.md)")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    options = arguments(argv)
+    job, point = measured(options.request)
     model = macro.build(job.line, job.flavour, point.corner)
     jobs = expand(FULL)
     counts, templates = count_runs(jobs)
@@ -377,10 +414,10 @@ def main():
         whole_side = measure_whole(model, point, Path(folder) / "whole")
 
     text = report_text(model, point, spice.workers(), segment_side, whole_side, jobs, counts, templates,
-                       datetime.date.today().isoformat())
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text(text)
-    print(f"wrote {REPORT.relative_to(ROOT)}")
+                       datetime.date.today().isoformat(), options.request, argv)
+    options.report.parent.mkdir(parents=True, exist_ok=True)
+    options.report.write_text(text)
+    print(f"wrote {_shown(options.report)}")
     return 0
 
 

@@ -269,6 +269,18 @@ Third review
        library run on 2026-12-21 (``sh requests/library/run``, ``reports/library_r_timing.md``) gives
        -1.44% (rising) and -0.64% (falling) at R ff 0.77 V, and the L and SL rows of ``reports/library.md`` pass
        there too, so nothing is left out.
+   * - R21
+     - medium
+     - The drives item accepted L and SL "where the library run reaches them" and removed its pending row, so points
+       that were not run would vanish from the list.
+     - One pending row per flavour and part, removed only when each of its points is signed off or listed. A point
+       that was not run stays listed as not built.
+     - ``signoff/pending`` held ``afmatch:build:kitcells/drives`` until the library run of 2026-12-21
+       (``sh requests/library/run``, ``reports/library.md``) built and signed off all 54 points of six drives, three
+       flavours and three kit corners. Every path check and kit-cell arc passed, and each configuration ended OPEN
+       only on the ``tool:`` row of the macro's ``req_in`` capacitance, so the row left the list. The DVS voltages
+       below 0.70 V were not run and stand as one row per flavour (``afmatch:build:kitcells/dvs_R``, ``dvs_L`` and
+       ``dvs_SL``).
 
 Probe runs for C1 and C2
 ------------------------

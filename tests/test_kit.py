@@ -1,8 +1,9 @@
 import re
+from pathlib import Path
 
 import pytest
 
-from afmatch import kit
+from afmatch import kit, spice
 
 HEADER_CASES = [(flavour, corner, family)
                 for flavour in ("R", "L", "SL") for corner in ("tt", "ss", "ff") for family in ("SIMPLE", "AO", "OA")]
@@ -148,6 +149,49 @@ def test_simulation_copy(tmp_path):
     assert f".subckt {name} VSS VDD A B Y" in lines
     parasitics = {line.split()[1] for line in lines if line.startswith(f".subckt PM_{name}%")}
     assert parasitics == {f"PM_{name}%{net}" for net in ("6", "A", "B", "Y")}
+
+
+@pytest.mark.parametrize("value, short", [("0.000999", True), ("0.001", False), ("1e-05", True), ("0", True),
+                                          ("0.0308642", False), ("1k", False)])
+def test_resistor_below_a_milliohm_is_a_short(value, short):
+    line = kit.simulation_line(f"r31 1 11 {value}")
+    assert line == ("vr31 1 11 0" if short else f"r31 1 11 {value}")
+    assert kit.simulation_line(f"c31 1 11 {value}") == f"c31 1 11 {value}"
+
+
+@pytest.mark.parametrize("flavour", ["R", "L", "SL"])
+def test_every_nand2_drive_copy_has_no_milliohm_resistor(tmp_path, flavour):
+    """The kit's output nets of NAND2xp67 and larger hold 10 micro-ohm resistors; both our copies short them."""
+    shorted = {}
+    for drive in ("xp33", "xp5", "xp67", "x1", "x1p5", "x2"):
+        name = f"NAND2{drive}_ASAP7_75t_{flavour}"
+        copies = (kit.write_simulation_copy(name, flavour, tmp_path),
+                  kit.write_path_spice_copy([name], flavour, tmp_path / f"{name}_flat.sp"))
+        for path in copies:
+            for line in path.read_text().splitlines():
+                words = line.split()
+                if len(words) == 4 and words[0][0] in "Rr":
+                    assert float(words[3]) >= kit.SHORT_OHMS, (path, line)
+        shorted[drive] = sum(line.startswith("v") for line in copies[0].read_text().splitlines())
+    assert shorted["xp33"] == shorted["xp5"] == 0
+    assert all(shorted[drive] > 0 for drive in ("xp67", "x1", "x1p5", "x2")), shorted
+
+
+DRIVE_CHAIN = Path(__file__).resolve().parent / "cases" / "drive_chain.sp"
+
+
+def test_chain_of_every_drive_converges(tmp_path):
+    """Four stages of each NAND2 drive from our copy, at R tt 0.70 V, in ngspice's default solver. With the kit's
+    10 micro-ohm resistors kept, the NAND2x1 chain's operating point already fails."""
+    delays = {}
+    for drive in ("xp33", "xp5", "xp67", "x1", "x1p5", "x2"):
+        name = f"NAND2{drive}_ASAP7_75t_R"
+        netlist = kit.write_simulation_copy(name, "R", tmp_path / "kit")
+        text = DRIVE_CHAIN.read_text().format(cell=name, models=kit.model_path("tt"), netlist=netlist)
+        (_, start, end), = spice.run(spice.Deck(f"drive_chain/{drive}", text, [kit.model_path("tt"), netlist], 1),
+                                     tmp_path / "runs")
+        delays[drive] = (end - start) * 1e12
+    assert all(0 < delay < 100 for delay in delays.values()), delays
 
 
 @pytest.mark.parametrize("name, order", [

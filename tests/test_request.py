@@ -58,17 +58,27 @@ MACRO = 'length = 20\ndrive = "xp5"\nchain_pin = "A"\njoin = "NAND2xp5"\ncorners
     ("length", "length = 20", "length = true", "True"),
     ("drive", 'drive = "xp5"', 'drive = "xp7"', "xp7"),
     ("drive", 'drive = "xp5"', 'drive = "5"', "'5'"),
+    ("drive", 'drive = "xp5"', 'drive = "x3"', "'x3' is not a NAND2 drive of the kit in flavour R"),
     ("chain_pin", 'chain_pin = "A"', 'chain_pin = "Y"', "Y"),
     ("chain_pin", 'chain_pin = "A"', 'chain_pin = "a"', "'a'"),
     ("join", 'join = "NAND2xp5"', 'join = "XOR2xp5"', "XOR2xp5"),
     ("join", 'join = "NAND2xp5"', 'join = "NAND2xp5_ASAP7_75t_R"', "NAND2xp5_ASAP7_75t_R"),
     ("drive", 'drive = "xp5"\n', "", "missing; a macro needs"),
-], ids=["length-0", "length-real", "length-bool", "drive", "drive-form", "pin", "pin-case", "join", "join-suffix",
+], ids=["length-0", "length-real", "length-bool", "drive", "drive-form", "drive-x3", "pin", "pin-case", "join", "join-suffix",
         "partial"])
 def test_macro_refused(tmp_path, key, old, new, named):
     path = write_request(tmp_path, "corners", MACRO)
     path.write_text(path.read_text().replace(old, new, 1))
     assert_refused(path, key, named)
+
+
+@pytest.mark.parametrize("flavour", ["R", "L", "SL"])
+def test_every_nand2_drive_is_accepted(tmp_path, flavour):
+    for drive in ("xp33", "xp5", "xp67", "x1", "x1p5", "x2"):
+        path = write_request(tmp_path, "corners", MACRO)
+        path.write_text(path.read_text().replace('drive = "xp5"', f'drive = "{drive}"').replace('"R"', f'"{flavour}"'))
+        job = request.load(path)
+        assert (job.flavour, job.line.chain_cell) == (flavour, f"NAND2{drive}")
 
 
 def assert_refused(path, key, named):

@@ -1,11 +1,15 @@
 import itertools
+import subprocess
+import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from afmatch import request, run_counts
+from afmatch import macro, request, run_counts
 
-FULL = Path(__file__).resolve().parents[1] / "requests" / "srbdhf_full.toml"
+ROOT = Path(__file__).resolve().parents[1]
+FULL = ROOT / "requests" / "srbdhf_full.toml"
 
 TINY = """name = "tiny"
 kit = "asap7"
@@ -104,3 +108,102 @@ def test_largest_difference(table, reference, ps, pct):
 def test_largest_difference_refuses_unequal_shapes():
     with pytest.raises(ValueError, match="cannot be compared"):
         run_counts.largest_difference([[1.0, 2.0]], [[1.0], [2.0]])
+
+
+# MEASURED REQUEST
+
+MACRO = """name = "measured"
+kit = "asap7"
+flavour = "R"
+length = 20
+drive = "x1"
+chain_pin = "A"
+join = "NAND2xp5"
+corners = ["tt"]
+
+[vdd]
+tt = [0.70]
+"""
+
+
+def refused(path, tmp_path):
+    report = tmp_path / "report.md"
+    done = subprocess.run([sys.executable, "-m", "afmatch.run_counts", "--request", str(path), "--report", str(report)],
+                          cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode == 1
+    assert not report.exists()
+    assert len(done.stderr.splitlines()) == 1, done.stderr
+    return done.stderr.strip()
+
+
+def test_request_without_macro_is_refused(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text('name = "cells"\nkit = "asap7"\nflavour = "R"\ncells = ["NAND2xp5"]\ncorners = ["tt"]\n\n'
+                    "[vdd]\ntt = [0.70]\n")
+    with pytest.raises(request.RequestError, match="no macro to measure"):
+        run_counts.measured(path)
+    assert refused(path, tmp_path).startswith(f"afmatch: {path}: no macro to measure; ")
+
+
+def test_request_without_the_measured_point_is_refused(tmp_path):
+    path = tmp_path / "low.toml"
+    path.write_text(MACRO.replace("tt = [0.70]", "tt = [0.50]"))
+    with pytest.raises(request.RequestError, match="no tt_0p70 point"):
+        run_counts.measured(path)
+    assert refused(path, tmp_path) == f"afmatch: {path}: vdd.tt: no tt_0p70 point to measure at"
+
+
+def test_measured_request_and_point(tmp_path):
+    path = tmp_path / "measured.toml"
+    path.write_text(MACRO.replace("tt = [0.70]", "tt = [0.50, 0.70]"))
+    job, point = run_counts.measured(path)
+    assert job.line == request.Line(20, "x1", "A", "NAND2xp5")
+    assert point == request.Point("tt", 0.70, 25.0)
+
+
+def test_options_default_to_the_ci_macro():
+    options = run_counts.arguments([])
+    assert (options.request, options.report) == (run_counts.CI, run_counts.REPORT)
+
+
+# REPORT
+
+def made_up_side(cpu, delay, transition):
+    tables = {("B=1", edge, quantity): np.full((7, 7), value)
+              for edge in run_counts.EDGES for quantity, value in (("delay", delay), ("transition", transition))}
+    return run_counts.Side(2, 98, cpu, tables)
+
+
+def report(tmp_path, source, arguments):
+    path = tmp_path / "tiny.toml"
+    path.write_text(TINY)
+    jobs = run_counts.expand(path)
+    counts, templates = run_counts.count_runs(jobs)
+    model = macro.build(request.Line(20, "x1", "A", "NAND2xp5"), "R")
+    point = request.Point("tt", 0.70, 25.0)
+    return run_counts.report_text(model, point, 2, made_up_side(30.0, 250.5, 40.1), made_up_side(600.0, 250.0, 40.0),
+                                  jobs, counts, templates, "DATE", source, arguments)
+
+
+def test_report_names_the_given_request_and_options(tmp_path, monkeypatch):
+    monkeypatch.setenv("AFMATCH_WORKERS", "2")
+    source = ROOT / "requests" / "library" / "library_r_x1.toml"
+    arguments = ["--request", "requests/library/library_r_x1.toml", "--report", "reports/x1.md"]
+    text = report(tmp_path, source, arguments)
+    command = ("AFMATCH_WORKERS=2 python3 -m afmatch.run_counts --request requests/library/library_r_x1.toml "
+               "--report reports/x1.md")
+    assert f"Written by `{command}` (afmatch/run_counts.py) on DATE." in text
+    assert f"`{command}` expands it into 2 requests" in text
+    assert "(`requests/library/library_r_x1.toml`) at tt_0p70" in text
+    assert "requests/ci.toml" not in text
+    assert "| delay | 0.500 | 0.200 |" in text
+    assert "| transition | 0.100 | 0.250 |" in text
+    assert "every entry lies within the arc bound of 5% or 2 ps" in text
+
+
+def test_report_by_default_names_the_ci_request(tmp_path, monkeypatch):
+    monkeypatch.delenv("AFMATCH_WORKERS", raising=False)
+    text = report(tmp_path, run_counts.CI, [])
+    assert "Written by `python3 -m afmatch.run_counts` (afmatch/run_counts.py) on DATE." in text
+    assert "(`requests/ci.toml`) at tt_0p70" in text
+    assert "over the 7 x 7 grid and its candidates (13 slews, 13 loads)" in text

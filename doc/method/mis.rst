@@ -1,0 +1,73 @@
+Skew at the join
+================
+
+The skew sweep at the join (``afmatch mis``, ``afmatch/mis.py``) takes each gate of ``mis_gates`` with the pairs and
+side inputs of ``mis.PAIRS``. The request pin is driven by a chain stage whose input is the front segment's stage-4
+edge (``macro.rst``). The join pin is driven by the driver waveform at each slew of the macro's grid, and the output
+carries each load of it.
+
+Skew sweep
+----------
+
+Skew is the join pin's 50% crossing minus the request pin's. It is swept over the request's ``skew_window_ps`` and
+2.5 times past it on each side, in 2.5 ps steps within 20 ps of zero and 10 ps beyond. Gates in ``mis_reduced`` are
+swept at the first, middle and last slew and load only.
+
+For the four edge pairs, a switching output gives its time from each input and its slew, and a glitch its peak and
+width, the glitch swept over the stated window only. Inside the window the middle of every 10 ps interval is run too,
+and up to six of them per sweep are kept where linear interpolation misses by more than half the bound.
+
+A switching run stops, as the kit-cell runs do, once both inputs have crossed 50%, the join edge has ended and the
+output is within 2% of VDD of its new rail. A glitch run stops once its output is back within 2% of VDD of its start,
+looked for from 1.5 request-alone settling times after that. A run whose output does not end within 2% of VDD of the
+rail it should end at fails the sweep.
+
+Side model and playback
+-----------------------
+
+The side model is that sweep as CSV (``build/NAME/mis/side_model_GATE_POINT.csv``), linear in skew along each sweep
+and bilinear in slew and load.
+
+Playback runs the same circuit at skews, slews and loads that the sweep did not use, at least 10 ps from zero and
+where the predictions at +s and −s differ by more than twice the bound. It holds the output time from the request
+input to 5% of the delay from the deciding input or 2 ps. The deciding input is the later one where both inputs must
+switch and the earlier one where either alone switches the output.
+
+Late and early views
+--------------------
+
+The late and early views (``mis.view_model``) keep the plain view's header, pins and grid. A pin decides at the skews
+of the window where it is the deciding input, zero skew counting for both.
+
+- The request arc is the plain arc moved, at each load, by the greatest (late) or least (early) change of the output
+  time from the request against the request alone. That change is taken over the swept skews of the window where the
+  request decides and the swept join-pin slews up to ``join_slew_limit_ps``, the request alone giving no change.
+- The join arc at each slew and load is the greatest or least of its plain value and the delay from the join pin at
+  the skews where the join decides.
+- Transitions are taken the same way over the same points.
+
+Every view writes the limit as the join pins' ``max_transition``.
+
+Check of the views
+------------------
+
+The views' check (``mis.check_views``) runs the back segment directly at 32 skews across the window, 1.25 ps off the
+sweep's steps. It runs these points:
+
+- for the join arc, join-pin slews and loads off the grid, inside it and in its last interval
+- for the request arc, loads off the grid, inside and in the last interval, with the join edge at the fastest slew and
+  at the limit, the ends of the range that the request arc is taken over
+
+Each input alone is run too. The request goes through the sweep's single-input deck, and the join pin is run as the
+plain view's join arc is characterised.
+
+Each view entry, delay and transition, must lie within 5% or 2 ps of the direct greatest or least. Every direct
+output time at a join-pin slew up to the limit must lie between the early and late arrivals built from the views as
+STA builds them, each input's arrival plus its arc, the least and the greatest. Past the limit STA flags the join
+pin's ``max_transition``, and a slow join edge booked on the request arc lies outside the views by design (finding
+R14 of ``doc/design_review.rst``).
+
+OpenSTA then reads the late view with ``read_liberty -max`` and the early with ``-min`` (``sta/time_views.tcl``). It
+times the macro with both inputs rising and the join edge at the limit reaching the join gate 10 ps before the
+request. The whole macro in ngspice with the same edges must fall between the two arrivals, with no warning from
+OpenSTA.

@@ -1,0 +1,105 @@
+import sys
+import textwrap
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+FLAVOURS = ("R", "L", "SL")
+DRIVES = ("xp33", "xp5", "xp67", "x1", "x1p5", "x2")
+JOIN_GATES = ("NAND2xp5", "NOR2xp33", "AOI22xp5", "OAI21xp5", "MAJIxp5")
+POINTS = (("tt_0p70", "tt", "0.70", 0.7, 25), ("ss_0p63", "ss", "0.63", 0.63, 100), ("ff_0p77", "ff", "0.77", 0.77, 0))
+STAMP = "# Written by requests/library/write.py; change that and run it again."
+
+
+def name(flavour, drive):
+    """The xp5 request keeps the flavour's own name, because it also holds the join gates."""
+    return f"library_{flavour.lower()}" + ("" if drive == "xp5" else f"_{drive}")
+
+
+def macro(flavour, drive):
+    return f"afm_n20_{drive}_a_nand2xp5_{flavour.lower()}"
+
+
+def request_text(flavour, drive):
+    what = ("the five join gates as kit cells and the macro" if drive == "xp5"
+            else f"the macro on a NAND2{drive} chain, with its chain cell and join gate as kit cells,")
+    about = (f"The library run's {flavour} request for {what} at the kit's three corners and the kit headers' "
+             "operating conditions, with the path checks. Built by requests/library/run, outside CI.")
+    lines = [
+        STAMP,
+        *textwrap.wrap(about, 116, initial_indent="# ", subsequent_indent="# "),
+        f'name = "{name(flavour, drive)}"',
+        'kit = "asap7"',
+        f'flavour = "{flavour}"',
+    ]
+    if drive == "xp5":
+        lines.append("cells = [" + ", ".join(f'"{gate}"' for gate in JOIN_GATES) + "]")
+    lines += ["length = 20", f'drive = "{drive}"', 'chain_pin = "A"', 'join = "NAND2xp5"',
+              'corners = ["tt", "ss", "ff"]', "", "[vdd]"]
+    lines += [f"{corner} = [{volts}]" for _, corner, volts, _, _ in POINTS]
+    return "\n".join(lines) + "\n"
+
+
+def config_text(flavour, drive):
+    build = f"build/{name(flavour, drive)}"
+    cells = [macro(flavour, drive)] + [f"{gate}_ASAP7_75t_{flavour}" for gate in
+                                       (JOIN_GATES if drive == "xp5" else (f"NAND2{drive}", "NAND2xp5"))]
+    lines = [
+        STAMP,
+        'include = "signoff/macro.limits.toml"',
+        "",
+        *textwrap.wrap(f"The library run's {flavour} request {name(flavour, drive)} (requests/library/): the macro, "
+                       "simulated through its own subcircuit, and the kit cells of the same libraries, at the kit's "
+                       "three corners.", 116, initial_indent="# ", subsequent_indent="# "),
+    ]
+    for label, corner, _, vdd, temp in POINTS:
+        lines += ["[[corner]]", f'name = "{label}"', f'process = "{corner}"', f"vdd = {vdd:g}", f"temp = {temp}",
+                  f'lib = ["{build}/lib/afmatch_{flavour}_{label}.lib", "{build}/lib/kitcells_{flavour}_{label}.lib"]',
+                  ""]
+    listed = textwrap.wrap(", ".join(f'"{cell}"' for cell in cells), 110, break_on_hyphens=False)
+    lines += ["[library]", "cells = [" + "\n         ".join(listed) + "]", "",
+              "[[cell]]", f'name = "{macro(flavour, drive)}"', f'netlist = "{build}/netlist/{macro(flavour, drive)}.sp"']
+    if drive == "xp5" and flavour != "R":
+        lines += ["", "[[rebuilt]]", f'committed = "lib/samples/afmatch_{flavour}_tt_0p70.lib"',
+                  f'built = "{build}/lib/afmatch_{flavour}_tt_0p70.lib"']
+    lines += ["", "# The .sp netlists carry the cells' extracted resistance and capacitance, so the kit median is held",
+              "# to the extracted bound of 10% at each corner, though signoff judges ASAP7 against the plain one."]
+    for label, *_ in POINTS:
+        lines += ["[[goal]]", f'figure = "kit_median_error_{label}_plain_pct"', "max = 10", ""]
+    request = f"requests/library/{name(flavour, drive)}.toml"
+    lines += [
+        "# The macro's Verilog and netlist written one stage short, with the Liberty of the full length kept.",
+        "[[fault]]", 'patch = "tests/faults/chain_one_short.patch"', f'build = "python3 -m afmatch macro {request}"',
+        'fails = "logic"', "",
+        "[[fault]]", 'name = "chain_one_short_timing"', 'patch = "tests/faults/chain_one_short.patch"',
+        f'build = "python3 -m afmatch macro {request}"', f'command = "python3 -m afmatch time {request}"',
+        '''says = "but the request's length and join gate give"''',
+    ]
+    if drive != "xp5":
+        lines += [
+            "",
+            "# The kit's 10 micro-ohm resistors copied as they are. A short chain of this drive must then fail in",
+            "# ngspice, as it did before the copies shorted them.",
+            "[[fault]]", 'name = "milliohm_resistors_kept"', 'patch = "tests/faults/milliohm_resistors_kept.patch"',
+            f'command = "python3 -m pytest -q tests/test_kit.py -k chain_of_every_drive_converges"',
+            '''says = "failed"''',
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    written = []
+    for flavour in FLAVOURS:
+        for drive in DRIVES:
+            for path, text in ((ROOT / "requests" / "library" / f"{name(flavour, drive)}.toml",
+                                request_text(flavour, drive)),
+                               (ROOT / "signoff" / f"{name(flavour, drive)}.toml", config_text(flavour, drive))):
+                if not path.is_file() or path.read_text() != text:
+                    path.write_text(text)
+                    written.append(path)
+    for path in written:
+        print(f"wrote {path.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -38,29 +38,18 @@ An interrupt (Ctrl-C, or SIGINT to the afmatch process alone) kills the live ngs
 
 ## Method
 
-- The kit's Liberty header of the cell's own file gives the units, thresholds, slew derate, driver waveform and operating conditions. The grid is the cell's own `cell_rise` index.
-- The runtime netlist copy in `build/kit/FLAVOUR/CELL.sp` holds the cell and its parasitic subcircuits, with `N` device names for the OSDI model, no `W` and no `$` annotations.
-- Each input edge is the header's `normalized_driver_waveform` (PreDriver20.5) at the grid slew, as a PWL source. Every input pin of the written library names it, so `signoff` drives the same edge.
-- One deck holds every grid point of one arc, side state and input edge, swept in its `.control` block with `alterparam` and `reset`. A run stops once the output is within 2% of its final rail.
-- A second deck per arc runs the middle of every grid interval, each middle slew at every load and each middle load at every slew. Where bilinear interpolation misses that run by more than half the arc bound (5% or 2 ps), the row or column is added to the table for every side state and edge of the pin, and the points where an added row meets an added column are run as well (`afmatch/tables.py`). No point was added in any request so far.
-- Every side state that lets the pin switch the output is simulated. The arc without `when` carries the slowest state at each point, and each state has its own `when` arc where there is more than one.
-- Pin capacitance is the charge drawn by the pin from the start of its edge until it crosses the input threshold, over the swing to that threshold, at the fastest slew and lightest load, the larger over side states. It is written as `rise_capacitance` and `fall_capacitance`, and `capacitance` is the larger. The Miller charge of the pin's own output comes after its driver has crossed 50%, so it does not slow the driver, and a charge taken over the whole swing times every chain stage about 0.6 ps long (at tt 0.70 V the macro's `req_in`, which is chain1's pin A, takes 0.334 fF rising to the threshold, where `signoff run signoff/macro.toml` in CI measures 0.480 to 0.489 fF over the whole swing). `tests/test_pin_capacitance.py` compares both edges with a second simulation, the lumped capacitance that gives a NAND2xp5 stage the same delay as the real next stage.
-- The macro is a list of instances built from the request alone: `length` NAND2 stages, each driving only the next through its `chain_pin` with the other pin tied high, and the join gate driven on its first input. Verilog and subcircuit are written from that list, the subcircuit in each kit cell's own port order. The function and the sense of `req_in` come from the length's parity and the join gate's function. The name is `afm_n{length}_{drive}_{chain_pin}_{join}_{flavour}` in lower case.
-- The macro's grid is the template that the chain cell's tables name, with the template's own indices (delay_template_7x7_x1 for NAND2xp5, 5 to 320 ps and 0.72 to 46.08 fF). A `req_in` table entry is the sum of three parts (`afmatch/segments.py`). The front segment is stages 1 to 4 driven by the driver waveform at each slew and loaded by stages 5 and 6. The middle, from stage 4 to stage length − 1, comes from one whole transient. The back segment is the last chain stage and the join gate at each load, driven by the stage-4 edge that the front segment gave, sampled at 50 levels. Stage length − 1 has the direction of stage 4 when length − 1 − 4 is even, so an even length takes the front segment of the other `req_in` edge. The transition is the back segment's. Chains under eight stages are characterised by whole transients.
-- Front and back segments are swept over the grid and the middle of every interval, and the table gains a point where interpolation misses by more than half the arc bound, as for kit cells. The join pins' arcs are the join gate's, with the chain's last stage held at the level that lets the pin switch, on the same grid and refinement.
-- The macro library has the kit header of the chain cell's file, with the point's voltage, one cell with pins `req_in`, the join gate's side pins (`join_b`) and `req_out`, the function and senses from the request, the area of its kit cells and the driver waveform named on its inputs. `signoff/macro.toml` simulates it through the macro's own subcircuit (`build/NAME/netlist/MACRO.sp`, which holds the kit cells it uses).
-- The skew sweep at the join (`afmatch mis`, `afmatch/mis.py`) takes each gate of `mis_gates` with the pairs and side inputs of `mis.PAIRS`. The request pin is driven by a chain stage whose input is the front segment's stage-4 edge, the join pin by the driver waveform at each slew of the macro's grid, and the output carries each load of it. Skew is the join pin's 50% crossing minus the request pin's, over the request's `skew_window_ps` and 2.5 times past it on each side, in 2.5 ps steps within 20 ps of zero and 10 ps beyond. Gates in `mis_reduced` are swept at the first, middle and last slew and load only. For the four edge pairs, a switching output gives its time from each input and its slew, and a glitch its peak and width, the glitch swept over the stated window only. Inside the window the middle of every 10 ps interval is run too, and up to six of them per sweep are kept where linear interpolation misses by more than half the bound. A switching run stops, as the kit-cell runs do, once both inputs have crossed 50%, the join edge has ended and the output is within 2% of VDD of its new rail; a glitch run stops once its output is back within 2% of VDD of its start, looked for from 1.5 request-alone settling times after that. A run whose output does not end within 2% of VDD of the rail it should end at fails the sweep.
-- The side model is that sweep as CSV (`build/NAME/mis/side_model_GATE_POINT.csv`), linear in skew along each sweep and bilinear in slew and load. Playback runs the same circuit at skews, slews and loads that the sweep did not use, at least 10 ps from zero and where the predictions at +s and −s differ by more than twice the bound, and holds the output time from the request input to 5% of the delay from the deciding input or 2 ps. The deciding input is the later one where both inputs must switch and the earlier one where either alone switches the output.
-- The late and early views (`mis.view_model`) keep the plain view's header, pins and grid. A pin decides at the skews of the window where it is the deciding input, zero skew counting for both. The request arc is the plain arc moved, at each load, by the greatest (late) or least (early) change of the output time from the request against the request alone, over the swept skews of the window where the request decides and the swept join-pin slews up to `join_slew_limit_ps`, the request alone giving no change. The join arc at each slew and load is the greatest or least of its plain value and the delay from the join pin at the skews where the join decides. Transitions are taken the same way over the same points. Every view writes the limit as the join pins' `max_transition`.
-- The views' check (`mis.check_views`) runs the back segment directly at 32 skews across the window, 1.25 ps off the sweep's steps: for the join arc at join-pin slews and loads off the grid, inside it and in its last interval, and for the request arc at loads off the grid, inside and in the last interval, with the join edge at the fastest slew and at the limit, the ends of the range that the request arc is taken over. Each input alone is run too: the request through the sweep's single-input deck, the join pin as the plain view's join arc is characterised. Each view entry, delay and transition, must lie within 5% or 2 ps of the direct greatest or least, and every direct output time at a join-pin slew up to the limit must lie between the early and late arrivals built from the views as STA builds them, each input's arrival plus its arc, the least and the greatest. Past the limit STA flags the join pin's `max_transition`, and a slow join edge booked on the request arc lies outside the views by design (finding R14). OpenSTA then reads the late view with `read_liberty -max` and the early with `-min` (`sta/time_views.tcl`), times the macro with both inputs rising and the join edge at the limit reaching the join gate 10 ps before the request, and the whole macro in ngspice with the same edges must fall between the two arrivals with no warning from OpenSTA.
-- Delay against VDD (`afmatch vddfit`, `afmatch/vddfit.py`, `decks/vddfit_line.sp`) runs the request's line in its macro, loaded by the join gate, at tt and 25 C, one transient per voltage of the sweep. `req_in` gets the driver waveform at 20 ps, rising and then falling 100 estimated stage delays later, and the run stops once the last stage has settled after the second edge. Each run gives the line delay for both `req_in` edges and the stage fall and rise delays, the means over stages 5 to length − 4 and both edges. Equation (4) of *Statistical Performance Analysis Framework for Bundled-Data Asynchronous Circuits With Dynamic Voltage Scaling* (Section 4.1.1) is fitted with lmfit on the request's fit voltages, with relative residuals: the fall delay carries the NMOS term (K1, Vthn), the rise delay the PMOS term (K2, \|Vthp\|), and Esat·L is shared. Weights and Esat·L are bounded below by zero and the thresholds by 0 and the lowest fit voltage. The predicted line delay is the NMOS term times the stages whose output falls plus the PMOS term times those whose output rises, and it must lie within 5% or 2 ps of ngspice for both edges at every swept voltage from 0.45 to 1.00 V that the fit did not use. A prediction at or below a fitted threshold counts as none, and a missing, negative or non-finite one is a miss. The floor, the lowest voltage down to which every prediction holds walking down from the highest fit voltage, is reported and not gated. The sweep is written to `build/NAME/vddfit/sweep_FLAVOUR.csv` and the fit reads it back from there.
-- Sigma by sensitivity (`afmatch sigma`, `afmatch/sigma.py`, `decks/sigma_macro.sp`) runs the macro whole at the request's first corner and voltage, `req_in` driven by the driver waveform at the request's `sigma.slew_ps`, rising and then falling, into `sigma.load_ff`. The macro netlist is copied with every transistor's threshold raised by a deck parameter of its type, written as `DELVTRAND = -shift` because a positive DELVTRAND lowers the threshold magnitude of both types in BSIM-CMG, and its L lengthened by another. One deck runs the nominal and each parameter 10 mV (Vthn, \|Vthp\|) or 0.5 nm (L) down and up, and the sensitivities are central differences. Equation (10) of the reference paper, covariance term included, gives the first-order sigma of each edge's delay and of their mean. The check draws 100 global shifts per case from the request's seed with numpy's generator, correlated by the Cholesky factor of the covariance, runs them in one deck per case, and holds the first-order sigma within 20% of the sample sigma or 0.5 ps. The cases are the request's spread and 20 mV on each threshold with a correlation of -0.8 and of +0.8, without L spread. The values of each deck are lists in its `.control` block, looped with `alterparam` and `reset`. Each run of the loop starts from a new operating point, so the deck gives the chain's starting levels as `.nodeset` and uses KLU. In a probe of 10 runs of the request case on 2026-12-21 the two together took 20.7 s against 32.2 s, with the same delays to six digits. `tests/run` starts `afmatch sigma` first, in the background, so that its Monte Carlo decks run beside the unit tests, the kit cells and the macro.
-- The SRBDHF benchmark (`afmatch srbdhf`, `afmatch/srbdhf.py`) is the single-stage pipeline of Section 5 of the reference paper, built on the request's macro. The delay line is the macro, and the short and long logic paths are chains of `short` and `long` chain cells (`macro.build_path`, for example `afm_path_n5_xp5_a_r`). Each path ends in one more chain cell, the capture gate, so that every net has fan-out one, and its input is the driver waveform at 25 ps, rising and then falling. ngspice runs each path at each point in one deck of seven runs (`decks/shifted_runs.sp`, which the sigma study shares): the nominal run and the shifts of the sensitivities. OpenSTA times the logic paths on our kit-cell library and the line both on the kit-cell library and through the macro view, and each OpenSTA delay must lie within 10% of the nominal run for both input edges. The model's delays are the VDD fit's, the stages of a path times the stage delays of its edges, with the line's join gate as one more stage. They exist at tt only and are reported, not gated.
-- The setup margin is the line's faster edge less the long path's slower one, and the hold margin is the short path's faster edge, from each of the three sources. The OpenSTA margins take the line through the macro view. Each margin's sigma is Equation (10) on the margin's own sensitivities, because one global shift moves the line and the long path together, and the paper's form from independent path sigmas is given beside it. Equations (26) to (28) give the yields, and the loss 1 − Y is taken from erfc because Y rounds to 1. At the request's Monte Carlo point the line and the long path run on the same 100 draws, drawn as in the sigma study. The report is `reports/NAME_srbdhf.md` with its PNG, and the tables are CSV under `build/NAME/srbdhf/`.
-- OpenSTA runs `sta/time_macro.tcl` with a 25 ps input transition and a 3 fF load. `report_checks` gives the path delay for each `req_in` edge and `report_dcalc` each stage's table lookup.
-- The shipped-table check runs only at the kit's corners. `write_path_spice` writes the path deck from a copy of the kit netlist with the `PM_` subcircuits flattened into each cell. We add `.temp`, the output load, a transient of three STA path delays and the measurements, and run it in ngspice. The bound is 10%, the extracted-netlist bound. At any other corner or voltage the report says why the check was not run.
-- The own-library check times the same Verilog with our kit-cell library of that corner and voltage, and the macro-library check times a top module that holds the macro as one cell with our macro library. Both compare with one direct ngspice run of the macro's subcircuit. The input is the driver waveform, rising and then falling after three STA path delays. Each output edge must come between its own input edge and the next, and the bound is 10%. Before any ngspice run, the edge that OpenSTA finds at `req_out` must be the one that the request's length gives. A kit-cell or macro library whose check misses is moved from `build/NAME/lib/` to `build/NAME/left_out/`, and the report and the exit message name it with its errors, so it is never among the written libraries (finding R19 of `doc/design_review.rst`).
-- A result folder under `build/runs/` is named by a hash of the deck, its `.spiceinit` and every included file. Decks include a macro's netlist by its copy in `build/kit/macros/`, one per macro name, so that requests that share a macro share its runs. Each run writes into a folder of its own (`HASH.SUFFIX.running`), locked while the run is live, and renames it to the hash folder only after a clean finish; when two processes run one deck at once, the later one keeps the first result and removes its own folder. A folder left by a killed or failed run is removed by the next run of that deck, and a locked one is never touched. A failed run stops the stage with a message that names the deck and its log. A missing `ngspice` stops the stage with one line naming it.
+The method is described stage by stage in the notes of `doc/method/`, which `doc/method/index.rst` lists. The notes follow the order in which `afmatch run` calls the stages, and `runs.rst` covers the ngspice runs that all of them share.
+
+| note | covers |
+|---|---|
+| `kit_cells.rst` | kit-cell characterisation: header and grid, netlist copy, input edge, decks, refinement, side states, pin capacitance |
+| `macro.rst` | the macro's instances, grid, segments, join arcs and library |
+| `path_checks.rst` | the OpenSTA path checks against ngspice and the libraries left out on a miss |
+| `mis.rst` | the skew sweep at the join, side model, playback, and the late and early views with their check |
+| `vddfit.rst` | the line's delay against VDD and the fit of Equation (4) |
+| `sigma.rst` | the first-order sigma of the macro delay and its Monte Carlo check |
+| `srbdhf.rst` | the SRBDHF benchmark, its margins, sigmas and yields |
+| `runs.rst` | result folders under `build/runs/`, their reuse and failed runs |
 
 ## Results
 
@@ -101,15 +90,17 @@ The path checks of `afmatch run requests/ci.toml` on the same day, for the macro
 
 Every bound is 10%, and our goal for the shipped-table check is 5%. Our kit-cell libraries lie 1.4% to 5.2% under ngspice on the chain, and the macro library, whose segments are the chain's own edges, within 1.3%. Before the pin capacitance became the charge to the input threshold, the same check gave +6.8% to +9.9%. `python3 tests/cases/review/stage_probe.py` takes stage 5 of a NAND2xp5 chain at tt 0.70 V, input rising with the chain's own 13.17 ps slew. With the library of 2026-12-20, whose pin capacitance of 0.471 fF was the charge over the whole swing, it found 9.29 ps in the chain and 9.85 ps with stage 6 replaced by that capacitance. With today's sample (0.383 fF) the lumped load gives 9.26 ps, so the load now stands for the next stage. The driver waveform's shape is what is left at that stage: with stage 6 as the load, the driver waveform at the same slew gives 9.70 ps against the chain's 9.29 ps, and our table gives 9.59 ps. At R ff 0.77 V on the library run's tables (`--corner ff --vdd 0.77 --library build/library_r/lib/kitcells_R_ff_0p77.lib`, 2026-12-21) the chain gives 6.57 ps, the lumped load 6.56 ps and our table 6.78 ps. Per stage our table lies about 3% over the chain, yet on whole paths our kit-cell libraries come out short of ngspice, most at low voltage (−6.6% on the line at tt 0.45 V in the DVS run below), so the probe does not account for the sign of the path error, and no run has isolated it. A pure chain carries the lumped load at every stage, so with the whole-swing capacitance the SRBDHF logic paths missed the 10% bound (+11.53% on the five-stage path at tt 0.70 V, falling input, from `python3 tests/cases/review/path_probe.py` on the tt 0.70 V sample of 47edec9, run on 2026-12-21, where today's sample gives −2.19% to −0.05%).
 
-The library run builds every flavour at the kit's three corners, outside CI, with one command:
+The library run builds every flavour and NAND2 drive at the kit's three corners, outside CI, with one command:
 
 ```sh
 sh requests/library/run
 ```
 
-It runs `afmatch run` on `requests/library/library_r.toml`, `library_l.toml` and `library_sl.toml` (the five join gates as kit cells and the macro `afm_n20_xp5_a_nand2xp5_{flavour}` at tt 0.70 V 25 C, ss 0.63 V 100 C and ff 0.77 V 0 C, the kit headers' operating conditions, with the path checks), then `signoff run` whole on `signoff/library_r.toml`, `library_l.toml` and `library_sl.toml`, and writes `reports/library.md` from their results. ngspice runs on the local pool (`AFMATCH_WORKERS`, by default one run per core), and a second start resumes from the finished runs in `build/runs`. On 2026-12-21 the three `afmatch run` calls took 18.7 minutes on eight cores, starting from the runs that CI and the DVS run had left, and the whole script then took 4.0 minutes with every ngspice run in place. The table is that run's (`reports/library.md`, `reports/library_{r,l,sl}_timing.md`). The run column names the request and the `signoff` configuration.
+It runs `afmatch run` on each request of `requests/library/` and `signoff run` whole on each `signoff/library_*.toml`, and writes `reports/library.md` from their results. There is one request and one configuration per flavour and drive, both written by `python3 requests/library/write.py`. Each request holds the macro `afm_n20_{drive}_a_nand2xp5_{flavour}` with its chain cell and join gate as kit cells, at tt 0.70 V 25 C, ss 0.63 V 100 C and ff 0.77 V 0 C (the kit headers' operating conditions), with the path checks. The xp5 request of each flavour (`library_r.toml`, `library_l.toml`, `library_sl.toml`) also holds the other four join gates. ngspice runs on the local pool (`AFMATCH_WORKERS`, by default one run per core), and a second start resumes from the finished runs in `build/runs`. On 2026-12-21 the 15 requests of the drives other than xp5 took 28 minutes on six cores, and the whole script then took 19.4 minutes on eight cores with every ngspice run in place, most of it in `signoff`. The tables are that run's (`reports/library.md`, `reports/library_*_timing.md`). The run column names the request and the `signoff` configuration.
 
-| point | kit median (bound 25%, goal 10%) | `arcs`, five kit cells | `arcs`, macro | kit's tables against `write_path_spice` deck, rise / fall | our kit-cell libraries, rise / fall | our macro library, rise / fall | run |
+The xp5 macro at each point:
+
+| point | kit median (bound 25%, goal 10%) | `arcs`, kit cells | `arcs`, macro | kit's tables against `write_path_spice` deck, rise / fall | our kit-cell libraries, rise / fall | our macro library, rise / fall | run |
 |---|---|---|---|---|---|---|---|
 | R tt 0.70 V 25 C | 3.43% | 294 of 294 | 17 of 18, `req_in` capacitance open | +3.62% / +4.04% | −2.45% / −1.40% | −0.06% / +0.92% | `library_r`, 2026-12-21 |
 | R ss 0.63 V 100 C | 4.60% | 294 of 294 | 17 of 18, `req_in` capacitance open | +1.36% / +1.92% | −3.47% / −2.78% | −0.03% / +0.54% | `library_r`, 2026-12-21 |
@@ -121,7 +112,34 @@ It runs `afmatch run` on `requests/library/library_r.toml`, `library_l.toml` and
 | SL ss 0.63 V 100 C | 3.17% | 294 of 294 | 17 of 18, `req_in` capacitance open | +4.25% / +4.42% | −1.72% / −1.83% | −0.03% / −0.05% | `library_sl`, 2026-12-21 |
 | SL ff 0.77 V 0 C | 1.76% | 294 of 294 | 18 of 18 | +6.76% / +6.57% | −0.35% / −0.51% | −0.04% / +0.12% | `library_sl`, 2026-12-21 |
 
-Every path check passes at all nine points, and every kit-cell arc. The macro's `req_in` `rise_capacitance` stands open at eight points as a `tool:` row for each flavour, as in CI, so each configuration ends SIGNOFF OPEN. Each configuration also catches the chain-one-short fault in `logic` and in `afmatch time`. At R ff 0.77 V, the hold corner, our kit-cell library times the macro −1.44% and −0.64%. Finding R19 measured +10.35% there for `req_in` falling while CI's tt 0.70 V point gave +9.91%, which dates it before the pin capacitance became the charge to the input threshold. This run did not repeat the older library at ff. A library whose path check misses is left out of `build/NAME/lib/` (see Method), and none was in this run. The L and SL macro libraries at tt 0.70 V are committed as `lib/samples/afmatch_L_tt_0p70.lib` and `lib/samples/afmatch_SL_tt_0p70.lib`, which `signoff` compares with the rebuilt ones and `tests/test_macro_liberty.py` reads with OpenSTA and Yosys. In OpenSTA the path is shorter the lower the threshold: SL under L under R.
+Every drive, each row the range over the three corners and both `req_in` edges:
+
+| flavour | drive | kit median | `arcs`, kit cells | `arcs`, macro | kit's tables | our kit-cell libraries | our macro library | run |
+|---|---|---|---|---|---|---|---|---|
+| R | xp33 | 2.11% to 4.57% | 108 of 108 | 51 of 54, 3 `req_in` capacitance open | +0.35% to +5.28% | −3.18% to −0.46% | −0.02% to +0.94% | `library_r_xp33`, 2026-12-21 |
+| R | xp5 | 2.31% to 4.60% | 882 of 882 | 51 of 54, 3 `req_in` capacitance open | +1.36% to +6.03% | −3.47% to −0.64% | −0.06% to +0.92% | `library_r`, 2026-12-21 |
+| R | xp67 | 2.11% to 4.50% | 108 of 108 | 51 of 54, 3 `req_in` capacitance open | +2.60% to +7.13% | −5.71% to −1.73% | −0.08% to +1.81% | `library_r_xp67`, 2026-12-21 |
+| R | x1 | 2.07% to 4.49% | 108 of 108 | 51 of 54, 3 `req_in` capacitance open | +2.06% to +6.35% | −5.55% to −1.95% | −0.09% to +1.82% | `library_r_x1`, 2026-12-21 |
+| R | x1p5 | 1.99% to 4.46% | 108 of 108 | 51 of 54, 3 `req_in` capacitance open | +2.08% to +6.31% | −6.16% to −2.48% | −0.10% to +1.46% | `library_r_x1p5`, 2026-12-21 |
+| R | x2 | 2.04% to 4.46% | 108 of 108 | 51 of 54, 3 `req_in` capacitance open | +2.24% to +6.37% | −5.66% to −2.28% | −0.11% to +1.68% | `library_r_x2`, 2026-12-21 |
+| L | xp33 | 1.82% to 3.63% | 108 of 108 | 51 of 54, 3 `req_in` capacitance open | +1.80% to +5.13% | −2.63% to −0.51% | −0.02% to +0.53% | `library_l_xp33`, 2026-12-21 |
+| L | xp5 | 1.96% to 3.77% | 882 of 882 | 51 of 54, 3 `req_in` capacitance open | +2.81% to +6.13% | −2.84% to −0.81% | −0.05% to +0.53% | `library_l`, 2026-12-21 |
+| L | xp67 | 1.78% to 3.60% | 108 of 108 | 51 of 54, 3 `req_in` capacitance open | +3.65% to +6.97% | −5.06% to −2.05% | −0.07% to +1.11% | `library_l_xp67`, 2026-12-21 |
+| L | x1 | 1.82% to 3.59% | 108 of 108 | 51 of 54, 3 `req_in` capacitance open | +3.31% to +6.31% | −5.14% to −2.14% | −0.08% to +1.12% | `library_l_x1`, 2026-12-21 |
+| L | x1p5 | 1.97% to 3.45% | 108 of 108 | 51 of 54, 3 `req_in` capacitance open | +3.57% to +6.46% | −5.43% to −2.62% | −0.09% to +0.88% | `library_l_x1p5`, 2026-12-21 |
+| L | x2 | 1.81% to 3.54% | 108 of 108 | 51 of 54, 3 `req_in` capacitance open | +3.62% to +6.61% | −5.19% to −2.46% | −0.09% to +1.01% | `library_l_x2`, 2026-12-21 |
+| SL | xp33 | 1.60% to 3.01% | 108 of 108 | 52 of 54, 2 `req_in` capacitance open | +3.76% to +5.96% | −1.53% to −0.02% | −0.03% to +0.12% | `library_sl_xp33`, 2026-12-21 |
+| SL | xp5 | 1.76% to 3.17% | 882 of 882 | 52 of 54, 2 `req_in` capacitance open | +4.25% to +6.76% | −1.83% to −0.35% | −0.05% to +0.12% | `library_sl`, 2026-12-21 |
+| SL | xp67 | 1.56% to 2.96% | 108 of 108 | 51 of 54, 3 `req_in` capacitance open | +5.65% to +8.28% | −4.06% to −2.00% | −0.06% to +0.39% | `library_sl_xp67`, 2026-12-21 |
+| SL | x1 | 1.66% to 2.97% | 108 of 108 | 51 of 54, 3 `req_in` capacitance open | +4.84% to +7.38% | −4.26% to −2.12% | −0.06% to +0.38% | `library_sl_x1`, 2026-12-21 |
+| SL | x1p5 | 1.90% to 2.96% | 108 of 108 | 51 of 54, 3 `req_in` capacitance open | +4.90% to +7.38% | −4.54% to −2.19% | −0.09% to +0.26% | `library_sl_x1p5`, 2026-12-21 |
+| SL | x2 | 1.62% to 2.92% | 108 of 108 | 51 of 54, 3 `req_in` capacitance open | +5.12% to +7.68% | −4.38% to −2.32% | −0.09% to +0.32% | `library_sl_x2`, 2026-12-21 |
+
+Every path check passes at all 54 points, and every kit-cell arc. The macro's `req_in` capacitance stands open at 52 of the 54 points as one `tool:` row, as in CI, so each configuration ends SIGNOFF OPEN. Each configuration catches the chain-one-short fault in `logic` and in `afmatch time`, and each of a drive other than xp5 also the netlist copy that keeps the kit's 10 micro-ohm resistors (`tests/faults/milliohm_resistors_kept.patch`). No library was left out. At R ff 0.77 V, the hold corner, our kit-cell library times the xp5 macro −1.44% and −0.64%. Finding R19 measured +10.35% there for `req_in` falling while CI's tt 0.70 V point gave +9.91%, which dates it before the pin capacitance became the charge to the input threshold. This run did not repeat the older library at ff. The L and SL xp5 macro libraries at tt 0.70 V are committed as `lib/samples/afmatch_L_tt_0p70.lib` and `lib/samples/afmatch_SL_tt_0p70.lib`, which `signoff` compares with the rebuilt ones and `tests/test_macro_liberty.py` reads with OpenSTA and Yosys. In OpenSTA the path is shorter the lower the threshold: SL under L under R.
+
+Chains of NAND2xp67 and larger converge since the netlist copy writes the kit's 10 micro-ohm resistors as 0 V sources (`doc/method/kit_cells.rst`). The join arcs hold the join gate alone, so the six drives' macros share their runs at each flavour and point, and their `join_b` tables came out identical to the xp5 macro's. The kit cells of each request share their decks with every other request that holds the same cell at the same point. Every drive's chain cell names the same template at each point, so the macros share a grid: 0.72 to 46.08 fF at eight points and 1.44 to 92.16 fF at R ff. `AFMATCH_WORKERS=2 python3 -m afmatch.run_counts --request requests/library/library_r_x1.toml --report reports/library_r_x1_run_counts.md` on 2026-12-21 compared the NAND2x1 macro's `req_in` table by segments with whole transients at R tt 0.70 V: the largest difference is 0.082 ps (0.033%) in delay and 0.026 ps (0.167%) in transition, against 0.013 ps and 0.006 ps for xp5, all within the arc bound, at 1/20 of the whole-transient CPU time as for xp5.
+
+On a request unlike CI's, `tests/cases/drives/l19_x2_b.toml` (L, a 19-stage NAND2x2 line on chain pin B with the NOR2xp33 join, tt 0.70 V and ff 0.77 V, and the VDD sweep at tt), `afmatch run` on 2026-12-21 (`reports/drives_l19_x2_b_timing.md`, `reports/drives_l19_x2_b_vddfit.md`) ran every deck. Our kit-cell libraries time the path −4.42% to −3.58% and our macro library −0.20% to −0.15%. The VDD fit passes, −3.67% at 1.00 V with `req_in` falling. The kit's shipped tables time it +12.28% and +12.20% at tt and +14.96% and +14.57% at ff, past the check's 10%, so `afmatch run` exits 1 there, as on the other pin-B lines under `afmatch:miss:kit_liberty/pin_b_capacitance`.
 
 Delay against VDD from `afmatch vddfit requests/vddfit_flavours.toml` on 2026-12-21 (`reports/vddfit_flavours_vddfit.md`), the 20-stage NAND2xp5 line at tt 25 C in each flavour, fitted at 0.50, 0.60, 0.70 and 0.80 V. The R figures are also those of `afmatch vddfit requests/ci.toml` in CI, whose sweep came out the same to the last digit.
 
@@ -207,5 +225,5 @@ A cell whose model misses a `signoff` bound is taken out of the request, so that
 | `requests/` | requests, and the library run's requests and script in `requests/library/` |
 | `signoff/` | `signoff` configurations, the locked limits and `pending` |
 | `lib/samples/` | committed libraries that `signoff` compares with a fresh build |
-| `doc/` | the design-review table and the request keys |
+| `doc/` | the design-review table, the request keys and the method notes in `doc/method/` |
 | `tests/` | unit tests, `tests/run`, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
