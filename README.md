@@ -141,6 +141,8 @@ Chains of NAND2xp67 and larger converge since the netlist copy writes the kit's 
 
 On a request unlike CI's, `tests/cases/drives/l19_x2_b.toml` (L, a 19-stage NAND2x2 line on chain pin B with the NOR2xp33 join, tt 0.70 V and ff 0.77 V, and the VDD sweep at tt), `afmatch run` on 2026-12-21 (`reports/drives_l19_x2_b_timing.md`, `reports/drives_l19_x2_b_vddfit.md`) ran every deck. Our kit-cell libraries time the path −4.42% to −3.58% and our macro library −0.20% to −0.15%. The VDD fit passes, −3.67% at 1.00 V with `req_in` falling. The kit's shipped tables time it +12.28% and +12.20% at tt and +14.96% and +14.57% at ff, past the check's 10%, so `afmatch run` exits 1 there, as on the other pin-B lines under `afmatch:miss:kit_liberty/pin_b_capacitance`.
 
+The studies ran on the NAND2x1 line too, `tests/cases/drives/r_x1_studies.toml` (R tt 0.70 V, the skew sweep at the NAND2xp5 join with the late and early views, and the sigma study with the spread of `requests/ci.toml`, seed 1), `afmatch run` on 2026-12-21 (`reports/drives_r_x1_mis.md`, `reports/drives_r_x1_sigma.md`). Every deck converged. Every MIS playback point and view entry passes, 320 of 320 direct output times lie between the views' arrivals, and OpenSTA with the late and early views gives 250.85 ps ≤ 267.77 ps ≤ 274.82 ps against the whole macro. The sigma check misses one entry: the request case with `req_in` falling, 12.888 ps from Equation (10) against 10.722 ps from the Monte Carlo (+20.20%, bound 20%). The sensitivities applied to the same draws give 10.689 ps, so the gap is between the draws' sample spread and the stated spread, as for xp5, whose same entry stands at +19.28%. It stands in `signoff/pending` as `afmatch:left_out:sigma/R_x1`.
+
 Delay against VDD from `afmatch vddfit requests/vddfit_flavours.toml` on 2026-12-21 (`reports/vddfit_flavours_vddfit.md`), the 20-stage NAND2xp5 line at tt 25 C in each flavour, fitted at 0.50, 0.60, 0.70 and 0.80 V. The R figures are also those of `afmatch vddfit requests/ci.toml` in CI, whose sweep came out the same to the last digit.
 
 | flavour | worst error at unseen voltages, 0.45 to 1.00 V (bound 5% or 2 ps) | worst from 0.45 to 0.90 V (our goal 2%) | floor | first voltage below the floor | result |
