@@ -511,7 +511,7 @@ def _flat_cell(name, subcircuits):
             if not parts or inner.startswith("*"):
                 continue
             if parts[0][0] not in "RrCcVv" or len(parts) != 4:
-                raise KitError(f"{words[-1]}: line {inner.strip()} is not a plain resistor or capacitor")
+                raise KitError(f"{words[-1]}: line {inner.strip()} is not a plain resistor, capacitor or short")
             element, first, second, value = parts
             lines.append(f"{element}_{tag} {nodes.get(first, f'{tag}_{first}')} "
                          f"{nodes.get(second, f'{tag}_{second}')} {value}")

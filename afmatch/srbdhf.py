@@ -181,7 +181,7 @@ def time_bench(job, bench, build):
     macro_library = build / job.name / "lib" / liberty.macro_file_name(job.flavour, point)
     for library in (kit_library, macro_library):
         if not library.is_file():
-            raise SrbdhfError(f"{library} is missing; afmatch characterise {job.path} writes it")
+            raise SrbdhfError(timing.missing_library(library, job))
     reports = {}
     for name in STA_CHECKS:
         verilog, top = bench.verilog[name]

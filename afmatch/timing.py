@@ -143,10 +143,19 @@ def not_run_reason(point):
             f"and not at {request.volts(point.vdd)} V")
 
 
+def missing_library(library, job):
+    """Why a library of build/NAME/lib is absent: left out by an earlier path check, or not written yet."""
+    left = library.parent.parent / "left_out" / library.name
+    if left.is_file():
+        return (f"{library} was left out by afmatch time {job.path}, because it timed the macro past the bound; "
+                f"it is kept as {left}")
+    return f"{library} is missing; afmatch characterise {job.path} writes it"
+
+
 def own_path(job, model, verilog, netlist, point, build):
     library = build / job.name / "lib" / liberty.file_name("kitcells", job.flavour, point)
     if not library.is_file():
-        raise TimingError(f"{library} is missing; afmatch characterise {job.path} writes it")
+        raise TimingError(missing_library(library, job))
     folder = build / job.name / "timing" / point.label / "own"
     report = sta.time_macro([library.resolve()], verilog.resolve(), model.name, INPUT_SLEW_PS, LOAD_FF,
                             _stage_list(model), folder)
@@ -161,7 +170,7 @@ def macro_path(job, model, verilog, point, delays, build):
     """The macro as one cell of its own library, against the same direct transistor run as own_path."""
     library = build / job.name / "lib" / liberty.macro_file_name(job.flavour, point)
     if not library.is_file():
-        raise TimingError(f"{library} is missing; afmatch characterise {job.path} writes it")
+        raise TimingError(missing_library(library, job))
     top = verilog.with_name(f"{model.name}_top.v")
     folder = build / job.name / "timing" / point.label / "macro"
     report = sta.time_macro([library.resolve()], top.resolve(), f"{model.name}_top", INPUT_SLEW_PS, LOAD_FF,

@@ -309,6 +309,21 @@ def test_only_a_library_past_the_bound_is_left_out(tmp_path):
     assert (tmp_path / "build" / "two" / "lib" / "kitcells_R_ff_0p77.lib").read_text() == "again"
 
 
+def test_a_library_left_out_is_named_as_such(tmp_path, monkeypatch, capsys):
+    """After afmatch time has left the kit-cell library out, the next run says so instead of asking for it to be
+    characterised."""
+    from afmatch import cli
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "short.toml").write_text(BASE.format(name="short", length=2))
+    (tmp_path / "build" / "short" / "left_out").mkdir(parents=True)
+    (tmp_path / "build" / "short" / "left_out" / "kitcells_R_tt_0p70.lib").write_text("library")
+    assert cli.main(["time", "short.toml"]) == 1
+    error = capsys.readouterr().err
+    assert "kitcells_R_tt_0p70.lib was left out by afmatch time short.toml, because it timed the macro past the " \
+           "bound" in error, error
+    assert "afmatch characterise" not in error
+
+
 def test_leaving_out_a_missing_library_fails(tmp_path):
     job = left_out_job(tmp_path)
     (tmp_path / "build" / "two" / "lib" / "kitcells_R_ff_0p77.lib").unlink()

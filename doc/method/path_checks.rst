@@ -30,3 +30,5 @@ Libraries left out
 A kit-cell or macro library whose check misses is moved from ``build/NAME/lib/`` to ``build/NAME/left_out/``. The
 report and the exit message name it with its errors, so it is never among the written libraries (finding R19 of
 ``doc/design_review.rst``).
+A later stage or a later ``afmatch time`` that needs the library stops with a message saying that it was left out and
+where it is kept. Once the library passes again, the copy in ``left_out/`` is removed.
