@@ -174,7 +174,8 @@ class Table:
     transition: np.ndarray      # library time unit
     charge: np.ndarray          # coulomb, into the related pin up to its input threshold
     settled: np.ndarray         # seconds, when the run stopped
-    input_end: np.ndarray       # seconds, when the input edge ends
+    input_crossed: np.ndarray   # seconds, when the input edge crosses its threshold
+    pin_slew: float = None      # library time unit, the edge that a NAND2xp5 chain stage gives into the pin
 
 
 QUANTITIES = ("delay", "transition", "charge", "settled")
@@ -223,7 +224,7 @@ def table_from_rows(job, rows):
     return table_for(job, unrefined, measures(job, grid_points(job), rows), {})
 
 
-def table_for(job, refinement, grid, found):
+def table_for(job, refinement, grid, found, pin_slew=None):
     """The job's results on the refined grid. found holds the measures at the candidates and the crossings."""
     header = job.cell.header
     old = [grid_values(job.slews, job.loads, grid, quantity) for quantity in QUANTITIES]
@@ -234,10 +235,10 @@ def table_for(job, refinement, grid, found):
         raise CharacterisationError(f"{job.cell.name} {job.related} {job.input_edge}: {error}") from None
     slews, loads = refinement.axis_1, refinement.axis_2
     waveform = job.cell.waveform_rise if job.input_edge == "rise" else job.cell.waveform_fall
-    ends = np.array([[START_PS * 1e-12 + edge_points(header, waveform, slew, job.input_edge, job.vdd)[-1][0]
-                      for _ in loads] for slew in slews])
+    crossed = np.array([[threshold_time(header, waveform, slew, job.input_edge, job.vdd) for _ in loads]
+                        for slew in slews])
     return Table(job.related, job.state, job.input_edge, job.output_edge, slews, loads,
-                 delay, transition, charge, settled, ends)
+                 delay, transition, charge, settled, crossed, pin_slew)
 
 
 def slowest(tables):
@@ -249,24 +250,176 @@ def slowest(tables):
     return delays[pick, rows, columns], transitions[pick, rows, columns]
 
 
+def threshold_time(header, waveform, slew, edge, vdd):
+    """Seconds from the start of a run to where the driver waveform at this slew crosses the input threshold."""
+    level = header.thresholds["input"][edge] * vdd
+    points = [(0.0, 0.0 if edge == "rise" else vdd)] + edge_points(header, waveform, slew, edge, vdd)
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if min(v0, v1) <= level <= max(v0, v1) and v0 != v1:
+            return START_PS * 1e-12 + t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+    raise CharacterisationError(f"driver waveform {waveform} at slew {slew:g} never crosses {level:.4g} V")
+
+
 def threshold_swing(header, edge, vdd):
     """Volts from an input edge's start rail to its delay threshold."""
     share = header.thresholds["input"][edge]
     return (share if edge == "rise" else 1 - share) * vdd
 
 
-def pin_capacitance(tables, vdd, header):
-    """Charge into the pin from the start of its edge to the input threshold, over the swing to that threshold, at
-    the fastest slew and lightest load, largest over side states.
+# PIN CAPACITANCE
+
+REFERENCE_CELL = "NAND2xp5"     # the chain stage that every written pin capacitance stands for as a load
+REFERENCE_PIN = "A"
+REFERENCE_STAGES = 7            # stages 4 and 5 are measured, stage 6 loads stage 5 and stage 7 loads stage 6
+REFERENCE_INPUT_PS = 10.0
+
+
+def chain_edge_deck(flavour, point, netlist_folder, run_folder):
+    """A NAND2xp5 chain on pin A at fan-out one, driven by the kit's driver waveform: stage 4 gives the chain's own
+    edge of the input's direction and stage 5 that of the other."""
+    cell = kit.find_cell(REFERENCE_CELL, flavour, point.corner)
+    header = cell.header
+    netlist = kit.write_simulation_copy(cell.name, flavour, netlist_folder)
+    waveform = cell.waveform_rise
+    points = edge_points(header, waveform, REFERENCE_INPUT_PS, "rise", point.vdd)
+    pwl = " ".join(["0 0"] + [f"{START_PS * 1e-12 + time:.6g} {level:.6g}" for time, level in points])
+    tied = next(pin for pin in cell.inputs if pin != REFERENCE_PIN)
+    nodes = {"VDD": "vdd", "VSS": "vss"}
+    stages = []
+    for stage in range(1, REFERENCE_STAGES + 1):
+        nets = {**nodes, REFERENCE_PIN: f"s{stage - 1}", tied: "vdd", cell.output: f"s{stage}"}
+        stages.append(f"x{stage} {' '.join(nets[port] for port in kit.ports(cell.name, flavour))} {cell.name}")
+    first, second = 4, 5
+    edges = {first: "rise", second: "fall"}            # a rising input gives a rising stage 4
+    levels = {stage: _levels(header, edge, point.vdd) for stage, edge in edges.items()}
+    last = REFERENCE_STAGES - 1
+    last_edge = "rise" if last % 2 == 0 else "fall"
+    text = spice.template("chain_edge.sp").format(
+        cell=cell.name, pin=REFERENCE_PIN, edge="rise", corner=point.corner, vdd=f"{point.vdd:g}",
+        models=kit.model_path(point.corner),
+        netlist=os.path.relpath(Path(netlist).resolve(), (Path(run_folder) / "run").resolve()),
+        temp=f"{point.temp:g}", pwl=pwl, stages="\n".join(stages), last=last,
+        stop_sense="<" if last_edge == "fall" else ">",
+        stop_level=f"{(SETTLED if last_edge == 'fall' else 1 - SETTLED) * point.vdd:.6g}",
+        step=f"{STEP_PS}p", limit=f"{LIMIT_NS}n", first=first, second=second,
+        first_low=f"{levels[first]['lower']:.6g}", first_high=f"{levels[first]['upper']:.6g}",
+        first_edge=edges[first], second_low=f"{levels[second]['lower']:.6g}",
+        second_high=f"{levels[second]['upper']:.6g}", second_edge=edges[second])
+    return spice.Deck(f"chain_edge/{flavour}/{point.label}", text, [kit.model_path(point.corner), netlist], 1), header
+
+
+def chain_slews(flavour, point, netlist_folder, run_folder):
+    """{edge: transition} in the library's time unit of a NAND2xp5 chain stage at fan-out one, rising and falling."""
+    deck, header = chain_edge_deck(flavour, point, netlist_folder, run_folder)
+    (row,) = spice.run(deck, run_folder)
+    _, rise_low, rise_high, fall_low, fall_high = row
+    slews = {"rise": (rise_high - rise_low), "fall": (fall_low - fall_high)}
+    for edge, seconds in slews.items():
+        if not seconds > 0:
+            raise CharacterisationError(f"deck {deck.name}: the chain's {edge} edge has no positive transition")
+    return {edge: seconds / header.slew_derate / header.time_unit for edge, seconds in slews.items()}
+
+
+def other_edge(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+@dataclasses.dataclass
+class Driver:
+    """A NAND2xp5 chain stage on pin A, its input driven by the driver waveform at the chain's own slew, so that
+    its output edge into a pin is the one that a chain stage gives."""
+    cell: kit.Cell
+    netlist: Path
+    pwl: str
+
+    def ports(self, output):
+        tied = next(pin for pin in self.cell.inputs if pin != REFERENCE_PIN)
+        nets = {"VDD": "vdd", "VSS": "vss", REFERENCE_PIN: "drive_in", tied: "vdd", self.cell.output: output}
+        return " ".join(nets[port] for port in kit.ports(self.cell.name, self.cell.flavour))
+
+
+def driver(flavour, point, pin_edge, chain, netlist_folder):
+    """The reference stage whose output gives the pin's edge; chain holds the chain's own slews by edge."""
+    cell = kit.find_cell(REFERENCE_CELL, flavour, point.corner)
+    input_edge = other_edge(pin_edge)
+    waveform = cell.waveform_rise if input_edge == "rise" else cell.waveform_fall
+    points = edge_points(cell.header, waveform, chain[input_edge], input_edge, point.vdd)
+    start = 0.0 if input_edge == "rise" else point.vdd
+    pwl = " ".join([f"0 {start:g}"] + [f"{START_PS * 1e-12 + time:.6g} {level:.6g}" for time, level in points])
+    return Driver(cell, kit.write_simulation_copy(cell.name, flavour, netlist_folder), pwl)
+
+
+def driven_deck(name, dut, pin, includes, instance, pin_edge, state, output, load, point, stage, run_folder):
+    """The reference stage driving the pin (node pin) of a cell or macro instance, its other inputs held by state
+    and its output carrying load farads; the pin's edge is measured between the slew thresholds."""
+    header = stage.cell.header
+    levels = _levels(header, pin_edge, point.vdd)
+    files = list(dict.fromkeys([stage.netlist, *includes]))
+    text = spice.template("driven_pin.sp").format(
+        driver=stage.cell.name, dut=dut, pin=pin, state=state_text(state), edge=pin_edge,
+        corner=point.corner, vdd=f"{point.vdd:g}", models=kit.model_path(point.corner),
+        includes="\n".join(f'.include "{os.path.relpath(Path(path).resolve(), (Path(run_folder) / "run").resolve())}"'
+                           for path in files),
+        temp=f"{point.temp:g}", pwl=stage.pwl,
+        sources="\n".join(f"v{pin} {pin} 0 {point.vdd if level else 0:g}" for pin, level in state.items()),
+        driver_ports=stage.ports("pin"), dut_instance=instance, output=output, out_load=f"{load:.6g}",
+        stop_sense="<" if pin_edge == "fall" else ">",
+        stop_level=f"{(SETTLED if pin_edge == 'fall' else 1 - SETTLED) * point.vdd:.6g}",
+        step=f"{STEP_PS}p", limit=f"{LIMIT_NS}n", low=f"{levels['lower']:.6g}", high=f"{levels['upper']:.6g}")
+    return spice.Deck(name, text, [kit.model_path(point.corner), *files], 1)
+
+
+def driven_slew(deck, rows, header):
+    """The pin's transition in the library's time unit from a driven-pin deck's result line."""
+    ((_, low, high),) = rows
+    if not abs(high - low) > 0:
+        raise CharacterisationError(f"deck {deck.name}: the pin's edge has no positive transition")
+    return abs(high - low) / header.slew_derate / header.time_unit
+
+
+def driven_job_deck(job, netlist, point, stage, run_folder):
+    """A kit-cell job's pin driven by the reference stage, its output at the lightest load of the job's grid."""
+    cell = job.cell
+    nodes = {"VDD": "vdd", "VSS": "vss", job.related: "pin", cell.output: "out"}
+    instance = f"xdut {' '.join(nodes.get(port, port) for port in kit.ports(cell.name, cell.flavour))} {cell.name}"
+    name = f"driven/{job.related}/{job.input_edge}/{state_text(job.state).replace(' ', '_')}/{cell.name}/{point.label}"
+    return driven_deck(name, cell.name, job.related, [netlist], instance, job.input_edge, job.state, "out",
+                       float(job.loads[0]) * cell.header.cap_unit, point, stage, run_folder)
+
+
+def driven_slews(jobs, netlists, point, netlist_folder, run_folder, label=""):
+    """For each job, the slew that a NAND2xp5 chain stage gives into its pin under its side state."""
+    chain = chain_slews(jobs[0].cell.flavour, point, netlist_folder, run_folder)
+    stages = {edge: driver(jobs[0].cell.flavour, point, edge, chain, netlist_folder) for edge in ("rise", "fall")}
+    decks = [driven_job_deck(job, netlist, point, stages[job.input_edge], run_folder)
+             for job, netlist in zip(jobs, netlists)]
+    results = spice.run_all(decks, run_folder, f"{point.label} {label}driven-pin runs")
+    return [driven_slew(deck, rows, job.cell.header) for job, deck, rows in zip(jobs, decks, results)]
+
+
+def pin_capacitance(pin_tables, vdd, header):
+    """Charge into the pin from the start of its edge to the input threshold, over the swing to that threshold,
+    with the pin driven at the slew that a NAND2xp5 chain stage gives into it and the output at the lightest load,
+    largest over side states.
 
     The charge stops at the threshold because the Miller charge of the pin's own output switching comes after its
     driver has crossed, so it does not slow the driver's delay. Taken over the whole swing it lumps that charge into
-    the load and times every stage of a chain long."""
+    the load and times every stage of a chain long. The slew matters through the same charge: at the kit's fastest
+    slew the output has hardly moved when the input crosses, and a pin that loads its driver heavily sees a slower
+    edge than the chain's own."""
     values = []
-    for table in tables:
-        if table.settled[0, 0] <= table.input_end[0, 0]:
-            raise CharacterisationError(f"pin {table.related}: the run stopped before the input edge ended, so its charge is incomplete")
-        values.append(abs(table.charge[0, 0]) / threshold_swing(header, table.input_edge, vdd) / header.cap_unit)
+    for table in pin_tables:
+        if table.pin_slew is None:
+            raise CharacterisationError(f"pin {table.related} {table.input_edge}: no driven slew was measured")
+        try:
+            charge, used = tables.along(table.slews, table.charge[:, 0], table.pin_slew)
+        except tables.TableError as error:
+            raise CharacterisationError(f"pin {table.related} {table.input_edge}: the driven slew: {error}") from None
+        for index in used:
+            if table.settled[index, 0] <= table.input_crossed[index, 0]:
+                raise CharacterisationError(f"pin {table.related}: the run at slew {table.slews[index]:g} stopped "
+                                            f"before the input crossed its threshold, so its charge is incomplete")
+        values.append(abs(charge) / threshold_swing(header, table.input_edge, vdd) / header.cap_unit)
     return max(values)
 
 
@@ -326,7 +479,7 @@ def added_text(refinement):
     return " and ".join(parts) if parts else "nothing"
 
 
-def characterise_jobs(jobs, netlists, point, run_folder, label=""):
+def characterise_jobs(jobs, netlists, point, netlist_folder, run_folder, label=""):
     """The jobs' tables on their grids and the points that refinement adds, one refinement per cell and related
     pin over its side states and both edges."""
     # GRID AND CANDIDATES
@@ -353,8 +506,11 @@ def characterise_jobs(jobs, netlists, point, run_folder, label=""):
     # CROSSINGS
     wanted = [named_points(job, refinements[job.cell.name, job.related].crossings) for job in jobs]
     crossings = run_points(jobs, netlists, wanted, point, run_folder, "/crossings", f"{label}crossing runs")
+
+    # PIN EDGES
+    slews = driven_slews(jobs, netlists, point, netlist_folder, run_folder, label)
     return [table_for(job, refinements[job.cell.name, job.related], grids[index],
-                      {**found[index], **crossings[index]}) for index, job in enumerate(jobs)]
+                      {**found[index], **crossings[index]}, slews[index]) for index, job in enumerate(jobs)]
 
 
 def characterise(cells, point, netlist_folder, run_folder):
@@ -367,6 +523,6 @@ def characterise(cells, point, netlist_folder, run_folder):
             jobs.append(job)
             netlists.append(netlist)
     models = {cell.name: CellModel(cell, point.vdd, point.temp, point.corner, []) for cell in cells}
-    for job, table in zip(jobs, characterise_jobs(jobs, netlists, point, run_folder)):
+    for job, table in zip(jobs, characterise_jobs(jobs, netlists, point, netlist_folder, run_folder)):
         models[job.cell.name].tables.append(table)
     return [models[cell.name] for cell in cells]

@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import characterise, kit, liberty, macro, mis, request, segments, sigma, spice, srbdhf, sta, timing, tools, vddfit
+from . import characterise, kit, liberty, macro, mis, pin_load, request, segments, sigma, spice, srbdhf, sta, timing, tools, vddfit
 
 BUILD = Path("build")
 INTERRUPTED = 130            # the exit status of a shell command ended by SIGINT
@@ -54,13 +54,17 @@ def time_request(path):
     print(f"wrote reports/{job.name}_timing.md")
     missed = [check for check in checks if not check.not_run and not check.passed]
     for check in missed:
-        print(f"afmatch: {check.check} {check.point} req_in {check.edge}: OpenSTA {check.sta_ps:.2f} ps against "
-              f"ngspice {check.spice_ps:.2f} ps is {check.error_pct:+.2f}%, past the {check.bound_pct:g}% bound",
-              file=sys.stderr)
+        if isinstance(check, pin_load.PinCheck):
+            said = (f"written {check.written_ff:.4f} fF against the delay-matched {check.matched_ff:.4f} fF "
+                    f"({check.state})")
+        else:
+            said = f"OpenSTA {check.sta_ps:.2f} ps against ngspice {check.spice_ps:.2f} ps"
+        print(f"afmatch: {check.check} {check.point} {check.label}: {said} is {check.error_pct:+.2f}%, past the "
+              f"{check.bound_pct:g}% bound", file=sys.stderr)
     for target, found in timing.leave_out(job, checks, BUILD):
-        errors = ", ".join(f"{check.edge} {check.error_pct:+.2f}%" for check in found)
-        print(f"afmatch: left out {target.name}, moved to {target.parent}, because it times the macro past the "
-              f"bound ({errors})", file=sys.stderr)
+        errors = ", ".join(f"{check.check} {check.label} {check.error_pct:+.2f}%" for check in found)
+        print(f"afmatch: left out {target.name}, moved to {target.parent}, because it misses a check ({errors})",
+              file=sys.stderr)
     return 1 if missed else 0
 
 
@@ -197,7 +201,7 @@ def main(argv=None):
     try:
         return COMMANDS[arguments.command][0](arguments.request)
     except (request.RequestError, kit.KitError, spice.SimulationError, characterise.CharacterisationError,
-            tools.ToolError, macro.MacroError, sta.StaError, timing.TimingError, segments.SegmentError,
+            tools.ToolError, macro.MacroError, sta.StaError, timing.TimingError, segments.SegmentError, pin_load.PinLoadError,
             mis.MisError, vddfit.VddfitError, sigma.SigmaError, srbdhf.SrbdhfError) as error:
         print(f"afmatch: {error}", file=sys.stderr)
         return 1

@@ -18,7 +18,7 @@ class ReportError(Exception):
 
 
 def read_signoff(path):
-    """Verdict, kit medians and arcs items of one signoff report.json."""
+    """Verdict, figures and arcs items of one signoff report.json."""
     if not path.is_file():
         raise ReportError(f"{path} is missing; signoff run writes it")
     try:
@@ -69,12 +69,39 @@ def path_errors(table, check, point):
     return text + (f" (miss: {', '.join(missed)})" if missed else "")
 
 
+def read_capacitance(path):
+    if not path.is_file():
+        raise ReportError(f"{path} is missing; afmatch time writes it")
+    try:
+        table = pandas.read_csv(path, dtype=str, keep_default_na=False)
+        table = table[["point", "pin", "edge", "error_pct", "result"]]
+        table["error"] = table["error_pct"].astype(float)
+    except (ValueError, KeyError) as error:
+        raise ReportError(f"{path} is not a pin-capacitance table ({error})") from None
+    return table
+
+
+def capacitance_errors(table, point=None):
+    """The furthest error of the written pin capacitances from the delay-matched load, with its pin and edge, and
+    the count of misses."""
+    rows = table if point is None else table[table["point"] == point]
+    if rows.empty:
+        raise ReportError(f"the pin-capacitance check has no entry at {point}")
+    furthest = rows.loc[rows["error"].abs().idxmax()]
+    text = f"{furthest['error']:+.2f}% ({furthest['pin']} {furthest['edge']})"
+    missed = int((rows["result"] != "pass").sum())
+    return text + (f", {missed} miss" if missed else "")
+
+
 def request_rows(name, build=Path("build"), requests=Path("requests")):
-    """One row per point of the library request NAME, and the runs that gave them."""
+    """One row per point of the library request NAME, and the runs that gave them. The macro and the kit cells
+    are signed off in two configurations, NAME and NAME_cells."""
     job = request.load(requests / "library" / f"{name}.toml")
     report = build / "signoff" / name / "report.json"
-    verdict, medians, items = read_signoff(report)
+    verdict, _, items = read_signoff(report)
+    cells_verdict, medians, cell_items = read_signoff(build / "signoff" / f"{name}_cells" / "report.json")
     table = read_paths(build / name / "timing" / "paths.csv")
+    capacitance = read_capacitance(build / name / "timing" / "pin_capacitance.csv")
     kit_cells = {kit.find_cell(base, job.flavour, "tt").name for base in job.cells}
     line = {macro.macro_name(job.line, job.flavour)}
     rows = []
@@ -86,13 +113,15 @@ def request_rows(name, build=Path("build"), requests=Path("requests")):
             "flavour": job.flavour, "drive": job.line.drive,
             "point": f"{point.corner} {request.volts(point.vdd)} V {point.temp:g} C",
             "kit median": f"{median:.2f}%",
-            "arcs, kit cells": arcs_summary(items, kit_cells, point.label),
+            "arcs, kit cells": arcs_summary(cell_items, kit_cells, point.label),
             "arcs, macro": arcs_summary(items, line, point.label),
+            "macro pin capacitance": capacitance_errors(capacitance, point.label),
             **{timing.CHECK_NAMES[check]: path_errors(table, check, point.label) for check in CHECKS},
-            "signoff, whole request": verdict,
+            "signoff, macro / kit cells": f"{verdict} / {cells_verdict}",
         })
     stamp = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc).date()
-    return rows, f"`afmatch run requests/library/{name}.toml` and `signoff run signoff/{name}.toml` on {stamp}"
+    return rows, (f"`afmatch run requests/library/{name}.toml`, `signoff run signoff/{name}.toml` and "
+                  f"`signoff run signoff/{name}_cells.toml` on {stamp}")
 
 
 def library_names(requests=Path("requests")):
@@ -111,7 +140,7 @@ def _span(values):
     return f"{low:+.2f}%" if low == high else f"{low:+.2f}% to {high:+.2f}%"
 
 
-def summary_row(name, rows, table):
+def summary_row(name, rows, table, capacitance):
     """One request's points in one row: the range of each figure over its corners and both edges."""
     counts = {}
     for column in ("arcs, kit cells", "arcs, macro"):
@@ -131,8 +160,9 @@ def summary_row(name, rows, table):
         paths[timing.CHECK_NAMES[check]] = (_span(values) if values else "not run") + (f", {missed} miss" if missed else "")
     medians = [float(row["kit median"].rstrip("%")) for row in rows]
     return {"flavour": rows[0]["flavour"], "drive": rows[0]["drive"],
-            "kit median": f"{min(medians):.2f}% to {max(medians):.2f}%", **counts, **paths,
-            "signoff": rows[0]["signoff, whole request"], "run": f"`{name}`"}
+            "kit median": f"{min(medians):.2f}% to {max(medians):.2f}%", **counts,
+            "macro pin capacitance": capacitance_errors(capacitance), **paths,
+            "signoff, macro / kit cells": rows[0]["signoff, macro / kit cells"], "run": f"`{name}`"}
 
 
 def _table(rows):
@@ -147,18 +177,23 @@ def write(path, names=None, build=Path("build"), requests=Path("requests")):
         found, run = request_rows(name, build, requests)
         rows += found
         runs.append(f"- {name}: {run}")
-        summary.append(summary_row(name, found, read_paths(build / name / "timing" / "paths.csv")))
+        summary.append(summary_row(name, found, read_paths(build / name / "timing" / "paths.csv"),
+                                   read_capacitance(build / name / "timing" / "pin_capacitance.csv")))
     lines = [
         "# The library run",
         "",
         "Written by `python3 -m afmatch.library_report` (afmatch/library_report.py) from signoff's "
-        "`build/signoff/library_*/report.json` and afmatch's `build/library_*/timing/paths.csv`. Each request holds "
-        "the macro `afm_n20_{drive}_a_nand2xp5_{flavour}` and its kit cells at the kit's corners, and the xp5 "
-        "request of each flavour also the five join gates. The kit median is signoff's `reference` figure over the "
-        "request's kit cells. The arcs columns count signoff's `arcs` items at that point and name each one that "
-        "did not pass. The path columns are `afmatch time`'s errors, (OpenSTA − ngspice) / ngspice, for `req_in` "
-        "rising / falling, 25 ps and 3 fF, bound 10%. The verdict is signoff's last line for the whole request, "
-        "where OPEN means that every item which failed stands in `signoff/pending`.",
+        "`build/signoff/library_*/report.json` and afmatch's `build/library_*/timing/paths.csv` and "
+        "`pin_capacitance.csv`. Each request holds the macro `afm_n20_{drive}_a_nand2xp5_{flavour}` and its kit "
+        "cells at the kit's corners, and the xp5 request of each flavour also the five join gates. signoff judges "
+        "the macro in `signoff/NAME.toml`, where our pin capacitance is declared as a definition of its own, and "
+        "the kit cells in `signoff/NAME_cells.toml`, where it compares their pin capacitance. The kit median is "
+        "signoff's `reference` figure over the request's kit cells. The arcs columns count signoff's `arcs` items "
+        "at that point and name each one that did not pass. The pin-capacitance column is `afmatch time`'s "
+        "furthest error of a written macro input capacitance from the delay-matched load, (written − matched) / "
+        "matched over every input pin and edge, bound 4%. The path columns are `afmatch time`'s errors, (OpenSTA − "
+        "ngspice) / ngspice, for `req_in` rising / falling, 25 ps and 3 fF, bound 10%. The verdicts are signoff's "
+        "last lines, where OPEN means that every item which failed stands in `signoff/pending`.",
         "",
         "Runs:",
         "",

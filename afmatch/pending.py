@@ -5,7 +5,7 @@ from pathlib import Path
 # Checks whose miss can never be listed: signoff's table checks, its goals (today only the kit median's 10%),
 # and the project's own accuracy checks.
 ACCURACY = {"arcs", "reference", "goals", "kit_median", "shipped_path", "own_path", "macro_path", "mis_playback",
-            "mis_views", "vddfit", "sigma", "srbdhf_paths"}
+            "mis_views", "vddfit", "sigma", "srbdhf_paths", "pin_capacitance"}
 MEASURED = re.compile(r"[-+]?\d+(\.\d+)?\s*(%|ps|fF)")
 
 

@@ -426,39 +426,71 @@ def request_arcs(model, point, segments_by_edge, time_unit, slews=None, loads=No
     return _arcs(macro.REQUEST_IN, by_state)
 
 
-def _input_end(chain, edge, slew, vdd):
+def _input_crossed(chain, edge, slew, vdd):
     waveform = chain.waveform_rise if edge == "rise" else chain.waveform_fall
-    return characterise.START_PS * 1e-12 + characterise.edge_points(chain.header, waveform, slew, edge, vdd)[-1][0]
+    return characterise.threshold_time(chain.header, waveform, slew, edge, vdd)
 
 
-def request_capacitance(model, chain, charges, vdd):
-    """Charge into req_in up to its input threshold at the fastest slew, as for kit-cell pins. charges: {edge: (slew,
-    coulomb, seconds when the run stopped)}."""
+def driven_request_slews(model, netlist, point, loads, build):
+    """{edge: slew} that a NAND2xp5 chain stage gives into req_in of the macro's subcircuit, the join pins held at
+    the first side state and req_out at the lightest load."""
+    chain = characterise.chain_slews(model.flavour, point, build / "kit", build / "runs")
+    header = _cell(model.chain_cell, model, point).header
+    (_, state), *_ = join_states(model, point)
+    nodes = {name: ("pin" if name == macro.REQUEST_IN else name) for name in model.inputs}
+    instance = f"xmacro {' '.join([*(nodes[name] for name in model.inputs), model.output, 'vdd', 'vss'])} {model.name}"
+    decks = []
+    for edge in ("rise", "fall"):
+        stage = characterise.driver(model.flavour, point, edge, chain, build / "kit")
+        name = f"{model.name}/driven/{macro.REQUEST_IN}/{edge}/{point.label}"
+        decks.append(characterise.driven_deck(name, model.name, macro.REQUEST_IN, [netlist], instance, edge, state,
+                                              model.output, float(loads[0]) * header.cap_unit, point, stage,
+                                              build / "runs"))
+    results = spice.run_all(decks, build / "runs", f"{point.label} {model.name} driven-pin runs")
+    return {edge: characterise.driven_slew(deck, rows, header)
+            for edge, deck, rows in zip(("rise", "fall"), decks, results)}
+
+
+def request_capacitance(model, chain, charges, vdd, reference):
+    """Charge into req_in up to its input threshold with req_in driven at the slew that a NAND2xp5 chain stage gives
+    into it, as for kit-cell pins. charges: {edge: (slews, coulomb, seconds when each run stopped)}, reference:
+    {edge: slew}."""
     values = {}
-    for edge, (slew, charge, settled) in charges.items():
-        if not settled > _input_end(chain, edge, slew, vdd):
-            raise SegmentError(f"{model.name} req_in {edge}: the run stopped before the input edge ended")
-        values[edge] = abs(charge) / characterise.threshold_swing(chain.header, edge, vdd) / chain.header.cap_unit
+    for edge, (slews, charge, settled) in charges.items():
+        try:
+            value, used = tables.along(slews, charge, reference[edge])
+        except tables.TableError as error:
+            raise SegmentError(f"{model.name} req_in {edge}: the driven slew: {error}") from None
+        for index in used:
+            if not settled[index] > _input_crossed(chain, edge, slews[index], vdd):
+                raise SegmentError(f"{model.name} req_in {edge}: the run at slew {slews[index]:g} stopped before "
+                                   f"req_in crossed its threshold")
+        values[edge] = abs(value) / characterise.threshold_swing(chain.header, edge, vdd) / chain.header.cap_unit
     return values["rise"], values["fall"]
+
+
+def as_macro_state(model, join, state):
+    """A side state of the join gate as macro pins. The chain output follows req_in after an even number of
+    stages and inverts it after an odd one."""
+    first = join.inputs[0]
+    return {(macro.REQUEST_IN if name == first else model.join_pins[name]):
+            (level if name != first or model.length % 2 == 0 else not level) for name, level in state.items()}
 
 
 def join_arcs(model, point, slews, loads, build):
     """Each side pin of the join gate to req_out, with the chain's last stage held at the level that lets it
-    switch. The chain output follows req_in after an even number of stages and inverts it after an odd one."""
+    switch."""
     join = _cell(model.join_cell, model, point)
     netlist = kit.write_simulation_copy(join.name, model.flavour, build / "kit")
-    first = join.inputs[0]
     jobs = [characterise.Job(join, pin, state, edge, point.vdd, point.temp, slews, loads)
             for pin in model.join_pins for state in characterise.side_states(join, pin) for edge in ("rise", "fall")]
-    results = characterise.characterise_jobs(jobs, [netlist] * len(jobs), point, build / "runs", f"{model.name} ")
+    results = characterise.characterise_jobs(jobs, [netlist] * len(jobs), point, build / "kit", build / "runs",
+                                             f"{model.name} ")
     arcs, capacitance = [], {}
     for pin in model.join_pins:
         by_state = {}
         for table in (table for table in results if table.related == pin):
-            macro_state = {(macro.REQUEST_IN if name == first else model.join_pins[name]):
-                           (level if name != first or model.length % 2 == 0 else not level)
-                           for name, level in table.state.items()}
-            entry = by_state.setdefault(_when(macro_state), {})
+            entry = by_state.setdefault(_when(as_macro_state(model, join, table.state)), {})
             entry[table.output_edge] = (table.slews, table.loads, table.delay, table.transition)
         arcs += _arcs(model.join_pins[pin], by_state)
         capacitance[model.join_pins[pin]] = tuple(
@@ -483,7 +515,8 @@ def whole_arcs(model, netlist, point, slews, loads, build):
                 full.append(np.array([[getattr(values[(i, j)], quantity) for j in range(len(full_loads))]
                                       for i in range(len(full_slews))]) / unit)
             keys.append((_when(macro_state), output_edge(model, edge)))
-        charges = charges or {edge: (full_slews[0], values[(0, 0)].charge, values[(0, 0)].settled)
+        charges = charges or {edge: (full_slews, np.array([values[(i, 0)].charge for i in range(len(full_slews))]),
+                                     np.array([values[(i, 0)].settled for i in range(len(full_slews))]))
                               for edge, values in found.items()}
     kept_slews, kept_loads, kept = refine_arcs(slews, loads, full_slews, full_loads, full, unit)
     by_state = {}
@@ -504,8 +537,9 @@ def characterise_macro(model, netlist, point, build):
         reference = int(np.searchsorted(swept_slews, slews[len(slews) // 2]))
         found = run_segments(model, netlist, point, build, swept_slews, swept_loads, reference)
         arcs = request_arcs(model, point, found, chain.header.time_unit, slews, loads)
-        charges = {edge: (slews[0], front.charge[0], front.settled[0]) for edge, (front, _, _) in found.items()}
-    capacitance = {macro.REQUEST_IN: request_capacitance(model, chain, charges, point.vdd)}
+        charges = {edge: (front.slews, front.charge, front.settled) for edge, (front, _, _) in found.items()}
+    reference = driven_request_slews(model, netlist, point, loads, build)
+    capacitance = {macro.REQUEST_IN: request_capacitance(model, chain, charges, point.vdd, reference)}
     side_arcs, side_capacitance = join_arcs(model, point, slews, loads, build)
     capacitance.update(side_capacitance)
     return MacroModel(model, point, chain.header, template, chain.waveform_rise, chain.waveform_fall,

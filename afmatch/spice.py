@@ -1,6 +1,7 @@
 import concurrent.futures
 import dataclasses
 import fcntl
+import functools
 import hashlib
 import json
 import os
@@ -80,9 +81,21 @@ def file_digest(path):
     return digest.hexdigest()
 
 
+@functools.cache
+def simulator_version():
+    """The line of `ngspice -v` that names the release, so that results of another ngspice are never reused."""
+    done = tools.call(SIMULATOR, ["-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    found = re.search(r"^\W*(ngspice-\S+.*?)\s*$", done.stdout, re.M)
+    if done.returncode != 0 or found is None:
+        raise SimulationError(f"{SIMULATOR} -v printed no version line (exit code {done.returncode})")
+    return found.group(1)
+
+
 def key(deck):
-    """The run folder's name: a hash of the deck, its .spiceinit and every file that either loads."""
+    """The run folder's name: a hash of the deck, its .spiceinit, every file that either loads and ngspice's
+    version line."""
     digest = hashlib.sha256()
+    digest.update(simulator_version().encode())
     digest.update(deck.text.encode())
     digest.update(deck.init_text().encode())
     loaded = [kit.osdi_path()] if deck.spiceinit is None else []

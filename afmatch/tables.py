@@ -21,6 +21,19 @@ def bilinear(axis_1, axis_2, table, x, y):
             + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
 
 
+def along(axis, values, x):
+    """Linear interpolation in one axis, refused outside it. Returns the value and the indices of the two points
+    that it comes from."""
+    axis, values = _axis(axis, "the axis"), np.asarray(values, float)
+    if values.shape != axis.shape or not np.all(np.isfinite(values)):
+        raise TableError(f"{len(axis)} axis values need as many finite table values, not {values.tolist()}")
+    if not axis[0] <= x <= axis[-1]:
+        raise TableError(f"{x:g} lies outside the axis, {axis[0]:g} to {axis[-1]:g}")
+    i = int(np.clip(np.searchsorted(axis, x) - 1, 0, len(axis) - 2))
+    share = (x - axis[i]) / (axis[i + 1] - axis[i])
+    return (1 - share) * values[i] + share * values[i + 1], (i, i + 1)
+
+
 # CHECKS
 
 def point_text(x, y):

@@ -6,7 +6,7 @@ import os
 import re
 from pathlib import Path
 
-from . import characterise, kit, liberty, macro, request, spice, sta, tools
+from . import characterise, kit, liberty, macro, pin_load, request, spice, sta, tools
 
 INPUT_SLEW_PS = 25.0            # off the kit's slew index, so the first stage interpolates
 LOAD_FF = 3.0                   # off the kit's load index, between 2.88 and 5.76 fF
@@ -39,6 +39,10 @@ class Check:
     @property
     def passed(self):
         return not self.not_run and abs(self.error_pct) <= self.bound_pct
+
+    @property
+    def label(self):
+        return f"req_in {self.edge}"
 
 
 def judge(check, point, edge, sta_ps, spice_ps, sta_run="", spice_run="", bound_pct=BOUND_PCT):
@@ -147,8 +151,8 @@ def missing_library(library, job):
     """Why a library of build/NAME/lib is absent: left out by an earlier path check, or not written yet."""
     left = library.parent.parent / "left_out" / library.name
     if left.is_file():
-        return (f"{library} was left out by afmatch time {job.path}, because it timed the macro past the bound; "
-                f"it is kept as {left}")
+        return (f"{library} was left out by afmatch time {job.path}, because it missed a path or pin-capacitance "
+                f"check; it is kept as {left}")
     return f"{library} is missing; afmatch characterise {job.path} writes it"
 
 
@@ -255,12 +259,23 @@ def shipped_path(job, model, verilog, point, build):
 
 # REQUEST
 
+def pin_capacitance(job, model, netlist, point, build):
+    """Our macro library's input pin capacitances against the delay-matched load of a NAND2xp5 chain stage."""
+    library = build / job.name / "lib" / liberty.macro_file_name(job.flavour, point)
+    if not library.is_file():
+        raise TimingError(missing_library(library, job))
+    try:
+        return pin_load.check_macro(model, library, netlist, point, build)
+    except pin_load.PinLoadError as error:
+        raise TimingError(f"pin capacitance of {model.name} at {point.label}: {error}") from None
+
+
 def time_request(job, build=Path("build")):
-    """Both path checks at every point of the request. Every check that runs is written to the report before any
-    miss stops the command."""
+    """The path checks and the pin-capacitance check at every point of the request. Every check that runs is
+    written to the report before any miss stops the command."""
     if job.line is None:
         raise TimingError(f"{job.path}: the request names no macro (length, drive, chain_pin, join)")
-    checks = []
+    checks, capacitances = [], []
     for point in job.points:
         model = macro.build(job.line, job.flavour, point.corner)
         verilog, netlist = macro.write(model, build / job.name)
@@ -270,14 +285,16 @@ def time_request(job, build=Path("build")):
             checks += [Check("shipped_path", point.label, edge, not_run=not_run_reason(point)) for edge in ("rise", "fall")]
         own, delays = own_path(job, model, verilog, netlist, point, build)
         checks += own + macro_path(job, model, verilog, point, delays, build)
+        capacitances += pin_capacitance(job, model, netlist, point, build)
     write_csv(build / job.name / "timing" / "paths.csv", checks)
-    write_report(Path("reports") / f"{job.name}_timing.md", job, model.name, checks)
-    return checks
+    write_csv(build / job.name / "timing" / "pin_capacitance.csv", capacitances)
+    write_report(Path("reports") / f"{job.name}_timing.md", job, model.name, checks + capacitances)
+    return checks + capacitances
 
 
 # LEFT OUT
 
-OWN_CHECKS = ("own_path", "macro_path")     # each times one of our libraries
+OWN_CHECKS = ("own_path", "macro_path", "pin_capacitance")     # each judges one of our libraries
 
 
 def library_file(job, check, point):
@@ -288,7 +305,8 @@ def library_file(job, check, point):
 
 def missed_libraries(job, checks):
     """[(library file name, its missed checks)] for every point where our kit-cell or macro library times the macro
-    past the bound. A miss of the kit's shipped tables names none of ours."""
+    past the bound, or where our macro library's pin capacitance misses. A miss of the kit's shipped tables names
+    none of ours."""
     points = {point.label: point for point in job.points}
     missed = {}
     for check in checks:
@@ -324,6 +342,8 @@ def leave_out(job, checks, build=Path("build")):
 
 
 def check_row(check):
+    if isinstance(check, pin_load.PinCheck):
+        return capacitance_row(check)
     row = {"check": check.check, "point": check.point, "edge": check.edge, "sta_ps": "", "ngspice_ps": "",
            "error_pct": "", "bound_pct": f"{check.bound_pct:g}", "result": "not run", "sta_run": "",
            "ngspice_run": "", "not_run": check.not_run}
@@ -333,7 +353,16 @@ def check_row(check):
     return row
 
 
+def capacitance_row(check):
+    return {"check": check.check, "point": check.point, "pin": check.pin, "edge": check.edge, "state": check.state,
+            "written_ff": f"{check.written_ff:.4f}", "matched_ff": f"{check.matched_ff:.4f}",
+            "error_pct": f"{check.error_pct:+.2f}", "bound_pct": f"{check.bound_pct:g}",
+            "result": "pass" if check.passed else "MISS", "ngspice_run": check.run}
+
+
 def write_csv(path, checks):
+    if not checks:
+        raise TimingError(f"{path}: no check ran, so there is nothing to write")
     stream = io.StringIO()
     writer = csv.DictWriter(stream, fieldnames=list(check_row(checks[0])), lineterminator="\n")
     writer.writeheader()
@@ -346,8 +375,10 @@ CHECK_NAMES = {"shipped_path": "kit's shipped tables", "own_path": "our kit-cell
 
 
 def write_report(path, job, name, checks):
+    paths = [check for check in checks if not isinstance(check, pin_load.PinCheck)]
+    capacitances = [check for check in checks if isinstance(check, pin_load.PinCheck)]
     lines = [
-        f"# Path delay of {name}",
+        f"# Path delay and pin capacitance of {name}",
         "",
         f"Written by `afmatch time {job.path}` (afmatch/timing.py). OpenSTA times `req_in` to `req_out` with a "
         f"{INPUT_SLEW_PS:g} ps input transition and a {LOAD_FF:g} fF load three ways: on the kit's shipped tables, on "
@@ -361,20 +392,35 @@ def write_report(path, job, name, checks):
         "| point | table source | req_in edge | OpenSTA (ps) | ngspice (ps) | error | result | OpenSTA run | ngspice run |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
-    for check in checks:
+    for check in paths:
         row = check_row(check)
         runs = [f"`{row[key]}`" if row[key] else "" for key in ("sta_run", "ngspice_run")]
         error = f"{row['error_pct']}%" if row["error_pct"] else ""
         cells = [row["point"], CHECK_NAMES[check.check], row["edge"], row["sta_ps"], row["ngspice_ps"], error,
                  row["result"], *runs]
         lines.append("| " + " | ".join(cells) + " |")
+    if capacitances:
+        lines += [
+            "",
+            f"Each input pin of our macro library, both edges, against the lumped load that gives a "
+            f"{characterise.REFERENCE_CELL} stage driving the real pin of the macro's subcircuit the same delay, "
+            f"with the stage's input at the chain's own slew and `req_out` at the grid's lightest load. The bound is "
+            f"{pin_load.BOUND_PCT:g}%, and the error is (written − matched) / matched.",
+            "",
+            "| point | pin | pin edge | other inputs | written (fF) | delay-matched (fF) | error | result | ngspice run |",
+            "|---|---|---|---|---|---|---|---|---|",
+        ]
+        for check in capacitances:
+            row = capacitance_row(check)
+            lines.append(f"| {row['point']} | {row['pin']} | {row['edge']} | {row['state']} | {row['written_ff']} | "
+                         f"{row['matched_ff']} | {row['error_pct']}% | {row['result']} | `{row['ngspice_run']}` |")
     left = missed_libraries(job, checks)
     if left:
         lines += ["", f"Left out of `build/{job.name}/lib/`, moved to `build/{job.name}/left_out/`, because they "
-                      f"time the macro past the bound:", ""]
-        lines += [f"- `{file}`: " + ", ".join(f"{check.point} req_in {check.edge} {check.error_pct:+.2f}%"
+                      f"miss a check:", ""]
+        lines += [f"- `{file}`: " + ", ".join(f"{check.check} {check.point} {check.label} {check.error_pct:+.2f}%"
                                                for check in found) for file, found in left]
-    reasons = sorted({(check.point, check.not_run) for check in checks if check.not_run})
+    reasons = sorted({(check.point, check.not_run) for check in paths if check.not_run})
     if reasons:
         lines += ["", "Checks not run:", ""]
         lines += [f"- {check_point}: the shipped-table check was not run, because {reason}." for check_point, reason in reasons]

@@ -96,6 +96,15 @@ def test_falling_edge_starts_at_the_supply():
     assert ninety_to_ten == pytest.approx(40e-12 * header.slew_derate, rel=1e-9)
 
 
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_threshold_time_by_hand(edge):
+    """PreDriver20.5 at 40 ps passes 50% between 17 ps (0.437223) and 21.5 ps (0.533203), after the 10 ps start."""
+    header = cell("NAND2xp5").header
+    expected = 10e-12 + (17 + 4.5 * (0.5 - 0.437223) / (0.533203 - 0.437223)) * 1e-12
+    found = characterise.threshold_time(header, f"PreDriver20.5:{edge}", 40.0, edge, 0.7)
+    assert found == pytest.approx(expected, rel=1e-6)
+
+
 # HAND DECK
 
 @pytest.fixture(scope="module")
@@ -144,7 +153,7 @@ def test_refined_grid_keeps_the_kit_grid(nand2_a_rise):
     assert set(arc.slews) <= set(table.slews) and set(arc.loads) <= set(table.loads)
     assert (table.slews[0], table.slews[-1]) == (arc.slews[0], arc.slews[-1])
     assert (table.loads[0], table.loads[-1]) == (arc.loads[0], arc.loads[-1])
-    for values in (table.delay, table.transition, table.charge, table.settled, table.input_end):
+    for values in (table.delay, table.transition, table.charge, table.settled, table.input_crossed):
         assert values.shape == (len(table.slews), len(table.loads))
         assert np.all(np.isfinite(values))
 

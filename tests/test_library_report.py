@@ -13,24 +13,42 @@ HEADER = "check,point,edge,sta_ps,ngspice_ps,error_pct,bound_pct,result,sta_run,
 
 
 def signoff_report(folder, items=None, medians=None):
+    """The two reports of library_r: the macro's, with one failed item, and the kit cells'."""
     if items is None:
         items = [{"name": f"{cell}/{point}/delay/A-Y/rise", "status": "pass"} for cell in KIT_CELLS for point in POINTS]
-        items += [{"name": f"afm_n20_xp5_a_nand2xp5_r/{point}/delay/req_in-req_out/rise", "status": "pass"}
-                  for point in POINTS]
-        items += [{"name": f"afm_n20_xp5_a_nand2xp5_r/{point}/capacitance/req_in", "status": "fail"}
-                  for point in POINTS]
+    macro_items = [{"name": f"afm_n20_xp5_a_nand2xp5_r/{point}/delay/req_in-req_out/rise", "status": "pass"}
+                   for point in POINTS]
+    macro_items += [{"name": f"afm_n20_xp5_a_nand2xp5_r/{point}/slew/req_in-req_out/rise", "status": "fail"}
+                    for point in POINTS]
     medians = {f"kit_median_error_{point}_plain_pct": value for point, value in zip(POINTS, (3.4, 4.5, 5.25))} \
         if medians is None else medians
-    path = folder / "signoff" / "library_r" / "report.json"
-    path.parent.mkdir(parents=True)
-    path.write_text(json.dumps({"verdict": "OPEN", "figures": medians, "checks": {"arcs": {"items": items}}}))
-    return path
+    for name, verdict, found, figures in (("library_r", "OPEN", macro_items, {}),
+                                          ("library_r_cells", "PASS", items, medians)):
+        path = folder / "signoff" / name / "report.json"
+        path.parent.mkdir(parents=True)
+        path.write_text(json.dumps({"verdict": verdict, "figures": figures, "checks": {"arcs": {"items": found}}}))
+    return folder / "signoff" / "library_r" / "report.json"
+
+
+CAPACITANCE_HEADER = "check,point,pin,edge,state,written_ff,matched_ff,error_pct,bound_pct,result,ngspice_run\n"
+
+
+def capacitance_table(folder, rows=None):
+    if rows is None:
+        rows = [f"pin_capacitance,{point},{pin},{edge},x,1,1,{error},4,pass,\n" for point in POINTS
+                for pin, edge, error in (("req_in", "rise", "+0.50"), ("req_in", "fall", "-1.25"),
+                                         ("join_b", "rise", "+0.75"), ("join_b", "fall", "-0.25"))]
+    path = folder / "library_r" / "timing" / "pin_capacitance.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(CAPACITANCE_HEADER + "".join(rows))
 
 
 def path_table(folder, rows):
     path = folder / "library_r" / "timing" / "paths.csv"
-    path.parent.mkdir(parents=True)
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(HEADER + "".join(rows))
+    if not path.with_name("pin_capacitance.csv").exists():
+        capacitance_table(folder)
 
 
 def all_paths(ff_own_fall="+10.35,10,MISS"):
@@ -51,10 +69,12 @@ def test_rows_from_a_hand_built_run(tmp_path):
     assert [row["point"] for row in rows] == ["tt 0.70 V 25 C", "ss 0.63 V 100 C", "ff 0.77 V 0 C"]
     assert [row["kit median"] for row in rows] == ["3.40%", "4.50%", "5.25%"]
     assert rows[0]["arcs, kit cells"] == "5 of 5"
-    assert rows[2]["arcs, macro"] == "1 of 2, capacitance/req_in (fail)"
+    assert rows[2]["arcs, macro"] == "1 of 2, slew/req_in-req_out/rise (fail)"
     assert rows[0]["our kit-cell libraries"] == "+1.25% / -2.50%"
     assert rows[2]["our kit-cell libraries"] == "+1.25% / +10.35% (miss: fall)"
-    assert "signoff run signoff/library_r.toml" in run
+    assert rows[1]["macro pin capacitance"] == "-1.25% (req_in fall)"
+    assert rows[0]["signoff, macro / kit cells"] == "OPEN / PASS"
+    assert "signoff run signoff/library_r.toml" in run and "signoff run signoff/library_r_cells.toml" in run
 
 
 def test_missing_or_garbled_inputs_fail(tmp_path):
@@ -80,7 +100,7 @@ def test_a_point_without_arcs_items_fails(tmp_path):
     items = [{"name": f"{cell}/tt_0p70/delay/A-Y/rise", "status": "pass"} for cell in KIT_CELLS]
     signoff_report(tmp_path, items=items)
     path_table(tmp_path, all_paths())
-    with pytest.raises(library_report.ReportError, match="no arcs items of afm_n20_xp5_a_nand2xp5_r at tt_0p70"):
+    with pytest.raises(library_report.ReportError, match="no arcs items of AOI22xp5_ASAP7_75t_R, .* at ss_0p63"):
         library_report.request_rows("library_r", tmp_path, REQUESTS)
 
 
@@ -101,11 +121,13 @@ def test_summary_takes_the_range_over_corners_and_edges(tmp_path):
     path_table(tmp_path, all_paths())
     rows, _ = library_report.request_rows("library_r", tmp_path, REQUESTS)
     table = library_report.read_paths(tmp_path / "library_r" / "timing" / "paths.csv")
-    row = library_report.summary_row("library_r", rows, table)
+    capacitance = library_report.read_capacitance(tmp_path / "library_r" / "timing" / "pin_capacitance.csv")
+    row = library_report.summary_row("library_r", rows, table, capacitance)
     assert row["kit median"] == "3.40% to 5.25%"
     assert row["arcs, kit cells"] == "15 of 15"
-    assert row["arcs, macro"] == ("3 of 6 (tt capacitance/req_in (fail), ss capacitance/req_in (fail), "
-                                  "ff capacitance/req_in (fail))")
+    assert row["arcs, macro"] == ("3 of 6 (tt slew/req_in-req_out/rise (fail), ss slew/req_in-req_out/rise (fail), "
+                                  "ff slew/req_in-req_out/rise (fail))")
+    assert row["macro pin capacitance"] == "-1.25% (req_in fall)"
     assert row["our kit-cell libraries"] == "-2.50% to +10.35%, 1 miss"
     assert row["our macro library"] == "-2.50% to +1.25%"
 
@@ -119,3 +141,25 @@ def test_library_files_are_what_their_generator_writes():
             name = write["name"](flavour, drive)
             assert (REQUESTS / "library" / f"{name}.toml").read_text() == write["request_text"](flavour, drive), name
             assert (root / "signoff" / f"{name}.toml").read_text() == write["config_text"](flavour, drive), name
+            cells = (root / "signoff" / f"{name}_cells.toml").read_text()
+            assert cells == write["cells_config_text"](flavour, drive), name
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_furthest_pin_capacitance_in_both_orders(tmp_path, flip):
+    rows = ["pin_capacitance,tt_0p70,req_in,rise,x,1,1,+3.99,4,pass,\n",
+            "pin_capacitance,tt_0p70,join_b,fall,x,1,1,-4.01,4,MISS,\n"]
+    capacitance_table(tmp_path, rows[::-1] if flip else rows)
+    table = library_report.read_capacitance(tmp_path / "library_r" / "timing" / "pin_capacitance.csv")
+    assert library_report.capacitance_errors(table, "tt_0p70") == "-4.01% (join_b fall), 1 miss"
+    with pytest.raises(library_report.ReportError, match="no entry at ss_0p63"):
+        library_report.capacitance_errors(table, "ss_0p63")
+
+
+def test_missing_or_garbled_capacitance_table_fails(tmp_path):
+    with pytest.raises(library_report.ReportError, match="pin_capacitance.csv is missing"):
+        library_report.read_capacitance(tmp_path / "pin_capacitance.csv")
+    (tmp_path / "pin_capacitance.csv").write_text(CAPACITANCE_HEADER + "pin_capacitance,tt_0p70,req_in,rise,x,1,1,"
+                                                  "lots,4,pass,\n")
+    with pytest.raises(library_report.ReportError, match="is not a pin-capacitance table"):
+        library_report.read_capacitance(tmp_path / "pin_capacitance.csv")

@@ -162,6 +162,22 @@ def test_key_follows_included_file(tmp_path):
     assert spice.key(deck) != before
 
 
+def test_another_ngspice_version_gets_its_own_run_folder(tmp_path, monkeypatch):
+    deck = rc_deck()
+    found = {}
+    for line in ("ngspice-45 : Circuit level simulation program", "ngspice-46 : Circuit level simulation program"):
+        monkeypatch.setattr(spice, "simulator_version", lambda line=line: line)
+        found[line] = spice.run(deck, tmp_path)
+    assert len({path.name for path in tmp_path.iterdir()}) == 2
+    assert all((folder / spice.RESULT).is_file() for folder in tmp_path.iterdir())
+    first, second = found.values()
+    assert first == second
+
+
+def test_version_line_is_read_from_ngspice():
+    assert re.fullmatch(r"ngspice-\S+ : .+", spice.simulator_version())
+
+
 def test_run_all_stops_on_one_failure(tmp_path, monkeypatch):
     monkeypatch.setenv("AFMATCH_WORKERS", "2")
     good = [spice.Deck(f"rc_pulse_{index}", rc_deck().text + f"* copy {index}\n", [], 1) for index in range(3)]
@@ -219,7 +235,7 @@ def test_cli_exits_naming_the_failed_deck(tmp_path, monkeypatch, capsys):
 
     assert cli.main(["characterise", "short.toml"]) == 1
     error = capsys.readouterr().err
-    assert re.search(rf"afmatch: deck {NAND2}/[AB]/(rise|fall)/[AB]=1/tt_0p70: ", error), error
+    assert re.search(rf"afmatch: deck ({NAND2}/[AB]/(rise|fall)/[AB]=1|chain_edge/R)/tt_0p70: ", error), error
     assert not list(tmp_path.rglob("*.lib"))
     assert not list(tmp_path.rglob(spice.RESULT))
 

@@ -130,3 +130,29 @@ def test_missing_crossing_names_the_point():
     refinement = tables.refine(AXIS_1, AXIS_2, [TABLE], [direct], within)
     with pytest.raises(tables.TableError, match=r"no direct value at \(1\.5, 3\.5\)"):
         tables.fill(AXIS_1, AXIS_2, [TABLE], refinement, [direct])
+
+
+# ONE AXIS
+
+ALONG = np.array([5.0, 10.0, 20.0, 40.0])
+VALUES = np.array([1.0, 1.5, 3.5, 4.0])
+
+
+@pytest.mark.parametrize("x, expected, used", [(13.0, 1.5 + 0.3 * 2.0, (1, 2)), (35.0, 3.5 + 0.75 * 0.5, (2, 3)),
+                                               (5.0, 1.0, (0, 1)), (40.0, 4.0, (2, 3))])
+def test_along_off_the_grid_and_in_the_last_interval(x, expected, used):
+    value, found = tables.along(ALONG, VALUES, x)
+    assert value == pytest.approx(expected)
+    assert found == used
+
+
+@pytest.mark.parametrize("x", [4.999, 40.001])
+def test_along_refuses_outside_the_axis(x):
+    with pytest.raises(tables.TableError, match="outside the axis"):
+        tables.along(ALONG, VALUES, x)
+
+
+@pytest.mark.parametrize("values", [[1.0, math.nan, 3.5, 4.0], [1.0, 1.5, 3.5]])
+def test_along_refuses_a_garbled_table(values):
+    with pytest.raises(tables.TableError):
+        tables.along(ALONG, values, 13.0)

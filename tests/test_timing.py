@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from afmatch import kit, macro, request, spice, sta, timing, tools
+from afmatch import kit, macro, pin_load, request, spice, sta, timing, tools
 
 TT = request.Point("tt", 0.70, 25.0)
 BASE = """name = "{name}"
@@ -216,8 +216,8 @@ def test_time_exits_1_on_a_miss(tmp_path, monkeypatch, capsys):
     error = capsys.readouterr().err.splitlines()
     assert error == ["afmatch: own_path tt_0p70 req_in rise: OpenSTA 110.01 ps against ngspice 100.00 ps is "
                      "+10.01%, past the 10% bound",
-                     "afmatch: left out kitcells_R_tt_0p70.lib, moved to build/short/left_out, because it times the "
-                     "macro past the bound (rise +10.01%)"]
+                     "afmatch: left out kitcells_R_tt_0p70.lib, moved to build/short/left_out, because it misses a "
+                     "check (own_path req_in rise +10.01%)"]
     assert not (tmp_path / "build" / "short" / "lib" / "kitcells_R_tt_0p70.lib").exists()
 
 
@@ -319,8 +319,8 @@ def test_a_library_left_out_is_named_as_such(tmp_path, monkeypatch, capsys):
     (tmp_path / "build" / "short" / "left_out" / "kitcells_R_tt_0p70.lib").write_text("library")
     assert cli.main(["time", "short.toml"]) == 1
     error = capsys.readouterr().err
-    assert "kitcells_R_tt_0p70.lib was left out by afmatch time short.toml, because it timed the macro past the " \
-           "bound" in error, error
+    assert "kitcells_R_tt_0p70.lib was left out by afmatch time short.toml, because it missed a path or " \
+           "pin-capacitance check" in error, error
     assert "afmatch characterise" not in error
 
 
@@ -362,3 +362,50 @@ def test_garbled_views_report_fails(old, new, named):
     assert old in text
     with pytest.raises(sta.StaError, match=named):
         sta.parse_arrivals(text.replace(old, new, 1), "rise", ["req_in", "join_b"])
+
+
+# PIN CAPACITANCE OF THE MACRO
+
+def test_a_macro_pin_past_the_capacitance_bound_leaves_the_macro_library_out(tmp_path):
+    job = left_out_job(tmp_path)
+    checks = [timing.judge("own_path", "ff_0p77", "fall", 101.0, 100.0),
+              timing.judge("macro_path", "ff_0p77", "fall", 101.0, 100.0),
+              pin_load.judge("ff_0p77", "join_b", "rise", "req_in=1", 0.7, 0.35),
+              pin_load.judge("tt_0p70", "join_b", "rise", "req_in=1", 0.3639, 0.35)]
+    moved = timing.leave_out(job, checks, tmp_path / "build")
+    assert [(target.name, [check.label for check in found]) for target, found in moved] == \
+        [("afmatch_R_ff_0p77.lib", ["join_b rise"])]
+    assert sorted(path.name for path in (tmp_path / "build" / "two" / "lib").iterdir()) == \
+        ["afmatch_R_tt_0p70.lib", "kitcells_R_ff_0p77.lib", "kitcells_R_tt_0p70.lib"]
+
+
+def test_pin_capacitance_miss_is_one_line_and_exit_1(tmp_path, monkeypatch, capsys):
+    from afmatch import cli
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "short.toml").write_text(BASE.format(name="short", length=2))
+    checks = [timing.judge("own_path", "tt_0p70", "rise", 101.0, 100.0),
+              pin_load.judge("tt_0p70", "join_b", "fall", "req_in=1", 0.7, 0.35)]
+    monkeypatch.setattr(timing, "time_request", lambda job, build: checks)
+    (tmp_path / "build" / "short" / "lib").mkdir(parents=True)
+    (tmp_path / "build" / "short" / "lib" / "afmatch_R_tt_0p70.lib").write_text("library")
+    assert cli.main(["time", "short.toml"]) == 1
+    assert capsys.readouterr().err.splitlines() == [
+        "afmatch: pin_capacitance tt_0p70 join_b fall: written 0.7000 fF against the delay-matched 0.3500 fF "
+        "(req_in=1) is +100.00%, past the 4% bound",
+        "afmatch: left out afmatch_R_tt_0p70.lib, moved to build/short/left_out, because it misses a check "
+        "(pin_capacitance join_b fall +100.00%)"]
+
+
+def test_report_gives_the_pin_capacitance_table(tmp_path):
+    (tmp_path / "short.toml").write_text(BASE.format(name="short", length=2))
+    job = request.load(tmp_path / "short.toml")
+    checks = [timing.judge("own_path", "tt_0p70", "rise", 101.0, 100.0),
+              pin_load.judge("tt_0p70", "req_in", "rise", "join_b=1", 0.3428, 0.3429, "build/runs/abc")]
+    timing.write_report(tmp_path / "report.md", job, "afm_made_up", checks)
+    text = (tmp_path / "report.md").read_text()
+    assert "| tt_0p70 | req_in | rise | join_b=1 | 0.3428 | 0.3429 | -0.03% | pass | `build/runs/abc` |" in text
+    timing.write_csv(tmp_path / "pin_capacitance.csv", checks[1:])
+    assert (tmp_path / "pin_capacitance.csv").read_text().splitlines()[1] == \
+        "pin_capacitance,tt_0p70,req_in,rise,join_b=1,0.3428,0.3429,-0.03,4,pass,build/runs/abc"
+    with pytest.raises(timing.TimingError, match="no check ran"):
+        timing.write_csv(tmp_path / "empty.csv", [])

@@ -39,34 +39,46 @@ def request_text(flavour, drive):
     return "\n".join(lines) + "\n"
 
 
-def config_text(flavour, drive):
+DIFFERS = ("the charge into the pin up to its input threshold, over the swing to that threshold, with the pin driven "
+           "at the slew that a NAND2xp5 chain stage gives into it; afmatch time holds every macro input, both edges, to "
+           "the delay-matched load of a NAND2xp5 chain stage within 4%")
+
+
+def kit_cells(flavour, drive):
+    return [f"{gate}_ASAP7_75t_{flavour}" for gate in (JOIN_GATES if drive == "xp5" else (f"NAND2{drive}", "NAND2xp5"))]
+
+
+def _corners(flavour, drive, kind):
     build = f"build/{name(flavour, drive)}"
-    cells = [macro(flavour, drive)] + [f"{gate}_ASAP7_75t_{flavour}" for gate in
-                                       (JOIN_GATES if drive == "xp5" else (f"NAND2{drive}", "NAND2xp5"))]
+    lines = []
+    for label, corner, _, vdd, temp in POINTS:
+        lines += ["[[corner]]", f'name = "{label}"', f'process = "{corner}"', f"vdd = {vdd:g}", f"temp = {temp}",
+                  f'lib = ["{build}/lib/{kind}_{flavour}_{label}.lib"]', ""]
+    return lines
+
+
+def config_text(flavour, drive):
+    """The macro's configuration, where our pin capacitance is declared as a definition of its own."""
+    build = f"build/{name(flavour, drive)}"
     lines = [
         STAMP,
         'include = "signoff/macro.limits.toml"',
         "",
         *textwrap.wrap(f"The library run's {flavour} request {name(flavour, drive)} (requests/library/): the macro, "
-                       "simulated through its own subcircuit, and the kit cells of the same libraries, at the kit's "
-                       "three corners.", 116, initial_indent="# ", subsequent_indent="# "),
-    ]
-    for label, corner, _, vdd, temp in POINTS:
-        lines += ["[[corner]]", f'name = "{label}"', f'process = "{corner}"', f"vdd = {vdd:g}", f"temp = {temp}",
-                  f'lib = ["{build}/lib/afmatch_{flavour}_{label}.lib", "{build}/lib/kitcells_{flavour}_{label}.lib"]',
-                  ""]
-    listed = textwrap.wrap(", ".join(f'"{cell}"' for cell in cells), 110, break_on_hyphens=False)
-    lines += ["[library]", "cells = [" + "\n         ".join(listed) + "]", "",
-              "[[cell]]", f'name = "{macro(flavour, drive)}"', f'netlist = "{build}/netlist/{macro(flavour, drive)}.sp"']
+                       "simulated through its own subcircuit at the kit's three corners. The kit cells of the same "
+                       f"request are judged in signoff/{name(flavour, drive)}_cells.toml.", 116,
+                       initial_indent="# ", subsequent_indent="# "),
+        *_corners(flavour, drive, "afmatch"),
+        "[library]", f'cells = ["{macro(flavour, drive)}"]', "",
+        "# Our pin capacitance has a definition of its own, so signoff does not compare it here.",
+        "[models]", f'differs = {{capacitance = "{DIFFERS}"}}', "",
+        "[[cell]]", f'name = "{macro(flavour, drive)}"', f'netlist = "{build}/netlist/{macro(flavour, drive)}.sp"']
     if drive == "xp5" and flavour != "R":
         lines += ["", "[[rebuilt]]", f'committed = "lib/samples/afmatch_{flavour}_tt_0p70.lib"',
                   f'built = "{build}/lib/afmatch_{flavour}_tt_0p70.lib"']
-    lines += ["", "# The .sp netlists carry the cells' extracted resistance and capacitance, so the kit median is held",
-              "# to the extracted bound of 10% at each corner, though signoff judges ASAP7 against the plain one."]
-    for label, *_ in POINTS:
-        lines += ["[[goal]]", f'figure = "kit_median_error_{label}_plain_pct"', "max = 10", ""]
     request = f"requests/library/{name(flavour, drive)}.toml"
     lines += [
+        "",
         "# The macro's Verilog and netlist written one stage short, with the Liberty of the full length kept.",
         "[[fault]]", 'patch = "tests/faults/chain_one_short.patch"', f'build = "python3 -m afmatch macro {request}"',
         'fails = "logic"', "",
@@ -74,16 +86,34 @@ def config_text(flavour, drive):
         f'build = "python3 -m afmatch macro {request}"', f'command = "python3 -m afmatch time {request}"',
         '''says = "but the request's length and join gate give"''',
     ]
+    return "\n".join(lines) + "\n"
+
+
+def cells_config_text(flavour, drive):
+    """The kit cells' configuration, where signoff compares pin capacitance."""
+    lines = [
+        STAMP,
+        'include = "signoff/kitcells.limits.toml"',
+        "",
+        *textwrap.wrap(f"The library run's {flavour} request {name(flavour, drive)} (requests/library/): its kit cells "
+                       "at the kit's three corners.", 116, initial_indent="# ", subsequent_indent="# "),
+        *_corners(flavour, drive, "kitcells"),
+    ]
+    listed = textwrap.wrap(", ".join(f'"{cell}"' for cell in kit_cells(flavour, drive)), 110, break_on_hyphens=False)
+    lines += ["[library]", "cells = [" + "\n         ".join(listed) + "]", ""]
+    lines += ["# The .sp netlists carry the cells' extracted resistance and capacitance, so the kit median is held",
+              "# to the extracted bound of 10% at each corner, though signoff judges ASAP7 against the plain one."]
+    for label, *_ in POINTS:
+        lines += ["[[goal]]", f'figure = "kit_median_error_{label}_plain_pct"', "max = 10", ""]
     if drive != "xp5":
         lines += [
-            "",
             "# The kit's 10 micro-ohm resistors copied as they are. A short chain of this drive must then fail in",
             "# ngspice, as it did before the copies shorted them.",
             "[[fault]]", 'name = "milliohm_resistors_kept"', 'patch = "tests/faults/milliohm_resistors_kept.patch"',
-            f'command = "python3 -m pytest -q tests/test_kit.py -k chain_of_every_drive_converges"',
-            '''says = "failed"''',
+            'command = "python3 -m pytest -q tests/test_kit.py -k chain_of_every_drive_converges"',
+            'says = "failed"',
         ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines).rstrip("\n") + "\n"
 
 
 def main():
@@ -92,7 +122,9 @@ def main():
         for drive in DRIVES:
             for path, text in ((ROOT / "requests" / "library" / f"{name(flavour, drive)}.toml",
                                 request_text(flavour, drive)),
-                               (ROOT / "signoff" / f"{name(flavour, drive)}.toml", config_text(flavour, drive))):
+                               (ROOT / "signoff" / f"{name(flavour, drive)}.toml", config_text(flavour, drive)),
+                               (ROOT / "signoff" / f"{name(flavour, drive)}_cells.toml",
+                                cells_config_text(flavour, drive))):
                 if not path.is_file() or path.read_text() != text:
                     path.write_text(text)
                     written.append(path)
