@@ -1,6 +1,5 @@
 import dataclasses
 import math
-import os
 from pathlib import Path
 
 import numpy as np

@@ -3,7 +3,8 @@ Design review findings
 
 The plan carries three sets of findings. R1 to R13 came with the plan, each with the fix that the plan took. C1 to C5
 were found later by reading the plan and the specification, and R14 to R18 came from the review of the plan that
-took them in. R19 and later came from the review of the work items for the full library. These tables say what
+took them in. R19 to R23 came from the review of the work items for the full library, and R24 to R26 from the review
+of the capacitance declaration. These tables say what
 afmatch does about each and what covers it today. A part marked *not built*
 stands in ``signoff/pending`` under the key given.
 
@@ -266,9 +267,10 @@ Third review
        ``tests/test_timing.py`` holds a miss just past and just inside the bound on both libraries, a shipped-table
        miss that leaves nothing out, and the path decks at the ff header's 0 C and 0.77 V. The +10.35% came while
        CI's tt 0.70 V point gave +9.91%, before the pin capacitance became the charge to the input threshold. The
-       library run on 2026-12-21 (``sh requests/library/run``, ``reports/library_r_timing.md``) gives
-       -1.44% (rising) and -0.64% (falling) at R ff 0.77 V, and the L and SL rows of ``reports/library.md`` pass
-       there too, so nothing is left out.
+       library run on 2026-12-22 (``sh requests/library/run``, ``reports/library_r_timing.md``) gives
+       -0.81% (rising) and -0.01% (falling) at R ff 0.77 V, and the L and SL rows of ``reports/library.md`` pass
+       there too, so nothing is left out. A macro library whose pin capacitance misses is left out the same way
+       (R24).
    * - R21
      - medium
      - The drives item accepted L and SL "where the library run reaches them" and removed its pending row, so points
@@ -278,9 +280,57 @@ Third review
      - ``signoff/pending`` held ``afmatch:build:kitcells/drives`` until the library run of 2026-12-21
        (``sh requests/library/run``, ``reports/library.md``) built and signed off all 54 points of six drives, three
        flavours and three kit corners. Every path check and kit-cell arc passed, and each configuration ended OPEN
-       only on the ``tool:`` row of the macro's ``req_in`` capacitance, so the row left the list. The DVS voltages
+       only on the ``tool:`` row of the macro's ``req_in`` capacitance, so the row left the list. Since the library run
+       of 2026-12-22 every configuration ends PASS (R24). The DVS voltages
        below 0.70 V were not run and stand as one row per flavour (``afmatch:build:kitcells/dvs_R``, ``dvs_L`` and
        ``dvs_SL``).
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R24
+     - high
+     - ``[models] differs`` in a configuration stops signoff's capacitance comparison for every cell in it, kit cells
+       too. A join-gate pin written twice too large would then pass everything, because no timed path starts on a
+       join pin and our own check covered four pins at one point. At ff a heavy join pin makes the early arrival
+       late, so hold margin reads larger than it is.
+     - ``differs`` stands only in configurations whose libraries hold macro cells alone (``signoff/macro.toml``,
+       ``bench.toml``, ``pin_b.toml``, ``srbdhf_dvs.toml`` and each ``library_*.toml`` but ``*_cells``). Every kit-cell
+       library is judged where signoff compares capacitance (``chain.toml``, ``bench_chain.toml``,
+       ``pin_b_chain.toml``, ``srbdhf_dvs_chain.toml``, ``library_*_cells.toml``). ``afmatch time`` holds every macro
+       input pin, both edges and every side state, at every point, to the delay-matched load of a NAND2xp5 chain
+       stage within 4%, and leaves a macro library that misses out.
+     - Built in ``afmatch/pin_load.py``. ``tests/test_pin_load.py`` holds the bound just inside and just past 4% both
+       ways on both edges, a missing or garbled run, and the CI macro's four pin figures against the second
+       simulation. ``tests/faults/join_capacitance_doubled.patch`` writes ``join_b`` twice too large, and the
+       ``join_capacitance_doubled`` fault of ``signoff/macro.toml`` requires ``afmatch time requests/ci.toml`` to
+       miss it.
+   * - R25
+     - medium
+     - NAND2xp5 pin B lay 5.17% and 6.54% under its delay-matched load, past 4%, and the plan left out only the pin-B
+       macros. Pin B is also ``join_b`` of every macro with a NAND2xp5 join and an input of NAND2xp5 in every
+       kit-cell library.
+     - The charge is taken with the pin driven at the slew that a NAND2xp5 chain stage gives into it instead of the
+       kit's fastest, which moved pin B (``doc/method/kit_cells.rst``).
+     - ``tests/test_pin_capacitance.py`` holds both pins and both edges of NAND2xp5 to a chain within 4% as plain
+       tests, -1.41% and -1.64% on pin B at R tt 0.70 V (run of 2026-12-22). The macro's pins are held by the check
+       of R24 at every point that a request builds.
+   * - R26
+     - medium
+     - A run folder's key hashed the deck, ``.spiceinit`` and the OSDI file but not the simulator, so after an
+       ngspice update a resumed library run would reuse every old result.
+     - ngspice's version line joins the key. A Dask worker whose version differs from the client's refuses work.
+     - ``tests/test_spice.py`` runs one deck under two version lines and gets two result folders. The Dask backend
+       is not built (``afmatch:build:scale/dask``).
 
 Probe runs for C1 and C2
 ------------------------

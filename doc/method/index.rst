@@ -15,7 +15,8 @@ covers the ngspice runs that every stage shares.
    * - ``macro.rst``
      - the macro's instances, grid, segments, join arcs and library
    * - ``path_checks.rst``
-     - the OpenSTA path checks against ngspice, and the libraries left out on a miss
+     - the OpenSTA path checks against ngspice, the macro's pin-capacitance check, and the libraries left out on a
+       miss
    * - ``mis.rst``
      - the skew sweep at the join, its side model and playback, and the late and early views with their check
    * - ``vddfit.rst``
@@ -25,4 +26,4 @@ covers the ngspice runs that every stage shares.
    * - ``srbdhf.rst``
      - the SRBDHF benchmark, its margins, sigmas and yields
    * - ``runs.rst``
-     - result folders under ``build/runs/``, their reuse and the handling of failed runs
+     - result folders under ``build/runs/``, their key, their reuse and the handling of failed runs

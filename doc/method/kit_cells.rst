@@ -58,13 +58,68 @@ Pin capacitance
 ---------------
 
 Pin capacitance is the charge drawn by the pin from the start of its edge until it crosses the input threshold, over
-the swing to that threshold. It is taken at the fastest slew and lightest load, the larger over side states. It is
-written as ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is the larger.
+the swing to that threshold, the larger over side states. The pin is driven at the slew that a NAND2xp5 chain stage
+gives into it, and the output carries the grid's lightest load. It is written as ``rise_capacitance`` and
+``fall_capacitance``, and ``capacitance`` is the larger.
+
+- The chain's own slew comes from one deck per flavour, corner and voltage (``decks/chain_edge.sp``). Seven NAND2xp5
+  stages on pin A are driven by the driver waveform at 10 ps. Stage 4's transition is the rising slew and stage 5's
+  the falling one, by the library's slew thresholds and derate. At R tt 0.70 V they are 13.18 ps and 10.16 ps.
+- One more short run per pin, edge and side state (``decks/driven_pin.sp``) drives the real pin from a NAND2xp5 stage
+  whose input is the driver waveform at the chain's slew, and measures the pin's own edge. A NAND2xp5 pin sees about
+  the chain's slew. A heavier pin sees a slower edge (NAND2x1p5 pin A in L at tt 0.70 V, about 23 ps rising).
+- The charge is read from the arc's own table at the lightest load, linear in slew between the two grid slews around
+  the driven slew. Both runs must have lasted past the input's threshold crossing.
+- The macro's ``req_in`` is read the same way from the front segment's runs at every swept slew, with the driven run
+  on the macro's own subcircuit, and its join pins from the join gate's arcs on the macro's grid.
 
 The Miller charge of the pin's own output comes after its driver has crossed 50%, so it does not slow the driver. A
-charge taken over the whole swing times every chain stage about 0.6 ps long. At tt 0.70 V the macro's ``req_in``,
-which is chain1's pin A, takes 0.334 fF rising to the threshold, where ``signoff run signoff/macro.toml`` in CI
-measures 0.480 to 0.489 fF over the whole swing.
+charge taken over the whole swing times every chain stage about 0.6 ps long. Until issue 31 the charge was taken at
+the kit's fastest slew, 5 ps. There the output has hardly moved when the input crosses, so too little of the
+coupling shows, most on pin B and on the larger drives. ``python3 tests/cases/review/capacitance_sweep.py`` (R tt
+0.70 V, run on 2026-12-22) moves the charge over the swing of NAND2xp5 pin B falling from 0.3397 fF at 5 ps to
+0.3627 fF at 13 ps, both at 0.36 fF, while the load from 0.10 to 0.72 fF moves it by 0.007 fF at 13 ps. The slew is
+therefore what moved pin B, and the load is kept at the grid's lightest. Taken at the NAND2xp5 chain's own slew for
+every pin, the written ``req_in`` capacitance of the L NAND2x1p5 macro at ff 0.77 V still lay 10.6% under its
+delay-matched load (``afmatch time requests/library/library_l_x1p5.toml``, 2026-12-22), because a NAND2xp5 stage
+drives that pin with a slower edge than its own chain's. With the driven slew it lies within 1.6% at all three
+corners (the same command after the change).
 
-``tests/test_pin_capacitance.py`` compares both edges with a second simulation, the lumped capacitance that gives a
-NAND2xp5 stage the same delay as the real next stage.
+``tests/test_pin_capacitance.py`` compares both pins and both edges of NAND2xp5 with a second simulation, the lumped
+load that gives a chain stage the delay of the real next stage. Its runs of 2026-12-22 at R tt 0.70 V, on the
+measurement at 5 ps before the change and on the driven slew after it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin and edge
+     - ours at 5 ps (fF)
+     - ours at the driven slew (fF)
+     - delay-matched (fF)
+     - error now
+   * - A rise
+     - 0.3337
+     - 0.3416
+     - 0.3446
+     - -0.86%
+   * - A fall
+     - 0.3833
+     - 0.3894
+     - 0.3910
+     - -0.41%
+   * - B rise
+     - 0.3180
+     - 0.3306
+     - 0.3353
+     - -1.41%
+   * - B fall
+     - 0.3397
+     - 0.3575
+     - 0.3635
+     - -1.64%
+
+The bound is 4%. ``signoff`` compares a kit cell's pin capacitance with the charge over the whole swing within a
+factor of 1.35, and the kit-cell configurations keep that comparison. The macro's pins are held to the same
+delay-matched load by ``afmatch time`` at every point (``path_checks.rst``), and the macro configurations declare our
+definition to ``signoff`` with ``[models] differs``.
+

@@ -58,5 +58,9 @@ pins are these:
    * - ``req_out``
      - the request output
 
+Each input pin's capacitance is taken as for a kit-cell pin (``kit_cells.rst``), ``req_in`` from the front segment's
+runs at every swept slew and the join pins from the join gate's arcs. ``afmatch time`` holds each of them to the
+delay-matched load of a NAND2xp5 chain stage (``path_checks.rst``).
+
 ``signoff/macro.toml`` simulates it through the macro's own subcircuit (``build/NAME/netlist/MACRO.sp``, which holds
 the kit cells it uses).

@@ -1,8 +1,9 @@
 Runs
 ====
 
-A result folder under ``build/runs/`` is named by a hash of the deck, its ``.spiceinit`` and every included file.
-Decks include a macro's netlist by its copy in ``build/kit/macros/``, one per macro name, so that requests that share
+A result folder under ``build/runs/`` is named by a hash of the deck, its ``.spiceinit``, every included file and the
+version line of ``ngspice -v`` (``ngspice-45 : Circuit level simulation program`` here). After an ngspice update every
+deck runs again instead of reusing results of the older simulator (finding R26). Decks include a macro's netlist by its copy in ``build/kit/macros/``, one per macro name, so that requests that share
 a macro share its runs.
 
 Each run writes into a folder of its own (``HASH.SUFFIX.running``), locked while the run is live, and renames it to

@@ -16,20 +16,20 @@ ASAP7 ships no statistics. The spread is the request's own choice: Vthn 15 mV, \
 
 | point | path | input edge | ngspice (ps) | OpenSTA (ps) | error | model (ps) | model error | result |
 |---|---|---|---|---|---|---|---|---|
-| tt_0p70 | short path | rise | 37.54 | 36.65 | -2.39% | 34.94 | -6.93% | pass |
-| tt_0p70 | short path | fall | 38.80 | 37.91 | -2.28% | 35.30 | -9.02% | pass |
-| tt_0p70 | long path | rise | 51.59 | 49.98 | -3.11% | 48.99 | -5.04% | pass |
-| tt_0p70 | long path | fall | 52.85 | 51.25 | -3.02% | 49.35 | -6.63% | pass |
-| tt_0p70 | line, kit cells | rise | 143.94 | 137.97 | -4.15% | 140.48 | -2.41% | pass |
-| tt_0p70 | line, kit cells | fall | 143.90 | 137.71 | -4.31% | 140.48 | -2.38% | pass |
-| tt_0p70 | line, macro view | rise | 143.94 | 143.13 | -0.57% | 140.48 | -2.41% | pass |
-| tt_0p70 | line, macro view | fall | 143.90 | 143.19 | -0.49% | 140.48 | -2.38% | pass |
+| tt_0p70 | short path | rise | 37.54 | 37.49 | -0.13% | 34.94 | -6.93% | pass |
+| tt_0p70 | short path | fall | 38.80 | 38.74 | -0.16% | 35.30 | -9.02% | pass |
+| tt_0p70 | long path | rise | 51.59 | 51.18 | -0.78% | 48.99 | -5.04% | pass |
+| tt_0p70 | long path | fall | 52.85 | 52.43 | -0.80% | 49.35 | -6.63% | pass |
+| tt_0p70 | line, kit cells | rise | 143.94 | 141.34 | -1.81% | 140.48 | -2.41% | pass |
+| tt_0p70 | line, kit cells | fall | 143.90 | 141.16 | -1.90% | 140.48 | -2.38% | pass |
+| tt_0p70 | line, macro view | rise | 143.94 | 143.23 | -0.50% | 140.48 | -2.41% | pass |
+| tt_0p70 | line, macro view | fall | 143.90 | 143.30 | -0.42% | 140.48 | -2.38% | pass |
 
 ## Margins at tt
 
 | VDD (V) | MS ngspice (ps) | MS OpenSTA (ps) | MS model (ps) | MH ngspice (ps) | MH OpenSTA (ps) | MH model (ps) | MS sigma, own / paths (ps) | MH sigma (ps) | MS mu/sigma, own / paths | MH mu/sigma | Y(MS), own / paths | Y(MH) | Y, own / paths |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.70 | 91.05 | 91.88 (+0.83) | 91.13 (+0.08) | 37.54 | 36.65 (-0.90) | 34.94 (-2.60) | 3.833 / 6.499 | 1.748 | 23.8 / 14.0 | 21.5 | 1 − 4.7e-125 / 1 − 6.8e-45 | 1 − 1.2e-102 | 1 − 1.2e-102 / 1 − 6.8e-45 |
+| 0.70 | 91.06 | 90.80 (-0.25) | 91.13 (+0.08) | 37.54 | 37.49 (-0.05) | 34.94 (-2.60) | 3.833 / 6.499 | 1.748 | 23.8 / 14.0 | 21.5 | 1 − 4.7e-125 / 1 − 6.8e-45 | 1 − 1.2e-102 | 1 − 1.2e-102 / 1 − 6.8e-45 |
 
 In brackets, each margin's difference from the ngspice margin. A yield that rounds to 1 is written as 1 less its loss.
 
@@ -39,7 +39,7 @@ In brackets, each margin's difference from the ngspice margin. A yield that roun
 
 | quantity | value |
 |---|---|
-| nominal setup margin | 91.05 ps |
+| nominal setup margin | 91.06 ps |
 | Monte Carlo mean | 91.25 ps |
 | Monte Carlo sigma | 3.972 ± 0.282 ps |
 | first-order sigma, own sensitivities | 3.833 ps (-3.5%) |

@@ -16,34 +16,34 @@ ASAP7 ships no statistics. The spread is the request's own choice: Vthn 15 mV, \
 
 | point | path | input edge | ngspice (ps) | OpenSTA (ps) | error | model (ps) | model error | result |
 |---|---|---|---|---|---|---|---|---|
-| tt_0p70 | short path | rise | 38.65 | 38.19 | -1.19% | 36.91 | -4.51% | pass |
-| tt_0p70 | short path | fall | 41.95 | 41.53 | -1.01% | 38.07 | -9.25% | pass |
-| tt_0p70 | long path | rise | 53.72 | 52.82 | -1.68% | 51.90 | -3.38% | pass |
-| tt_0p70 | long path | fall | 56.80 | 56.16 | -1.13% | 53.06 | -6.57% | pass |
-| tt_0p70 | line, kit cells | rise | 151.96 | 148.43 | -2.33% | 149.95 | -1.32% | pass |
-| tt_0p70 | line, kit cells | fall | 153.24 | 150.71 | -1.65% | 149.95 | -2.14% | pass |
-| tt_0p70 | line, macro view | rise | 151.96 | 150.98 | -0.65% | 149.95 | -1.32% | pass |
-| tt_0p70 | line, macro view | fall | 153.24 | 153.57 | +0.22% | 149.95 | -2.14% | pass |
-| ff_0p77 | short path | rise | 29.31 | 29.00 | -1.08% |  |  | pass |
-| ff_0p77 | short path | fall | 32.53 | 32.16 | -1.14% |  |  | pass |
-| ff_0p77 | long path | rise | 40.70 | 40.13 | -1.41% |  |  | pass |
-| ff_0p77 | long path | fall | 43.88 | 43.29 | -1.35% |  |  | pass |
-| ff_0p77 | line, kit cells | rise | 115.49 | 112.93 | -2.21% |  |  | pass |
-| ff_0p77 | line, kit cells | fall | 117.08 | 115.18 | -1.62% |  |  | pass |
-| ff_0p77 | line, macro view | rise | 115.49 | 114.18 | -1.14% |  |  | pass |
-| ff_0p77 | line, macro view | fall | 117.08 | 116.80 | -0.24% |  |  | pass |
+| tt_0p70 | short path | rise | 38.65 | 38.63 | -0.06% | 36.91 | -4.51% | pass |
+| tt_0p70 | short path | fall | 41.95 | 42.07 | +0.30% | 38.07 | -9.25% | pass |
+| tt_0p70 | long path | rise | 53.72 | 53.46 | -0.47% | 51.90 | -3.38% | pass |
+| tt_0p70 | long path | fall | 56.80 | 56.91 | +0.20% | 53.06 | -6.57% | pass |
+| tt_0p70 | line, kit cells | rise | 151.96 | 150.46 | -0.99% | 149.95 | -1.32% | pass |
+| tt_0p70 | line, kit cells | fall | 153.23 | 152.78 | -0.29% | 149.95 | -2.14% | pass |
+| tt_0p70 | line, macro view | rise | 151.96 | 151.09 | -0.57% | 149.95 | -1.32% | pass |
+| tt_0p70 | line, macro view | fall | 153.23 | 153.60 | +0.24% | 149.95 | -2.14% | pass |
+| ff_0p77 | short path | rise | 29.31 | 29.32 | +0.03% |  |  | pass |
+| ff_0p77 | short path | fall | 32.53 | 32.57 | +0.14% |  |  | pass |
+| ff_0p77 | long path | rise | 40.70 | 40.60 | -0.24% |  |  | pass |
+| ff_0p77 | long path | fall | 43.88 | 43.85 | -0.06% |  |  | pass |
+| ff_0p77 | line, kit cells | rise | 115.49 | 114.41 | -0.94% |  |  | pass |
+| ff_0p77 | line, kit cells | fall | 117.08 | 116.68 | -0.34% |  |  | pass |
+| ff_0p77 | line, macro view | rise | 115.49 | 114.26 | -1.06% |  |  | pass |
+| ff_0p77 | line, macro view | fall | 117.08 | 116.83 | -0.22% |  |  | pass |
 
 ## Margins at tt
 
 | VDD (V) | MS ngspice (ps) | MS OpenSTA (ps) | MS model (ps) | MH ngspice (ps) | MH OpenSTA (ps) | MH model (ps) | MS sigma, own / paths (ps) | MH sigma (ps) | MS mu/sigma, own / paths | MH mu/sigma | Y(MS), own / paths | Y(MH) | Y, own / paths |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.70 | 95.17 | 94.83 (-0.34) | 96.89 (+1.72) | 38.65 | 38.19 (-0.46) | 36.91 (-1.74) | 4.319 / 7.046 | 1.894 | 22.0 / 13.5 | 20.4 | 1 − 6.4e-108 / 1 − 7.1e-42 | 1 − 8.1e-93 | 1 − 8.1e-93 / 1 − 7.1e-42 |
+| 0.70 | 95.17 | 94.18 (-0.99) | 96.89 (+1.72) | 38.65 | 38.63 (-0.02) | 36.91 (-1.74) | 4.318 / 7.046 | 1.894 | 22.0 / 13.5 | 20.4 | 1 − 6e-108 / 1 − 7.1e-42 | 1 − 8.1e-93 | 1 − 8.1e-93 / 1 − 7.1e-42 |
 
 ## Margins at ff
 
 | VDD (V) | MS ngspice (ps) | MS OpenSTA (ps) | MS model (ps) | MH ngspice (ps) | MH OpenSTA (ps) | MH model (ps) | MS sigma, own / paths (ps) | MH sigma (ps) | MS mu/sigma, own / paths | MH mu/sigma | Y(MS), own / paths | Y(MH) | Y, own / paths |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.77 | 71.61 | 70.89 (-0.72) | none | 29.31 | 29.00 (-0.32) | none | 2.786 / 4.501 | 1.285 | 25.7 / 15.9 | 22.8 | 1 − 5e-146 / 1 − 2.8e-57 | 1 − 1.6e-115 | 1 − 1.6e-115 / 1 − 2.8e-57 |
+| 0.77 | 71.61 | 70.41 (-1.20) | none | 29.31 | 29.32 (+0.01) | none | 2.786 / 4.501 | 1.285 | 25.7 / 15.9 | 22.8 | 1 − 5e-146 / 1 − 2.8e-57 | 1 − 1.6e-115 | 1 − 1.6e-115 / 1 − 2.8e-57 |
 
 In brackets, each margin's difference from the ngspice margin. A yield that rounds to 1 is written as 1 less its loss.
 
@@ -56,8 +56,8 @@ In brackets, each margin's difference from the ngspice margin. A yield that roun
 | nominal setup margin | 95.17 ps |
 | Monte Carlo mean | 95.55 ps |
 | Monte Carlo sigma | 4.430 ± 0.315 ps |
-| first-order sigma, own sensitivities | 4.319 ps (-2.5%) |
-| first-order sigma, independent paths | 7.046 ps (+59.0%) |
+| first-order sigma, own sensitivities | 4.318 ps (-2.5%) |
+| first-order sigma, independent paths | 7.046 ps (+59.1%) |
 | own sensitivities applied to the same draws | 4.371 ps |
 
 The last row is the sample sigma that the Monte Carlo would give if the margin were linear in the shifts; where it lies near the Monte Carlo sigma, the gap to Equation (10) is the draws' own sampling error.
