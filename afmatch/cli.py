@@ -1,19 +1,77 @@
 import argparse
 import dataclasses
 import math
+import os
 import sys
 from pathlib import Path
 
-from . import characterise, kit, liberty, macro, mis, pin_load, request, segments, sigma, spice, srbdhf, sta, timing, tools, vddfit
+from . import (characterise, kit, liberty, macro, mis, pin_load, reports, request, segments, sigma, spice, srbdhf, sta,
+               timing, tools, vddfit)
 
 BUILD = Path("build")
 INTERRUPTED = 130            # the exit status of a shell command ended by SIGINT
 
 
+# LIBRARIES OF EARLIER RUNS
+
+def library_files(job):
+    """The libraries that afmatch characterise writes for the request, in build/NAME/lib."""
+    files = [liberty.file_name("kitcells", job.flavour, point) for point in job.points]
+    if job.line:
+        files += [liberty.macro_file_name(job.flavour, point) for point in job.points]
+    return files
+
+
+def _free_name(folder, file):
+    stem, suffix = file.split(".", 1)
+    count = 1
+    while (folder / f"{stem}.{count}.{suffix}").exists():
+        count += 1
+    return folder / f"{stem}.{count}.{suffix}"
+
+
+def move_aside(libraries, folder, because):
+    """Move libraries to folder, and say so in one line. Nothing is deleted: an older library of the same name in
+    folder is kept under a numbered name, unless it holds the same bytes."""
+    if not libraries:
+        return []
+    folder.mkdir(parents=True, exist_ok=True)
+    moved = []
+    for library in libraries:
+        target = folder / library.name
+        if target.is_file() and target.read_bytes() != library.read_bytes():
+            os.replace(target, _free_name(folder, library.name))
+        os.replace(library, target)
+        moved.append(target)
+    names = ", ".join(library.name for library in libraries)
+    print(f"afmatch: moved {names} from {libraries[0].parent} to {folder}, because {because}", file=sys.stderr)
+    return moved
+
+
 def characterise_request(path):
-    """Characterise every kit cell of a request at each corner and voltage, and write one library per point."""
+    """Characterise every kit cell of a request at each corner and voltage, and write one library per point. A
+    library of build/NAME/lib that this run does not write, or fails to write again, goes to build/NAME/previous,
+    so that the folder holds only this run's libraries."""
     job = request.load(path)
+    folder = BUILD / job.name / "lib"
+    previous = folder.parent / "previous"
+    wanted = library_files(job)
+    views = [liberty.macro_file_name(job.flavour, job.points[0], view) for view in mis.VIEWS] if job.views else []
+    found = sorted(folder.glob("*.lib")) if folder.is_dir() else []
+    move_aside([library for library in found if library.name in views], previous,
+               "they come from the tables that this run writes again, and afmatch mis writes them anew")
+    move_aside([library for library in found if library.name not in wanted + views], previous,
+               "this request does not write them")
     written = []
+    try:
+        _characterise(job, written)
+    finally:
+        left = [library for library in found if library.name in wanted and library not in written]
+        move_aside(left, previous, "this run did not write them again")
+    return written
+
+
+def _characterise(job, written):
     for point in job.points:
         cells = [kit.find_cell(base, job.flavour, point.corner) for base in job.cells]
         header = kit.merged_header([cell.path for cell in cells])
@@ -50,6 +108,13 @@ def macro_request(path):
 def time_request(path):
     """The macro's path checks. A miss is printed and gives exit 1, after the report is written."""
     job = request.load(path)
+    reports.claim_all(job, ["timing"])
+    status, checks = _time(job)
+    summary(job, checks, status)
+    return status
+
+
+def _time(job):
     checks = timing.time_request(job, BUILD)
     print(f"wrote reports/{job.name}_timing.md")
     missed = [check for check in checks if not check.not_run and not check.passed]
@@ -65,7 +130,54 @@ def time_request(path):
         errors = ", ".join(f"{check.check} {check.label} {check.error_pct:+.2f}%" for check in found)
         print(f"afmatch: left out {target.name}, moved to {target.parent}, because it misses a check ({errors})",
               file=sys.stderr)
-    return 1 if missed else 0
+    return (1 if missed else 0), checks
+
+
+def summary(job, checks, status, studies_missed=False):
+    """The path checks as the report has them, and a last line on where our libraries stand."""
+    paths = [check for check in checks if not isinstance(check, pin_load.PinCheck)]
+    capacitances = [check for check in checks if isinstance(check, pin_load.PinCheck)]
+    rows = [("point", "tables", "req_in", "OpenSTA (ps)", "ngspice (ps)", "error", "result")]
+    for check in paths:
+        if check.not_run:
+            rows.append((check.point, timing.CHECK_NAMES[check.check], check.edge, "", "", "", "not run"))
+        else:
+            rows.append((check.point, timing.CHECK_NAMES[check.check], check.edge, f"{check.sta_ps:.2f}",
+                         f"{check.spice_ps:.2f}", f"{check.error_pct:+.2f}%", "pass" if check.passed else "MISS"))
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    print(f"\npath checks of {job.name} (reports/{job.name}_timing.md), bound {timing.BOUND_PCT:g}%:")
+    for row in rows:
+        print("  ".join(text.ljust(width) if column < 3 else text.rjust(width)
+                        for column, (text, width) in enumerate(zip(row, widths))).rstrip())
+    if capacitances:
+        furthest = max(capacitances, key=lambda check: abs(check.error_pct))
+        passed = sum(check.passed for check in capacitances)
+        print(f"pin capacitance against the delay-matched load: {passed} of {len(capacitances)} within "
+              f"{pin_load.BOUND_PCT:g}%, the furthest {furthest.error_pct:+.2f}% ({furthest.point} {furthest.pin} "
+              f"{furthest.edge})")
+    sys.stdout.flush()
+
+    ours = [check for check in checks if check.check in timing.OWN_CHECKS and not check.not_run]
+    shipped = [check for check in checks if check.check == "shipped_path" and not check.not_run and not check.passed]
+    folder = BUILD / job.name / "lib"
+    if all(check.passed for check in ours) and not studies_missed:
+        if shipped:
+            print(f"afmatch: only the kit's shipped tables missed their path check; our libraries were written and "
+                  f"passed every path and pin-capacitance check, and are in {folder}", file=sys.stderr)
+        elif status == 0:
+            print(f"every check passed; our libraries are in {folder}")
+
+
+def liberty_request(path):
+    """The main job: every library of the request at its points, then the path checks."""
+    job = request.load(path)
+    reports.claim_all(job, ["timing"] if job.line else [])
+    characterise_request(path)
+    if job.line is None:
+        return 0
+    status, checks = _time(job)
+    summary(job, checks, status)
+    return status
 
 
 def characterise_command(path):
@@ -76,6 +188,7 @@ def characterise_command(path):
 def mis_request(path):
     """The skew sweep, side model and playback; a playback miss gives exit 1 after the report is written."""
     job = request.load(path)
+    reports.claim_all(job, ["mis"])
     point, results = mis.run_request(job, BUILD)
     views = mis.run_views(job, point, results, BUILD) if job.views else None
     if views:
@@ -111,6 +224,7 @@ def mis_request(path):
 def vddfit_request(path):
     """The VDD sweep, the fit and its check; a miss gives exit 1 after the report is written."""
     job = request.load(path)
+    reports.claim_all(job, ["vddfit"])
     if job.vddfit is None:
         raise request.RequestError(f"{path}: the request has no [vddfit] table")
     results = vddfit.run_request(job, BUILD)
@@ -131,6 +245,7 @@ def vddfit_request(path):
 def sigma_request(path):
     """Sensitivities, Equation (10) and the Monte Carlo check; a miss gives exit 1 after the report is written."""
     job = request.load(path)
+    reports.claim_all(job, ["sigma"])
     if not job.sigma_study:
         raise request.RequestError(f"{path}: the request has no spread and [sigma] table")
     result = sigma.run_request(job, BUILD)
@@ -148,6 +263,7 @@ def sigma_request(path):
 def srbdhf_request(path):
     """The SRBDHF benchmark; an OpenSTA path past its bound gives exit 1 after the report is written."""
     job = request.load(path)
+    reports.claim_all(job, ["srbdhf"])
     if job.srbdhf is None:
         raise request.RequestError(f"{path}: the request has no [srbdhf] table")
     result = srbdhf.run_request(job, BUILD)
@@ -162,25 +278,34 @@ def srbdhf_request(path):
     return 1 if missed else 0
 
 
+def study_kinds(job):
+    return [kind for kind, wanted in (("mis", job.mis_gates), ("vddfit", job.vddfit), ("sigma", job.sigma_study),
+                                      ("srbdhf", job.srbdhf)) if wanted]
+
+
 def run_request(path):
-    characterise_request(path)
     job = request.load(path)
+    reports.claim_all(job, ["timing", *study_kinds(job)] if job.line else [])
+    characterise_request(path)
     if job.line is None:
         return 0
-    status = time_request(path)
+    status, checks = _time(job)
+    studies = 0
     if job.mis_gates:
-        status = mis_request(path) or status
+        studies = mis_request(path) or studies
     if job.vddfit:
-        status = vddfit_request(path) or status
+        studies = vddfit_request(path) or studies
     if job.sigma_study:
-        status = sigma_request(path) or status
+        studies = sigma_request(path) or studies
     if job.srbdhf:
-        status = srbdhf_request(path) or status
-    return status
+        studies = srbdhf_request(path) or studies
+    summary(job, checks, status or studies, studies_missed=bool(studies))
+    return status or studies
 
 
 COMMANDS = {
-    "run": (run_request, "the whole flow of a request"),
+    "run": (run_request, "the libraries, their path checks and every study that the request asks for"),
+    "liberty": (liberty_request, "the libraries at every point of a request and their path checks"),
     "characterise": (characterise_command, "kit cells and the macro of a request at every point"),
     "macro": (macro_request, "the macro's Verilog and transistor netlist"),
     "time": (time_request, "the macro of a request in OpenSTA, against ngspice"),
@@ -202,7 +327,7 @@ def main(argv=None):
         return COMMANDS[arguments.command][0](arguments.request)
     except (request.RequestError, kit.KitError, spice.SimulationError, characterise.CharacterisationError,
             tools.ToolError, macro.MacroError, sta.StaError, timing.TimingError, segments.SegmentError, pin_load.PinLoadError,
-            mis.MisError, vddfit.VddfitError, sigma.SigmaError, srbdhf.SrbdhfError) as error:
+            mis.MisError, vddfit.VddfitError, sigma.SigmaError, srbdhf.SrbdhfError, reports.ReportError) as error:
         print(f"afmatch: {error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:

@@ -65,6 +65,20 @@ def osdi_path():
     return pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 
 
+def _require(path, variable, root):
+    if not Path(path).is_file():
+        raise KitError(f"{variable} is {root}, which holds no ASAP7 kit: {path} is missing")
+
+
+def require_netlist(flavour):
+    _require(netlist_path(flavour), "PDK_ROOT", pdk_root())
+
+
+def require_models(corners):
+    for path in [*(model_path(corner) for corner in corners), osdi_path()]:
+        _require(path, "PDK_ROOT", pdk_root())
+
+
 def cell_name(base, flavour):
     return f"{base}{SUFFIX}{flavour}"
 
@@ -420,6 +434,7 @@ def find_cell(base, flavour, corner):
 def _subcircuits(path):
     """Each subcircuit of a kit netlist as its lines, continuation lines joined."""
     lines = []
+    _require(path, "PDK_ROOT", pdk_root())
     with open(path) as stream:
         for line in stream:
             line = line.rstrip("\n")

@@ -136,6 +136,13 @@ def read(path):
         return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise RequestError(f"{path}: no such request file")
+    except IsADirectoryError:
+        raise RequestError(f"{path}: is a folder; give the request file")
+    except UnicodeDecodeError as error:
+        raise RequestError(f"{path}: byte 0x{error.object[error.start]:02x} at offset {error.start} is not UTF-8; "
+                           f"a request is UTF-8 text")
+    except OSError as error:
+        raise RequestError(f"{path}: cannot be read ({error.strerror})")
     except tomllib.TOMLDecodeError as error:
         raise RequestError(f"{path}: not valid TOML ({error})")
 
@@ -159,8 +166,11 @@ def parse(data, path):
     if data["kit"] != kit.KIT:
         _fail(path, "kit", f"{data['kit']!r} is not a kit on this machine; the only one is {kit.KIT!r}")
     flavour = data["flavour"]
+    if not isinstance(flavour, str):
+        _fail(path, "flavour", f"{flavour!r} must be one flavour name, one of {', '.join(kit.FLAVOURS)}")
     if flavour not in kit.FLAVOURS:
         _fail(path, "flavour", f"{flavour!r} is not one of {', '.join(kit.FLAVOURS)}")
+    kit.require_netlist(flavour)
 
     cells = data.get("cells", [])
     if not isinstance(cells, list) or "cells" in data and not cells or not all(isinstance(cell, str) for cell in cells):
@@ -176,8 +186,14 @@ def parse(data, path):
     if not isinstance(corners, list) or not corners:
         _fail(path, "corners", "must be a list of corner names")
     for corner in corners:
+        if not isinstance(corner, str):
+            _fail(path, "corners", f"{corner!r} must be a corner name, one of {', '.join(kit.CORNERS)}")
         if corner not in kit.CORNERS:
             _fail(path, "corners", f"{corner!r} is not one of {', '.join(kit.CORNERS)}")
+    for corner in corners:
+        if corners.count(corner) > 1:
+            _fail(path, "corners", f"{corner!r} is listed {corners.count(corner)} times; list each corner once")
+    kit.require_models(corners)
 
     voltages = data["vdd"]
     if not isinstance(voltages, dict):
@@ -190,9 +206,14 @@ def parse(data, path):
         if not isinstance(values, list) or not values:
             _fail(path, f"vdd.{corner}", "must list at least one voltage")
         for value in values:
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not VDD_RANGE[0] <= value <= VDD_RANGE[1]:
+            if not _volts(value):
+                _fail(path, f"vdd.{corner}", f"{value!r} is not a number; a voltage must be a number of volts")
+            if not VDD_RANGE[0] <= value <= VDD_RANGE[1]:
                 _fail(path, f"vdd.{corner}", f"{value!r} V lies outside {VDD_RANGE[0]} to {VDD_RANGE[1]} V")
-            points.append(Point(corner, round(float(value), 4), kit.CORNERS[corner].temp))
+            point = Point(corner, round(float(value), 4), kit.CORNERS[corner].temp)
+            if point in points:
+                _fail(path, f"vdd.{corner}", f"{volts(point.vdd)} V is listed twice; list each voltage once")
+            points.append(point)
 
     window, gates, reduced = _mis(path, data, line)
     limit = _join_slew_limit(path, data, line, gates, reduced, flavour, corners)
@@ -339,8 +360,9 @@ def _vddfit(path, table, line, flavour):
                                   f"not {len(fit)}")
 
     flavours = table.get("flavours", [flavour])
-    if not isinstance(flavours, list) or not flavours or len(set(flavours)) != len(flavours):
-        _fail(path, "vddfit.flavours", f"{flavours!r} must list flavours, each once")
+    if not isinstance(flavours, list) or not flavours or not all(isinstance(name, str) for name in flavours) \
+            or len(set(flavours)) != len(flavours):
+        _fail(path, "vddfit.flavours", f"{flavours!r} must list flavour names, each once")
     for name in flavours:
         if name not in kit.FLAVOURS:
             _fail(path, "vddfit.flavours", f"{name!r} is not one of {', '.join(kit.FLAVOURS)}")

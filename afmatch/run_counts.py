@@ -2,7 +2,6 @@ import argparse
 import dataclasses
 import datetime
 import itertools
-import json
 import os
 import resource
 import shlex
@@ -177,7 +176,7 @@ def _children_cpu():
 
 def _ran(runs):
     """ngspice processes and transients of a runs folder: one folder per process, one result line per transient."""
-    results = [json.loads(path.read_text())["points"] for path in Path(runs).glob(f"*/{spice.RESULT}")]
+    results = [spice.read_result(path.parent) for path in Path(runs).glob(f"*/{spice.RESULT}")]
     return len(results), sum(len(points) for points in results)
 
 

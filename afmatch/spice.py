@@ -1,12 +1,16 @@
 import concurrent.futures
 import dataclasses
+import errno
 import fcntl
 import functools
 import hashlib
+import itertools
 import json
+import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import tempfile
@@ -17,6 +21,8 @@ from . import kit, tools
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 RESULT = "result.json"
+DIGEST = "sha256"
+DAMAGED = "damaged"
 LOCK = "live.lock"
 RUNNING = ".running"
 SIMULATOR = "ngspice"
@@ -28,6 +34,14 @@ ERROR = re.compile(r"^\s*error\b|\berror:|failed!|could not find|no such vector|
 
 class SimulationError(Exception):
     pass
+
+
+class DamagedResult(SimulationError):
+    """A result.json that does not hold what its run wrote, or not what its deck prints."""
+
+    def __init__(self, folder, reason):
+        super().__init__(f"{folder} holds a damaged result ({reason})")
+        self.folder, self.reason = Path(folder), reason
 
 
 class Stop:
@@ -118,7 +132,16 @@ def parse_points(log_text):
     return rows
 
 
+def _signal_text(number):
+    try:
+        return f"{number} ({signal.Signals(number).name})"
+    except ValueError:
+        return str(number)
+
+
 def check_log(deck, returncode, text):
+    if returncode < 0:
+        raise SimulationError(f"deck {deck.name}: ngspice was killed by signal {_signal_text(-returncode)}")
     if returncode != 0:
         raise SimulationError(f"deck {deck.name}: ngspice exited with code {returncode}")
     if match := ERROR.search(text):
@@ -127,7 +150,98 @@ def check_log(deck, returncode, text):
     rows = parse_points(text)
     if len(rows) != deck.expected:
         raise SimulationError(f"deck {deck.name}: {len(rows)} of {deck.expected} result lines were printed")
+    # A kept result must hold finite numbers only, or every later reader would take it for damaged and run it again.
+    for number, row in enumerate(rows, 1):
+        if not all(math.isfinite(value) for value in row):
+            raise SimulationError(f"deck {deck.name}: result line {number} holds a value that is not a finite number")
     return rows
+
+
+# RESULTS
+
+def result_digest(name, points):
+    """sha256 of the deck name and points as compact JSON with sorted keys. json writes each float so that it reads
+    back as the same float, so a reader can recompute the digest from the values it parsed."""
+    text = json.dumps({"deck": name, "points": points}, sort_keys=True, separators=(",", ":"), allow_nan=False)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def result_text(name, points):
+    return json.dumps({"deck": name, "points": points, DIGEST: result_digest(name, points)})
+
+
+def _damage(found, deck):
+    """What is wrong with a parsed result, or None."""
+    if not isinstance(found, dict):
+        return "it holds no JSON object"
+    if DIGEST not in found:
+        return "it has no digest; results written before afmatch kept digests have none"
+    for name, kind, text in (("deck", str, "a name"), ("points", list, "a list"), (DIGEST, str, "a string")):
+        if not isinstance(found.get(name), kind):
+            return f"its {name} entry is missing or not {text}"
+
+    for number, row in enumerate(found["points"], 1):
+        if not isinstance(row, list) or not all(
+                isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                for value in row):
+            return f"row {number} of its points is not a list of finite numbers"
+
+    if found[DIGEST] != result_digest(found["deck"], found["points"]):
+        return "its digest does not match its points"
+    if deck is not None and len(found["points"]) != deck.expected:
+        return f"it holds {len(found['points'])} rows where deck {deck.name} prints {deck.expected}"
+    return None
+
+
+def read_result(folder, deck=None):
+    """The points of the finished run in folder. A result whose digest, form or, given the deck, number of rows is
+    not as its run wrote it raises DamagedResult; a missing one raises FileNotFoundError."""
+    folder = Path(folder)
+    data = (folder / RESULT).read_bytes()
+    try:
+        found = json.loads(data.decode("utf-8"))
+    except UnicodeDecodeError:
+        raise DamagedResult(folder, "it is not UTF-8 text") from None
+    except json.JSONDecodeError as error:
+        raise DamagedResult(folder, f"it is not valid JSON: {error.msg} at character {error.pos}") from None
+    except RecursionError:
+        raise DamagedResult(folder, "it nests too deep to read") from None
+    reason = _damage(found, deck)
+    if reason is not None:
+        raise DamagedResult(folder, reason)
+    return found["points"]
+
+
+def _put_aside(damage, then):
+    """Move a damaged run folder to root/damaged/KEY.N, N the first free number, and say so on one line. Another
+    process may move it first; then that process says so."""
+    place = damage.folder.parent / DAMAGED
+    place.mkdir(exist_ok=True)
+    for number in itertools.count(1):
+        target = place / f"{damage.folder.name}.{number}"
+        if target.exists():
+            continue
+        try:
+            os.rename(damage.folder, target)
+        except FileNotFoundError:
+            return
+        except OSError as error:
+            if error.errno in (errno.EEXIST, errno.ENOTEMPTY):
+                continue
+            raise
+        print(f"afmatch: {damage}; moved to {target}, {then}", file=sys.stderr, flush=True)
+        return
+
+
+def _finished(deck, final):
+    """The points of the deck's finished run, or None when there is none. A damaged result is put aside."""
+    try:
+        return read_result(final, deck)
+    except FileNotFoundError:
+        return None
+    except DamagedResult as damage:
+        _put_aside(damage, f"running deck {deck.name} again")
+        return None
 
 
 def _lock(folder):
@@ -183,27 +297,36 @@ def run(deck, root, stop=None):
     The result folder root/KEY appears only by renaming a finished run's folder, so it always holds result.json.
     Each run writes into a folder of its own, root/KEY.SUFFIX.running, locked while the run is live. When two
     processes run one deck at once, the first to finish renames its folder into place; the other keeps that result
-    and removes its own folder."""
+    and removes its own folder. A result that read_result finds damaged is moved to root/damaged/KEY.N, one line
+    on stderr says so, and the deck runs as if it had no result."""
     name = key(deck)
     final = Path(root) / name
-    if (final / RESULT).is_file():
-        return json.loads((final / RESULT).read_text())["points"]
+    rows = _finished(deck, final)
+    if rows is not None:
+        return rows
     final.parent.mkdir(parents=True, exist_ok=True)
     _clean(root, name)
     folder = Path(tempfile.mkdtemp(prefix=f"{name}.", suffix=RUNNING, dir=root))
     with _lock(folder):
         rows = _simulate(deck, folder, stop or Stop())
-        tools.write_atomic(folder / RESULT, json.dumps({"deck": deck.name, "points": rows}))
+        tools.write_atomic(folder / RESULT, result_text(deck.name, rows))
         for attempt in range(2):
             try:
                 os.rename(folder, final)
                 return rows
             except OSError:
-                if (final / RESULT).is_file():
-                    shutil.rmtree(folder)
-                    return json.loads((final / RESULT).read_text())["points"]
+                pass
+            try:
+                found = read_result(final, deck)
+            except FileNotFoundError:
                 # A result folder with no result.json was left by an earlier version of this stage.
                 shutil.rmtree(final, ignore_errors=True)
+                continue
+            except DamagedResult as damage:
+                _put_aside(damage, f"keeping this run of deck {deck.name}")
+                continue
+            shutil.rmtree(folder)
+            return found
         raise SimulationError(f"deck {deck.name}: could not move {folder} to {final}")
 
 

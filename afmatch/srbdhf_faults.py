@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pandas
 
-from . import request, srbdhf, tools
+from . import reports, request, srbdhf, tools
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ("tests/faults/threshold_sign.patch", "tests/faults/chain_one_short.patch")
@@ -147,6 +147,7 @@ def main(argv=None):
     parser.add_argument("patches", nargs="*", default=list(FAULTS))
     arguments = parser.parse_args(argv)
     job = request.load(arguments.request)
+    reports.claim_all(job, ["srbdhf_faults"], ROOT / "reports")
     clean = read_margins(ROOT / "build" / job.name / "srbdhf" / "margins.csv")
     found = {}
     with tempfile.TemporaryDirectory() as scratch:
@@ -166,6 +167,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (FaultError, request.RequestError) as error:
+    except (FaultError, request.RequestError, reports.ReportError) as error:
         print(f"afmatch: {error}", file=sys.stderr)
         sys.exit(1)

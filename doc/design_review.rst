@@ -3,8 +3,9 @@ Design review findings
 
 The plan carries three sets of findings. R1 to R13 came with the plan, each with the fix that the plan took. C1 to C5
 were found later by reading the plan and the specification, and R14 to R18 came from the review of the plan that
-took them in. R19 to R23 came from the review of the work items for the full library, and R24 to R26 from the review
-of the capacitance declaration. These tables say what
+took them in. R19 to R23 came from the review of the work items for the full library, R24 to R26 from the review
+of the capacitance declaration, and R27 to R29 from a trial of afmatch with wrong requests and faults in the middle
+of work (issue 32). These tables say what
 afmatch does about each and what covers it today. A part marked *not built*
 stands in ``signoff/pending`` under the key given.
 
@@ -331,6 +332,31 @@ Fourth review
      - ngspice's version line joins the key. A Dask worker whose version differs from the client's refuses work.
      - ``tests/test_spice.py`` runs one deck under two version lines and gets two result folders. The Dask backend
        is not built (``afmatch:build:scale/dask``).
+   * - R27
+     - high
+     - A finished result in ``build/runs`` with one digit changed was reused without a word. In a path-check result it
+       moved the ngspice delay from 115.78 to 113.78 ps and both path errors with it, and in a grid result it changed
+       the refinement and a written library. A truncated result ended in a traceback that named no folder.
+     - ``result.json`` carries the SHA-256 digest of its deck name and lines, written before the rename. A result
+       whose JSON, digest or line count does not match is moved to ``build/runs/damaged/`` with one line, and the
+       deck runs again (``doc/method/runs.rst``).
+     - ``tests/test_damaged_results.py``: one digit changed, truncated, no lines and no digest, each rerun with its
+       line, and the library written afterwards equal to the one from undamaged runs.
+   * - R28
+     - medium
+     - After a failed run, or a request of the same name at other points, ``build/NAME/lib`` still held libraries
+       that the last run did not write, and STA read them with the new ones.
+     - ``afmatch characterise`` moves every library that the request does not write, and on a failure those it did
+       not write again, to ``build/NAME/previous/`` with one line. Nothing is deleted.
+     - ``tests/test_cli.py``: a narrower request, a failed run, the late and early views, and an older copy kept
+       under a number.
+   * - R29
+     - medium
+     - A request named ``ci`` in another file rewrote ``reports/ci_timing.md`` of the checkout.
+     - Each report names the request file that wrote it, and a run from another file of the same name is refused,
+       naming both, before anything runs.
+     - ``tests/test_cli.py``: another file refused with the report unchanged, the same file rewriting its report, and
+       a report that names no request file.
 
 Probe runs for C1 and C2
 ------------------------

@@ -1,8 +1,9 @@
 Requests
 ========
 
-A request is a short TOML file in ``requests/``. ``afmatch/request.py`` checks every key before anything is written,
-and refuses a request with a message that names the file and the key.
+A request is a short UTF-8 TOML file in ``requests/``. ``afmatch/request.py`` checks every key before anything is
+written, and refuses a request with one line that names the file and the key, and exit status 1. A request whose
+kit files are missing under ``PDK_ROOT`` is refused the same way, naming the first missing file.
 
 .. code-block:: toml
 
@@ -26,24 +27,26 @@ Keys read today
      - refused when
    * - ``name``
      - build folder and report name
-     - it holds anything but letters, digits and underscores
+     - it holds anything but letters, digits and underscores, or a report of that name was written by another
+       request file
    * - ``kit``
      - the process kit
      - it is not ``asap7``
    * - ``flavour``
      - threshold flavour
-     - it is not ``R``, ``L`` or ``SL``
+     - it is not one of the strings ``R``, ``L`` or ``SL``
    * - ``cells``
      - kit cells by name without the suffix
      - a cell is not in the kit's netlist of that flavour, or is given with its suffix
    * - ``corners``
      - kit process corners
-     - a corner is not ``tt``, ``ss`` or ``ff``
+     - a corner is not one of the strings ``tt``, ``ss`` or ``ff``, or is listed twice
    * - ``vdd``
      - supply voltages in volts, a list for each corner, kept to four decimals; a point's label, which names its
        libraries and reports, gives the voltage with two decimals or as many as it has (``tt_0p70``,
        ``tt_0p475``)
-     - a corner has no list, a list names a corner that ``corners`` lacks, or a voltage lies outside 0.3 to 1.0 V
+     - a corner has no list, a list names a corner that ``corners`` lacks, a voltage is not a number or lies outside
+       0.3 to 1.0 V, or a voltage is listed twice (after rounding to four decimals)
    * - ``length``
      - NAND2 stages in the line
      - it is not a whole number of at least 1
@@ -175,3 +178,16 @@ sigma study then does not run. ``tests/cases/srbdhf/request.toml`` is the benchm
 with the macro, ``[vddfit]``, ``[spread]`` and ``seed`` of ``requests/ci.toml`` and the points tt 0.50, 0.60,
 0.70 and 0.80 V and ss 0.63 V. The VDD model counts the line's join gate as one more stage, so where the join gate
 is not the chain cell it gives no line delay and the benchmark has no model margins.
+
+Outputs of a name
+-----------------
+
+Every request of one ``name`` writes to ``build/NAME/`` and ``reports/NAME_*.md``. Each report names the request
+file that wrote it, and a run from another request file refuses to overwrite it and names both files. Two request
+files of one name therefore cannot replace each other's reports, and one of them must be renamed.
+
+``build/NAME/lib/`` holds only the libraries of the request's last run. At its start ``afmatch characterise`` moves
+every library of that folder that the request does not write (another point, or the late and early views, which
+``afmatch mis`` writes again from the new tables) to ``build/NAME/previous/``. When the run fails, the libraries that
+it has not written again follow them. Each move is one line on stderr. Nothing is deleted: a library of the same name
+already in ``previous/`` with other content is kept as ``FILE.1.lib``, ``FILE.2.lib`` and so on.

@@ -4,6 +4,7 @@ import re
 import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -58,6 +59,40 @@ def test_missing_point_lines_fail(tmp_path):
     with pytest.raises(spice.SimulationError, match=r"deck rc_pulse: 1 of 2 result lines"):
         spice.run(rc_deck(expected=2), tmp_path)
     assert not (tmp_path / spice.key(rc_deck(expected=2))).exists()
+
+
+def test_exit_code_and_signal_are_told_apart():
+    deck = rc_deck()
+    with pytest.raises(spice.SimulationError, match=r"^deck rc_pulse: ngspice exited with code 1$"):
+        spice.check_log(deck, 1, "")
+    with pytest.raises(spice.SimulationError, match=r"^deck rc_pulse: ngspice was killed by signal 9 \(SIGKILL\)$"):
+        spice.check_log(deck, -9, "")
+
+
+def test_killed_ngspice_is_named_by_its_signal(tmp_path):
+    """rc_slow takes about a second in ngspice; the run's Stop kills it once it is live."""
+    deck, stop = rc_deck("rc_slow"), spice.Stop()
+
+    def stop_once_live():
+        for _ in range(1000):
+            if stop.live:
+                break
+            time.sleep(0.01)
+        stop.stop()
+
+    killer = threading.Thread(target=stop_once_live)
+    killer.start()
+    try:
+        with pytest.raises(spice.SimulationError, match=r"^deck rc_slow: ngspice was killed by signal 9 \(SIGKILL\) "):
+            spice.run(deck, tmp_path, stop)
+    finally:
+        killer.join()
+    assert not (tmp_path / spice.key(deck)).exists()
+
+
+def test_result_line_that_is_not_finite_fails():
+    with pytest.raises(spice.SimulationError, match=r"^deck rc_pulse: result line 1 holds a value that is not a"):
+        spice.check_log(rc_deck(), 0, "POINT 0 nan 1e-11\n")
 
 
 # RUN FOLDERS

@@ -1,0 +1,196 @@
+import json
+import shutil
+
+import pytest
+
+from afmatch import characterise, kit, liberty, request, run_counts, spice
+from test_spice import rc_deck
+
+TT = request.Point("tt", 0.70, 25.0)
+NAND2 = kit.cell_name("NAND2xp5", "R")
+GRID_DECK = f"{NAND2}/A/rise/B=1/{TT.label}"
+
+
+# DAMAGES
+
+def one_digit_changed(data):
+    """A digit in the middle of the points raised by one, or a 9 lowered to 8, so that the number stays a number."""
+    text = data.decode()
+    middle = (text.index('"points"') + text.index(f'"{spice.DIGEST}"')) // 2
+    place = next(index for index in range(middle, len(text)) if text[index].isdigit())
+    digit = "8" if text[place] == "9" else str(int(text[place]) + 1)
+    return (text[:place] + digit + text[place + 1:]).encode()
+
+
+def truncated(data):
+    return data[:len(data) // 2]
+
+
+def without_points(data):
+    found = json.loads(data)
+    found["points"] = []
+    return json.dumps(found).encode()
+
+
+def without_digest(data):
+    found = json.loads(data)
+    del found[spice.DIGEST]
+    return json.dumps(found).encode()
+
+
+def with_a_row_too_many(data):
+    found = json.loads(data)
+    return spice.result_text(found["deck"], found["points"] + found["points"][:1]).encode()
+
+
+def with_a_word_in_a_row(data):
+    found = json.loads(data)
+    found["points"][0][1] = "word"
+    return json.dumps(found).encode()
+
+
+def not_json(data):
+    return b"POINT 0 1e-11 2e-11\n"
+
+
+def not_utf8(data):
+    return data.replace(b'"deck": "', b'"deck": "\xff', 1)
+
+
+MISMATCH = "its digest does not match its points"
+NO_DIGEST = "it has no digest; results written before afmatch kept digests have none"
+DAMAGES = {
+    "one_digit": (one_digit_changed, MISMATCH),
+    "truncated": (truncated, "it is not valid JSON: "),
+    "no_points": (without_points, MISMATCH),
+    "no_digest": (without_digest, NO_DIGEST),
+    "row_too_many": (with_a_row_too_many, "it holds 2 rows where deck rc_pulse prints 1"),
+    "word_in_row": (with_a_word_in_a_row, "row 1 of its points is not a list of finite numbers"),
+    "not_json": (not_json, "it is not valid JSON: "),
+    "not_utf8": (not_utf8, "it is not UTF-8 text"),
+}
+LIBRARY_DAMAGES = {name: DAMAGES[name] for name in ("one_digit", "truncated", "no_points", "no_digest")}
+
+
+def damage(folder, how):
+    """Damage a run folder's result and give the bytes that it then holds."""
+    path = folder / spice.RESULT
+    data = how(path.read_bytes())
+    path.write_bytes(data)
+    return data
+
+
+def said(capsys):
+    return [line for line in capsys.readouterr().err.splitlines() if line.startswith("afmatch:")]
+
+
+def damage_line(folder, reason, aside, deck_name):
+    return f"afmatch: {folder} holds a damaged result ({reason}); moved to {aside}, running deck {deck_name} again"
+
+
+# ONE DECK
+
+@pytest.mark.parametrize("how, reason", DAMAGES.values(), ids=DAMAGES.keys())
+def test_damaged_result_is_moved_aside_and_run_again(how, reason, tmp_path, capsys):
+    deck = rc_deck()
+    rows = spice.run(deck, tmp_path)
+    folder = tmp_path / spice.key(deck)
+    damaged = damage(folder, how)
+    capsys.readouterr()
+
+    assert spice.run(deck, tmp_path) == rows
+    aside = tmp_path / spice.DAMAGED / f"{folder.name}.1"
+    (line,) = said(capsys)
+    start, end = damage_line(folder, reason, aside, deck.name).split(reason)
+    assert line.startswith(start + reason) and line.endswith(end), line
+    assert (aside / spice.RESULT).read_bytes() == damaged
+    assert (aside / "ngspice.log").is_file()
+    assert spice.read_result(folder, deck) == rows
+
+
+def test_next_damage_takes_the_next_number(tmp_path, capsys):
+    deck = rc_deck()
+    spice.run(deck, tmp_path)
+    folder = tmp_path / spice.key(deck)
+    for number in (1, 2):
+        damage(folder, without_digest)
+        spice.run(deck, tmp_path)
+        aside = tmp_path / spice.DAMAGED / f"{folder.name}.{number}"
+        assert said(capsys) == [damage_line(folder, NO_DIGEST, aside, deck.name)]
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted([folder.name, spice.DAMAGED])
+
+
+def test_result_holds_its_digest_and_is_reused_without_ngspice(tmp_path, monkeypatch, capsys):
+    deck = rc_deck()
+    rows = spice.run(deck, tmp_path)
+    found = json.loads((tmp_path / spice.key(deck) / spice.RESULT).read_text())
+    assert found == {"deck": deck.name, "points": rows, spice.DIGEST: spice.result_digest(deck.name, rows)}
+
+    def no_simulation(*arguments, **options):
+        raise AssertionError("ngspice was started for a clean result")
+
+    monkeypatch.setattr(spice, "_simulate", no_simulation)
+    assert spice.run(deck, tmp_path) == rows
+    assert said(capsys) == []
+
+
+def test_run_counts_names_a_damaged_result(tmp_path):
+    deck = rc_deck()
+    spice.run(deck, tmp_path)
+    assert run_counts._ran(tmp_path) == (1, 1)
+
+    folder = tmp_path / spice.key(deck)
+    damage(folder, one_digit_changed)
+    with pytest.raises(spice.SimulationError) as failure:
+        run_counts._ran(tmp_path)
+    assert str(failure.value) == f"{folder} holds a damaged result ({MISMATCH})"
+
+    spice.run(deck, tmp_path)
+    assert run_counts._ran(tmp_path) == (1, 1)
+
+
+# LIBRARY
+
+def nand2_library(folder):
+    nand2 = kit.find_cell("NAND2xp5", "R", "tt")
+    models = characterise.characterise([nand2], TT, folder / "kit", folder / "runs")
+    path = folder / liberty.file_name("kitcells", "R", TT)
+    return liberty.write_library(path, liberty.library_name("kitcells", "R", TT), nand2.header, TT, models)
+
+
+@pytest.fixture(scope="module")
+def undamaged(tmp_path_factory):
+    """NAND2xp5 R at tt 0.70 V. A pin's capacitance takes both of its edges, so the library needs all four jobs of
+    the cell."""
+    folder = tmp_path_factory.mktemp("undamaged")
+    return folder / "runs", nand2_library(folder).read_bytes()
+
+
+@pytest.mark.parametrize("how, reason", LIBRARY_DAMAGES.values(), ids=LIBRARY_DAMAGES.keys())
+def test_library_from_a_damaged_result_equals_the_undamaged_one(undamaged, how, reason, tmp_path, monkeypatch,
+                                                                capsys):
+    runs, text = undamaged
+    shutil.copytree(runs, tmp_path / "runs")
+    (folder,) = [path.parent for path in (tmp_path / "runs").glob(f"*/{spice.RESULT}")
+                 if json.loads(path.read_text())["deck"] == GRID_DECK]
+    damaged = damage(folder, how)
+
+    ran = []
+    simulate = spice._simulate
+
+    def recorded(deck, *arguments):
+        ran.append(deck.name)
+        return simulate(deck, *arguments)
+
+    monkeypatch.setattr(spice, "_simulate", recorded)
+    capsys.readouterr()
+    assert nand2_library(tmp_path).read_bytes() == text
+
+    assert ran == [GRID_DECK]
+    aside = tmp_path / "runs" / spice.DAMAGED / f"{folder.name}.1"
+    (line,) = said(capsys)
+    start, end = damage_line(folder, reason, aside, GRID_DECK).split(reason)
+    assert line.startswith(start + reason) and line.endswith(end), line
+    assert (aside / spice.RESULT).read_bytes() == damaged
+    assert sorted(path.name for path in (tmp_path / "runs").iterdir()) == sorted(
+        [path.name for path in runs.iterdir()] + [spice.DAMAGED])

@@ -1,11 +1,19 @@
 # afmatch
 
 ```sh
-python3 -m pip install -e . && afmatch run requests/ci.toml
+python3 -m pip install -e . && afmatch liberty requests/ci.toml
 python3 -m pip install -e '.[test]' && sh tests/run
 ```
 
-The first command installs the package and runs the main job: the macro `afm_n20_xp5_a_nand2xp5_r` and its chain cell at tt 0.70 V, tt 0.50 V and ss 0.63 V, their libraries, the path checks, the skew sweep at the join and the delay-against-VDD fit of the line. The second installs the test tools and passes the tests: pytest, `requests/first_cells.toml`, `requests/ci.toml` and the SRBDHF benchmark `tests/cases/srbdhf/request.toml` from a clean build folder, `signoff run` whole on `signoff/kitcells.toml`, `signoff/chain.toml`, `signoff/macro.toml`, `signoff/bench.toml` and `signoff/bench_chain.toml` (the benchmark's macro and chain-cell libraries at tt 0.60 and 0.80 V), and the open-item check on `signoff/pending`. The macro's configurations declare our pin capacitance with `[models] differs`, because `afmatch time` holds it to its own definition, and every kit-cell library is judged in a configuration of its own, where `signoff` compares pin capacitance. `.ci/run` calls the second command.
+The first command installs the package and runs the main job: the libraries of the macro `afm_n20_xp5_a_nand2xp5_r` and of its chain cell at tt 0.70 V, tt 0.50 V and ss 0.63 V, and the path checks. It ends with a table of the path checks, OpenSTA against ngspice for each library and edge, and took TIME_FIGURE. The studies of the same request follow as their own commands, each with its report in `reports/`:
+
+```sh
+afmatch mis requests/ci.toml        # the skew sweep at the join gates and the late and early views
+afmatch vddfit requests/ci.toml     # the line's delay against VDD and the fit of Equation (4)
+afmatch sigma requests/ci.toml      # the sigma of the macro delay against a Monte Carlo
+```
+
+`afmatch run requests/ci.toml` runs the main job and all three, as the tests do. The second installs the test tools and passes the tests: pytest, `requests/first_cells.toml`, `requests/ci.toml` and the SRBDHF benchmark `tests/cases/srbdhf/request.toml` from a clean build folder, `signoff run` whole on `signoff/kitcells.toml`, `signoff/chain.toml`, `signoff/macro.toml`, `signoff/bench.toml` and `signoff/bench_chain.toml` (the benchmark's macro and chain-cell libraries at tt 0.60 and 0.80 V), and the open-item check on `signoff/pending`. The macro's configurations declare our pin capacitance with `[models] differs`, because `afmatch time` holds it to its own definition, and every kit-cell library is judged in a configuration of its own, where `signoff` compares pin capacitance. `.ci/run` calls the second command.
 
 afmatch characterises the matched delay line of a bundled-data stage (a chain of NAND2 cells at fan-out one) and the gate that joins its request with another signal, as one hard macro on ASAP7. Every number in the written Liberty comes from our own ngspice runs on the kit's device models and its `.sp` cell netlists. No table is copied from a shipped library.
 
@@ -20,9 +28,12 @@ A request names kit cells, a macro, or both, with the flavour and the corners an
 | `afmatch vddfit REQUEST` | the VDD sweep of the line, the fit of Equation (4) and its check at the voltages that the fit did not use; exit 1 on a miss |
 | `afmatch sigma REQUEST` | the sensitivities of the macro delay, Equation (10) and the 100-sample Monte Carlo check on three cases; exit 1 on a miss |
 | `afmatch srbdhf REQUEST` | the benchmark's paths in ngspice and OpenSTA, the model's, the margins, their sigmas and yields, and the setup margin's Monte Carlo; exit 1 when an OpenSTA path misses |
-| `afmatch run REQUEST` | `characterise`, then `time`, then `mis` where the request names `mis_gates`, then `vddfit` where it has a `[vddfit]` table, then `sigma` where it has a `[sigma]` table, then `srbdhf` where it has an `[srbdhf]` table |
+| `afmatch liberty REQUEST` | `characterise`, then `time`, and the table of the path checks; exit 1 on a miss |
+| `afmatch run REQUEST` | `liberty`, then `mis` where the request names `mis_gates`, then `vddfit` where it has a `[vddfit]` table, then `sigma` where it has a `[sigma]` table, then `srbdhf` where it has an `[srbdhf]` table, and the table of the path checks at the end |
 
-An interrupt (Ctrl-C, or SIGINT to the afmatch process alone) kills the live ngspice runs and ends with one line and exit status 130. Finished runs stay in `build/runs`, and a rerun resumes from them.
+A request is refused with one line that names its file and key, and exit status 1, before anything is written (`doc/request.rst`). The run ends with the table of the path checks. When the only miss is on the kit's shipped tables, its last line says that our libraries were written and passed, and where they are. `build/NAME/lib/` holds only the libraries that the last run of the request wrote; the others are moved to `build/NAME/previous/` with one line, and nothing is deleted. A report names the request file that wrote it, and a request file of the same name that is not that file is refused rather than overwrite it.
+
+An interrupt (Ctrl-C, or SIGINT to the afmatch process alone) kills the live ngspice runs and ends with one line and exit status 130. Finished runs stay in `build/runs`, and a rerun resumes from them. A finished result carries a digest of its content; one that is damaged (digest, JSON or line count) is moved to `build/runs/damaged/` with one line, and its deck runs again.
 
 ## Tools
 
