@@ -66,7 +66,8 @@ def characterise_request(path):
     try:
         _characterise(job, written)
     finally:
-        left = [library for library in found if library.name in wanted and library not in written]
+        left = [library for library in found if library.name in wanted and library not in written
+                and library.is_file()]
         move_aside(left, previous, "this run did not write them again")
     return written
 

@@ -54,3 +54,12 @@ moved from ``build/NAME/lib/`` to ``build/NAME/left_out/``. The report and the e
 so it is never among the written libraries (findings R19 and R24 of ``doc/design_review.rst``).
 A later stage or a later ``afmatch time`` that needs the library stops with a message saying that it was left out and
 where it is kept. Once the library passes again, the copy in ``left_out/`` is removed.
+
+What a run prints
+-----------------
+
+``afmatch time``, ``afmatch liberty`` and ``afmatch run`` end with the path checks as the report has them, one row
+per point, table source and ``req_in`` edge with OpenSTA, ngspice and the error, and one line with the furthest pin
+capacitance. A miss on the kit's shipped tables alone still gives exit status 1, because the check missed, and the
+last line then says that our libraries were written, passed every path and pin-capacitance check, and where they
+are.

@@ -5,7 +5,7 @@ python3 -m pip install -e . && afmatch liberty requests/ci.toml
 python3 -m pip install -e '.[test]' && sh tests/run
 ```
 
-The first command installs the package and runs the main job: the libraries of the macro `afm_n20_xp5_a_nand2xp5_r` and of its chain cell at tt 0.70 V, tt 0.50 V and ss 0.63 V, and the path checks. It ends with a table of the path checks, OpenSTA against ngspice for each library and edge, and took TIME_FIGURE. The studies of the same request follow as their own commands, each with its report in `reports/`:
+The first command installs the package and runs the main job: the libraries of the macro `afm_n20_xp5_a_nand2xp5_r` and of its chain cell at tt 0.70 V, tt 0.50 V and ss 0.63 V, and the path checks. It ends with a table of the path checks, OpenSTA against ngspice for each library and edge, and took 185 s on two cores from an empty build, 302 CPU-s with its ngspice and OpenSTA runs (`taskset -c 0,1 afmatch liberty requests/ci.toml` under `/usr/bin/time` in a fresh clone of b864b3f on 2026-12-22, the pip install not counted). The studies of the same request follow as their own commands, each with its report in `reports/`:
 
 ```sh
 afmatch mis requests/ci.toml        # the skew sweep at the join gates and the late and early views
