@@ -91,7 +91,7 @@ The macro's figures come from `tests/run` on the same day, the run counts from `
 | late and early views of `afm_n20_xp5_a_nand2xp5_r` at tt 0.70 V against a direct transistor sweep of the window, join arc off the grid in slew and load, request arc off the grid in load | 32 of 32 entries, delay and transition, within 5% or 2 ps; the furthest −4.28 ps against 7.74 ps (early `join_b` rise delay at 240 ps and 34.56 fF) | `afmatch mis requests/ci.toml` (`reports/ci_mis.md`) |
 | direct output times of that sweep between the early and late arrivals built from the views, join-pin slews up to the 80 ps limit | 320 of 320; the closest 0.11 ps inside the late arrival (NAND2xp5 both rising, 80 ps, 8.64 fF, +1.33 ps) | the same run |
 | OpenSTA with the late view as `-max` and the early as `-min`, both inputs rising, the join 9.78 ps ahead of the request at the join gate, against the whole macro in ngspice | 217.26 ps ≤ 234.08 ps ≤ 241.06 ps, no warning | the same run |
-| wall time of `.ci/run` with the MIS sweep, the late and early views, the VDD fit, the sigma study and the SRBDHF benchmark, on two cores | 2,310 s (limit 3,600 s), pytest 734 passed | a fresh clone of 2d0e793 under `taskset -c 0,1` with an empty HOME on 2026-12-22, while the library run used the other six cores |
+| wall time of `.ci/run` with the MIS sweep, the late and early views, the VDD fit, the sigma study and the SRBDHF benchmark, on two cores | 2,144 s (limit 3,600 s), pytest 777 passed | a fresh clone of b864b3f under `taskset -c 2,3` with an empty HOME on 2026-12-22, beside the two-core timing of `afmatch liberty` and the probe runs of issue 32 on other cores |
 
 The path checks of `afmatch run requests/ci.toml` on the same day, for the macro `afm_n20_xp5_a_nand2xp5_r` with a 25 ps input transition and a 3 fF load (`reports/ci_timing.md` names each run):
 
