@@ -334,9 +334,9 @@ Fourth review
        is not built (``afmatch:build:scale/dask``).
    * - R27
      - high
-     - A finished result in ``build/runs`` with one digit changed was reused without a word. In a path-check result it
-       moved the ngspice delay from 115.78 to 113.78 ps and both path errors with it, and in a grid result it changed
-       the refinement and a written library. A truncated result ended in a traceback that named no folder.
+     - In the trial of issue 32 a finished result in ``build/runs`` with one digit changed was reused without a word.
+       In a path-check result it moved the ngspice delay from 115.78 to 113.78 ps and both path errors with it, and in
+       a grid result it changed the refinement and a written library. A truncated result ended in a traceback that named no folder.
      - ``result.json`` carries the SHA-256 digest of its deck name and lines, written before the rename. A result
        whose JSON, digest or line count does not match is moved to ``build/runs/damaged/`` with one line, and the
        deck runs again (``doc/method/runs.rst``).

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from afmatch import characterise, cli, kit, liberty, pin_load, reports, request, segments, spice, timing
+from test_timing import BASE as MACRO
 
 BASE = """name = "{name}"
 kit = "asap7"
@@ -15,18 +16,10 @@ corners = {corners}
 [vdd]
 {voltages}
 """
-MACRO = """name = "{name}"
-kit = "asap7"
-flavour = "R"
-length = 2
-drive = "xp5"
-chain_pin = "A"
-join = "NAND2xp5"
-corners = ["tt"]
 
-[vdd]
-tt = [0.70]
-"""
+
+def macro_text(name, length=2):
+    return MACRO.format(name=name, length=length)
 
 
 def write_request(folder, name="samev", corners='["tt"]', voltages="tt = [0.55]", file=None):
@@ -60,7 +53,7 @@ def refused_text(case):
     if isinstance(text, bytes):
         return text + BASE.format(name="bad", corners='["tt"]', voltages="tt = [0.55]").split("\n", 1)[1].encode()
     if case == "vddfit_flavour_list":
-        return (MACRO.format(name="bad").replace("length = 2", "length = 20")
+        return (macro_text("bad", length=20)
                 + '\n[vddfit]\nsweep = [0.30, 1.00]\nstep = 0.05\nfit = [0.5, 0.6, 0.7]\nflavours = [["R"]]\n')
     lines = BASE.format(name="bad", corners='["tt"]', voltages="tt = [0.55]").splitlines()
     key = text.split(" = ")[0]
@@ -185,7 +178,7 @@ def test_an_older_library_aside_is_kept_under_a_number(tmp_path, monkeypatch, ca
 def test_views_of_earlier_tables_move_aside(tmp_path, monkeypatch, capsys, stub_library):
     monkeypatch.chdir(tmp_path)
     path = tmp_path / "views.toml"
-    text = MACRO.format(name="views").replace("corners", 'skew_window_ps = [-40, 40]\nmis_gates = ["NAND2xp5"]\n'
+    text = macro_text("views").replace("corners", 'skew_window_ps = [-40, 40]\nmis_gates = ["NAND2xp5"]\n'
                                                          'join_slew_limit_ps = 80\ncorners')
     path.write_text(text)
     tables = types.SimpleNamespace(header=types.SimpleNamespace(time_unit=1e-12))
@@ -221,8 +214,8 @@ def test_report_of_another_request_file_is_not_overwritten(tmp_path, monkeypatch
     monkeypatch.chdir(tmp_path)
     timed(monkeypatch)
     (tmp_path / "requests").mkdir()
-    (tmp_path / "requests/ci.toml").write_text(MACRO.format(name="ci"))
-    (tmp_path / "mine.toml").write_text(MACRO.format(name="ci"))
+    (tmp_path / "requests/ci.toml").write_text(macro_text("ci"))
+    (tmp_path / "mine.toml").write_text(macro_text("ci"))
     assert cli.main(["time", "requests/ci.toml"]) == 0
     report = (tmp_path / "reports/ci_timing.md").read_text()
     assert "Written by `afmatch time requests/ci.toml`" in report
@@ -241,7 +234,7 @@ def test_same_request_file_rewrites_its_own_report(tmp_path, monkeypatch, capsys
     monkeypatch.chdir(tmp_path)
     timed(monkeypatch)
     (tmp_path / "requests").mkdir()
-    (tmp_path / "requests/ci.toml").write_text(MACRO.format(name="ci"))
+    (tmp_path / "requests/ci.toml").write_text(macro_text("ci"))
     report = tmp_path / "reports/ci_timing.md"
     report.parent.mkdir()
     report.write_text("# old\n\nWritten by `afmatch time ./requests/../requests/ci.toml` (afmatch/timing.py).\n")
@@ -251,7 +244,7 @@ def test_same_request_file_rewrites_its_own_report(tmp_path, monkeypatch, capsys
 
 def test_report_without_its_writer_is_not_overwritten(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
-    (tmp_path / "ci.toml").write_text(MACRO.format(name="ci"))
+    (tmp_path / "ci.toml").write_text(macro_text("ci"))
     (tmp_path / "reports").mkdir()
     (tmp_path / "reports/ci_timing.md").write_text("# notes of our own\n")
     assert cli.main(["time", "ci.toml"]) == 1
