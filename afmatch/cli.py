@@ -56,7 +56,8 @@ def characterise_request(path):
     folder = BUILD / job.name / "lib"
     previous = folder.parent / "previous"
     wanted = library_files(job)
-    views = [liberty.macro_file_name(job.flavour, job.points[0], view) for view in mis.VIEWS] if job.views else []
+    views = [liberty.macro_file_name(job.flavour, point, view) for point in job.mis_points for view in mis.VIEWS] \
+        if job.views else []
     found = sorted(folder.glob("*.lib")) if folder.is_dir() else []
     move_aside([library for library in found if library.name in views], previous,
                "they come from the tables that this run writes again, and afmatch mis writes them anew")
@@ -187,39 +188,60 @@ def characterise_command(path):
 
 
 def mis_request(path):
-    """The skew sweep, side model and playback; a playback miss gives exit 1 after the report is written."""
+    """The skew sweep, side model and playback, and the views with their check, at every point of mis_points; a
+    miss gives exit 1 after the report is written."""
     job = request.load(path)
     reports.claim_all(job, ["mis"])
-    point, results = mis.run_request(job, BUILD)
-    views = mis.run_views(job, point, results, BUILD) if job.views else None
-    if views:
-        for view, path in views.paths.items():
-            print(f"wrote {path}")
     report = Path("reports") / f"{job.name}_mis.md"
-    mis.write_report(report, job, point, results, mis.plot(report.with_suffix(".png"), results), views)
+    found = []
+    for point in job.mis_points:
+        results = mis.run_request(job, point, BUILD)
+        views = mis.run_views(job, point, results, BUILD) if job.views else None
+        if views:
+            for view, written in views.paths.items():
+                print(f"wrote {written}")
+        figure = mis.plot(report.with_name(f"{job.name}_mis_{point.label}.png"), results)
+        found.append(mis.PointRun(point, results, views, figure))
+        mis.leave_out(found[-1])
+    mis.write_report(report, job, found)
     print(f"wrote {report}")
-    missed = [item for result in results for item in result.played if not item.passed]
-    for item in missed:
-        print(f"afmatch: mis playback {item.key} at {item.slew:g} ps, {item.load:g} fF, skew {item.skew:g} ps: "
-              f"ngspice {item.measured:.2f} ps against the side model's {item.predicted:.2f} ps is "
-              f"{item.error:+.2f} ps, past the {item.allowed:.2f} ps bound", file=sys.stderr)
-    view_missed = [item for item in views.entries if not item.passed] if views else []
-    for item in view_missed:
-        print(f"afmatch: mis {item.view} view {item.pin} {item.edge} {item.quantity} at {item.slew:g} ps, "
-              f"{item.load:g} fF: "
-              f"{item.table:.2f} ps against the direct sweep's {item.direct:.2f} ps is {item.error:+.2f} ps, past "
-              f"the {item.allowed:.2f} ps bound", file=sys.stderr)
-    outside = [item for item in views.brackets if not item.passed] if views else []
-    for item in outside:
-        print(f"afmatch: mis views {item.key} at {item.slew:g} ps, {item.load:g} fF, skew {item.skew:.2f} ps: "
-              f"ngspice {item.output:.2f} ps lies outside the STA arrivals {item.early:.2f} to {item.late:.2f} ps",
+    print(f"wrote {mis.write_summary(BUILD / job.name / 'mis' / 'summary.csv', found)}")
+    for run in found:
+        mis_misses(run)
+    return 0 if all(run.passed for run in found) else 1
+
+
+def mis_misses(run):
+    """One stderr line per miss of one point."""
+    where = run.point.label
+    for result in run.results:
+        for item in result.played:
+            if not item.passed:
+                print(f"afmatch: mis playback at {where}: {item.key} at {item.slew:g} ps, {item.load:g} fF, skew "
+                      f"{item.skew:g} ps: ngspice {item.measured:.2f} ps against the side model's "
+                      f"{item.predicted:.2f} ps is {item.error:+.2f} ps, past the {item.allowed:.2f} ps bound",
+                      file=sys.stderr)
+    if run.views is None:
+        return
+    for moved in run.left_out:
+        print(f"afmatch: left out {moved}: the late and early views at {where} missed their check",
               file=sys.stderr)
-    timed_missed = views is not None and not views.timed.passed
-    if timed_missed:
-        timed = views.timed
-        print(f"afmatch: mis views in OpenSTA: ngspice {timed.output:.2f} ps against early {timed.early:.2f} and late "
-              f"{timed.late:.2f} ps, {len(timed.warnings)} warnings", file=sys.stderr)
-    return 1 if missed or view_missed or outside or timed_missed else 0
+    for item in run.views.entries:
+        if not item.passed:
+            print(f"afmatch: mis {item.view} view at {where}: {item.pin} {item.edge} {item.quantity} at "
+                  f"{item.slew:g} ps, {item.load:g} fF: {item.table:.2f} ps against the direct sweep's "
+                  f"{item.direct:.2f} ps is {item.error:+.2f} ps, past the {item.allowed:.2f} ps bound",
+                  file=sys.stderr)
+    for item in run.views.brackets:
+        if not item.passed:
+            print(f"afmatch: mis views at {where}: {item.key} at {item.slew:g} ps, {item.load:g} fF, skew "
+                  f"{item.skew:.2f} ps: ngspice {item.output:.2f} ps lies outside the STA arrivals {item.early:.2f} "
+                  f"to {item.late:.2f} ps", file=sys.stderr)
+    for timed in run.views.timed:
+        if not timed.passed:
+            print(f"afmatch: mis views in OpenSTA at {where}, req_in {timed.edge}: ngspice {timed.output:.2f} ps "
+                  f"against early {timed.early:.2f} and late {timed.late:.2f} ps, {len(timed.warnings)} warnings",
+                  file=sys.stderr)
 
 
 def vddfit_request(path):

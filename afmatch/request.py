@@ -11,7 +11,7 @@ from . import kit
 KEYS = {"name", "kit", "flavour", "corners", "vdd"}
 CELL_KEYS = {"cells"}
 MACRO_KEYS = {"length", "drive", "chain_pin", "join"}
-MIS_KEYS = {"skew_window_ps", "mis_gates", "mis_reduced", "join_slew_limit_ps"}
+MIS_KEYS = {"skew_window_ps", "mis_gates", "mis_reduced", "join_slew_limit_ps", "mis_points"}
 STUDY_KEYS = {"vddfit", "spread", "seed", "sigma", "srbdhf"}
 SPREAD_SIGMAS = ("sigma_vthn", "sigma_abs_vthp", "sigma_l")                       # V, V, m
 SPREAD_CORRELATIONS = ("corr_vthn_abs_vthp", "corr_vthn_l", "corr_abs_vthp_l")   # pairs in SPREAD_SIGMAS order
@@ -103,6 +103,7 @@ class Request:
     mis_gates: tuple = ()           # join gates whose skew is swept
     mis_reduced: tuple = ()         # of those, the ones swept at the first, middle and last slew and load only
     join_slew_limit: float = None   # ps, the slowest join-pin edge of the late and early views
+    mis_points: tuple = ()          # points where the skew sweep and the views run; the first point by default
     vddfit: "VddFit" = None         # the delay-against-VDD study, when asked for
     spread: "Spread" = None         # spread and seed of the sigma study and the SRBDHF benchmark
     srbdhf: "Srbdhf" = None         # the SRBDHF benchmark, when asked for
@@ -217,11 +218,12 @@ def parse(data, path):
 
     window, gates, reduced = _mis(path, data, line)
     limit = _join_slew_limit(path, data, line, gates, reduced, flavour, corners)
+    mis_points = _mis_points(path, data, points) if gates else ()
     vddfit = _vddfit(path, data["vddfit"], line, flavour) if "vddfit" in data else None
     spread = _spread(path, data, line, flavour, points) if {"spread", "seed", "sigma"} & set(data) else None
     srbdhf = _srbdhf(path, data, line, points, vddfit, spread) if "srbdhf" in data else None
     return Request(name, flavour, tuple(dict.fromkeys(cells)), tuple(points), path, line, window, gates, reduced,
-                   limit, vddfit, spread, srbdhf)
+                   limit, mis_points, vddfit, spread, srbdhf)
 
 
 def _srbdhf(path, data, line, points, vddfit, spread):
@@ -388,6 +390,20 @@ def _mis(path, data, line):
     if not isinstance(reduced, list) or any(gate not in gates for gate in reduced):
         _fail(path, "mis_reduced", f"{reduced!r} must list gates of mis_gates")
     return (float(window[0]), float(window[1])), tuple(gates), tuple(reduced)
+
+
+def _mis_points(path, data, points):
+    """The points of the skew sweep, by label, in the request's order of points."""
+    labels = {point.label: point for point in points}
+    names = data.get("mis_points", [points[0].label])
+    if not isinstance(names, list) or not names or any(not isinstance(name, str) for name in names):
+        _fail(path, "mis_points", f"{names!r} must list points of the request by label ({', '.join(labels)})")
+    for name in names:
+        if name not in labels:
+            _fail(path, "mis_points", f"{name!r} is not a point of the request ({', '.join(labels)})")
+        if names.count(name) > 1:
+            _fail(path, "mis_points", f"{name!r} is listed {names.count(name)} times; list each point once")
+    return tuple(point for point in points if point.label in names)
 
 
 def _join_slew_limit(path, data, line, gates, reduced, flavour, corners):

@@ -233,7 +233,9 @@ def views_script(late, early, verilog, top, join_pin, request_slew, join_slew, j
 
 
 def parse_arrivals(text, input_edge, inputs, script="sta report"):
-    """The max and min paths to req_out, each from one of inputs with input_edge there."""
+    """The max and min paths to req_out, each from one of inputs with input_edge there, or with its own edge where
+    input_edge maps each input to one."""
+    edges = input_edge if isinstance(input_edge, dict) else {name: input_edge for name in inputs}
     found = sections(text, script)
     paths = {}
     for kind in ("max", "min"):
@@ -245,14 +247,15 @@ def parse_arrivals(text, input_edge, inputs, script="sta report"):
         kind_line = re.search(r"^Path Type: (\S+)$", found[kind], re.M)
         if not kind_line or kind_line.group(1) != kind:
             raise StaError(f"{script}: {kind}: the report is not a {kind} path")
-        paths[kind] = (start.group(1), parse_path(found[kind], input_edge, script, start.group(1)))
+        paths[kind] = (start.group(1), parse_path(found[kind], edges[start.group(1)], script, start.group(1)))
     warnings = re.findall(r"^Warning.*$", text, re.M)
     return Arrivals(paths["max"][1], paths["min"][1], paths["max"][0], paths["min"][0], warnings)
 
 
 def time_views(late, early, verilog, top, join_pin, request_slew, join_slew, join_arrival, load, input_edge,
                output_edge, folder):
-    """Both inputs switching, req_in at time zero and the join pin at join_arrival, both in ps."""
+    """Both inputs switching, req_in at time zero and the join pin at join_arrival, both in ps. input_edge is the
+    edge at every input, or a map from input to edge."""
     script = views_script(late, early, verilog, top, join_pin, request_slew, join_slew, join_arrival, load,
                           output_edge)
     text = run(script, folder)

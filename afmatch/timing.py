@@ -156,6 +156,18 @@ def missing_library(library, job):
     return f"{library} is missing; afmatch characterise {job.path} writes it"
 
 
+def check_output_edges(model, report, folder):
+    """{req_in edge: req_out edge} that the request's length and join gate give, which OpenSTA's paths through
+    the written Verilog must follow before any deck runs."""
+    first = "rise" if model.sense(macro.REQUEST_IN) == "positive_unate" else "fall"
+    wanted = {"rise": first, "fall": "fall" if first == "rise" else "rise"}
+    for edge, output_edge in wanted.items():
+        if report.paths[edge].output_edge != output_edge:
+            raise TimingError(f"{folder / 'run.tcl'}: req_in {edge} reaches req_out {report.paths[edge].output_edge}, "
+                              f"but the request's length and join gate give {output_edge}")
+    return wanted
+
+
 def own_path(job, model, verilog, netlist, point, build):
     library = build / job.name / "lib" / liberty.file_name("kitcells", job.flavour, point)
     if not library.is_file():
@@ -163,6 +175,7 @@ def own_path(job, model, verilog, netlist, point, build):
     folder = build / job.name / "timing" / point.label / "own"
     report = sta.time_macro([library.resolve()], verilog.resolve(), model.name, INPUT_SLEW_PS, LOAD_FF,
                             _stage_list(model), folder)
+    check_output_edges(model, report, folder)
     estimate = max(path.arrival for path in report.paths.values())
     delays = direct_run(model, netlist, point, estimate, build / "runs")
     checks = [judge("own_path", point.label, edge, report.paths[edge].arrival, delays[edge][0],
@@ -239,12 +252,8 @@ def shipped_path(job, model, verilog, point, build):
                             _stage_list(model), folder,
                             path_spice=(folder.resolve(), subckt_file.resolve(), kit.model_path(point.corner)))
     estimate = max(path.arrival for path in report.paths.values())
-    decks, first = [], "rise" if model.sense(macro.REQUEST_IN) == "positive_unate" else "fall"
-    for edge in ("rise", "fall"):
-        output_edge = first if edge == "rise" else ("fall" if first == "rise" else "rise")
-        if report.paths[edge].output_edge != output_edge:
-            raise TimingError(f"{folder / 'run.tcl'}: req_in {edge} reaches req_out {report.paths[edge].output_edge}, "
-                              f"but the request's length and join gate give {output_edge}")
+    decks = []
+    for edge, output_edge in check_output_edges(model, report, folder).items():
         decks.append(playback_deck(folder / edge / "path_1.sp", _chain(model, point).header, point, edge, output_edge, estimate, build / "runs"))
     results = spice.run_all(decks, build / "runs", f"{point.label} write_path_spice runs")
     checks = []

@@ -102,9 +102,9 @@ First review
      - With delay from the later input, a mirrored skew axis moves NAND2xp5 by at most 1.99 ps, under the 2 ps floor.
      - The side model stores the output time from the request input, and playback uses asymmetric skews at least
        10 ps from zero.
-     - Built in ``afmatch/mis.py``. ``tests/faults/skew_sign_mirror.patch`` mirrors the side model's skew axis, and
-       its ``[[fault]]`` entry in ``signoff/macro.toml`` expects ``afmatch mis requests/ci.toml`` to report playback
-       misses. C1 below changes where these times may be used.
+     - Built in ``afmatch/mis/side.py`` and ``afmatch/mis/playback.py``. ``tests/faults/skew_sign_mirror.patch``
+       mirrors the side model's skew axis, and its ``[[fault]]`` entry in ``signoff/macro.toml`` expects
+       ``afmatch mis requests/ci.toml`` to report playback misses. C1 below changes where these times may be used.
    * - R10
      - high
      - A straight ramp puts the NAND2xp5 rise arc at 320 ps and 11.52 fF 7.9% away from the PreDriver edge.
@@ -153,7 +153,7 @@ Review of the revised plan
      - high
      - A request arc's late value taken over all join slews books a slow join edge on the request arc.
      - The request key ``join_slew_limit_ps`` bounds the join slews that the late and early views cover.
-     - Built in ``mis.request_shift``, which takes the request arc's greatest and least over the swept join-pin
+     - Built in ``mis.views.request_shift``, which takes the request arc's greatest and least over the swept join-pin
        slews up to the limit, and ``liberty._max_transition``, which writes the limit as the join pins'
        ``max_transition`` in the plain, late and early views. ``tests/test_mis.py``
        (``test_request_pick_over_join_slews_up_to_the_limit``: a 320 ps join edge past an 80 ps limit does not
@@ -164,17 +164,20 @@ Review of the revised plan
      - medium
      - A skew grid of fixed count misses the NAND2xp5 both-falling knee.
      - Fine skew steps near the deciding-input change, and points added where interpolation misses.
-     - Built in ``mis.skew_axis`` and ``mis.refine_skews``: 2.5 ps steps within 20 ps of zero skew, 10 ps beyond, and
-       the middles of the 10 ps intervals inside the window kept, up to six a sweep, where linear interpolation
-       misses by more than half the bound. ``tests/test_mis.py`` checks a miss just past and just inside half the
-       bound and the count limit.
+     - Built in ``mis.sweep.skew_axis`` and ``mis.sweep.refine_skews``: 2.5 ps steps within 20 ps of zero skew, 10
+       ps beyond, and the middles of the 10 ps intervals inside the window kept, up to six a sweep, where linear
+       interpolation misses by more than half the bound. ``tests/test_mis.py`` checks a miss just past and just
+       inside half the bound and the count limit.
    * - R16
      - medium
      - Four join gates on a 3 x 3 grid cannot be played back off the grid.
      - In CI those gates are played back on their swept slews and loads only.
-     - Built: ``requests/ci.toml`` lists them under ``mis_reduced``, and ``mis.places_for`` plays them back at
+     - Built: ``requests/ci.toml`` lists them under ``mis_reduced``, and ``mis.sweep.places_for`` plays them back at
        their middle and last swept slew and load, at unseen skews. ``requests/mis_full.toml`` sweeps all five gates on
-       the full grid and plays them back off it; it has not been run (``afmatch:build:mis/full_request``).
+       the full grid and plays them back off it. ``afmatch mis requests/mis_full.toml`` on 2026-12-22, outside CI,
+       held 61 of 61 playback points within the bound, the furthest +4.46 ps against 8.32 ps (OAI21xp5 A1 and B
+       both falling with A2 low, 240 ps, 34.56 fF, +16.25 ps), and the smallest +s against −s gap 9.65 ps
+       (``reports/mis_full_mis.md``).
    * - R17
      - medium
      - The back-segment edge rule of R11 was inverted. At length 20 the back segment needs the front segment's
@@ -183,13 +186,16 @@ Review of the revised plan
      - Built in ``segments.back_source_edge``. ``tests/test_segments.py`` checks the rule at lengths 8, 9, 19 and 20,
        compares the tables with whole transients at 19 and 20, and shows that the inverted rule stops the run,
        because its edge runs the other way. ``afmatch mis`` compares the late and early views in OpenSTA with a
-       whole-macro run at length 20; the comparison at length 19 is open (``afmatch:build:mis/views_length_19``).
+       whole-macro run for both ``req_in`` edges, at length 20 in CI. ``afmatch mis tests/cases/mis/l19.toml``
+       (R, length 19, NAND2xp5 join, tt 0.70 V, run on 2026-12-22, outside CI) puts ngspice between OpenSTA's early
+       and late arrivals at ``req_out``: 197.27 / 207.03 / 246.23 ps with ``req_in`` rising and the join pin
+       falling, 209.61 / 226.38 / 234.66 ps with both reversed (``reports/mis_l19_mis.md``).
    * - R18
      - medium
      - A mirrored skew axis moves a prediction by the gap between +s and -s, which can be under the bound.
      - Playback skews are chosen where that gap is more than twice the bound.
-     - Built in ``mis.choose_skews``. ``reports/ci_mis.md`` gives the gap of every playback point, the smallest
-       8.85 ps against a 2.08 ps bound (OAI21xp5 A1 and A2 both rising, +11.25 ps).
+     - Built in ``mis.playback.choose_skews``. ``reports/ci_mis.md`` gives the gap of every playback point, the
+       smallest 8.85 ps against a 2.08 ps bound (OAI21xp5 A1 and A2 both rising, +11.25 ps).
 
 Second review
 -------------
@@ -207,19 +213,19 @@ Second review
        the join pin's arrival a second time.
      - Each pin's late and early arc is the delay from the input that decides the edge. Request-referenced times serve
        playback only.
-     - Built in ``mis.decides``, ``mis.request_shift``, ``mis.join_extreme`` and ``mis.view_model``.
-       ``tests/test_mis.py`` holds the case: NAND2xp5 both rising at +40 ps, where the request arc keeps to the skews
-       at which the request is the later input and does not carry the 40 ps
-       (``test_request_arc_does_not_carry_the_skew_where_the_join_decides``), and the join arc carries the delay from
-       the join input (``test_join_arc_is_the_delay_from_the_join_where_it_decides``). ``afmatch mis`` checks every
-       direct output time against the STA arrivals built from the views. A probe run is given below.
+     - Built in ``mis.views.decides``, ``mis.views.request_shift``, ``mis.views.join_extreme`` and
+       ``mis.views.view_model``. ``tests/test_mis.py`` holds the case: NAND2xp5 both rising at +40 ps, where the
+       request arc keeps to the skews at which the request is the later input and does not carry the 40 ps
+       (``test_request_arc_does_not_carry_the_skew_where_the_join_decides``), and the join arc carries the delay
+       from the join input (``test_join_arc_is_the_delay_from_the_join_where_it_decides``). ``afmatch mis`` checks
+       every direct output time against the STA arrivals built from the views. A probe run is given below.
    * - C2
      - The skew sweep has no load or slew axis, while the late and early tables have both, and the MIS effect grows
        with load.
      - Sweep skew at every load and join-pin slew of the written tables, and play back at unseen loads and slews.
-     - Built in ``afmatch/mis.py``. ``afmatch mis requests/ci.toml`` sweeps NAND2xp5 on the full 7 x 7 grid of the
-       macro and plays it back off the grid in slew and load, inside the grid and in its last interval
-       (``reports/ci_mis.md``). A probe run is given below.
+     - Built in ``afmatch/mis/sweep.py`` and ``afmatch/mis/playback.py``. ``afmatch mis requests/ci.toml`` sweeps
+       NAND2xp5 on the full 7 x 7 grid of the macro and plays it back off the grid in slew and load, inside the grid
+       and in its last interval (``reports/ci_mis.md``). A probe run is given below.
    * - C3
      - The shipped-table path check uses the 25% plain-netlist bound, though the ``.sp`` netlist carries extracted
        resistance and capacitance.
@@ -283,8 +289,20 @@ Third review
        flavours and three kit corners. Every path check and kit-cell arc passed, and each configuration ended OPEN
        only on the ``tool:`` row of the macro's ``req_in`` capacitance, so the row left the list. Since the library run
        of 2026-12-22 every configuration ends PASS (R24). The DVS voltages
-       below 0.70 V were not run and stand as one row per flavour (``afmatch:build:kitcells/dvs_R``, ``dvs_L`` and
-       ``dvs_SL``).
+       below 0.70 V stood as one row per flavour (``afmatch:build:kitcells/dvs_R``, ``dvs_L`` and ``dvs_SL``) until
+       the library run of 2026-12-22 built tt 0.45, 0.50, 0.55, 0.60 and 0.65 V in each flavour
+       (``requests/library/library_*_dvs.toml``). Every path and pin-capacitance check passed there, and all six
+       configurations, ``signoff/library_*_dvs.toml`` and ``_dvs_cells.toml``, end SIGNOFF PASS, so the rows left
+       the list.
+   * - R22
+     - high
+     - Running the MIS sweep and views at every point of ``requests/ci.toml`` adds two points of about 1,500 CPU-s
+       each at 0.70 V, and more at 0.50 V, which takes CI past 3,600 s once SRBDHF is in.
+     - The MIS points are a request key. CI keeps its studies at tt 0.70 V, and the other points run in the library
+       run.
+     - Built in ``afmatch/request.py`` as ``mis_points`` (``doc/request.rst``), by default the request's first
+       point, which ``requests/ci.toml`` keeps. The xp5 and DVS requests of the library run list all their points,
+       eight per flavour. ``.ci/run`` on two cores took 2,103 s at ab6d2aa before the change and CI_AFTER after it.
 
 Fourth review
 -------------

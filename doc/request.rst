@@ -73,6 +73,11 @@ Keys read today
        in every view
      - it is missing where the views are asked for, is not a value of the chain cell's slew index at every corner
        of the request, or is given where no view is asked for
+   * - ``mis_points``
+     - the points where the sweep runs and the late and early views are written, by label such as ``tt_0p50``
+       (default: the request's first point)
+     - an entry is not a string or not one of the request's points, one is listed twice, the list is empty, or it is
+       given without ``mis_gates``
 
    * - ``vddfit``
      - the delay-against-VDD study, a table with ``sweep`` (first and last voltage), ``step``, ``fit`` (the fit
@@ -159,9 +164,11 @@ ends with:
 
 with ``seed = 1`` among its top keys.
 
-The late and early views are asked for when the macro's join gate is in ``mis_gates``; they are written at the
-request's first point, where the sweep runs. The macro name carries the chain pin, so that two lines that differ only
-in ``chain_pin`` never share a Verilog module, subcircuit or Liberty cell name.
+The late and early views are asked for when the macro's join gate is in ``mis_gates``; they are written at each
+point of ``mis_points``, where the sweep runs, as ``afmatch_{flavour}_{point}_late.lib`` and ``_early.lib``. The DVS
+requests of the library run, ``requests/library/library_*_dvs.toml``, list all five of their voltages. The macro
+name carries the chain pin, so that two lines that differ only in ``chain_pin`` never share a Verilog module,
+subcircuit or Liberty cell name.
 
 The benchmark takes the macro as its delay line and times it with two logic paths built from the chain cell, each
 ending in one more chain cell so that every net has fan-out one. It reads the request's libraries and VDD sweep, so

@@ -316,3 +316,47 @@ def test_furthest_capacitance_in_either_order(capsys):
     for found in ([first, second], [second, first]):
         out = summary_of(capsys, checks_at()[:-1] + found, 0)
         assert "the furthest -3.00% (tt_0p70 join_b fall)" in out.out
+
+
+# MIS AT EVERY POINT OF mis_points
+
+@pytest.mark.parametrize("missed", [0, 1], ids=["first point misses", "second point misses"])
+def test_mis_runs_at_every_listed_point(tmp_path, monkeypatch, capsys, missed):
+    from afmatch import mis
+    from test_mis import point_run
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "reports").mkdir()
+    text = macro_text("dvs").replace("corners", 'skew_window_ps = [-40, 40]\nmis_gates = ["NAND2xp5"]\n'
+                                                'join_slew_limit_ps = 80\nmis_points = ["tt_0p60", "tt_0p50"]\ncorners')
+    (tmp_path / "dvs.toml").write_text(text.replace("tt = [0.70]", "tt = [0.70, 0.60, 0.50]"))
+    runs = {"tt_0p60": point_run("tt_0p60", played_ok=missed != 0),
+            "tt_0p50": point_run("tt_0p50", played_ok=missed != 1)}
+    for label, run in runs.items():
+        run.results[0].played[1].key = f"made-up pair at {label}"
+        run.results[0].played[1].__dict__.update(slew=20.0, load=2.88, skew=12.5, measured=10.0, predicted=13.0,
+                                                 error=-3.0, allowed=2.0)
+    asked = []
+    monkeypatch.setattr(mis, "run_request", lambda job, point, build: asked.append(point.label) or
+                        runs[point.label].results)
+    monkeypatch.setattr(mis, "run_views", lambda job, point, results, build: runs[point.label].views)
+    monkeypatch.setattr(mis, "plot", lambda path, results: Path(path))
+    monkeypatch.setattr(mis, "write_report", lambda path, job, found: Path(path).write_text(
+        " ".join(run.point.label for run in found)))
+    monkeypatch.setattr(mis, "write_summary", lambda path, found: path)
+    assert cli.main(["mis", "dvs.toml"]) == 1
+    assert asked == ["tt_0p60", "tt_0p50"]
+    assert (tmp_path / "reports/dvs_mis.md").read_text() == "tt_0p60 tt_0p50"
+    missed_label = ["tt_0p60", "tt_0p50"][missed]
+    assert re.findall(r"afmatch: mis playback at (\S+): made-up pair at (\S+)", capsys.readouterr().err) == [
+        (missed_label, missed_label)]
+
+
+def test_left_out_views_are_named_on_stderr(capsys):
+    from test_mis import point_run
+    run = point_run("tt_0p55", entry_ok=False)
+    run.left_out = [Path("build/made_up/left_out/afmatch_R_tt_0p55_late.lib")]
+    cli.mis_misses(run)
+    err = capsys.readouterr().err
+    assert "afmatch: left out build/made_up/left_out/afmatch_R_tt_0p55_late.lib: the late and early views at " \
+           "tt_0p55 missed their check" in err
+    assert "afmatch: mis late view at tt_0p55: req_in fall delay" in err

@@ -49,6 +49,10 @@ def path_table(folder, rows):
     path.write_text(HEADER + "".join(rows))
     if not path.with_name("pin_capacitance.csv").exists():
         capacitance_table(folder)
+    summary = folder / "library_r" / "mis" / "summary.csv"
+    if not summary.exists():
+        summary.parent.mkdir(parents=True)
+        summary.write_text(MIS_HEADER + "".join(mis_row(point) for point in POINTS))
 
 
 def all_paths(ff_own_fall="+10.35,10,MISS"):
@@ -74,7 +78,9 @@ def test_rows_from_a_hand_built_run(tmp_path):
     assert rows[2]["our kit-cell libraries"] == "+1.25% / +10.35% (miss: fall)"
     assert rows[1]["macro pin capacitance"] == "-1.25% (req_in fall)"
     assert rows[0]["signoff, macro / kit cells"] == "OPEN / PASS"
+    assert rows[1]["MIS view entries within bound"] == "32 of 32, furthest -4.00 ps (bound 8.00)"
     assert "signoff run signoff/library_r.toml" in run and "signoff run signoff/library_r_cells.toml" in run
+    assert run.startswith("`afmatch liberty` and `afmatch mis` on `requests/library/library_r.toml`")
 
 
 def test_missing_or_garbled_inputs_fail(tmp_path):
@@ -137,7 +143,7 @@ def test_library_files_are_what_their_generator_writes():
     write = runpy.run_path(str(REQUESTS / "library" / "write.py"))
     root = REQUESTS.parent
     for flavour in write["FLAVOURS"]:
-        for drive in write["DRIVES"]:
+        for drive in (*write["DRIVES"], "dvs"):
             name = write["name"](flavour, drive)
             assert (REQUESTS / "library" / f"{name}.toml").read_text() == write["request_text"](flavour, drive), name
             assert (root / "signoff" / f"{name}.toml").read_text() == write["config_text"](flavour, drive), name
@@ -163,3 +169,86 @@ def test_missing_or_garbled_capacitance_table_fails(tmp_path):
                                                   "lots,4,pass,\n")
     with pytest.raises(library_report.ReportError, match="is not a pin-capacitance table"):
         library_report.read_capacitance(tmp_path / "pin_capacitance.csv")
+
+
+# DVS REQUESTS
+
+DVS = ("tt_0p45", "tt_0p50", "tt_0p55", "tt_0p60", "tt_0p65")
+MIS_HEADER = ("point,playback_passed,playback_points,view_passed,view_entries,view_furthest_ps,view_furthest_bound_ps,"
+              "view_furthest_where,brackets_inside,brackets,sta_rise_early_ps,sta_rise_ngspice_ps,sta_rise_late_ps,"
+              "sta_rise_warnings,sta_fall_early_ps,sta_fall_ngspice_ps,sta_fall_late_ps,sta_fall_warnings,result\n")
+
+
+def mis_row(point, furthest=-4.0, bound=8.0, rise=(190.0, 200.0, 240.0), result="pass"):
+    return (f"{point},8,8,32,32,{furthest},{bound},early join_b rise delay at 240 ps,320,320,{rise[0]},{rise[1]},"
+            f"{rise[2]},0,210.0,226.0,233.0,0,{result}\n")
+
+
+def dvs_run(folder, medians=None, mis=None):
+    """The two signoff reports, the path and pin-capacitance tables and the mis summary of library_r_dvs."""
+    name = "library_r_dvs"
+    items = [{"name": f"{cell}/{point}/delay/A-Y/rise", "status": "pass"} for cell in KIT_CELLS for point in DVS]
+    macro_items = [{"name": f"afm_n20_xp5_a_nand2xp5_r/{point}/delay/req_in-req_out/rise", "status": "pass"}
+                   for point in DVS]
+    for config, found, figures in ((name, macro_items, {}), (f"{name}_cells", items, medians or {})):
+        path = folder / "signoff" / config / "report.json"
+        path.parent.mkdir(parents=True)
+        path.write_text(json.dumps({"verdict": "PASS", "figures": figures, "checks": {"arcs": {"items": found}}}))
+    timing = folder / name / "timing"
+    timing.mkdir(parents=True)
+    (timing / "paths.csv").write_text(HEADER + "".join(
+        f"{check},{point},{edge},100,100,+1.00,10,pass,,,\n" for point in DVS for check in library_report.CHECKS
+        for edge in ("rise", "fall")))
+    (timing / "pin_capacitance.csv").write_text(CAPACITANCE_HEADER + "".join(
+        f"pin_capacitance,{point},req_in,rise,x,1,1,+0.50,4,pass,\n" for point in DVS))
+    (folder / name / "mis").mkdir()
+    (folder / name / "mis" / "summary.csv").write_text(MIS_HEADER + "".join(mis or [mis_row(point) for point in DVS]))
+
+
+def test_dvs_rows_have_no_kit_median_and_the_mis_figures(tmp_path):
+    dvs_run(tmp_path, mis=[mis_row(point, rise=(190.0, 205.5, 240.0) if point == "tt_0p55" else (190.0, 200.0, 240.0))
+                           for point in DVS])
+    rows, _ = library_report.request_rows("library_r_dvs", tmp_path, REQUESTS)
+    assert [row["point"] for row in rows] == [f"tt 0.{volts} V 25 C" for volts in (45, 50, 55, 60, 65)]
+    assert {row["kit median"] for row in rows} == {library_report.NO_KIT}
+    assert rows[2]["MIS view entries within bound"] == "32 of 32, furthest -4.00 ps (bound 8.00)"
+    assert rows[2]["MIS in OpenSTA, req_in early / ngspice / late (ps)"] == ("rise 190.0 / 205.5 / 240.0; "
+                                                                            "fall 210.0 / 226.0 / 233.0")
+
+
+def test_a_kit_median_at_a_dvs_point_fails(tmp_path):
+    dvs_run(tmp_path, medians={"kit_median_error_tt_0p50_plain_pct": 3.0})
+    with pytest.raises(library_report.ReportError, match="kit median at tt_0p50, where the kit ships no tables"):
+        library_report.request_rows("library_r_dvs", tmp_path, REQUESTS)
+
+
+def test_missing_or_garbled_mis_summary_fails(tmp_path):
+    dvs_run(tmp_path, mis=[mis_row(point) for point in DVS[:-1]])
+    with pytest.raises(library_report.ReportError, match="no row at tt_0p65"):
+        library_report.request_rows("library_r_dvs", tmp_path, REQUESTS)
+    path = tmp_path / "library_r_dvs" / "mis" / "summary.csv"
+    path.write_text(MIS_HEADER + mis_row("tt_0p45").replace("-4.0", "lots"))
+    with pytest.raises(library_report.ReportError, match="is not an afmatch mis summary"):
+        library_report.request_rows("library_r_dvs", tmp_path, REQUESTS)
+    path.unlink()
+    with pytest.raises(library_report.ReportError, match="summary.csv is missing; afmatch mis writes it"):
+        library_report.request_rows("library_r_dvs", tmp_path, REQUESTS)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_mis_summary_takes_the_furthest_over_bound_in_both_orders(tmp_path, flip):
+    """-6 ps of a 7 ps bound lies further than -7 ps of a 10 ps bound; the 0.50 V rise lies outside its views."""
+    rows = [mis_row(point) for point in DVS]
+    rows[1] = mis_row("tt_0p50", furthest=-7.0, bound=10.0, rise=(190.0, 250.0, 240.0), result="miss")
+    rows[3] = mis_row("tt_0p60", furthest=-6.0, bound=7.0)
+    dvs_run(tmp_path, mis=rows[::-1] if flip else rows)
+    table = library_report.read_mis(tmp_path / "library_r_dvs" / "mis" / "summary.csv")
+    views, sta = library_report.mis_summary(table, DVS)
+    assert views == "160 of 160, furthest -6.00 ps (bound 7.00) at tt_0p60, 1 point miss"
+    assert sta == "9 of 10 req_in edges inside, ngspice -10.0 to 60.0 ps from a view"
+
+
+def test_dvs_requests_follow_the_kit_corners():
+    names = library_report.library_names(REQUESTS)
+    for flavour in ("r", "l", "sl"):
+        assert names.index(f"library_{flavour}_dvs") == names.index(f"library_{flavour}") + 1

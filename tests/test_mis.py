@@ -8,9 +8,11 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
+import pandas
 import pytest
 
-from afmatch import kit, macro, mis, request
+from afmatch import kit, macro, request
+from afmatch.mis import check, playback, report, side, sweep, views
 
 CASES = Path(__file__).resolve().parent / "cases"
 REQUEST = Path(__file__).resolve().parent.parent / "requests" / "ci.toml"
@@ -25,7 +27,7 @@ def cell(base):
 
 
 def edge_pair(gate, req_pin, join_pin, sides, req_edge, join_edge):
-    found = [pair for pair in mis.edge_pairs(cell(gate)) if (pair.req_pin, pair.join_pin, dict(pair.sides),
+    found = [pair for pair in sweep.edge_pairs(cell(gate)) if (pair.req_pin, pair.join_pin, dict(pair.sides),
                                                              pair.req_edge, pair.join_edge)
              == (req_pin, join_pin, sides, req_edge, join_edge)]
     assert len(found) == 1, found
@@ -37,13 +39,14 @@ def nand2(req_edge, join_edge):
 
 
 def sample(skew, from_request, measured=None):
-    return mis.Sample(skew, skew if measured is None else measured, from_request, 0.0, 10.0)
+    return sweep.Sample(skew, skew if measured is None else measured, from_request, 0.0, 10.0)
 
 
 # PLAYBACK CHECK
 
 def played(predicted, measured, deciding_delay):
-    return mis.Played("NAND2xp5/AB/none/rise-rise", JOIN_SLEW, LOAD, SKEW, predicted, measured, deciding_delay, 12.0)
+    return playback.Played("NAND2xp5/AB/none/rise-rise", JOIN_SLEW, LOAD, SKEW, predicted, measured, deciding_delay,
+                           12.0)
 
 
 @pytest.mark.parametrize("deciding_delay, allowed", [(100.0, 5.0), (10.0, 2.0)])
@@ -56,23 +59,23 @@ def test_playback_bound_edges(deciding_delay, allowed, offset, passed, sign):
 
 
 def test_bound_takes_the_larger_of_share_and_floor():
-    assert mis.bound(100.0) == pytest.approx(5.0)
-    assert mis.bound(-100.0) == pytest.approx(5.0)
-    assert mis.bound(10.0) == pytest.approx(2.0)
-    assert mis.bound(40.0) == pytest.approx(2.0)
+    assert sweep.bound(100.0) == pytest.approx(5.0)
+    assert sweep.bound(-100.0) == pytest.approx(5.0)
+    assert sweep.bound(10.0) == pytest.approx(2.0)
+    assert sweep.bound(40.0) == pytest.approx(2.0)
 
 
 def test_worst_is_the_largest_share_of_its_bound():
     # the larger error in ps is the smaller share of its bound
     large = played(130.0, 134.0, 100.0)
     share = played(25.0, 23.1, 10.0)
-    assert mis.worst([large, share]) is share
-    assert mis.worst([share, large]) is share
+    assert playback.worst([large, share]) is share
+    assert playback.worst([share, large]) is share
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(mis.MisError, match="no playback point"):
-        mis.worst([])
+    with pytest.raises(sweep.MisError, match="no playback point"):
+        playback.worst([])
 
 
 # SIDE MODEL FILE
@@ -83,19 +86,19 @@ def written_model(path):
     for slew in (10.0, 40.0):
         for load in (0.72, 2.88):
             sweeps[switching.key, slew, load] = [
-                mis.Sample(skew, skew + 0.125, 15.25 + skew / 4 + load, 17.5 + load, 22.375 + slew / 8)
+                sweep.Sample(skew, skew + 0.125, 15.25 + skew / 4 + load, 17.5 + load, 22.375 + slew / 8)
                 for skew in (-10.0, 0.0, 2.5, 10.0)]
-    sweeps[glitch.key, 10.0, 0.72] = [mis.Sample(skew, skew - 0.25, 0.4125, 18.5, float("nan"))
+    sweeps[glitch.key, 10.0, 0.72] = [sweep.Sample(skew, skew - 0.25, 0.4125, 18.5, float("nan"))
                                       for skew in (-10.0, 0.0)]
-    model = mis.SideModel(sweeps)
-    mis.write_model(path, model, mis.edge_pairs(cell("NAND2xp5")))
+    model = side.SideModel(sweeps)
+    side.write_model(path, model, sweep.edge_pairs(cell("NAND2xp5")))
     return model
 
 
 def test_side_model_round_trip(tmp_path):
     path = tmp_path / "side_model.csv"
     model = written_model(path)
-    read = mis.read_model(path)
+    read = side.read_model(path)
     assert read.sweeps.keys() == model.sweeps.keys()
     for key, sweeps in model.sweeps.items():
         assert read.sweeps[key].keys() == sweeps.keys()
@@ -130,8 +133,8 @@ def test_damaged_side_model_fails(tmp_path, damage):
         else:
             rows[1][8] = "-inf"
         path.write_text("".join(",".join(row) + "\n" for row in rows))
-    with pytest.raises(mis.MisError, match=re.escape(str(path))):
-        mis.read_model(path)
+    with pytest.raises(sweep.MisError, match=re.escape(str(path))):
+        side.read_model(path)
 
 
 # SIDE MODEL INTERPOLATION
@@ -157,7 +160,7 @@ def made_up_model(drop=None):
             if (slew, load) != drop:
                 sweeps["made/up", slew, load] = [sample(skew, made_up(skew, slew, load))
                                                   for skew in sweep_skews(slew, load)]
-    return mis.SideModel(sweeps)
+    return side.SideModel(sweeps)
 
 
 def hand_value(skew, slew, load):
@@ -196,12 +199,12 @@ def test_side_model_at_a_swept_point_is_the_sample():
 
 @pytest.mark.parametrize("skew", [20.5, -21.0])
 def test_skew_outside_the_sweep_fails(skew):
-    with pytest.raises(mis.MisError, match="outside the swept -20 to 20 ps"):
+    with pytest.raises(sweep.MisError, match="outside the swept -20 to 20 ps"):
         made_up_model().predict("made/up", skew, 15.0, 1.5)
 
 
 def test_sweeps_that_do_not_fill_a_grid_fail():
-    with pytest.raises(mis.MisError, match="do not fill a grid"):
+    with pytest.raises(sweep.MisError, match="do not fill a grid"):
         made_up_model(drop=(40.0, 4.0)).predict("made/up", 2.5, 15.0, 1.5)
 
 
@@ -221,9 +224,9 @@ def test_deciding_input(gate, req_pin, join_pin, sides, edge, deciding):
     # join 12.5 ps after the request, then 12.5 ps before it
     after, before = 112.5, 87.5
     if deciding == "later":
-        assert (mis.deciding_time(pair, 100.0, after), mis.deciding_time(pair, 100.0, before)) == (after, 100.0)
+        assert (sweep.deciding_time(pair, 100.0, after), sweep.deciding_time(pair, 100.0, before)) == (after, 100.0)
     else:
-        assert (mis.deciding_time(pair, 100.0, after), mis.deciding_time(pair, 100.0, before)) == (100.0, before)
+        assert (sweep.deciding_time(pair, 100.0, after), sweep.deciding_time(pair, 100.0, before)) == (100.0, before)
 
 
 @pytest.mark.parametrize("gate, req_pin, join_pin, sides", LIKE_NAND + LIKE_NOR)
@@ -231,10 +234,10 @@ def test_deciding_input(gate, req_pin, join_pin, sides, edge, deciding):
 def test_opposite_edges_are_a_glitch_pair(gate, req_pin, join_pin, sides, req_edge, join_edge):
     pair = edge_pair(gate, req_pin, join_pin, sides, req_edge, join_edge)
     assert not pair.switches
-    with pytest.raises(mis.MisError, match="returns to its start"):
+    with pytest.raises(sweep.MisError, match="returns to its start"):
         pair.deciding
-    with pytest.raises(mis.MisError):
-        mis.deciding_time(pair, 100.0, 110.0)
+    with pytest.raises(sweep.MisError):
+        sweep.deciding_time(pair, 100.0, 110.0)
 
 
 # SKEW REFINEMENT
@@ -242,15 +245,15 @@ def test_opposite_edges_are_a_glitch_pair(gate, req_pin, join_pin, sides, req_ed
 @pytest.mark.parametrize("interpolated, added", [(11.01, True), (10.99, False)])
 def test_refinement_at_half_the_floor(interpolated, added):
     # the request decides at -25 ps, 10 ps before the output: the bound is 2 ps
-    sweep = [sample(-30.0, interpolated), sample(-20.0, interpolated)]
-    assert mis.refine_skews(nand2("rise", "rise"), sweep, [sample(-25.0, 10.0)]) == ([-25.0] if added else [])
+    samples = [sample(-30.0, interpolated), sample(-20.0, interpolated)]
+    assert sweep.refine_skews(nand2("rise", "rise"), samples, [sample(-25.0, 10.0)]) == ([-25.0] if added else [])
 
 
 @pytest.mark.parametrize("interpolated, added", [(142.51, True), (142.49, False)])
 def test_refinement_at_half_the_share(interpolated, added):
     # the join decides at +40 ps, 100 ps before the output: the bound is 5 ps, not 5% of the 140 ps from the request
-    sweep = [sample(30.0, interpolated - 10.0), sample(50.0, interpolated + 10.0)]
-    assert mis.refine_skews(nand2("rise", "rise"), sweep, [sample(40.0, 140.0)]) == ([40.0] if added else [])
+    samples = [sample(30.0, interpolated - 10.0), sample(50.0, interpolated + 10.0)]
+    assert sweep.refine_skews(nand2("rise", "rise"), samples, [sample(40.0, 140.0)]) == ([40.0] if added else [])
 
 
 MISSES = {-75.0: 1.5, -65.0: 3.0, -55.0: -2.2, -45.0: 4.1, -35.0: 1.2, -25.0: -5.0, -15.0: 2.7, -5.0: 0.5}
@@ -258,22 +261,22 @@ MISSES = {-75.0: 1.5, -65.0: 3.0, -55.0: -2.2, -45.0: 4.1, -35.0: 1.2, -25.0: -5
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_refinement_keeps_the_largest_misses_up_to_the_limit(order):
-    sweep = [sample(skew, 10.0) for skew in np.arange(-80.0, 1.0, 10.0)]
+    samples = [sample(skew, 10.0) for skew in np.arange(-80.0, 1.0, 10.0)]
     direct = [sample(skew, 10.0 + miss) for skew, miss in list(MISSES.items())[::order]]
-    assert mis.refine_skews(nand2("rise", "rise"), sweep, direct, limit=3) == [-25.0, -45.0, -65.0]
-    added = mis.refine_skews(nand2("rise", "rise"), sweep, direct)
-    assert len(added) == mis.ADDED_PER_SWEEP
+    assert sweep.refine_skews(nand2("rise", "rise"), samples, direct, limit=3) == [-25.0, -45.0, -65.0]
+    added = sweep.refine_skews(nand2("rise", "rise"), samples, direct)
+    assert len(added) == sweep.ADDED_PER_SWEEP
     assert set(added) == {-75.0, -65.0, -55.0, -45.0, -25.0, -15.0}
 
 
 def test_glitch_pair_adds_nothing():
-    sweep = [sample(skew, 10.0) for skew in np.arange(-80.0, 1.0, 10.0)]
+    samples = [sample(skew, 10.0) for skew in np.arange(-80.0, 1.0, 10.0)]
     direct = [sample(skew, 10.0 + miss) for skew, miss in MISSES.items()]
-    assert mis.refine_skews(nand2("rise", "fall"), sweep, direct) == []
+    assert sweep.refine_skews(nand2("rise", "fall"), samples, direct) == []
 
 
 def test_skew_axis_of_the_ci_window():
-    axis = mis.skew_axis((-40.0, 40.0))
+    axis = sweep.skew_axis((-40.0, 40.0))
     coarse = list(np.arange(30.0, 141.0, 10.0))
     fine = list(np.arange(-20.0, 20.1, 2.5))
     assert list(axis) == pytest.approx([-value for value in coarse[::-1]] + fine + coarse)
@@ -281,8 +284,8 @@ def test_skew_axis_of_the_ci_window():
 
 
 def test_candidates_are_the_middles_of_the_coarse_intervals_in_the_window():
-    assert mis.candidates(mis.skew_axis((-40.0, 40.0)), (-40.0, 40.0)) == pytest.approx([-35.0, -25.0, 25.0, 35.0])
-    assert mis.candidates(mis.skew_axis((-40.0, 40.0)), (-40.0, 24.0)) == pytest.approx([-35.0, -25.0])
+    assert sweep.candidates(sweep.skew_axis((-40.0, 40.0)), (-40.0, 40.0)) == pytest.approx([-35.0, -25.0, 25.0, 35.0])
+    assert sweep.candidates(sweep.skew_axis((-40.0, 40.0)), (-40.0, 24.0)) == pytest.approx([-35.0, -25.0])
 
 
 # ONE CROSSING AGAINST A HAND DECK
@@ -296,11 +299,11 @@ def product_run(tmp_path_factory):
     point = job.points[0]
     assert (point.corner, point.vdd) == ("tt", 0.70)
     model = macro.build(job.line, job.flavour, point.corner)
-    context = mis.setup(model, point, build)
-    pairs = mis.edge_pairs(cell("NAND2xp5"))
-    singles = mis.run_singles(context, pairs, [LOAD])
+    context = sweep.setup(model, point, build)
+    pairs = sweep.edge_pairs(cell("NAND2xp5"))
+    singles = sweep.run_singles(context, pairs, [LOAD])
     pair = nand2("rise", "rise")
-    found = mis.run_points(context, [pair], singles, {(pair, JOIN_SLEW, LOAD): [SKEW]}, "hand")
+    found = sweep.run_points(context, [pair], singles, {(pair, JOIN_SLEW, LOAD): [SKEW]}, "hand")
     (swept,) = found[pair.key, JOIN_SLEW, LOAD]
     name = f"mis/{pair.key}/{JOIN_SLEW:g}ps/{LOAD:g}fF/hand/{point.label}"
     results = [json.loads(path.read_text()) for path in (build / "runs").glob("*/result.json")]
@@ -357,7 +360,7 @@ def test_hand_deck_matches_the_product_crossing(product_run, hand_run):
 
     hand = (hand_run["tout"] - hand_run["treq"]) * 1e12
     mirrored = alone
-    margin = 2 * mis.bound(swept.from_join)
+    margin = 2 * sweep.bound(swept.from_join)
     assert abs(hand - swept.from_request) <= 1.0
     assert abs(hand - mirrored) - abs(hand - swept.from_request) > margin
 
@@ -366,7 +369,7 @@ def test_hand_deck_matches_the_product_crossing(product_run, hand_run):
 
 DECK = type("Item", (), {"name": "mis/hand"})()
 VDD = 0.70
-NEAR = mis.SETTLED_CHECK * VDD             # 28 mV at 0.70 V
+NEAR = sweep.SETTLED_CHECK * VDD             # 28 mV at 0.70 V
 
 
 def result_row(end, tout=30e-12):
@@ -378,13 +381,13 @@ def result_row(end, tout=30e-12):
 def test_switching_run_must_end_near_its_final_rail(end, settled):
     pair = nand2("rise", "rise")
     if settled:
-        (found,) = mis.read_samples(DECK, [result_row(end)], [12.5], pair, VDD)
+        (found,) = sweep.read_samples(DECK, [result_row(end)], [12.5], pair, VDD)
         assert found.from_request == pytest.approx(10.0)
         assert found.from_join == pytest.approx(-2.5)
         assert found.measured == pytest.approx(12.5)
     else:
-        with pytest.raises(mis.MisError, match="stopped before it settled"):
-            mis.read_samples(DECK, [result_row(end)], [12.5], pair, VDD)
+        with pytest.raises(sweep.MisError, match="stopped before it settled"):
+            sweep.read_samples(DECK, [result_row(end)], [12.5], pair, VDD)
 
 
 @pytest.mark.parametrize("end, settled", [(VDD - NEAR + 1e-5, True), (VDD - NEAR - 1e-5, False), (0.0, False)])
@@ -393,18 +396,18 @@ def test_glitch_run_must_end_back_at_its_start_rail(end, settled):
     pair = nand2("rise", "fall")
     row = [0.0, 20e-12, 32.5e-12, 0.52, 6e-12, 0.0, end]
     if settled:
-        (found,) = mis.read_samples(DECK, [row], [12.5], pair, VDD)
+        (found,) = sweep.read_samples(DECK, [row], [12.5], pair, VDD)
         assert (found.from_request, found.from_join) == (pytest.approx(0.52), pytest.approx(6.0))
     else:
-        with pytest.raises(mis.MisError, match="stopped before it settled"):
-            mis.read_samples(DECK, [row], [12.5], pair, VDD)
+        with pytest.raises(sweep.MisError, match="stopped before it settled"):
+            sweep.read_samples(DECK, [row], [12.5], pair, VDD)
 
 
 @pytest.mark.parametrize("row", [result_row(0.0)[:6], result_row(0.0)[:6] + [float("nan")],
                                  result_row(0.0)[:6] + [0.0, 0.0]])
 def test_short_or_garbled_result_line_fails(row):
-    with pytest.raises(mis.MisError, match="values, not 7 numbers"):
-        mis.read_samples(DECK, [row], [12.5], nand2("rise", "rise"), VDD)
+    with pytest.raises(sweep.MisError, match="values, not 7 numbers"):
+        sweep.read_samples(DECK, [row], [12.5], nand2("rise", "rise"), VDD)
 
 
 # DECKS
@@ -413,7 +416,7 @@ def test_deck_groups_split_past_the_limit():
     pair = nand2("rise", "rise")
     wanted = {(pair, 5.0, 0.72): [0.0] * 30, (pair, 5.0, 1.44): [0.0] * 30, (pair, 5.0, 2.88): [0.0] * 1,
               (pair, 10.0, 0.72): [0.0] * 61, (pair, 10.0, 1.44): [], (pair, 10.0, 2.88): [0.0] * 2}
-    groups = mis.deck_groups(wanted, limit=60)
+    groups = sweep.deck_groups(wanted, limit=60)
     assert [[(load, len(skews)) for load, skews in part] for part in groups[pair, 5.0]] == \
         [[(0.72, 30), (1.44, 30)], [(2.88, 1)]]
     # a sweep longer than the limit stays whole, and a load with no skews gives no run
@@ -445,15 +448,15 @@ def view_model_of(values=None, skews=(-40.0, -20.0, 0.0, 20.0, 40.0)):
             found = []
             for skew in skews:
                 out = (values or {}).get((slew, skew), both_rising(skew))
-                found.append(mis.Sample(skew, skew, out, out - skew, 10.0))
+                found.append(sweep.Sample(skew, skew, out, out - skew, 10.0))
             sweeps[key, slew, load] = found
-    return mis.SideModel(sweeps)
+    return side.SideModel(sweeps)
 
 
 def singles_of(pair):
     loads = np.array(VIEW_LOADS)
     return {(pair.gate, pair.req_pin, pair.join_pin, pair.sides, pair.req_edge):
-            mis.Single(loads, np.full(2, 20e-12), np.full(2, ALONE * 1e-12), np.full(2, 30e-12), np.full(2, 9e-12))}
+            sweep.Single(loads, np.full(2, 20e-12), np.full(2, ALONE * 1e-12), np.full(2, 30e-12), np.full(2, 9e-12))}
 
 
 @pytest.mark.parametrize("view", ["late", "early"])
@@ -462,7 +465,7 @@ def test_request_arc_does_not_carry_the_skew_where_the_join_decides(view):
     decides. The request arc keeps to skews at or below zero, where the request is the later input."""
     pair = nand2("rise", "rise")
     model = view_model_of()
-    delay, _ = mis.request_shift(model, [pair], singles_of(pair), VIEW_WINDOW, 80.0, 1.44, view)
+    delay, _ = views.request_shift(model, [pair], singles_of(pair), VIEW_WINDOW, 80.0, 1.44, view)
     expected = both_rising(0.0) - ALONE if view == "late" else 0.0     # early: the request alone is the least
     assert delay == pytest.approx(expected)
     assert delay < 40.0
@@ -471,7 +474,7 @@ def test_request_arc_does_not_carry_the_skew_where_the_join_decides(view):
 @pytest.mark.parametrize("view, expected", [("late", both_rising(0.0) - 0.0), ("early", both_rising(40.0) - 40.0)])
 def test_join_arc_is_the_delay_from_the_join_where_it_decides(view, expected):
     pair = nand2("rise", "rise")
-    delay, slew = mis.join_extreme(view_model_of(), pair, VIEW_WINDOW, 80.0, 1.44, view)
+    delay, slew = views.join_extreme(view_model_of(), pair, VIEW_WINDOW, 80.0, 1.44, view)
     assert delay == pytest.approx(expected)
     assert slew == pytest.approx(10.0)
     if view == "early":
@@ -483,11 +486,11 @@ def test_request_pick_over_skew_in_both_orders(first, second):
     pair = nand2("rise", "rise")
     model = view_model_of({(slew, skew): value for slew in VIEW_SLEWS for skew, value in ((-40.0, first),
                                                                                            (-20.0, second))})
-    late, _ = mis.request_shift(model, [pair], singles_of(pair), VIEW_WINDOW, 80.0, 1.44, "late")
+    late, _ = views.request_shift(model, [pair], singles_of(pair), VIEW_WINDOW, 80.0, 1.44, "late")
     assert late == pytest.approx(max(40.0, both_rising(0.0)) - ALONE)
     model = view_model_of({(slew, skew): value - 30.0 for slew in VIEW_SLEWS for skew, value in ((-40.0, first),
                                                                                                   (-20.0, second))})
-    early, _ = mis.request_shift(model, [pair], singles_of(pair), VIEW_WINDOW, 80.0, 1.44, "early")
+    early, _ = views.request_shift(model, [pair], singles_of(pair), VIEW_WINDOW, 80.0, 1.44, "early")
     assert early == pytest.approx(min(first, second) - 30.0 - ALONE)
 
 
@@ -497,30 +500,30 @@ def test_request_pick_over_join_slews_up_to_the_limit(fast, slow):
     pair = nand2("rise", "rise")
     values = {(5.0, -20.0): fast, (80.0, -20.0): slow, (320.0, -20.0): 90.0}
     model = view_model_of(values)
-    late, _ = mis.request_shift(model, [pair], singles_of(pair), VIEW_WINDOW, 80.0, 1.44, "late")
+    late, _ = views.request_shift(model, [pair], singles_of(pair), VIEW_WINDOW, 80.0, 1.44, "late")
     assert late == pytest.approx(max(fast, slow) - ALONE)
     values = {key: value - 40.0 for key, value in values.items()}
-    early, _ = mis.request_shift(view_model_of(values), [pair], singles_of(pair), VIEW_WINDOW, 80.0, 1.44, "early")
+    early, _ = views.request_shift(view_model_of(values), [pair], singles_of(pair), VIEW_WINDOW, 80.0, 1.44, "early")
     assert early == pytest.approx(min(fast, slow) - 40.0 - ALONE)
 
 
 def test_request_limit_below_every_swept_slew_fails():
     pair = nand2("rise", "rise")
-    with pytest.raises(mis.MisError, match="no swept join-pin slew at or below the limit of 2 ps"):
-        mis.request_shift(view_model_of(), [pair], singles_of(pair), VIEW_WINDOW, 2.0, 1.44, "late")
+    with pytest.raises(sweep.MisError, match="no swept join-pin slew at or below the limit of 2 ps"):
+        views.request_shift(view_model_of(), [pair], singles_of(pair), VIEW_WINDOW, 2.0, 1.44, "late")
 
 
 @pytest.mark.parametrize("skew, pin, deciding", [
     (-2.5, "request", True), (-2.5, "join", False), (2.5, "request", False), (2.5, "join", True),
     (0.0, "request", True), (0.0, "join", True)])
 def test_later_input_decides_both_rising(skew, pin, deciding):
-    assert mis.decides(nand2("rise", "rise"), skew, pin) is deciding
+    assert views.decides(nand2("rise", "rise"), skew, pin) is deciding
 
 
 @pytest.mark.parametrize("skew, pin, deciding", [(-2.5, "request", False), (-2.5, "join", True),
                                                  (2.5, "request", True), (2.5, "join", False)])
 def test_earlier_input_decides_both_falling(skew, pin, deciding):
-    assert mis.decides(nand2("fall", "fall"), skew, pin) is deciding
+    assert views.decides(nand2("fall", "fall"), skew, pin) is deciding
 
 
 # VIEW CHECK
@@ -529,27 +532,27 @@ def test_earlier_input_decides_both_falling(skew, pin, deciding):
 @pytest.mark.parametrize("direct, allowed", [(100.0, 5.0), (20.0, 2.0)])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_view_entry_bound_edges(direct, allowed, offset, passed, sign):
-    entry = mis.ViewEntry("late", "req_in", "fall", 80.0, 2.0, direct + sign * (allowed + offset), direct)
+    entry = check.ViewEntry("late", "req_in", "fall", 80.0, 2.0, direct + sign * (allowed + offset), direct)
     assert entry.allowed == pytest.approx(allowed)
     assert entry.passed is passed
 
 
 @pytest.mark.parametrize("output, passed", [(9.999, False), (10.0, True), (20.0, True), (20.001, False)])
 def test_bracket_holds_the_output_between_the_arrivals(output, passed):
-    assert mis.Bracket("k", 80.0, 2.0, 5.0, output, 10.0, 20.0).passed is passed
+    assert check.Bracket("k", 80.0, 2.0, 5.0, output, 10.0, 20.0).passed is passed
 
 
 def test_check_without_a_direct_run_fails():
     pair = nand2("rise", "rise")
-    with pytest.raises(mis.MisError, match="the check has no direct runs at 30 ps and 2 fF"):
-        mis._check_samples({}, pair, 30.0, 2.0)
-    with pytest.raises(mis.MisError, match="the check has no single-input run at rise, 2"):
-        mis._alone({("rise", 1.44): 15.0}, ("rise", 2.0))
+    with pytest.raises(sweep.MisError, match="the check has no direct runs at 30 ps and 2 fF"):
+        check._check_samples({}, pair, 30.0, 2.0)
+    with pytest.raises(sweep.MisError, match="the check has no single-input run at rise, 2"):
+        check._alone({("rise", 1.44): 15.0}, ("rise", 2.0))
 
 
 def test_check_skews_are_off_the_sweep():
-    skews = mis.check_skews(VIEW_WINDOW)
-    swept = set(mis.skew_axis(VIEW_WINDOW)) | set(mis.candidates(mis.skew_axis(VIEW_WINDOW), VIEW_WINDOW))
+    skews = check.check_skews(VIEW_WINDOW)
+    swept = set(sweep.skew_axis(VIEW_WINDOW)) | set(sweep.candidates(sweep.skew_axis(VIEW_WINDOW), VIEW_WINDOW))
     assert not swept & set(skews)
     assert skews[0] == -38.75 and skews[-1] == 38.75 and len(skews) == 32
 
@@ -557,8 +560,8 @@ def test_check_skews_are_off_the_sweep():
 def test_lookup_of_a_missing_arc_fails():
     """A view without the join pin's arc, as from a join gate that the sweep does not cover."""
     model = type("Model", (), {"arcs": [], "macro": type("Macro", (), {"name": "afm_n20_xp5_a_nand2xp5_r"})()})()
-    with pytest.raises(mis.MisError, match="0 arcs from join_b without a when, not one"):
-        mis.lookup(model, "join_b", "fall", 80.0, 2.0)
+    with pytest.raises(sweep.MisError, match="0 arcs from join_b without a when, not one"):
+        check.lookup(model, "join_b", "fall", 80.0, 2.0)
 
 
 def hand_plain(derate):
@@ -582,7 +585,7 @@ def test_late_view_by_hand(derate):
     15 ps; its transition by the sweep's 10 ps less the request alone's 9 ps, over the derate. The join arc takes
     the join-referenced 22.11 ps at zero skew over its own 15 ps, and 10 ps over the derate over its own 2 ps."""
     pair = nand2("rise", "rise")
-    late = mis.view_model(hand_plain(derate), view_model_of(), [pair], singles_of(pair), VIEW_WINDOW, 80.0, "late")
+    late = views.view_model(hand_plain(derate), view_model_of(), [pair], singles_of(pair), VIEW_WINDOW, 80.0, "late")
     request, join = late.arcs
     _, _, delay, transition = request.tables["fall"]
     assert delay == pytest.approx(np.full(delay.shape, 100.0 + both_rising(0.0) - ALONE))
@@ -590,3 +593,199 @@ def test_late_view_by_hand(derate):
     _, _, delay, transition = join.tables["fall"]
     assert delay == pytest.approx(np.full(delay.shape, both_rising(0.0)))
     assert transition == pytest.approx(np.full(delay.shape, 10.0 / derate))
+
+
+# VIEWS IN OPENSTA
+
+@pytest.mark.parametrize("join, held", [("NAND2xp5", 0.7), ("NOR2xp33", 0.0)])
+@pytest.mark.parametrize("length", [19, 20])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_whole_macro_alone_holds_the_join_pin_off(tmp_path, join, held, length, edge):
+    """The whole-macro run with the request alone holds the join pin where it does not control the output, 0.7 V
+    on a NAND2 and 0 V on a NOR2 at tt 0.70 V, whichever way the join pin would switch at this length; the output
+    edge measured is the one the stage edge gives through the gate."""
+    model = macro.build(request.Line(length, "xp5", "A", join), "R", "tt")
+    _, netlist = macro.write(model, tmp_path / model.name, tmp_path / "kit")
+    point = request.Point("tt", 0.70, 25.0)
+    stage = "rise" if (edge == "rise") == (length % 2 == 0) else "fall"
+    deck, pair = check.whole_deck(model, netlist, point, edge, stage, JOIN_SLEW, None, LOAD, tmp_path)
+    assert f"vjoin join_b 0 pwl(0 {held:g})" in deck.text
+    output = "fall" if stage == "rise" else "rise"
+    assert re.search(rf"meas tran tout when v\(req_out\)=\S+ {output}=LAST", deck.text)
+    assert f"v(xmacro.stage{length})=0.35 {stage}=1" in deck.text
+    assert (pair.req_edge, pair.join_edge) == (stage, stage)
+
+
+@pytest.mark.parametrize("gate, req_pin, join_pin, sides, edge, deciding", DECIDING)
+def test_sta_skew_lies_where_the_request_decides(gate, req_pin, join_pin, sides, edge, deciding):
+    """Join before the request where the later input decides, after it where the earlier does."""
+    pair = edge_pair(gate, req_pin, join_pin, sides, edge, edge)
+    skew = check.sta_skew(pair)
+    assert skew == (-10.0 if deciding == "later" else 10.0)
+    assert views.decides(pair, skew, "request") and not views.decides(pair, skew, "join")
+
+
+# POINTS OF THE REQUEST
+
+def point_run(label, played_ok=True, entry_ok=True, timed_ok=True, views_on=True):
+    from types import SimpleNamespace
+    import afmatch.mis as package
+    point = request.Point("tt", float(label[3:].replace("p", ".")), 25.0)
+    played = [SimpleNamespace(passed=True), SimpleNamespace(passed=played_ok)]
+    result = SimpleNamespace(played=played)
+    entry = SimpleNamespace(passed=entry_ok, error=1.5 if entry_ok else 3.0, allowed=2.0, view="late", pin="req_in",
+                            edge="fall", quantity="delay", slew=20.0, load=2.88, table=100.0,
+                            direct=98.5 if entry_ok else 97.0)
+    bracket = SimpleNamespace(passed=True)
+    timed = [check.Timed("rise", "rise", -10.0, 120.0, 250.0, 252.0 if timed_ok else 249.0, 240.0, "req_in",
+                         "join_b", []),
+             check.Timed("fall", "fall", 10.0, 130.0, 260.0, 262.0, 250.0, "req_in", "req_in", [])]
+    found = SimpleNamespace(entries=[SimpleNamespace(passed=True, error=0.5, allowed=2.0, view="early", pin="join_b",
+                                                     edge="rise", quantity="delay", slew=80.0, load=5.76), entry],
+                            brackets=[bracket], timed=timed, paths={})
+    return package.PointRun(point, [result], found if views_on else None)
+
+
+@pytest.mark.parametrize("miss", ["played", "entry", "timed"])
+@pytest.mark.parametrize("order", ["miss first", "miss second"])
+def test_a_miss_at_one_point_fails_the_request(miss, order):
+    runs = [point_run("tt_0p45", **{f"{miss}_ok": False}), point_run("tt_0p50")]
+    if order == "miss second":
+        runs.reverse()
+    assert [run.passed for run in runs] == ([False, True] if order == "miss first" else [True, False])
+    rows = report.summary_rows(runs)
+    assert [row["result"] for row in rows] == [("miss" if not run.passed else "pass") for run in runs]
+
+
+def test_summary_names_the_furthest_entry_of_each_point(tmp_path):
+    """The furthest entry by share of its bound, 3.0 ps against 2.0 ps, wherever it lies in the list."""
+    runs = [point_run("tt_0p45", entry_ok=False), point_run("tt_0p50")]
+    runs[1].views.entries.reverse()
+    table = pandas.read_csv(report.write_summary(tmp_path / "summary.csv", runs))
+    assert list(table["point"]) == ["tt_0p45", "tt_0p50"]
+    assert list(table["view_furthest_ps"]) == [3.0, 1.5]
+    assert list(table["view_passed"]) == [1, 2]
+    assert list(table["sta_rise_late_ps"]) == [252.0, 252.0]
+    assert list(table["sta_fall_ngspice_ps"]) == [260.0, 260.0]
+
+
+def test_a_point_without_views_reports_only_its_playback():
+    rows = report.summary_rows([point_run("tt_0p45", views_on=False)])
+    assert rows == [{"point": "tt_0p45", "playback_passed": 2, "playback_points": 2, "result": "pass"}]
+
+
+def test_a_point_outside_mis_points_fails():
+    import afmatch.mis as package
+    job = request.load(REQUEST)
+    with pytest.raises(sweep.MisError, match="tt_0p50 is not a point of mis_points"):
+        package.run_request(job, job.points[1])
+
+
+# VIEWS LEFT OUT
+
+def written_views(tmp_path, run):
+    lib = tmp_path / "build" / "made_up" / "lib"
+    lib.mkdir(parents=True, exist_ok=True)
+    run.views.paths = {view: lib / f"afmatch_R_{run.point.label}_{view}.lib" for view in ("late", "early")}
+    for path in run.views.paths.values():
+        path.write_text(f"library ({path.stem}) {{ }}\n")
+    return lib
+
+
+@pytest.mark.parametrize("miss", ["played", "entry", "timed"])
+def test_views_that_miss_are_left_out(tmp_path, miss):
+    import afmatch.mis as package
+    run = point_run("tt_0p50", **{f"{miss}_ok": False})
+    lib = written_views(tmp_path, run)
+    moved = package.leave_out(run)
+    assert sorted(path.name for path in moved) == ["afmatch_R_tt_0p50_early.lib", "afmatch_R_tt_0p50_late.lib"]
+    assert not list(lib.iterdir())
+    assert all(path.parent == lib.parent / "left_out" and path.is_file() for path in moved)
+    assert run.left_out == moved
+    assert report.summary_rows([run])[0]["views_left_out"] == 2
+
+
+def test_views_that_pass_stay_and_drop_an_older_left_out_copy(tmp_path):
+    import afmatch.mis as package
+    run = point_run("tt_0p50")
+    lib = written_views(tmp_path, run)
+    old = lib.parent / "left_out" / "afmatch_R_tt_0p50_late.lib"
+    old.parent.mkdir()
+    old.write_text("an earlier run's view\n")
+    assert package.leave_out(run) == []
+    assert sorted(path.name for path in lib.iterdir()) == ["afmatch_R_tt_0p50_early.lib", "afmatch_R_tt_0p50_late.lib"]
+    assert not old.exists()
+
+
+def test_a_missing_view_cannot_be_left_out(tmp_path):
+    import afmatch.mis as package
+    run = point_run("tt_0p50", entry_ok=False)
+    lib = written_views(tmp_path, run)
+    (lib / "afmatch_R_tt_0p50_early.lib").unlink()
+    with pytest.raises(sweep.MisError, match="early.lib is missing, so the view that missed its check cannot be"):
+        package.leave_out(run)
+
+
+# INTERPOLATION MARGIN
+
+def test_curvature_margin_by_hand():
+    """f = -x**2 on 1, 2, 4: the one triple's second divided difference is -1, a curvature of -2; the late margin
+    over [1, 2] is 1/8 * 2 = 0.25 and over [2, 4] 4/8 * 2 = 1.0, each grid point taking the greater of its
+    intervals. A concave function needs none in the early view, and a convex one the same margins there."""
+    axis = [1.0, 2.0, 4.0]
+    concave = [-value ** 2 for value in axis]
+    assert views.curvature_margin(axis, concave, "late") == pytest.approx([0.25, 1.0, 1.0])
+    assert views.curvature_margin(axis, concave, "early") == pytest.approx([0.0, 0.0, 0.0])
+    assert views.curvature_margin(axis, [-value for value in concave], "early") == pytest.approx([0.25, 1.0, 1.0])
+    assert views.curvature_margin([1.0, 2.0], [3.0, 5.0], "late") == pytest.approx([0.0, 0.0])
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_curvature_margin_takes_the_stronger_triple_in_both_orders(mirrored):
+    """On a uniform axis 0..3, second differences of -2 and -0.5 (curvatures -2 and -0.5 over a 1 ps step): the
+    middle interval takes 1/8 * 2 = 0.25 whichever side the stronger curvature lies on."""
+    values = [0.0, 1.0, 0.0, -1.5]
+    if mirrored:
+        values = values[::-1]
+    margin = views.curvature_margin([0.0, 1.0, 2.0, 3.0], values, "late")
+    assert margin[1] == pytest.approx(0.25) and margin[2] == pytest.approx(0.25)
+    assert margin[0 if not mirrored else 3] == pytest.approx(0.25)
+    assert margin[3 if not mirrored else 0] == pytest.approx(0.0625)
+
+
+def test_garbled_margin_inputs_fail():
+    with pytest.raises(sweep.MisError, match="does not rise"):
+        views.curvature_margin([1.0, 1.0, 2.0], [0.0, 1.0, 2.0], "late")
+    with pytest.raises(sweep.MisError, match="does not match 2 values"):
+        views.curvature_margin([1.0, 2.0, 3.0], [0.0, 1.0], "late")
+    with pytest.raises(sweep.MisError, match="'middle' is not a view"):
+        views.bound_interpolation([1.0, 2.0], [1.0, 2.0], np.zeros((2, 2)), "middle")
+
+
+SLEWS_M = [5.0, 10.0, 20.0, 40.0, 80.0]
+LOADS_M = [0.72, 1.44, 2.88, 5.76, 11.52]
+
+
+def curved(slew, load, sign):
+    """A table whose corners all differ, curved in both axes and with a cross term; sign -1 is concave."""
+    return 20.0 + 4.0 * load + 0.3 * slew + 0.02 * slew * load + sign * (0.1 * load ** 2 + 0.002 * slew ** 2)
+
+
+@pytest.mark.parametrize("view, sign", [("late", -1), ("early", 1)])
+def test_margin_keeps_bilinear_interpolation_on_the_views_side(view, sign):
+    """Off the grid in slew, in load, in both and in the last interval of both axes: the plain table's bilinear
+    value lies on the wrong side of the curved function, and the moved table's on the view's side."""
+    from afmatch import tables
+    table = np.array([[curved(slew, load, sign) for load in LOADS_M] for slew in SLEWS_M])
+    moved = views.bound_interpolation(SLEWS_M, LOADS_M, table, view)
+    for slew, load in [(7.5, 1.44), (10.0, 2.16), (15.0, 4.32), (60.0, 8.64)]:
+        truth = curved(slew, load, sign)
+        plain = tables.bilinear(SLEWS_M, LOADS_M, table, slew, load)
+        bound = tables.bilinear(SLEWS_M, LOADS_M, moved, slew, load)
+        if view == "late":
+            assert plain < truth <= bound + 1e-9
+        else:
+            assert plain > truth >= bound - 1e-9
+    # at 5 ps and 11.52 fF, by hand: the last load interval's 5.76**2 / 8 * 0.2 = 0.82944 and the first slew
+    # interval's 5**2 / 8 * 0.004 = 0.0125, the quadratic's divided differences being its own curvature
+    assert abs(moved[0, -1] - table[0, -1]) == pytest.approx(0.82944 + 0.0125)

@@ -175,11 +175,17 @@ def test_parse_names_the_path_it_is_given(tmp_path):
     ("join_slew_limit_ps", 'join_slew_limit_ps = "80"', "'80' is not a value of the slew index"),
     ("join_slew_limit_ps", "", "missing; the late and early views of the NAND2xp5 join need it"),
     ("mis_reduced", 'mis_reduced = ["NAND2xp5"]', "whose late and early views need the full grid"),
+    ("mis_points", 'mis_points = ["tt_0p60"]', "'tt_0p60' is not a point of the request (tt_0p70)"),
+    ("mis_points", 'mis_points = ["tt_0p70", "tt_0p70"]', "'tt_0p70' is listed 2 times"),
+    ("mis_points", "mis_points = []", "[] must list points of the request by label"),
+    ("mis_points", 'mis_points = "tt_0p70"', "'tt_0p70' must list points of the request by label"),
+    ("mis_points", "mis_points = [0.7]", "[0.7] must list points of the request by label"),
 ], ids=["window-sign", "window-short", "gate", "no-gates", "reduced", "limit-off-index", "limit-between",
-        "limit-text", "limit-missing", "join-reduced"])
+        "limit-text", "limit-missing", "join-reduced", "point-unknown", "point-twice", "points-empty", "points-text",
+        "point-number"])
 def test_mis_keys_refused(tmp_path, key, line, named):
     keys = {"skew_window_ps": "skew_window_ps = [-40, 40]", "mis_gates": 'mis_gates = ["NAND2xp5"]',
-            "mis_reduced": "mis_reduced = []", "join_slew_limit_ps": "join_slew_limit_ps = 80"}
+            "mis_reduced": "mis_reduced = []", "join_slew_limit_ps": "join_slew_limit_ps = 80", "mis_points": ""}
     keys[key] = line
     path = write_request(tmp_path, "corners", "\n".join(keys.values()) + "\n" + MACRO)
     assert_refused(path, key, named)
@@ -209,6 +215,21 @@ def test_mis_keys_read():
     assert job.skew_window == (-40.0, 40.0)
     assert job.mis_gates[0] == "NAND2xp5" and "NAND2xp5" not in job.mis_reduced
     assert job.join_slew_limit == 80.0 and job.views
+
+
+def test_mis_points_default_to_the_first_point():
+    job = request.load(CI)
+    assert job.mis_points == (job.points[0],)
+
+
+def test_mis_points_keep_the_request_order(tmp_path):
+    """Listed in the other order, the points still run in the order of vdd."""
+    keys = ('skew_window_ps = [-40, 40]\nmis_gates = ["NAND2xp5"]\njoin_slew_limit_ps = 80\n'
+            'mis_points = ["tt_0p50", "tt_0p70"]\n')
+    path = write_request(tmp_path, "corners", keys + MACRO)
+    path.write_text(path.read_text().replace("tt = [0.70]", "tt = [0.70, 0.60, 0.50]"))
+    job = request.load(path)
+    assert [point.label for point in job.mis_points] == ["tt_0p70", "tt_0p50"]
 
 
 def test_point_label_keeps_every_swept_digit():

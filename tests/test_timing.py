@@ -348,6 +348,19 @@ def test_views_report_reads():
     assert timed.late.output_edge == timed.early.output_edge == "fall"
 
 
+def test_views_report_with_the_join_pin_on_the_other_edge():
+    """At an odd length the join pin falls while req_in rises; each start is read at its own edge."""
+    text = VIEWS_REPORT.read_text()
+    for old in (" ^ input external delay\n  80.0000", " ^ join_b (in)", " ^ macro/join_b"):
+        assert old in text
+        text = text.replace(old, old.replace("^", "v"))
+    timed = sta.parse_arrivals(text, {"req_in": "rise", "join_b": "fall"}, ["req_in", "join_b"])
+    assert (timed.late_from, timed.early_from) == ("req_in", "join_b")
+    assert timed.early.arrival == pytest.approx(197.3206)
+    with pytest.raises(sta.StaError, match="does not run from join_b rise"):
+        sta.parse_arrivals(text, "rise", ["req_in", "join_b"])
+
+
 @pytest.mark.parametrize("old, new, named", [
     ("afmatch: min\n", "afmatch: mid\n", "no min section"),
     ("afmatch: end\n", "", "stops before its end"),
@@ -409,3 +422,21 @@ def test_report_gives_the_pin_capacitance_table(tmp_path):
         "pin_capacitance,tt_0p70,req_in,rise,join_b=1,0.3428,0.3429,-0.03,4,pass,build/runs/abc"
     with pytest.raises(timing.TimingError, match="no check ran"):
         timing.write_csv(tmp_path / "empty.csv", [])
+
+
+@pytest.mark.parametrize("length, rising_gives", [(20, "fall"), (19, "rise")])
+def test_output_edges_must_follow_the_request_before_any_deck(tmp_path, length, rising_gives):
+    """The check that own_path and shipped_path make on OpenSTA's paths, at every point: through a NAND2xp5 join
+    req_in rising gives req_out falling at an even length and rising at an odd one; a Verilog one stage short or
+    long turns both edges round and stops the command."""
+    from types import SimpleNamespace
+    model = macro.build(request.Line(length, "xp5", "A", "NAND2xp5"), "R", "tt")
+    falling_gives = "rise" if rising_gives == "fall" else "fall"
+    right = SimpleNamespace(paths={"rise": SimpleNamespace(output_edge=rising_gives),
+                                   "fall": SimpleNamespace(output_edge=falling_gives)})
+    assert timing.check_output_edges(model, right, tmp_path) == {"rise": rising_gives, "fall": falling_gives}
+    wrong = SimpleNamespace(paths={"rise": SimpleNamespace(output_edge=falling_gives),
+                                   "fall": SimpleNamespace(output_edge=rising_gives)})
+    with pytest.raises(timing.TimingError, match=f"req_in rise reaches req_out {falling_gives}, but the request's "
+                                                 f"length and join gate give {rising_gives}"):
+        timing.check_output_edges(model, wrong, tmp_path)

@@ -1,10 +1,11 @@
 Skew at the join
 ================
 
-The skew sweep at the join (``afmatch mis``, ``afmatch/mis.py``) takes each gate of ``mis_gates`` with the pairs and
-side inputs of ``mis.PAIRS``. The request pin is driven by a chain stage whose input is the front segment's stage-4
-edge (``macro.rst``). The join pin is driven by the driver waveform at each slew of the macro's grid, and the output
-carries each load of it.
+The skew sweep at the join (``afmatch mis``, ``afmatch/mis/sweep.py``) runs at each point of the request's
+``mis_points``, by default its first point. It takes each gate of ``mis_gates`` with the pairs and side inputs of
+``mis.sweep.PAIRS``. The request pin is driven by a chain stage whose input is the front segment's
+stage-4 edge (``macro.rst``). The join pin is driven by the driver waveform at each slew of the macro's grid, and the
+output carries each load of it.
 
 Skew sweep
 ----------
@@ -36,8 +37,8 @@ switch and the earlier one where either alone switches the output.
 Late and early views
 --------------------
 
-The late and early views (``mis.view_model``) keep the plain view's header, pins and grid. A pin decides at the skews
-of the window where it is the deciding input, zero skew counting for both.
+The late and early views (``mis.views.view_model``) keep the plain view's header, pins and grid. A pin decides at
+the skews of the window where it is the deciding input, zero skew counting for both.
 
 - The request arc is the plain arc moved, at each load, by the greatest (late) or least (early) change of the output
   time from the request against the request alone. That change is taken over the swept skews of the window where the
@@ -45,14 +46,21 @@ of the window where it is the deciding input, zero skew counting for both.
 - The join arc at each slew and load is the greatest or least of its plain value and the delay from the join pin at
   the skews where the join decides.
 - Transitions are taken the same way over the same points.
+- Every table is then moved by its interpolation margin, up in the late view and down in the early
+  (``mis.views.bound_interpolation``), because STA interpolates linearly between grid points and the delay is
+  curved there. Along each axis, an interval of width h takes h²/8 times the greatest curvature of the wrong sign,
+  concave for late and convex for early, among the second divided differences of the two grid triples that hold
+  it. That is the most by which linear interpolation of a function of that curvature falls short, at the
+  interval's middle. Each grid point takes the greater margin of its two intervals, and the margins of the two
+  axes add. The margin comes from the table's own values; no further run is made for it.
 
 Every view writes the limit as the join pins' ``max_transition``.
 
 Check of the views
 ------------------
 
-The views' check (``mis.check_views``) runs the back segment directly at 32 skews across the window, 1.25 ps off the
-sweep's steps. It runs these points:
+The views' check (``mis.check.check_views``) runs the back segment directly at 32 skews across the window, 1.25 ps
+off the sweep's steps. It runs these points:
 
 - for the join arc, join-pin slews and loads off the grid, inside it and in its last interval
 - for the request arc, loads off the grid, inside and in the last interval, with the join edge at the fastest slew and
@@ -67,7 +75,18 @@ STA builds them, each input's arrival plus its arc, the least and the greatest. 
 pin's ``max_transition``, and a slow join edge booked on the request arc lies outside the views by design (finding
 R14 of ``doc/design_review.rst``).
 
-OpenSTA then reads the late view with ``read_liberty -max`` and the early with ``-min`` (``sta/time_views.tcl``). It
-times the macro with both inputs rising and the join edge at the limit reaching the join gate 10 ps before the
-request. The whole macro in ngspice with the same edges must fall between the two arrivals, with no warning from
-OpenSTA.
+OpenSTA then reads the late view with ``read_liberty -max`` and the early with ``-min`` (``sta/time_views.tcl``,
+``mis.check.time_views``). It times the macro for each ``req_in`` edge, with the join pin switching the way the last
+stage does, the same as ``req_in`` at an even length and the opposite at an odd one. The join edge is at the limit
+and reaches the join gate 10 ps from the request on the side where the request decides: before it where the later
+input decides, after it where the earlier does. A first whole-macro run with the request alone, the join pin held
+where it does not control the output, gives the request's arrival at the join gate. The whole macro in ngspice with
+both edges must fall between the two arrivals, with no warning from OpenSTA.
+
+At a point where playback or any part of this check misses, the late and early libraries are moved from
+``build/NAME/lib/`` to ``build/NAME/left_out/`` and named on stderr and in the report, so that they are not among
+the written libraries. A later run at which the point passes drops the left-out copy.
+
+The package holds the sweep and its decks (``sweep.py``), the side model (``side.py``), playback (``playback.py``),
+the views (``views.py``), their check and the OpenSTA comparison (``check.py``) and the report (``report.py``), one
+section of it per point, with a summary table in ``build/NAME/mis/summary.csv``.

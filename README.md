@@ -17,14 +17,14 @@ afmatch sigma requests/ci.toml      # the sigma of the macro delay against a Mon
 
 afmatch characterises the matched delay line of a bundled-data stage (a chain of NAND2 cells at fan-out one) and the gate that joins its request with another signal, as one hard macro on ASAP7. Every number in the written Liberty comes from our own ngspice runs on the kit's device models and its `.sp` cell netlists. No table is copied from a shipped library.
 
-A request names kit cells, a macro, or both, with the flavour and the corners and their supply voltages (`doc/request.rst`). afmatch characterises the kit cells, and those of the macro, and writes one library per corner and voltage to `build/NAME/lib/kitcells_{flavour}_{corner}_{vdd}.lib`. For a macro it writes the gate-level Verilog and the transistor subcircuit (`build/NAME/verilog/`, `build/NAME/netlist/`), characterises the macro as one cell into `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}.lib`, and times the path from `req_in` to `req_out` in OpenSTA against ngspice. With `mis_gates` it sweeps the skew at those join gates (`afmatch mis`), and where the macro's own join gate is one of them it writes the late and early views beside the plain one, `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}_late.lib` and `_early.lib`, at the request's first point. With a `[vddfit]` table it sweeps the line's delay against VDD at tt and fits Equation (4) of the reference paper to it (`afmatch vddfit`). With `spread`, `seed` and `[sigma]` it computes the first-order sigma of the macro delay from sensitivities and checks it against a Monte Carlo (`afmatch sigma`). With `spread`, `seed` and `[srbdhf]` it runs the SRBDHF benchmark of the reference paper on the macro and two logic paths, and reports the setup and hold margins three ways with their sigmas and timing yield (`afmatch srbdhf`).
+A request names kit cells, a macro, or both, with the flavour and the corners and their supply voltages (`doc/request.rst`). afmatch characterises the kit cells, and those of the macro, and writes one library per corner and voltage to `build/NAME/lib/kitcells_{flavour}_{corner}_{vdd}.lib`. For a macro it writes the gate-level Verilog and the transistor subcircuit (`build/NAME/verilog/`, `build/NAME/netlist/`), characterises the macro as one cell into `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}.lib`, and times the path from `req_in` to `req_out` in OpenSTA against ngspice. With `mis_gates` it sweeps the skew at those join gates (`afmatch mis`), and where the macro's own join gate is one of them it writes the late and early views beside the plain one, `build/NAME/lib/afmatch_{flavour}_{corner}_{vdd}_late.lib` and `_early.lib`, at each point of `mis_points`, by default the request's first point. With a `[vddfit]` table it sweeps the line's delay against VDD at tt and fits Equation (4) of the reference paper to it (`afmatch vddfit`). With `spread`, `seed` and `[sigma]` it computes the first-order sigma of the macro delay from sensitivities and checks it against a Monte Carlo (`afmatch sigma`). With `spread`, `seed` and `[srbdhf]` it runs the SRBDHF benchmark of the reference paper on the macro and two logic paths, and reports the setup and hold margins three ways with their sigmas and timing yield (`afmatch srbdhf`).
 
 | command | does |
 |---|---|
 | `afmatch characterise REQUEST` | kit-cell and macro libraries at every corner and voltage |
 | `afmatch macro REQUEST` | the macro's Verilog and netlist only |
 | `afmatch time REQUEST` | the macro's Verilog and netlist, and the path checks; exit 1 on a miss |
-| `afmatch mis REQUEST` | the skew sweep at the join gates, its side model and playback, and the late and early views with their check; exit 1 on a miss |
+| `afmatch mis REQUEST` | at each point of `mis_points`, the skew sweep at the join gates, its side model and playback, and the late and early views with their check, which are left out of `build/NAME/lib/` at a point that misses; exit 1 on a miss |
 | `afmatch vddfit REQUEST` | the VDD sweep of the line, the fit of Equation (4) and its check at the voltages that the fit did not use; exit 1 on a miss |
 | `afmatch sigma REQUEST` | the sensitivities of the macro delay, Equation (10) and the 100-sample Monte Carlo check on three cases; exit 1 on a miss |
 | `afmatch srbdhf REQUEST` | the benchmark's paths in ngspice and OpenSTA, the model's, the margins, their sigmas and yields, and the setup margin's Monte Carlo; exit 1 when an OpenSTA path misses |
@@ -87,10 +87,12 @@ The macro's figures come from `tests/run` on the same day, the run counts from `
 | segment sum against whole transients, 49 grid points and both edges at tt 0.70 V | 0.013 ps in delay, 0.006 ps in transition | `python3 -m afmatch.run_counts` |
 | CPU of the `req_in` table, segments against whole transients | 28.7 s against 584.7 s (1/20, goal 1/10) | the same run |
 | MIS playback of the five join gates at unseen skews, NAND2xp5 also off the grid in slew and load | 55 of 55 points within 5% of the delay from the deciding input or 2 ps; the furthest +3.99 ps against 8.27 ps (NAND2xp5 both falling, 240 ps, 34.56 fF, +26.25 ps) | `afmatch mis requests/ci.toml` (`reports/ci_mis.md`) |
+| MIS playback of the five join gates swept on the full 7 × 7 grid (`requests/mis_full.toml`), each played back off the grid in slew and load, inside it and in its last interval, outside CI | 61 of 61 points within 5% of the delay from the deciding input or 2 ps; the furthest +4.46 ps against 8.32 ps (OAI21xp5 A1 and B both falling with A2 low, 240 ps, 34.56 fF, +16.25 ps); the smallest +s against −s gap 9.65 ps | `afmatch mis requests/mis_full.toml` on 2026-12-22 (`reports/mis_full_mis.md`) |
 | mirrored skew axis of the side model | caught by the MIS playback | `signoff run signoff/macro.toml`, `faults` |
 | late and early views of `afm_n20_xp5_a_nand2xp5_r` at tt 0.70 V against a direct transistor sweep of the window, join arc off the grid in slew and load, request arc off the grid in load | 32 of 32 entries, delay and transition, within 5% or 2 ps; the furthest −4.28 ps against 7.74 ps (early `join_b` rise delay at 240 ps and 34.56 fF) | `afmatch mis requests/ci.toml` (`reports/ci_mis.md`) |
-| direct output times of that sweep between the early and late arrivals built from the views, join-pin slews up to the 80 ps limit | 320 of 320; the closest 0.11 ps inside the late arrival (NAND2xp5 both rising, 80 ps, 8.64 fF, +1.33 ps) | the same run |
-| OpenSTA with the late view as `-max` and the early as `-min`, both inputs rising, the join 9.78 ps ahead of the request at the join gate, against the whole macro in ngspice | 217.26 ps ≤ 234.08 ps ≤ 241.06 ps, no warning | the same run |
+| direct output times of that sweep between the early and late arrivals built from the views, join-pin slews up to the 80 ps limit | 320 of 320; the closest 0.18 ps inside the late arrival (NAND2xp5 both rising, 80 ps, 34.56 fF, +1.34 ps); before the views' interpolation margin, 0.11 ps at 8.64 fF and +1.33 ps | `afmatch mis requests/ci.toml` on 2026-12-22 (`reports/ci_mis.md`) |
+| the views' interpolation margin applied on the wrong side (`tests/faults/margin_wrong_side.patch`) | caught by the view check: 86.47 ps against a late arrival of 85.06 ps at 80 ps, 8.64 fF, +1.33 ps | `signoff run signoff/macro.toml`, `faults`; the figure from `afmatch mis requests/ci.toml` on a patched copy on 2026-12-22 |
+| OpenSTA with the late view as `-max` and the early as `-min` against the whole macro in ngspice, both inputs rising with the join 9.78 ps ahead of the request at the join gate, and both falling with the join 10.19 ps behind it | 217.26 ps ≤ 234.08 ps ≤ 241.06 ps rising and 208.71 ps ≤ 218.52 ps ≤ 255.37 ps falling, no warning; falling, the earlier input decides and STA takes the later arrival, `join_b`'s, so the late arrival lies 36.85 ps over ngspice | `afmatch mis requests/ci.toml` on 2026-12-22 (`reports/ci_mis.md`) |
 | wall time of `.ci/run` with the MIS sweep, the late and early views, the VDD fit, the sigma study and the SRBDHF benchmark, on two cores | 2,144 s (limit 3,600 s), pytest 777 passed | a fresh clone of b864b3f under `taskset -c 2,3` with an empty HOME on 2026-12-22, beside the two-core timing of `afmatch liberty` and the probe runs of issue 32 on other cores |
 
 The path checks of `afmatch run requests/ci.toml` on the same day, for the macro `afm_n20_xp5_a_nand2xp5_r` with a 25 ps input transition and a 3 fF load (`reports/ci_timing.md` names each run):
@@ -101,15 +103,15 @@ The path checks of `afmatch run requests/ci.toml` on the same day, for the macro
 | tt 0.50 V | not run, not a kit corner | −4.68% / −3.39% | +0.01% / +1.24% |
 | ss 0.63 V | +1.36% / +1.92% | −2.57% / −1.88% | −0.03% / +0.54% |
 
-Every bound is 10%, and our goal for the shipped-table check is 5%. Our kit-cell libraries lie 0.7% to 4.7% under ngspice on the chain, and the macro library, whose segments are the chain's own edges, within 1.3%. Before the pin capacitance became the charge to the input threshold, the same check gave +6.8% to +9.9%, and with that charge taken at the kit's fastest slew of 5 ps (before issue 31) −5.15% to −1.40%. `python3 tests/cases/review/stage_probe.py` takes stage 5 of a NAND2xp5 chain at tt 0.70 V, input rising with the chain's own 13.17 ps slew. With the library of 2026-12-20, whose pin capacitance of 0.471 fF was the charge over the whole swing, it found 9.29 ps in the chain and 9.85 ps with stage 6 replaced by that capacitance. With today's sample (0.389 fF), run on 2026-12-22, the lumped load gives 9.30 ps, so the load stands for the next stage. The driver waveform's shape is what is left at that stage: with stage 6 as the load, the driver waveform at the same slew gives 9.70 ps against the chain's 9.29 ps, and our table gives 9.63 ps. At R ff 0.77 V on the library run's tables of 2026-12-21 (`--corner ff --vdd 0.77 --library build/library_r/lib/kitcells_R_ff_0p77.lib`) the chain gave 6.57 ps, the lumped load 6.56 ps and our table 6.78 ps. Per stage our table lies about 3% over the chain, yet on whole paths our kit-cell libraries come out short of ngspice, most at low voltage (−6.6% on the line at tt 0.45 V in the DVS run below, with the capacitance of 2026-12-21), so the probe does not account for the sign of the path error, and no run has isolated it. A pure chain carries the lumped load at every stage, so with the whole-swing capacitance the SRBDHF logic paths missed the 10% bound (+11.53% on the five-stage path at tt 0.70 V, falling input, from `python3 tests/cases/review/path_probe.py` on the tt 0.70 V sample of 47edec9, run on 2026-12-21). Today's sample gives −1.51% to +0.60% (`python3 tests/cases/review/path_probe.py lib/samples/kitcells_R_tt_0p70.lib`, 2026-12-22).
+Every bound is 10%, and our goal for the shipped-table check is 5%. Our kit-cell libraries lie 0.7% to 4.7% under ngspice on the chain, and the macro library, whose segments are the chain's own edges, within 1.3%. Before the pin capacitance became the charge to the input threshold, the same check gave +6.8% to +9.9%, and with that charge taken at the kit's fastest slew of 5 ps (before issue 31) −5.15% to −1.40%. `python3 tests/cases/review/stage_probe.py` takes stage 5 of a NAND2xp5 chain at tt 0.70 V, input rising with the chain's own 13.17 ps slew. With the library of 2026-12-20, whose pin capacitance of 0.471 fF was the charge over the whole swing, it found 9.29 ps in the chain and 9.85 ps with stage 6 replaced by that capacitance. With today's sample (0.389 fF), run on 2026-12-22, the lumped load gives 9.30 ps, so the load stands for the next stage. The driver waveform's shape is what is left at that stage: with stage 6 as the load, the driver waveform at the same slew gives 9.70 ps against the chain's 9.29 ps, and our table gives 9.63 ps. At R ff 0.77 V on the library run's tables of 2026-12-21 (`--corner ff --vdd 0.77 --library build/library_r/lib/kitcells_R_ff_0p77.lib`) the chain gave 6.57 ps, the lumped load 6.56 ps and our table 6.78 ps. Per stage our table lies about 3% over the chain, yet on whole paths our kit-cell libraries come out short of ngspice, most at low voltage (−5.71% with `req_in` rising on the R xp5 line at tt 0.45 V in the DVS library run below, 2026-12-22), so the probe does not account for the sign of the path error, and no run has isolated it. A pure chain carries the lumped load at every stage, so with the whole-swing capacitance the SRBDHF logic paths missed the 10% bound (+11.53% on the five-stage path at tt 0.70 V, falling input, from `python3 tests/cases/review/path_probe.py` on the tt 0.70 V sample of 47edec9, run on 2026-12-21). Today's sample gives −1.51% to +0.60% (`python3 tests/cases/review/path_probe.py lib/samples/kitcells_R_tt_0p70.lib`, 2026-12-22).
 
-The library run builds every flavour and NAND2 drive at the kit's three corners, outside CI, with one command:
+The library run builds every flavour and NAND2 drive at the kit's three corners, and the xp5 macro with its kit cells at the DVS voltages 0.45 to 0.65 V at tt, outside CI, with one command:
 
 ```sh
 sh requests/library/run
 ```
 
-It runs `afmatch run` on each request of `requests/library/` and `signoff run` whole on each `signoff/library_*.toml`, and writes `reports/library.md` from their results. There is one request and two configurations per flavour and drive, all written by `python3 requests/library/write.py`: `library_NAME.toml` judges the macro, with our pin capacitance declared as our own definition, and `library_NAME_cells.toml` judges the kit cells, where `signoff` compares pin capacitance. Each request holds the macro `afm_n20_{drive}_a_nand2xp5_{flavour}` with its chain cell and join gate as kit cells, at tt 0.70 V 25 C, ss 0.63 V 100 C and ff 0.77 V 0 C (the kit headers' operating conditions), with the path checks and the macro's pin-capacitance check. The xp5 request of each flavour (`library_r.toml`, `library_l.toml`, `library_sl.toml`) also holds the other four join gates. ngspice runs on the local pool (`AFMATCH_WORKERS`, by default one run per core), and a second start resumes from the finished runs in `build/runs`. On 2026-12-22 the whole script took 56 minutes on six cores, with the grids of every kit cell and macro in `build/runs` from an earlier `afmatch characterise` of the same requests on the same day and the new driven-pin, pin-load and path runs made afresh. The tables are that run's (`reports/library.md`, `reports/library_*_timing.md`), with `signoff run signoff/library_l.toml` repeated once the L sample of `lib/samples/` had been renewed (its first run failed only `rebuilt`, on the capacitance lines of the old sample). The run column names the request and the `signoff` configurations.
+It runs `afmatch run` on each request of `requests/library/` and `signoff run` whole on each `signoff/library_*.toml`, and writes `reports/library.md` from their results. There is one request and two configurations per flavour and drive, all written by `python3 requests/library/write.py`: `library_NAME.toml` judges the macro, with our pin capacitance declared as our own definition, and `library_NAME_cells.toml` judges the kit cells, where `signoff` compares pin capacitance. Each request holds the macro `afm_n20_{drive}_a_nand2xp5_{flavour}` with its chain cell and join gate as kit cells, at tt 0.70 V 25 C, ss 0.63 V 100 C and ff 0.77 V 0 C (the kit headers' operating conditions), with the path checks and the macro's pin-capacitance check. The xp5 request of each flavour (`library_r.toml`, `library_l.toml`, `library_sl.toml`) also holds the other four join gates, and sweeps the skew at the NAND2xp5 join with the late and early views at all three corners (`mis_points`). The DVS request of each flavour (`library_r_dvs.toml`, `library_l_dvs.toml`, `library_sl_dvs.toml`) holds the same cells and views at tt 25 C at 0.45, 0.50, 0.55, 0.60 and 0.65 V, where the kit ships no tables, so there is no kit median and the shipped-table check is reported as not run. ngspice runs on the local pool (`AFMATCH_WORKERS`, by default one run per core), and a second start resumes from the finished runs in `build/runs`. On 2026-12-22 the whole script took 56 minutes on six cores, with the grids of every kit cell and macro in `build/runs` from an earlier `afmatch characterise` of the same requests on the same day and the new driven-pin, pin-load and path runs made afresh. The tables are that run's (`reports/library.md`, `reports/library_*_timing.md`), with `signoff run signoff/library_l.toml` repeated once the L sample of `lib/samples/` had been renewed (its first run failed only `rebuilt`, on the capacitance lines of the old sample). The run column names the request and the `signoff` configurations.
 
 The xp5 macro at each point:
 
@@ -149,6 +151,46 @@ Every drive, each row the range over the three corners and both `req_in` edges, 
 | SL | x2 | 1.62% to 2.92% | 108 of 108 | 48 of 48 | −2.19% (req_in rise) | +5.12% to +7.68% | +1.09% to +2.35% | −0.09% to +0.31% | `library_sl_x2`, 2026-12-22 |
 
 Every path check passes at all 54 points, every kit-cell arc and every macro arc, and every written macro input capacitance lies within 4% of its delay-matched load (the furthest −3.21%, `req_in` rising on the SL NAND2xp33 line at ff). All 36 configurations end SIGNOFF PASS. Each macro configuration catches the chain-one-short fault in `logic` and in `afmatch time`, and each kit-cell configuration of a drive other than xp5 the netlist copy that keeps the kit's 10 micro-ohm resistors (`tests/faults/milliohm_resistors_kept.patch`). No library was left out. Taking the charge at the slew that a NAND2xp5 stage gives into the pin moved our kit-cell libraries' path errors up by 0.31 to 5.48 points against the library run of 2026-12-21, most on the larger drives (SL NAND2x1p5 from −4.54% to −2.19% then to +0.94% to +2.48% now), and they now lie between −4.75% and +2.48% over the 54 points. At R ff 0.77 V, the hold corner, our kit-cell library times the xp5 macro −0.81% and −0.01%. Finding R19 measured +10.35% there for `req_in` falling while CI's tt 0.70 V point gave +9.91%, which dates it before the pin capacitance became the charge to the input threshold. This run did not repeat the older library at ff. The L and SL xp5 macro libraries at tt 0.70 V are committed as `lib/samples/afmatch_L_tt_0p70.lib` and `lib/samples/afmatch_SL_tt_0p70.lib`, which `signoff` compares with the rebuilt ones and `tests/test_macro_liberty.py` reads with OpenSTA and Yosys. In OpenSTA the path is shorter the lower the threshold: SL under L under R.
+
+The DVS voltages and the late and early views were built by the same script's steps run one by one on 2026-12-22, outside CI: `afmatch liberty` on each `library_*_dvs.toml` (two workers each), then `afmatch mis` on the three DVS and the three xp5 requests, then `signoff run` whole on the six DVS configurations, and `python3 -m afmatch.library_report` (`reports/library.md`, `reports/library_*_dvs_timing.md`, `reports/library_*_mis.md`). The signoff configurations of the kit corners were not run again. At each DVS voltage, with the MIS columns at 80 ps for the join pin (the limit) and 2.88 fF, both inputs switching with the join 10 ps from the request on the side where the request decides:
+
+| point | `arcs`, kit cells | `arcs`, macro | macro pin capacitance | our kit-cell libraries, rise / fall | our macro library, rise / fall | late and early view entries within 5% or 2 ps of a direct sweep | OpenSTA early / ngspice / late, `req_in` rising (ps) | the same, falling (ps) | signoff, macro / kit cells |
+|---|---|---|---|---|---|---|---|---|---|
+| R tt 0.45 V 25 C | 294 of 294 | 16 of 16 | −0.47% (req_in fall) | −5.71% / −4.44% | +0.01% / +1.30% | 32 of 32, furthest +1.27 ps (bound 10.50) | 650.2 / 668.8 / 678.9 | 614.1 / 637.6 / 688.5 | PASS / PASS |
+| R tt 0.50 V 25 C | 294 of 294 | 16 of 16 | −0.47% (req_in fall) | −4.68% / −3.39% | +0.01% / +1.24% | 32 of 32, furthest −0.56 ps (bound 3.26) | 457.5 / 477.8 / 487.9 | 434.4 / 453.4 / 500.9 | PASS / PASS |
+| R tt 0.55 V 25 C | 294 of 294 | 16 of 16 | −0.42% (req_in fall) | −3.82% / −2.55% | −0.01% / +1.17% | 32 of 32, furthest −0.63 ps (bound 2.54) | 352.6 / 373.0 / 382.7 | 336.0 / 351.5 / 396.9 | PASS / PASS |
+| R tt 0.60 V 25 C | 294 of 294 | 16 of 16 | −0.38% (req_in fall) | −3.22% / −1.97% | −0.03% / +1.08% | 32 of 32, furthest −3.92 ps (bound 9.85) | 288.7 / 308.4 / 317.7 | 276.0 / 289.0 / 333.0 | PASS / PASS |
+| R tt 0.65 V 25 C | 294 of 294 | 16 of 16 | −0.28% (req_in fall) | −2.56% / −1.40% | −0.05% / +0.99% | 32 of 32, furthest −4.38 ps (bound 8.64) | 246.7 / 265.0 / 273.8 | 236.4 / 247.6 / 289.3 | PASS / PASS |
+| L tt 0.45 V 25 C | 294 of 294 | 16 of 16 | −0.43% (req_in fall) | −3.95% / −3.19% | −0.01% / +0.59% | 32 of 32, furthest +1.51 ps (bound 6.11) | 360.6 / 379.5 / 388.8 | 345.4 / 361.0 / 406.2 | PASS / PASS |
+| L tt 0.50 V 25 C | 294 of 294 | 16 of 16 | −0.38% (req_in fall) | −3.34% / −2.58% | −0.04% / +0.55% | 32 of 32, furthest −3.75 ps (bound 10.02) | 286.8 / 305.0 / 313.8 | 275.5 / 288.3 / 331.8 | PASS / PASS |
+| L tt 0.55 V 25 C | 294 of 294 | 16 of 16 | −0.27% (req_in fall) | −2.62% / −1.92% | −0.05% / +0.51% | 32 of 32, furthest −4.34 ps (bound 8.60) | 240.3 / 257.0 / 265.3 | 231.4 / 242.1 / 283.0 | PASS / PASS |
+| L tt 0.60 V 25 C | 294 of 294 | 16 of 16 | −0.27% (join_b rise) | −1.76% / −1.16% | −0.06% / +0.49% | 32 of 32, furthest −4.23 ps (bound 7.58) | 208.8 / 224.0 / 231.6 | 201.4 / 210.7 / 248.9 | PASS / PASS |
+| L tt 0.65 V 25 C | 294 of 294 | 16 of 16 | −0.29% (join_b rise) | −1.07% / −0.59% | −0.05% / +0.47% | 32 of 32, furthest −3.90 ps (bound 6.82) | 186.3 / 200.2 / 207.1 | 180.0 / 188.3 / 223.9 | PASS / PASS |
+| SL tt 0.45 V 25 C | 294 of 294 | 16 of 16 | +0.29% (req_in rise) | −2.19% / −2.02% | −0.05% / +0.01% | 32 of 32, furthest −4.20 ps (bound 8.65) | 239.1 / 254.3 / 262.1 | 230.7 / 241.0 / 280.8 | PASS / PASS |
+| SL tt 0.50 V 25 C | 294 of 294 | 16 of 16 | −0.19% (join_b rise) | −1.32% / −1.26% | −0.05% / +0.01% | 32 of 32, furthest −4.10 ps (bound 7.49) | 204.3 / 218.2 / 225.2 | 197.6 / 206.3 / 243.5 | PASS / PASS |
+| SL tt 0.55 V 25 C | 294 of 294 | 16 of 16 | −0.37% (req_in rise) | −0.54% / −0.56% | −0.04% / +0.03% | 32 of 32, furthest −3.75 ps (bound 6.65) | 180.4 / 193.0 / 199.4 | 174.7 / 182.3 / 216.9 | PASS / PASS |
+| SL tt 0.60 V 25 C | 294 of 294 | 16 of 16 | −1.10% (req_in rise) | +0.08% / −0.02% | −0.04% / +0.04% | 32 of 32, furthest −3.36 ps (bound 6.03) | 163.1 / 174.7 / 180.7 | 158.2 / 165.0 / 197.9 | PASS / PASS |
+| SL tt 0.65 V 25 C | 294 of 294 | 16 of 16 | −2.09% (req_in rise) | +0.53% / +0.39% | −0.04% / +0.05% | 32 of 32, furthest −3.00 ps (bound 5.56) | 150.3 / 161.1 / 166.7 | 145.9 / 152.1 / 183.0 | PASS / PASS |
+
+Every path and pin-capacitance check passes at all 15 points, every kit-cell and macro arc, and all six configurations end SIGNOFF PASS. Our kit-cell libraries time the R line furthest short at 0.45 V (−5.71%, `req_in` rising), the trend that the stage probe above does not explain. In every configuration the chain-one-short fault is caught by `logic` and by `afmatch time`, whose OpenSTA edge check now runs on our kit-cell library at every point; before, it ran only on the kit's tables at the kit corners, so at 0.45 V the fault stopped the command in the macro path deck instead, and signoff's `faults` failed on the missing message. Every MIS playback point passes, 4 to 8 per point (fewer at R 0.45 and 0.50 V, where fewer skews put +s and −s more than twice the bound apart), and 320 of 320 direct output times lie between the views' arrivals at each point. With `req_in` falling both inputs fall, the earlier decides, and STA takes the later arrival, so the late arrival lies 30.90 to 50.83 ps over ngspice.
+
+The late and early views at the kit corners, from the same `afmatch mis` runs on the xp5 requests (`reports/library_r_mis.md`, `reports/library_l_mis.md`, `reports/library_sl_mis.md`):
+
+| point | view entries within 5% or 2 ps | OpenSTA early / ngspice / late, `req_in` rising (ps) | the same, falling (ps) |
+|---|---|---|---|
+| R tt 0.70 V 25 C | 32 of 32, furthest −4.28 ps (bound 7.74) | 217.3 / 234.1 / 242.2 | 208.7 / 218.5 / 257.7 |
+| R ss 0.63 V 100 C | 32 of 32, furthest +1.56 ps (bound 5.92) | 330.1 / 347.5 / 356.2 | 314.7 / 327.9 / 370.3 |
+| R ff 0.77 V 0 C | 32 of 32, furthest −3.38 ps (bound 9.28) | 155.5 / 169.6 / 176.4 | 150.4 / 157.4 / 191.3 |
+| L tt 0.70 V 25 C | 32 of 32, furthest −3.53 ps (bound 6.26) | 169.6 / 182.4 / 188.8 | 164.1 / 171.6 / 205.4 |
+| L ss 0.63 V 100 C | 32 of 32, furthest −3.56 ps (bound 9.02) | 243.5 / 258.0 / 265.5 | 234.0 / 243.7 / 281.5 |
+| L ff 0.77 V 0 C | 32 of 32, furthest −2.59 ps (bound 4.46) | 127.8 / 138.2 / 143.5 | 124.4 / 130.1 / 158.9 |
+| SL tt 0.70 V 25 C | 32 of 32, furthest −2.71 ps (bound 5.20) | 140.7 / 150.8 / 156.1 | 136.7 / 142.4 / 171.8 |
+| SL ss 0.63 V 100 C | 32 of 32, furthest −3.38 ps (bound 7.42) | 194.3 / 206.3 / 212.6 | 187.6 / 194.7 / 228.4 |
+| SL ff 0.77 V 0 C | 32 of 32, furthest −2.02 ps (bound 3.75) | 110.3 / 118.6 / 123.3 | 107.8 / 112.2 / 138.0 |
+
+Every playback point, view entry and direct output time passes at all nine. The first `afmatch mis` runs of these 24 points, without the views' interpolation margin (`doc/method/mis.rst`), put one direct output time past the late arrival at eight of them, each NAND2xp5 both rising at the 80 ps limit and 8.64 fF, 1.3 ps after zero skew: by 0.02 ps at L tt 0.65 V, 0.08, 0.25 and 0.28 ps at SL tt 0.55, 0.60 and 0.65 V, 0.17 and 0.26 ps at L and SL tt 0.70 V, and 0.32 and 0.09 ps at L and SL ff 0.77 V. The delay there is concave in load between 5.76 and 11.52 fF, so STA's linear interpolation fell short of the maximum at the middle. With the margin the closest direct time lies 0.11 ps inside the late arrival (R tt 0.50 V, 34.56 fF), and the views at those points were written.
+
+On requests unlike CI's, `afmatch mis` on 2026-12-22 ran the views at an odd length and at two points. `tests/cases/mis/l19.toml` (R, 19 stages, NAND2xp5 join, tt 0.70 V), where the last stage and the join pin switch against `req_in`, gives OpenSTA early / ngspice / late 197.27 / 207.03 / 246.23 ps with `req_in` rising and 209.61 / 226.38 / 234.66 ps falling (`reports/mis_l19_mis.md`). `tests/cases/mis/sl19_nor2_b.toml` (SL, 19 stages on chain pin B, NOR2xp33 join, tt 0.55 V and ff 0.77 V) gives 179.21 / 195.56 / 203.11 and 161.59 / 171.45 / 210.21 ps at tt 0.55 V and 106.78 / 118.82 / 124.74 and 99.54 / 105.20 / 134.45 ps at ff 0.77 V (`reports/mis_sl19_nor2_b_mis.md`). Every playback point, view entry and direct output time passes on both. The whole-macro run that places the join pin first held the join pin at its final level, which for a falling join pin on a NAND2 holds the output high, so at length 19 the run failed on its measurement; it now holds the pin where it does not control the output, as the single-input runs do. `afmatch liberty` on the SL request passes our libraries' checks, while the kit's shipped tables time its pin-B line +13.75% and +13.42% at ff 0.77 V, under `afmatch:miss:kit_liberty/pin_b_capacitance`.
 
 Chains of NAND2xp67 and larger converge since the netlist copy writes the kit's 10 micro-ohm resistors as 0 V sources (`doc/method/kit_cells.rst`). The join arcs hold the join gate alone, so the six drives' macros share their runs at each flavour and point, and their `join_b` tables came out identical to the xp5 macro's. The kit cells of each request share their decks with every other request that holds the same cell at the same point. Every drive's chain cell names the same template at each point, so the macros share a grid: 0.72 to 46.08 fF at eight points and 1.44 to 92.16 fF at R ff. `AFMATCH_WORKERS=2 python3 -m afmatch.run_counts --request requests/library/library_r_x1.toml --report reports/library_r_x1_run_counts.md` on 2026-12-21 compared the NAND2x1 macro's `req_in` table by segments with whole transients at R tt 0.70 V: the largest difference is 0.082 ps (0.033%) in delay and 0.026 ps (0.167%) in transition, against 0.013 ps and 0.006 ps for xp5, all within the arc bound, at 1/20 of the whole-transient CPU time as for xp5.
 

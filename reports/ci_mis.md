@@ -1,8 +1,14 @@
 # Multiple-input switching at the join
 
-Written by `afmatch mis requests/ci.toml` (afmatch/mis.py) at tt 0.70 V 25 C. The request input of each gate is driven by a NAND2xp5 chain stage whose input is the front segment's stage-4 edge; the join input by the kit's driver waveform. Skew is the join input's 50% crossing minus the request input's, swept over -40 to 40 ps and 2.5 times past it on each side, in 2.5 ps steps within 20 ps of zero and 10 ps beyond. Playback runs the same circuit at skews, slews and loads that the sweep did not use, and compares the output time from the request input with the side model's prediction. The bound is 5% of the delay from the deciding input or 2 ps, whichever is larger. The side models are in `build/ci/mis/`.
+Written by `afmatch mis requests/ci.toml` (afmatch/mis/) at tt 0.70 V 25 C. The request input of each gate is driven by a NAND2xp5 chain stage whose input is the front segment's stage-4 edge; the join input by the kit's driver waveform. Skew is the join input's 50% crossing minus the request input's, swept over -40 to 40 ps and 2.5 times past it on each side, in 2.5 ps steps within 20 ps of zero and 10 ps beyond. Playback runs the same circuit at skews, slews and loads that the sweep did not use, and compares the output time from the request input with the side model's prediction. The bound is 5% of the delay from the deciding input or 2 ps, whichever is larger. The side models are in `build/ci/mis/`.
 
-## Playback
+| point | playback | view entries | furthest view entry (ps, bound) | direct times between the views' arrivals | OpenSTA early / ngspice / late, req_in rise (ps) | the same, req_in fall (ps) | result |
+|---|---|---|---|---|---|---|---|
+| tt 0.70 V 25 C | 55 of 55 | 32 of 32 | -4.28 (7.74), early join_b rise delay at 240 ps, 34.56 fF | 320 of 320 | 217.26 / 234.08 / 242.25 | 208.71 / 218.52 / 257.73 | pass |
+
+## tt 0.70 V 25 C
+
+### Playback
 
 | edge pair | join slew (ps) | load (fF) | skew (ps) | predicted (ps) | ngspice (ps) | error (ps) | bound (ps) | +s against -s (ps) | result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -62,7 +68,7 @@ Written by `afmatch mis requests/ci.toml` (afmatch/mis.py) at tt 0.70 V 25 C. Th
 | MAJIxp5/AB/C=1/fall-fall | 40 | 5.76 | 11.25 | 78.76 | 78.76 | -0.00 | 3.37 | 18.10 | pass |
 | MAJIxp5/AB/C=1/fall-fall | 320 | 46.08 | -33.75 | 444.91 | 444.85 | -0.06 | 22.24 | 60.02 | pass |
 
-## Single-input switching against both inputs at zero skew
+### Single-input switching against both inputs at zero skew
 
 | edge pair | join slew (ps) | load (fF) | request alone (ps) | both at zero skew (ps) | change |
 |---|---|---|---|---|---|
@@ -123,7 +129,7 @@ Written by `afmatch mis requests/ci.toml` (afmatch/mis.py) at tt 0.70 V 25 C. Th
 | MAJIxp5/AB/C=1/fall-fall | 5 | 5.76 | 56.73 | 60.48 | +6.6% |
 | MAJIxp5/AB/C=1/fall-fall | 5 | 46.08 | 381.54 | 385.44 | +1.0% |
 
-## Glitches
+### Glitches
 
 | edge pair | join slew (ps) | load (fF) | deepest peak (V) | at skew (ps) | widest at 50% (ps) |
 |---|---|---|---|---|---|
@@ -352,7 +358,7 @@ Written by `afmatch mis requests/ci.toml` (afmatch/mis.py) at tt 0.70 V 25 C. Th
 | MAJIxp5/AB/C=1/fall-rise | 320 | 5.76 | 0.048 | 40 | 0.00 |
 | MAJIxp5/AB/C=1/fall-rise | 320 | 46.08 | 0.009 | 40 | 0.00 |
 
-## Sweeps
+### Sweeps
 
 - NAND2xp5: 6081 sweep points, of which refinement added 5, side model `build/ci/mis/side_model_NAND2xp5_tt_0p70.csv`.
 - NOR2xp33: 1116 sweep points, of which refinement added 0, side model `build/ci/mis/side_model_NOR2xp33_tt_0p70.csv`.
@@ -367,7 +373,7 @@ Written by `afmatch mis requests/ci.toml` (afmatch/mis.py) at tt 0.70 V 25 C. Th
 - MAJIxp5: 2233 sweep points, of which refinement added 1, side model `build/ci/mis/side_model_MAJIxp5_tt_0p70.csv`.
 - MAJIxp5/AB/C=1/fall-fall at 320 ps and 46.08 fF: no skew on one side separates +s from -s by twice the bound.
 
-## Largest MIS shift per gate
+### Largest MIS shift per gate
 
 Over the skews of the stated window at which the request input decides, at every swept join-pin slew and load: the output time from the request against the request alone (the single-input runs).
 
@@ -379,72 +385,73 @@ Over the skews of the stated window at which the request input decides, at every
 | OAI21xp5 | +113.33 | OAI21xp5/A1A2/B=1/fall-fall, 320 ps, 46.08 fF, skew 0 ps | -247.05 | OAI21xp5/A1B/A2=0/fall-fall, 5 ps, 46.08 fF, skew 0 ps |
 | MAJIxp5 | +91.08 | MAJIxp5/AB/C=1/fall-fall, 320 ps, 46.08 fF, skew 0 ps | -216.69 | MAJIxp5/AB/C=0/fall-fall, 5 ps, 46.08 fF, skew 0 ps |
 
-## Late and early views
+### Late and early views
 
 `afmatch mis` wrote `build/ci/lib/afmatch_R_tt_0p70_late.lib`, `build/ci/lib/afmatch_R_tt_0p70_early.lib` beside the plain view. The request arc takes its greatest and least over join-pin slews up to the limit of 80 ps, which every view writes as the join pins' `max_transition`. Delays in ps at an input slew of 40 ps:
 
 | arc | output | load (fF) | plain | late | early |
 |---|---|---|---|---|---|
-| req_in | rise | 0.72 | 212.70 | 213.70 | 207.61 |
-| req_in | rise | 5.76 | 243.75 | 244.14 | 223.39 |
-| req_in | rise | 46.08 | 488.75 | 488.75 | 346.25 |
-| req_in | fall | 0.72 | 208.10 | 223.52 | 207.65 |
-| req_in | fall | 5.76 | 238.68 | 264.53 | 238.58 |
-| req_in | fall | 46.08 | 480.86 | 507.25 | 480.86 |
-| join_b | rise | 0.72 | 20.52 | 20.99 | 9.69 |
-| join_b | rise | 5.76 | 54.30 | 54.30 | 29.55 |
-| join_b | rise | 46.08 | 299.51 | 299.51 | 152.65 |
-| join_b | fall | 0.72 | 18.79 | 20.35 | 18.78 |
-| join_b | fall | 5.76 | 52.32 | 53.68 | 52.32 |
-| join_b | fall | 46.08 | 294.58 | 296.21 | 294.58 |
+| req_in | rise | 0.72 | 212.70 | 214.28 | 207.61 |
+| req_in | rise | 5.76 | 243.75 | 244.80 | 223.39 |
+| req_in | rise | 46.08 | 488.75 | 489.32 | 346.25 |
+| req_in | fall | 0.72 | 208.10 | 224.04 | 207.65 |
+| req_in | fall | 5.76 | 238.68 | 265.90 | 238.58 |
+| req_in | fall | 46.08 | 480.86 | 507.66 | 480.86 |
+| join_b | rise | 0.72 | 20.52 | 21.67 | 9.69 |
+| join_b | rise | 5.76 | 54.30 | 54.77 | 29.55 |
+| join_b | rise | 46.08 | 299.51 | 299.54 | 152.65 |
+| join_b | fall | 0.72 | 18.79 | 20.94 | 18.78 |
+| join_b | fall | 5.76 | 52.32 | 54.16 | 52.31 |
+| join_b | fall | 46.08 | 294.58 | 296.24 | 294.58 |
 
-## Views against a direct transistor sweep
+### Views against a direct transistor sweep
 
 The back segment run at skews across the window that the sweep did not use (1.25 ps off its steps), and each input alone: the request through the sweep's single-input deck, the join pin as the plain view's join arc is characterised. Join arc at 30 ps and 8.64 fF, 240 ps and 34.56 fF; request arc at 34.56 fF, 8.64 fF with the join edge at 5 ps and 80 ps, the ends of the slews up to the limit, the join slew column giving the one where the direct extreme lay. The bound is 5% or 2 ps of the direct value.
 
 | view | arc | output | quantity | join slew (ps) | load (fF) | view (ps) | direct (ps) | error (ps) | bound (ps) | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| late | join_b | fall | delay | 30 | 8.64 | 67.64 | 67.40 | +0.24 | 3.37 | pass |
+| late | join_b | fall | delay | 30 | 8.64 | 67.80 | 67.40 | +0.40 | 3.37 | pass |
 | late | join_b | fall | transition | 30 | 8.64 | 112.05 | 111.61 | +0.44 | 5.58 | pass |
-| early | join_b | fall | delay | 30 | 8.64 | 66.11 | 66.12 | -0.01 | 3.31 | pass |
-| early | join_b | fall | transition | 30 | 8.64 | 111.85 | 111.51 | +0.33 | 5.58 | pass |
-| late | join_b | fall | delay | 240 | 34.56 | 298.95 | 298.91 | +0.04 | 14.95 | pass |
-| late | join_b | fall | transition | 240 | 34.56 | 452.09 | 448.71 | +3.38 | 22.44 | pass |
-| early | join_b | fall | delay | 240 | 34.56 | 296.71 | 296.79 | -0.08 | 14.84 | pass |
-| early | join_b | fall | transition | 240 | 34.56 | 450.85 | 447.70 | +3.15 | 22.39 | pass |
-| late | join_b | rise | delay | 30 | 8.64 | 67.96 | 67.98 | -0.02 | 3.40 | pass |
+| early | join_b | fall | delay | 30 | 8.64 | 66.10 | 66.12 | -0.01 | 3.31 | pass |
+| early | join_b | fall | transition | 30 | 8.64 | 111.16 | 111.51 | -0.35 | 5.58 | pass |
+| late | join_b | fall | delay | 240 | 34.56 | 301.49 | 298.91 | +2.59 | 14.95 | pass |
+| late | join_b | fall | transition | 240 | 34.56 | 452.48 | 448.71 | +3.77 | 22.44 | pass |
+| early | join_b | fall | delay | 240 | 34.56 | 296.70 | 296.79 | -0.09 | 14.84 | pass |
+| early | join_b | fall | transition | 240 | 34.56 | 446.48 | 447.70 | -1.22 | 22.39 | pass |
+| late | join_b | rise | delay | 30 | 8.64 | 68.12 | 67.98 | +0.13 | 3.40 | pass |
 | late | join_b | rise | transition | 30 | 8.64 | 119.05 | 118.64 | +0.41 | 5.93 | pass |
 | early | join_b | rise | delay | 30 | 8.64 | 36.51 | 37.14 | -0.63 | 2.00 | pass |
-| early | join_b | rise | transition | 30 | 8.64 | 60.67 | 60.48 | +0.20 | 3.02 | pass |
-| late | join_b | rise | delay | 240 | 34.56 | 308.36 | 308.46 | -0.10 | 15.42 | pass |
-| late | join_b | rise | transition | 240 | 34.56 | 480.88 | 477.29 | +3.59 | 23.86 | pass |
+| early | join_b | rise | transition | 30 | 8.64 | 60.26 | 60.48 | -0.21 | 3.02 | pass |
+| late | join_b | rise | delay | 240 | 34.56 | 310.92 | 308.46 | +2.45 | 15.42 | pass |
+| late | join_b | rise | transition | 240 | 34.56 | 480.92 | 477.29 | +3.63 | 23.86 | pass |
 | early | join_b | rise | delay | 240 | 34.56 | 150.53 | 154.81 | -4.28 | 7.74 | pass |
-| early | join_b | rise | transition | 240 | 34.56 | 253.70 | 253.41 | +0.29 | 12.67 | pass |
-| late | req_in | rise | delay | 5 | 8.64 | 61.05 | 60.86 | +0.19 | 3.04 | pass |
+| early | join_b | rise | transition | 240 | 34.56 | 252.02 | 253.41 | -1.40 | 12.67 | pass |
+| late | req_in | rise | delay | 5 | 8.64 | 61.10 | 60.86 | +0.24 | 3.04 | pass |
 | early | req_in | rise | delay | 5 | 8.64 | 31.77 | 32.46 | -0.70 | 2.00 | pass |
 | late | req_in | rise | transition | 5 | 8.64 | 120.69 | 120.69 | +0.00 | 6.03 | pass |
-| early | req_in | rise | transition | 5 | 8.64 | 59.95 | 59.95 | -0.01 | 3.00 | pass |
-| late | req_in | rise | delay | 5 | 34.56 | 218.34 | 218.34 | +0.00 | 10.92 | pass |
+| early | req_in | rise | transition | 5 | 8.64 | 59.92 | 59.95 | -0.03 | 3.00 | pass |
+| late | req_in | rise | delay | 5 | 34.56 | 218.35 | 218.34 | +0.01 | 10.92 | pass |
 | early | req_in | rise | delay | 5 | 34.56 | 110.74 | 111.44 | -0.70 | 5.57 | pass |
 | late | req_in | rise | transition | 5 | 34.56 | 465.45 | 465.45 | +0.00 | 23.27 | pass |
-| early | req_in | rise | transition | 5 | 34.56 | 233.53 | 233.51 | +0.02 | 11.68 | pass |
-| late | req_in | fall | delay | 80 | 8.64 | 85.34 | 84.28 | +1.05 | 4.21 | pass |
+| early | req_in | rise | transition | 5 | 34.56 | 233.52 | 233.51 | +0.01 | 11.68 | pass |
+| late | req_in | fall | delay | 80 | 8.64 | 86.23 | 84.28 | +1.95 | 4.21 | pass |
 | early | req_in | fall | delay | 5 | 8.64 | 59.30 | 59.35 | -0.05 | 2.97 | pass |
-| late | req_in | fall | transition | 80 | 8.64 | 117.64 | 117.14 | +0.50 | 5.86 | pass |
-| early | req_in | fall | transition | 5 | 8.64 | 111.53 | 111.56 | -0.02 | 5.58 | pass |
-| late | req_in | fall | delay | 80 | 34.56 | 241.37 | 240.31 | +1.06 | 12.02 | pass |
+| late | req_in | fall | transition | 80 | 8.64 | 117.79 | 117.14 | +0.65 | 5.86 | pass |
+| early | req_in | fall | transition | 5 | 8.64 | 111.51 | 111.56 | -0.04 | 5.58 | pass |
+| late | req_in | fall | delay | 80 | 34.56 | 241.43 | 240.31 | +1.12 | 12.02 | pass |
 | early | req_in | fall | delay | 5 | 34.56 | 215.03 | 215.03 | +0.00 | 10.75 | pass |
 | late | req_in | fall | transition | 5 | 34.56 | 434.10 | 433.90 | +0.20 | 21.70 | pass |
-| early | req_in | fall | transition | 80 | 34.56 | 433.90 | 433.90 | -0.00 | 21.69 | pass |
+| early | req_in | fall | transition | 80 | 34.56 | 433.89 | 433.90 | -0.00 | 21.69 | pass |
 
-Of 320 direct output times, 320 lie between the STA early and late arrivals built from the views. The closest to an arrival: NAND2xp5/AB/none/rise-rise at 80 ps, 8.64 fF, skew 1.33 ps, 86.47 ps between 59.30 and 86.58 ps.
+Of 320 direct output times, 320 lie between the STA early and late arrivals built from the views. The closest to an arrival: NAND2xp5/AB/none/rise-rise at 80 ps, 34.56 fF, skew 1.34 ps, 242.50 ps between 215.03 and 242.68 ps.
 
-## The views in OpenSTA against the whole macro
+### The views in OpenSTA against the whole macro
 
-OpenSTA read the late view with `read_liberty -max` and the early view with `read_liberty -min` (`sta/time_views.tcl`, 0 warnings) and timed `afm_n20_xp5_a_nand2xp5_r` with req_in rise at time zero (20 ps) and the join pin rise at 183.61 ps (80 ps), into 2.88 fF. The whole macro in ngspice with the same edges put the join -9.78 ps after the request at the join gate.
+OpenSTA read the late view with `read_liberty -max` and the early view with `read_liberty -min` (`sta/time_views.tcl`) and timed `afm_n20_xp5_a_nand2xp5_r` (20 stages) with req_in at time zero (20 ps) and the join pin (80 ps) at the arrival that the whole macro in ngspice gave it, switching as the join gate's request input does, into 2.88 fF. The join pin reaches the join gate 10 ps from the request on the side where the request decides.
 
-| early (ps) | ngspice (ps) | late (ps) | early from | late from | result |
-|---|---|---|---|---|---|
-| 217.26 | 234.08 | 241.06 | req_in | req_in | pass |
+| req_in | join pin | join at the gate, after the request (ps) | join arrival (ps) | early (ps) | ngspice (ps) | late (ps) | late − ngspice (ps) | early from | late from | warnings | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| rise | rise | -9.78 | 183.61 | 217.26 | 234.08 | 242.25 | +8.17 | req_in | req_in | 0 | pass |
+| fall | fall | +10.19 | 205.28 | 208.71 | 218.52 | 257.73 | +39.21 | req_in | join_b | 0 | pass |
 
-![Output time from the request input against skew](ci_mis.png)
+![Output time from the request input against skew](ci_mis_tt_0p70.png)
