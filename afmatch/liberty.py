@@ -121,8 +121,10 @@ def write_library(path, name, header, point, models):
 # MACRO
 
 VIEW_NOTES = {
-    "late": "the late view: each arc the greatest over the request's skew window, taken from the deciding input",
-    "early": "the early view: each arc the least over the request's skew window, taken from the deciding input",
+    "late": "the late view: each arc the greatest over the request's skew window, taken from the deciding input, "
+            "raised by its interpolation margin",
+    "early": "the early view: each arc the least over the request's skew window, taken from the deciding input, "
+             "lowered by its interpolation margin",
 }
 
 
