@@ -302,7 +302,8 @@ Third review
        run.
      - Built in ``afmatch/request.py`` as ``mis_points`` (``doc/request.rst``), by default the request's first
        point, which ``requests/ci.toml`` keeps. The xp5 and DVS requests of the library run list all their points,
-       eight per flavour. ``.ci/run`` on two cores took 2,103 s at ab6d2aa before the change and CI_AFTER after it.
+       eight per flavour. ``.ci/run`` on two cores took 2,103 s at ab6d2aa before the change and
+       1,977 s at 3ae7550 after it, with pytest 832 passed (2026-12-22).
 
 Fourth review
 -------------
