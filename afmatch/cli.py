@@ -5,8 +5,8 @@ import os
 import sys
 from pathlib import Path
 
-from . import (characterise, kit, liberty, macro, mis, pin_load, reports, request, segments, sigma, spice, srbdhf, sta,
-               timing, tools, vddfit)
+from . import (characterise, kit, liberty, macro, mis, pin_load, preflight, reports, request, segments, sigma, spice,
+               srbdhf, sta, timing, tools, vddfit)
 
 BUILD = Path("build")
 INTERRUPTED = 130            # the exit status of a shell command ended by SIGINT
@@ -96,11 +96,17 @@ def _characterise(job, written):
     return written
 
 
+def _has(attribute, message):
+    """A refusal, for a command that needs it, of a request without the attribute."""
+    def wanted(job):
+        if not getattr(job, attribute):
+            raise request.RequestError(f"{job.path}: {message}")
+    return wanted
+
+
 def macro_request(path):
     """Only the macro's Verilog and netlist, from the request."""
-    job = request.load(path)
-    if job.line is None:
-        raise request.RequestError(f"{path}: the request names no macro")
+    job = preflight.prepare(path, BUILD, simulated=False, wanted=_has("line", "the request names no macro"))
     model = macro.build(job.line, job.flavour, job.points[0].corner)
     for written in macro.write(model, BUILD / job.name):
         print(f"wrote {written}")
@@ -109,8 +115,7 @@ def macro_request(path):
 
 def time_request(path):
     """The macro's path checks. A miss is printed and gives exit 1, after the report is written."""
-    job = request.load(path)
-    reports.claim_all(job, ["timing"])
+    job = preflight.prepare(path, BUILD, ["timing"], timed=True, wanted=_has("line", "the request names no macro"))
     status, checks = _time(job)
     summary(job, checks, status)
     return status
@@ -172,8 +177,7 @@ def summary(job, checks, status, studies_missed=False):
 
 def liberty_request(path):
     """The main job: every library of the request at its points, then the path checks."""
-    job = request.load(path)
-    reports.claim_all(job, ["timing"] if job.line else [])
+    job = preflight.prepare(path, BUILD, lambda job: ["timing"] if job.line else [], timed=True)
     characterise_request(path)
     if job.line is None:
         return 0
@@ -183,6 +187,7 @@ def liberty_request(path):
 
 
 def characterise_command(path):
+    preflight.prepare(path, BUILD)
     characterise_request(path)
     return 0
 
@@ -190,8 +195,8 @@ def characterise_command(path):
 def mis_request(path):
     """The skew sweep, side model and playback, and the views with their check, at every point of mis_points; a
     miss gives exit 1 after the report is written."""
-    job = request.load(path)
-    reports.claim_all(job, ["mis"])
+    job = preflight.prepare(path, BUILD, ["mis"], timed=True,
+                            wanted=_has("mis_gates", "mis_gates: missing; afmatch mis sweeps the join gates it names"))
     report = Path("reports") / f"{job.name}_mis.md"
     found = []
     for point in job.mis_points:
@@ -246,10 +251,7 @@ def mis_misses(run):
 
 def vddfit_request(path):
     """The VDD sweep, the fit and its check; a miss gives exit 1 after the report is written."""
-    job = request.load(path)
-    reports.claim_all(job, ["vddfit"])
-    if job.vddfit is None:
-        raise request.RequestError(f"{path}: the request has no [vddfit] table")
+    job = preflight.prepare(path, BUILD, ["vddfit"], wanted=_has("vddfit", "the request has no [vddfit] table"))
     results = vddfit.run_request(job, BUILD)
     report = Path("reports") / f"{job.name}_vddfit.md"
     vddfit.write_report(report, job, results, vddfit.plot(report.with_suffix(".png"), results, job.line.length))
@@ -267,10 +269,8 @@ def vddfit_request(path):
 
 def sigma_request(path):
     """Sensitivities, Equation (10) and the Monte Carlo check; a miss gives exit 1 after the report is written."""
-    job = request.load(path)
-    reports.claim_all(job, ["sigma"])
-    if not job.sigma_study:
-        raise request.RequestError(f"{path}: the request has no spread and [sigma] table")
+    job = preflight.prepare(path, BUILD, ["sigma"],
+                            wanted=_has("sigma_study", "the request has no spread and [sigma] table"))
     result = sigma.run_request(job, BUILD)
     report = Path("reports") / f"{job.name}_sigma.md"
     sigma.write_report(report, job, result, sigma.plot(report.with_suffix(".png"), result))
@@ -285,10 +285,8 @@ def sigma_request(path):
 
 def srbdhf_request(path):
     """The SRBDHF benchmark; an OpenSTA path past its bound gives exit 1 after the report is written."""
-    job = request.load(path)
-    reports.claim_all(job, ["srbdhf"])
-    if job.srbdhf is None:
-        raise request.RequestError(f"{path}: the request has no [srbdhf] table")
+    job = preflight.prepare(path, BUILD, ["srbdhf"], timed=True,
+                            wanted=_has("srbdhf", "the request has no [srbdhf] table"))
     result = srbdhf.run_request(job, BUILD)
     report = Path("reports") / f"{job.name}_srbdhf.md"
     srbdhf.write_report(report, job, result, srbdhf.plot(report.with_suffix(".png"), result))
@@ -307,8 +305,7 @@ def study_kinds(job):
 
 
 def run_request(path):
-    job = request.load(path)
-    reports.claim_all(job, ["timing", *study_kinds(job)] if job.line else [])
+    job = preflight.prepare(path, BUILD, lambda job: ["timing", *study_kinds(job)] if job.line else [], timed=True)
     characterise_request(path)
     if job.line is None:
         return 0
@@ -350,10 +347,17 @@ def main(argv=None):
         return COMMANDS[arguments.command][0](arguments.request)
     except (request.RequestError, kit.KitError, spice.SimulationError, characterise.CharacterisationError,
             tools.ToolError, macro.MacroError, sta.StaError, timing.TimingError, segments.SegmentError, pin_load.PinLoadError,
-            mis.MisError, vddfit.VddfitError, sigma.SigmaError, srbdhf.SrbdhfError, reports.ReportError) as error:
+            mis.MisError, vddfit.VddfitError, sigma.SigmaError, srbdhf.SrbdhfError, reports.ReportError,
+            preflight.PreflightError) as error:
         print(f"afmatch: {error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:
-        print(f"afmatch: interrupted; the finished runs are kept in {BUILD / 'runs'}, and a rerun resumes from them",
-              file=sys.stderr)
+        if spice.started():
+            print(f"afmatch: interrupted; the finished runs are kept in {BUILD / 'runs'}, and a rerun resumes from "
+                  f"them", file=sys.stderr)
+        else:
+            print("afmatch: interrupted before any ngspice run had started", file=sys.stderr)
         return INTERRUPTED
+    except OSError as error:
+        print(f"afmatch: {error}", file=sys.stderr)
+        return 1

@@ -6,9 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from . import characterise, kit
+from .mis import sweep
 
-KEYS = {"name", "kit", "flavour", "corners", "vdd"}
+REQUIRED = ("name", "kit", "flavour", "corners", "vdd")
+KEYS = set(REQUIRED)
 CELL_KEYS = {"cells"}
 MACRO_KEYS = {"length", "drive", "chain_pin", "join"}
 MIS_KEYS = {"skew_window_ps", "mis_gates", "mis_reduced", "join_slew_limit_ps", "mis_points"}
@@ -21,6 +23,12 @@ SRBDHF_KEYS = {"short", "long", "monte_carlo"}
 VDDFIT_CHECKED = (0.45, 1.0)    # V, the voltages where the fitted line delay must hold
 VDDFIT_END_STAGES = 4           # stages at each end of the line that the stage delays leave out
 VDD_RANGE = (0.3, 1.0)
+NAME_CHARACTERS = 64
+TOOL_FOLDERS = ("runs", "kit", "signoff")   # build/ folders of afmatch's runs and kit copies, and of signoff
+MAX_LENGTH = 64             # stages in a line or a benchmark path; see doc/request.rst
+MIN_STEP = 0.01             # V, the VDD sweep's finest step
+# each end of the skew window, swept PAST times beyond, must fit in the longest transient that afmatch runs
+MAX_SKEW_PS = characterise.LIMIT_NS * 1e3 / (1 + sweep.PAST)
 CHAIN_PINS = ("A", "B")
 JOINS = ("NAND2xp5", "NOR2xp33", "AOI22xp5", "OAI21xp5", "MAJIxp5")
 
@@ -134,7 +142,11 @@ def load(path):
 def read(path):
     """The request file's TOML, without checks."""
     try:
-        return tomllib.loads(Path(path).read_text())
+        text = Path(path).read_text()
+        if text.startswith("\ufeff"):
+            raise RequestError(f"{path}: begins with a UTF-8 byte-order mark, which TOML does not allow; save the "
+                               f"file as UTF-8 without one")
+        return tomllib.loads(text)
     except FileNotFoundError:
         raise RequestError(f"{path}: no such request file")
     except IsADirectoryError:
@@ -151,10 +163,14 @@ def read(path):
 def parse(data, path):
     """The checked request of a TOML table read from path, which the messages name."""
     path = Path(path)
+    needed = f"a request needs {', '.join(REQUIRED)}, and cells, the macro keys or both (doc/request.rst)"
+    if not data:
+        raise RequestError(f"{path}: holds no keys; {needed}")
     for key in sorted(set(data) - KEYS - CELL_KEYS - MACRO_KEYS - MIS_KEYS - STUDY_KEYS):
         _fail(path, key, "unknown key")
-    for key in sorted(KEYS - set(data)):
-        _fail(path, key, "missing")
+    for key in REQUIRED:
+        if key not in data:
+            _fail(path, key, f"missing; {needed}")
     if MACRO_KEYS & set(data):
         for key in sorted(MACRO_KEYS - set(data)):
             _fail(path, key, f"missing; a macro needs {', '.join(sorted(MACRO_KEYS))}")
@@ -163,7 +179,12 @@ def parse(data, path):
 
     name = data["name"]
     if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z0-9_]+", name):
-        _fail(path, "name", f"{name!r} must be letters, digits and underscores")
+        _fail(path, "name", f"{_short(name)} must be letters, digits and underscores")
+    if len(name) > NAME_CHARACTERS:
+        _fail(path, "name", f"{_short(name)} has {len(name)} characters; a name has at most {NAME_CHARACTERS}")
+    if name.lower() in TOOL_FOLDERS:
+        _fail(path, "name", f"{name!r} is a folder that afmatch or signoff writes in build/ "
+                            f"({', '.join(TOOL_FOLDERS)}); choose another name")
     if data["kit"] != kit.KIT:
         _fail(path, "kit", f"{data['kit']!r} is not a kit on this machine; the only one is {kit.KIT!r}")
     flavour = data["flavour"]
@@ -204,11 +225,18 @@ def parse(data, path):
     points = []
     for corner in corners:
         values = voltages.get(corner)
-        if not isinstance(values, list) or not values:
+        if corner not in voltages:
+            _fail(path, f"vdd.{corner}", f"missing; every corner of corners needs a list of voltages, such as "
+                                         f"{corner} = [{kit.CORNERS[corner].vdd:.2f}]")
+        if not isinstance(values, list):
+            _fail(path, f"vdd.{corner}", f"{_short(values)} must be a list of voltages, such as {corner} = "
+                                         f"[{kit.CORNERS[corner].vdd:.2f}]")
+        if not values:
             _fail(path, f"vdd.{corner}", "must list at least one voltage")
         for value in values:
-            if not _volts(value):
-                _fail(path, f"vdd.{corner}", f"{value!r} is not a number; a voltage must be a number of volts")
+            if not _number(value):
+                _fail(path, f"vdd.{corner}", f"{_short(value)} is not a finite number; a voltage must be a number "
+                                             f"of volts")
             if not VDD_RANGE[0] <= value <= VDD_RANGE[1]:
                 _fail(path, f"vdd.{corner}", f"{value!r} V lies outside {VDD_RANGE[0]} to {VDD_RANGE[1]} V")
             point = Point(corner, round(float(value), 4), kit.CORNERS[corner].temp)
@@ -244,7 +272,10 @@ def _srbdhf(path, data, line, points, vddfit, spread):
     for key in ("short", "long"):
         value = table[key]
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            _fail(path, f"srbdhf.{key}", f"{value!r} must be a whole number of stages, at least 1")
+            _fail(path, f"srbdhf.{key}", f"{_short(value)} must be a whole number of stages, at least 1")
+        if value > MAX_LENGTH:
+            _fail(path, f"srbdhf.{key}", f"{_short(value)} stages is more than {MAX_LENGTH}, the longest path that "
+                                         f"afmatch runs (doc/request.rst)")
     if table["short"] > table["long"]:
         _fail(path, "srbdhf.short", f"{table['short']} stages is longer than the long path's {table['long']}")
     labels = {point.label: point for point in points}
@@ -270,8 +301,8 @@ def _spread(path, data, line, flavour, points):
     for key in [*SPREAD_SIGMAS, *SPREAD_CORRELATIONS]:
         if key not in table:
             _fail(path, f"spread.{key}", "missing")
-        if not _volts(table[key]) or not math.isfinite(table[key]):
-            _fail(path, f"spread.{key}", f"{table[key]!r} must be a number")
+        if not _number(table[key]):
+            _fail(path, f"spread.{key}", f"{_short(table[key])} must be a finite number")
     for key in SPREAD_SIGMAS:
         if table[key] < 0:
             _fail(path, f"spread.{key}", f"{table[key]!r} is a negative sigma")
@@ -288,8 +319,8 @@ def _spread(path, data, line, flavour, points):
                               f"semidefinite matrix")
 
     seed = data["seed"]
-    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
-        _fail(path, "seed", f"{seed!r} must be a whole number, at least 0")
+    if not isinstance(seed, int) or not _number(seed) or seed < 0:
+        _fail(path, "seed", f"{_short(seed)} must be a whole number from 0 to {2 ** 63 - 1}")
     if "sigma" not in data:
         if "srbdhf" not in data:
             _fail(path, "sigma", "missing; spread and seed serve the sigma study, which needs it, or the benchmark")
@@ -307,13 +338,25 @@ def _spread(path, data, line, flavour, points):
         value = point.get(key)
         if value is None:
             _fail(path, f"sigma.{key}", "missing")
-        if not _volts(value) or not index[0] <= value <= index[-1]:
-            _fail(path, f"sigma.{key}", f"{value!r} must lie within the macro's grid, {index[0]:g} to {index[-1]:g}")
+        if not _number(value) or not index[0] <= value <= index[-1]:
+            _fail(path, f"sigma.{key}", f"{_short(value)} must be a finite number within the macro's grid, "
+                                        f"{index[0]:g} to {index[-1]:g}")
     return Spread(sigmas, correlations, seed, float(point["slew_ps"]), float(point["load_ff"]))
 
 
-def _volts(value):
-    return not isinstance(value, bool) and isinstance(value, (int, float))
+def _number(value):
+    """A finite TOML number: a float that is neither nan nor infinite, or an integer in TOML's 64-bit range."""
+    if isinstance(value, bool):
+        return False
+    if isinstance(value, int):
+        return -2 ** 63 <= value < 2 ** 63
+    return isinstance(value, float) and math.isfinite(value)
+
+
+def _short(value):
+    """A value as a message quotes it, cut to 40 characters."""
+    text = repr(value)
+    return text if len(text) <= 40 else f"{text[:37]}..."
 
 
 def _vddfit(path, table, line, flavour):
@@ -331,15 +374,19 @@ def _vddfit(path, table, line, flavour):
                               f"needs at least {2 * VDDFIT_END_STAGES + 2} stages, not {line.length}")
 
     bounds = table["sweep"]
-    if not isinstance(bounds, list) or len(bounds) != 2 or not all(_volts(value) for value in bounds) \
+    if not isinstance(bounds, list) or len(bounds) != 2 or not all(_number(value) for value in bounds) \
             or not bounds[0] < bounds[1]:
-        _fail(path, "vddfit.sweep", f"{bounds!r} must be the first and last voltage, the first the lower")
+        _fail(path, "vddfit.sweep", f"{_short(bounds)} must be the first and last voltage, finite numbers, the "
+                                    f"first the lower")
     for value in bounds:
         if not VDD_RANGE[0] <= value <= VDD_RANGE[1]:
             _fail(path, "vddfit.sweep", f"{value!r} V lies outside {VDD_RANGE[0]} to {VDD_RANGE[1]} V")
     step = table["step"]
-    if not _volts(step) or step <= 0:
-        _fail(path, "vddfit.step", f"{step!r} must be a positive number of volts")
+    if not _number(step) or step <= 0:
+        _fail(path, "vddfit.step", f"{_short(step)} must be a positive finite number of volts")
+    if step < MIN_STEP:
+        _fail(path, "vddfit.step", f"{step!r} V is finer than {MIN_STEP} V, the finest step of the sweep, which "
+                                   f"runs the whole line at each voltage")
     count = (bounds[1] - bounds[0]) / step
     if abs(count - round(count)) > 1e-6:
         _fail(path, "vddfit.step", f"{step!r} V does not divide {bounds[0]} to {bounds[1]} V")
@@ -349,8 +396,8 @@ def _vddfit(path, table, line, flavour):
                                     f"fitted line delay is checked")
 
     fit = table["fit"]
-    if not isinstance(fit, list) or not all(_volts(value) for value in fit):
-        _fail(path, "vddfit.fit", f"{fit!r} must be a list of voltages")
+    if not isinstance(fit, list) or not all(_number(value) for value in fit):
+        _fail(path, "vddfit.fit", f"{_short(fit)} must be a list of voltages, finite numbers")
     for value in fit:
         if not VDD_RANGE[0] <= value <= VDD_RANGE[1]:
             _fail(path, "vddfit.fit", f"{value!r} V lies outside {VDD_RANGE[0]} to {VDD_RANGE[1]} V")
@@ -379,13 +426,26 @@ def _mis(path, data, line):
         return None, (), ()
     if line is None:
         _fail(path, "mis_gates", "a skew sweep needs the macro keys, whose chain drives the request input")
-    window = data.get("skew_window_ps")
-    if not isinstance(window, list) or len(window) != 2 or any(isinstance(value, bool) or not isinstance(
-            value, (int, float)) for value in window) or not window[0] < 0 < window[1]:
-        _fail(path, "skew_window_ps", f"{window!r} must be two numbers, the first below zero and the second above")
-    gates = data.get("mis_gates", [])
+    if "mis_gates" not in data:
+        given = ", ".join(sorted(MIS_KEYS & set(data)))
+        verb = "serves" if len(MIS_KEYS & set(data)) == 1 else "serve"
+        _fail(path, "mis_gates", f"missing; {given} {verb} the skew sweep, which needs the join gates to sweep, from "
+                                 f"{', '.join(JOINS)}")
+    gates = data["mis_gates"]
     if not isinstance(gates, list) or not gates or any(gate not in JOINS for gate in gates):
-        _fail(path, "mis_gates", f"{gates!r} must list join gates from {', '.join(JOINS)}")
+        _fail(path, "mis_gates", f"{_short(gates)} must list join gates from {', '.join(JOINS)}")
+    if "skew_window_ps" not in data:
+        _fail(path, "skew_window_ps", "missing; the skew sweep needs the stated window in ps, join minus request "
+                                      "arrival, such as [-40, 40]")
+    window = data["skew_window_ps"]
+    if not isinstance(window, list) or len(window) != 2 or not all(_number(value) for value in window) \
+            or not window[0] < 0 < window[1]:
+        _fail(path, "skew_window_ps", f"{_short(window)} must be two finite numbers, the first below zero and the "
+                                      f"second above")
+    if max(-window[0], window[1]) > MAX_SKEW_PS:
+        _fail(path, "skew_window_ps", f"{_short(window)} reaches past {MAX_SKEW_PS:.1f} ps; the sweep runs "
+                                      f"{sweep.PAST:g} times past each end, and a run lasts at most "
+                                      f"{characterise.LIMIT_NS:g} ns")
     reduced = data.get("mis_reduced", [])
     if not isinstance(reduced, list) or any(gate not in gates for gate in reduced):
         _fail(path, "mis_reduced", f"{reduced!r} must list gates of mis_gates")
@@ -423,8 +483,8 @@ def _join_slew_limit(path, data, line, gates, reduced, flavour, corners):
     for corner in corners:
         chain = kit.find_cell(line.chain_cell, flavour, corner)
         slews = [float(value) for value in chain.header.templates[chain.arc(line.chain_pin).template][0]]
-        if isinstance(limit, bool) or not isinstance(limit, (int, float)) or float(limit) not in slews:
-            _fail(path, "join_slew_limit_ps", f"{limit!r} is not a value of the slew index of "
+        if not _number(limit) or float(limit) not in slews:
+            _fail(path, "join_slew_limit_ps", f"{_short(limit)} is not a value of the slew index of "
                                               f"{kit.cell_name(line.chain_cell, flavour)} at {corner} "
                                               f"({', '.join(f'{value:g}' for value in slews)} ps)")
     return float(limit)
@@ -433,7 +493,10 @@ def _join_slew_limit(path, data, line, gates, reduced, flavour, corners):
 def _line(path, data, flavour):
     length = data["length"]
     if isinstance(length, bool) or not isinstance(length, int) or length < 1:
-        _fail(path, "length", f"{length!r} must be a whole number of stages, at least 1")
+        _fail(path, "length", f"{_short(length)} must be a whole number of stages, at least 1")
+    if length > MAX_LENGTH:
+        _fail(path, "length", f"{_short(length)} stages is more than {MAX_LENGTH}, the longest line that afmatch runs "
+                              f"(doc/request.rst)")
     drive = data["drive"]
     if not isinstance(drive, str) or not re.fullmatch(r"x[0-9p]+", drive) \
             or not kit.has_netlist(kit.cell_name(f"NAND2{drive}", flavour), flavour):

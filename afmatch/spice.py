@@ -32,6 +32,13 @@ ERROR = re.compile(r"^\s*error\b|\berror:|failed!|could not find|no such vector|
                    r"|is not a valid \w+ instance line", re.I | re.M)
 
 
+_started = 0                # ngspice runs that this process has started
+
+
+def started():
+    return _started
+
+
 class SimulationError(Exception):
     pass
 
@@ -44,6 +51,17 @@ class DamagedResult(SimulationError):
         self.folder, self.reason = Path(folder), reason
 
 
+class ForeignResult(DamagedResult):
+    """A result.json that its run wrote whole, but for another deck: its deck name or run key is not the one
+    asked for."""
+
+    def __init__(self, folder, found_deck, found_key, deck_name, run_key):
+        self.folder = Path(folder)
+        asked = f"deck {deck_name}, key {run_key}" if deck_name else f"its folder's key {run_key}"
+        self.reason = f"the result of deck {found_deck}, key {found_key}, not of {asked}"
+        SimulationError.__init__(self, f"{folder} holds {self.reason}")
+
+
 class Stop:
     """The ngspice processes of one run_all. Once stopped, each live process is killed and none is started."""
 
@@ -51,11 +69,13 @@ class Stop:
         self.lock, self.live, self.stopped = threading.Lock(), set(), False
 
     def start(self, arguments, **options):
+        global _started
         with self.lock:
             if self.stopped:
                 raise SimulationError("the stage was stopped before this run started")
             process = tools.start(SIMULATOR, arguments, **options)
             self.live.add(process)
+            _started += 1
         return process
 
     def finish(self, process):
@@ -159,24 +179,29 @@ def check_log(deck, returncode, text):
 
 # RESULTS
 
-def result_digest(name, points):
-    """sha256 of the deck name and points as compact JSON with sorted keys. json writes each float so that it reads
-    back as the same float, so a reader can recompute the digest from the values it parsed."""
-    text = json.dumps({"deck": name, "points": points}, sort_keys=True, separators=(",", ":"), allow_nan=False)
+def result_digest(name, run_key, points):
+    """sha256 of the deck name, run key and points as compact JSON with sorted keys. json writes each float so that
+    it reads back as the same float, so a reader can recompute the digest from the values it parsed."""
+    text = json.dumps({"deck": name, "key": run_key, "points": points}, sort_keys=True, separators=(",", ":"),
+                      allow_nan=False)
     return hashlib.sha256(text.encode()).hexdigest()
 
 
-def result_text(name, points):
-    return json.dumps({"deck": name, "points": points, DIGEST: result_digest(name, points)})
+def result_text(name, run_key, points):
+    return json.dumps({"deck": name, "key": run_key, "points": points,
+                       DIGEST: result_digest(name, run_key, points)})
 
 
-def _damage(found, deck):
+def _damage(found):
     """What is wrong with a parsed result, or None."""
     if not isinstance(found, dict):
         return "it holds no JSON object"
     if DIGEST not in found:
         return "it has no digest; results written before afmatch kept digests have none"
-    for name, kind, text in (("deck", str, "a name"), ("points", list, "a list"), (DIGEST, str, "a string")):
+    if "key" not in found:
+        return "it has no run key; results written before afmatch kept run keys have none"
+    for name, kind, text in (("deck", str, "a name"), ("key", str, "a run key"), ("points", list, "a list"),
+                             (DIGEST, str, "a string")):
         if not isinstance(found.get(name), kind):
             return f"its {name} entry is missing or not {text}"
 
@@ -186,16 +211,16 @@ def _damage(found, deck):
                 for value in row):
             return f"row {number} of its points is not a list of finite numbers"
 
-    if found[DIGEST] != result_digest(found["deck"], found["points"]):
+    if found[DIGEST] != result_digest(found["deck"], found["key"], found["points"]):
         return "its digest does not match its points"
-    if deck is not None and len(found["points"]) != deck.expected:
-        return f"it holds {len(found['points'])} rows where deck {deck.name} prints {deck.expected}"
     return None
 
 
 def read_result(folder, deck=None):
-    """The points of the finished run in folder. A result whose digest, form or, given the deck, number of rows is
-    not as its run wrote it raises DamagedResult; a missing one raises FileNotFoundError."""
+    """The points of the finished run in folder, which is named by the run key. A result whose digest, form or,
+    given the deck, number of rows is not as its run wrote it raises DamagedResult, and one whose run key is not
+    the folder's name, or whose deck is not the one given, raises ForeignResult; a missing one raises
+    FileNotFoundError."""
     folder = Path(folder)
     data = (folder / RESULT).read_bytes()
     try:
@@ -206,9 +231,14 @@ def read_result(folder, deck=None):
         raise DamagedResult(folder, f"it is not valid JSON: {error.msg} at character {error.pos}") from None
     except RecursionError:
         raise DamagedResult(folder, "it nests too deep to read") from None
-    reason = _damage(found, deck)
+    reason = _damage(found)
     if reason is not None:
         raise DamagedResult(folder, reason)
+    if found["key"] != folder.name or deck is not None and found["deck"] != deck.name:
+        raise ForeignResult(folder, found["deck"], found["key"], deck and deck.name, folder.name)
+    if deck is not None and len(found["points"]) != deck.expected:
+        raise DamagedResult(folder, f"it holds {len(found['points'])} rows where deck {deck.name} prints "
+                                    f"{deck.expected}")
     return found["points"]
 
 
@@ -309,7 +339,7 @@ def run(deck, root, stop=None):
     folder = Path(tempfile.mkdtemp(prefix=f"{name}.", suffix=RUNNING, dir=root))
     with _lock(folder):
         rows = _simulate(deck, folder, stop or Stop())
-        tools.write_atomic(folder / RESULT, result_text(deck.name, rows))
+        tools.write_atomic(folder / RESULT, result_text(deck.name, name, rows))
         for attempt in range(2):
             try:
                 os.rename(folder, final)

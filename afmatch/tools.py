@@ -1,12 +1,30 @@
+import ctypes
 import os
 import shutil
+import signal
 import subprocess
 import threading
 from pathlib import Path
 
+PR_SET_PDEATHSIG = 1
+_LIBC = ctypes.CDLL(None, use_errno=True)
+
 
 class ToolError(Exception):
     pass
+
+
+def _dies_with(parent):
+    """The child's step before exec: the kernel sends it SIGKILL once the thread that started it ends, so no
+    ngspice or sta outlives an afmatch that was killed. A parent that died before the call leaves the child
+    adopted, which getppid shows, and then the child ends at once."""
+    kill = int(signal.SIGKILL)
+
+    def step():
+        _LIBC.prctl(PR_SET_PDEATHSIG, kill)
+        if os.getppid() != parent:
+            os.kill(os.getpid(), kill)
+    return step
 
 
 def _launch(launcher, tool, arguments, options):
@@ -14,7 +32,7 @@ def _launch(launcher, tool, arguments, options):
     if path is None:
         raise ToolError(f"{tool} is not on the PATH")
     try:
-        return launcher([path, *arguments], **options)
+        return launcher([path, *arguments], preexec_fn=_dies_with(os.getpid()), **options)
     except OSError as error:
         raise ToolError(f"{tool} could not be started: {error.strerror}") from None
 
@@ -25,7 +43,8 @@ def call(tool, arguments, **options):
 
 
 def start(tool, arguments, **options):
-    """Start an outside program and return its process, with the errors of call."""
+    """Start an outside program and return its process, with the errors of call. It is started from the thread
+    that waits for it, because the kernel kills it when that thread ends."""
     return _launch(subprocess.Popen, tool, arguments, options)
 
 

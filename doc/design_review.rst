@@ -5,8 +5,8 @@ The plan carries three sets of findings. R1 to R13 came with the plan, each with
 were found later by reading the plan and the specification, and R14 to R18 came from the review of the plan that
 took them in. R19 to R23 came from the review of the work items for the full library, R24 to R26 from the review
 of the capacitance declaration, and R27 to R29 from a trial of afmatch with wrong requests and faults in the middle
-of work (issue 32). These tables say what
-afmatch does about each and what covers it today. A part marked *not built*
+of work (issue 32). R39 to R45 came from a second such trial (issue 39), numbered after R30 to R38 of the plan's
+later reviews. These tables say what afmatch does about each and what covers it today. A part marked *not built*
 stands in ``signoff/pending`` under the key given.
 
 First review
@@ -376,6 +376,74 @@ Fourth review
        naming both, before anything runs.
      - ``tests/test_cli.py``: another file refused with the report unchanged, the same file rewriting its report, and
        a report that names no request file.
+
+Second trial
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R39
+     - high
+     - The ``result.json`` of pin A falling, copied over that of pin A rising (same row count, whole digest), was
+       reused without a word, and the kit-cell library came out with fall data in the rise table, exit 0.
+     - ``result.json`` holds its run key, and the digest covers it. A result whose key is not its folder's name, or
+       whose deck is not the one being run, is moved to ``build/runs/damaged/`` with one line naming both decks and
+       both keys, and the deck runs again (``doc/method/runs.rst``).
+     - ``tests/test_damaged_results.py``: another deck's result and a result under another key, each on one deck
+       and in the NAND2xp5 library, which comes out equal to the clean one with only the planted deck rerun; a
+       result without a key and one with its key changed.
+   * - R40
+     - medium
+     - SIGKILL of afmatch left its ngspice running under pid 1. A rerun removed their unlocked folders and ran the
+       same decks beside the orphans.
+     - Every ngspice and sta is started with ``PR_SET_PDEATHSIG`` set to SIGKILL, and ends at once when its parent
+       was gone before the call.
+     - ``tests/test_spice.py``: a half-minute deck whose starter is killed ends within a second, and afmatch killed
+       mid-run leaves no ngspice and resumes to the library of a clean run. Both fail on the code before the fix.
+   * - R41
+     - medium
+     - ``length = 9223372036854775807`` grew ``afmatch macro`` by about 230 MB/s, ``length = 10000`` started a
+       10,000-stage line, and ``skew_window_ps = [-1e12, 40]`` ended in a ``ValueError`` after 8 s of ngspice.
+     - A line or benchmark path has at most 64 stages, each end of the skew window lies within 14,285.7 ps, the VDD
+       step is at least 0.01 V, and every numeric key must hold a finite number (``doc/request.rst``, with the
+       measured reason for 64).
+     - ``tests/test_request.py``: each limit just inside and just past, and ``nan``, ``inf``, ``-inf`` and text in
+       each of the 18 numeric keys.
+   * - R42
+     - medium
+     - ``[vddfit] step = nan``, a 300-letter ``name`` and a build folder that cannot be written ended in tracebacks.
+     - Finite numbers only, names of at most 64 characters, and a check that every build folder and ``reports/``
+       take a file before anything runs, refused in one line naming the folder. Any other ``OSError`` is one line.
+     - ``tests/cases/bad_requests/``; ``tests/test_cli.py``: ``build/NAME`` that is a file, for ``characterise``,
+       ``macro`` and ``time``, and a folder that refuses the file.
+   * - R43
+     - medium
+     - ``name = "runs"`` and ``name = "kit"`` wrote into ``build/runs/`` and ``build/kit/``.
+     - ``runs``, ``kit`` and ``signoff`` are refused as names, in any case.
+     - ``tests/test_request.py`` and ``tests/cases/bad_requests/name_*.toml``.
+   * - R44
+     - medium
+     - With the tt model file cut in half, or no ngspice on the PATH, the libraries of ``build/NAME/lib/`` went to
+       ``previous/`` before the cause was found, and its line came after the moves.
+     - Before anything moves or runs, ngspice and sta must start, the kit Liberty must read, and a kit-check deck
+       per flavour and corner must load the models and switch NAND2xp5.
+     - ``tests/test_cli.py``: both faults give one line naming the cause, with every library where it was and no
+       ``previous/``.
+   * - R45
+     - low
+     - ``mis_points`` without ``mis_gates`` said ``skew_window_ps: None``, an empty file ``corners: missing``, a
+       byte-order mark "Invalid statement", a scalar voltage "must list at least one voltage", and an interrupted
+       ``afmatch macro`` spoke of finished runs.
+     - Each message names the key and what is expected, and an interrupt before any ngspice run says so.
+     - ``tests/cases/bad_requests/`` with ``expected.toml``, run by ``tests/test_request.py``, and the interrupt
+       test of ``tests/test_cli.py``.
 
 Probe runs for C1 and C2
 ------------------------

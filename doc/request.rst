@@ -27,8 +27,9 @@ Keys read today
      - refused when
    * - ``name``
      - build folder and report name
-     - it holds anything but letters, digits and underscores, or a report of that name was written by another
-       request file
+     - it holds anything but letters, digits and underscores, has more than 64 characters, is ``runs``, ``kit`` or
+       ``signoff`` in any case (the folders that afmatch and signoff write in ``build/``), or a report of that name
+       was written by another request file
    * - ``kit``
      - the process kit
      - it is not ``asap7``
@@ -49,7 +50,7 @@ Keys read today
        0.3 to 1.0 V, or a voltage is listed twice (after rounding to four decimals)
    * - ``length``
      - NAND2 stages in the line
-     - it is not a whole number of at least 1
+     - it is not a whole number from 1 to 64
    * - ``drive``
      - NAND2 size, such as ``xp5``
      - the kit's netlist of that flavour has no NAND2 of that size
@@ -61,10 +62,12 @@ Keys read today
      - it is not one of NAND2xp5, NOR2xp33, AOI22xp5, OAI21xp5 and MAJIxp5, or the flavour lacks it
    * - ``skew_window_ps``
      - stated skew window at the join, join minus request arrival
-     - it is not two numbers with the first below zero and the second above, or the request has no macro
+     - it is not two numbers with the first below zero and the second above, an end lies further than 14,285.7 ps
+       from zero, it is given without ``mis_gates``, or the request has no macro
    * - ``mis_gates``
      - join gates whose skew is swept
-     - it is empty or names a gate that is not a join gate
+     - it is empty or names a gate that is not a join gate, or it is missing where ``skew_window_ps``,
+       ``mis_reduced``, ``join_slew_limit_ps`` or ``mis_points`` is given
    * - ``mis_reduced``
      - of those, the gates swept at the first, middle and last slew and load only
      - it names a gate that ``mis_gates`` lacks, or the macro's join gate when the views are asked for
@@ -83,12 +86,13 @@ Keys read today
      - the delay-against-VDD study, a table with ``sweep`` (first and last voltage), ``step``, ``fit`` (the fit
        voltages) and ``flavours`` (default: the request's flavour)
      - a key is missing or unknown, the request has no macro or a line under 10 stages, a voltage lies outside 0.3 to
-       1.0 V, the sweep does not reach from 0.45 to 1.00 V, the step does not divide it, a fit voltage is not a
+       1.0 V, the sweep does not reach from 0.45 to 1.00 V, the step is under 0.01 V or does not divide it, a fit
+       voltage is not a
        swept one, fewer than three different fit voltages are given, or a flavour lacks the chain cell or join gate
 
    * - ``seed``
      - the seed of the Monte Carlo draws of the sigma study and the benchmark
-     - it is missing where ``spread`` is given, or is not a whole number of at least 0
+     - it is missing where ``spread`` is given, or is not a whole number from 0 to 2\ :sup:`63` − 1
    * - ``spread``
      - the spread of the sigma study and the benchmark, a table with ``sigma_vthn`` and ``sigma_abs_vthp`` in volts,
        ``sigma_l`` in metres, and the correlations ``corr_vthn_abs_vthp``, ``corr_vthn_l`` and ``corr_abs_vthp_l``
@@ -102,12 +106,14 @@ Keys read today
    * - ``srbdhf``
      - the SRBDHF benchmark, a table with ``short`` and ``long`` (NAND2 stages of the two logic paths) and
        ``monte_carlo`` (the point of its Monte Carlo, by label, such as ``tt_0p70``)
-     - a key is missing or unknown, a length is not a whole number of at least 1, the short path is longer than the
+     - a key is missing or unknown, a length is not a whole number from 1 to 64, the short path is longer than the
        long one, the label is not a point of the request, or the request has no macro, no ``vddfit`` table or no
        ``spread`` and ``seed``
 
-The temperature of each corner is the kit's: 25 C at tt, 100 C at ss and 0 C at ff. An unknown or missing key and a
-file that is not valid TOML are refused too.
+The temperature of each corner is the kit's: 25 C at tt, 100 C at ss and 0 C at ff. An unknown or missing key, a
+file that is not valid TOML or begins with a byte-order mark, and an empty file are refused too. Every numeric key
+must hold a finite number, so ``nan``, ``inf`` and an integer outside TOML's 64-bit range are refused with the key
+that holds them.
 
 ``cells`` may be left out when the request names a macro. The four macro keys come together or not at all, and the
 chain cell and the join gate join the request's kit cells, so they are characterised at every corner and voltage.
@@ -185,6 +191,23 @@ sigma study then does not run. ``tests/cases/srbdhf/request.toml`` is the benchm
 with the macro, ``[vddfit]``, ``[spread]`` and ``seed`` of ``requests/ci.toml`` and the points tt 0.50, 0.60,
 0.70 and 0.80 V and ss 0.63 V. The VDD model counts the line's join gate as one more stage, so where the join gate
 is not the chain cell it gives no line delay and the benchmark has no model margins.
+
+Limits
+------
+
+A line or a benchmark path has at most 64 stages. Every macro is characterised and checked with whole transients of
+the line, and ngspice keeps every node of a transient in memory. One whole transient of an R NAND2xp5 line at tt
+0.30 V, the lowest voltage a request may give, took 177 CPU-s and 1.3 GB at 64 stages and 506 CPU-s and 3.1 GB at 100
+stages (``python3 tests/cases/review/length_probe.py 64 0.3`` and ``100 0.3`` on 2026-12-22). At 100 stages one
+worker per core on the eight-core machine of those runs would need about 25 GB of its 23 GB, and the 100-stage
+line's delay of 28.9 ns is already past half of the 50 ns that any run may last.
+
+The skew sweep runs 2.5 times past each end of ``skew_window_ps``, and its runs may last at most 50 ns, so each end
+lies within 50 ns / 3.5, 14,285.7 ps, of zero. The VDD sweep runs the whole line at each of its voltages, and its step
+is at least 0.01 V, 71 voltages over the full range.
+
+``tests/cases/bad_requests/`` holds requests that afmatch must refuse, and ``expected.toml`` there gives the one line
+that each prints.
 
 Outputs of a name
 -----------------

@@ -1,10 +1,13 @@
+import os
 import re
+import subprocess
+import sys
 import types
 from pathlib import Path
 
 import pytest
 
-from afmatch import characterise, cli, kit, liberty, pin_load, reports, request, segments, spice, timing
+from afmatch import characterise, cli, kit, liberty, pin_load, preflight, reports, request, segments, spice, timing
 from test_timing import BASE as MACRO
 
 BASE = """name = "{name}"
@@ -43,7 +46,7 @@ REFUSED = {
     "corner_twice": ('corners = ["tt", "tt"]', r"corners: 'tt' is listed 2 times; list each corner once"),
     "voltage_twice": ("tt = [0.55, 0.55]", r"vdd\.tt: 0\.55 V is listed twice; list each voltage once"),
     "voltage_twice_rounded": ("tt = [0.55, 0.55000001]", r"vdd\.tt: 0\.55 V is listed twice; list each voltage once"),
-    "voltage_text": ('tt = ["0.55"]', r"vdd\.tt: '0\.55' is not a number; a voltage must be a number of volts"),
+    "voltage_text": ('tt = ["0.55"]', r"vdd\.tt: '0\.55' is not a finite number; a voltage must be a number of volts"),
     "vddfit_flavour_list": ("vddfit", r"vddfit\.flavours: \[\['R'\]\] must list flavour names, each once"),
 }
 
@@ -195,6 +198,92 @@ def test_views_of_earlier_tables_move_aside(tmp_path, monkeypatch, capsys, stub_
     assert sorted(path.name for path in (tmp_path / "build/views/previous").iterdir()) == [
         "afmatch_R_tt_0p70_early.lib", "afmatch_R_tt_0p70_late.lib"]
     assert "afmatch mis writes them anew" in capsys.readouterr().err
+
+
+# MACHINE FAULTS BEFORE ANYTHING MOVES
+
+def _kit_with_half_a_model(root):
+    """A PDK_ROOT whose tt model file holds only its first half; the rest links to the kit."""
+    (root / "asap7" / "models" / "ngspice").mkdir(parents=True)
+    (root / "asap7" / "netlist").symlink_to(kit.netlist_path("R").parent)
+    (root / "asap7" / "models" / "osdi").symlink_to(kit.osdi_path().parent)
+    for corner in ("ss", "ff"):
+        (root / "asap7" / "models" / "ngspice" / kit.model_path(corner).name).symlink_to(kit.model_path(corner))
+    whole = kit.model_path("tt").read_bytes()
+    (root / "asap7" / "models" / "ngspice" / kit.model_path("tt").name).write_bytes(whole[:len(whole) // 2])
+
+
+def _earlier_libraries(work):
+    """A library that the request writes again and one that it does not, as an earlier run left them."""
+    lib = work / "build" / "samev" / "lib"
+    lib.mkdir(parents=True)
+    (lib / "kitcells_R_tt_0p70.lib").write_text("library (earlier) { }\n")
+    (lib / "kitcells_R_ss_0p63.lib").write_text("library (other point) { }\n")
+    return {path.name: path.read_text() for path in lib.iterdir()}
+
+
+@pytest.mark.parametrize("fault", ["half_model", "no_ngspice"])
+def test_machine_fault_is_named_first_and_moves_nothing(fault, tmp_path):
+    work = tmp_path / "work"
+    work.mkdir()
+    write_request(work, voltages="tt = [0.70]")
+    before = _earlier_libraries(work)
+    environment = dict(os.environ)
+    if fault == "half_model":
+        _kit_with_half_a_model(tmp_path / "pdk")
+        environment["PDK_ROOT"] = str(tmp_path / "pdk")
+    else:
+        (tmp_path / "bin").mkdir()
+        environment["PATH"] = str(tmp_path / "bin")
+    done = subprocess.run([sys.executable, "-m", "afmatch", "characterise", "samev.toml"], cwd=work,
+                          capture_output=True, text=True, env=environment)
+    assert done.returncode == 1
+    lines = done.stderr.splitlines()
+    if fault == "half_model":
+        assert len(lines) == 1 and lines[0].startswith(
+            f"afmatch: the kit check of R at tt failed, so {tmp_path}/pdk/asap7/models/ngspice/7nm_TT.pm, "), lines
+        assert "Unable to find definition of model" in (work / "build" / "runs").joinpath(
+            re.search(r"\(log: build/runs/(.*)\)$", lines[0]).group(1)).read_text()
+    else:
+        assert lines == ["afmatch: ngspice is not on the PATH"]
+    lib = work / "build" / "samev" / "lib"
+    assert {path.name: path.read_text() for path in lib.iterdir()} == before
+    assert not (work / "build" / "samev" / "previous").exists()
+
+
+@pytest.mark.parametrize("command", ["characterise", "macro", "time"])
+def test_build_folder_that_cannot_be_written_is_one_line(command, tmp_path, monkeypatch, capsys):
+    """build/NAME is a file here, which no user can write into; chattr +i on the folder gives the same line with
+    'Operation not permitted', even for root."""
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "samev.toml").write_text(macro_text("samev"))
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "samev").write_text("not a folder\n")
+    assert cli.main([command, "samev.toml"]) == 1
+    assert capsys.readouterr().err.splitlines() == [
+        "afmatch: build/samev cannot be written (File exists); afmatch writes its runs, libraries and reports there"]
+
+
+def test_folder_that_refuses_a_file_is_named(tmp_path, monkeypatch):
+    def refused(*arguments, **options):
+        raise PermissionError(13, "Permission denied")
+
+    monkeypatch.setattr(preflight.tempfile, "mkstemp", refused)
+    with pytest.raises(preflight.PreflightError, match=rf"^{tmp_path}/build cannot be written \(Permission denied\)"):
+        preflight.writable(tmp_path / "build")
+
+
+def test_interrupted_macro_speaks_of_no_runs(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "samev.toml").write_text(macro_text("samev"))
+
+    def interrupted(*arguments, **options):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(cli.macro, "write", interrupted)
+    monkeypatch.setattr(spice, "_started", 0)
+    assert cli.main(["macro", "samev.toml"]) == cli.INTERRUPTED
+    assert capsys.readouterr().err.splitlines() == ["afmatch: interrupted before any ngspice run had started"]
 
 
 # REPORTS OF OTHER REQUEST FILES

@@ -1,3 +1,4 @@
+import hashlib
 import json
 import shutil
 
@@ -40,12 +41,26 @@ def without_digest(data):
 
 def with_a_row_too_many(data):
     found = json.loads(data)
-    return spice.result_text(found["deck"], found["points"] + found["points"][:1]).encode()
+    return spice.result_text(found["deck"], found["key"], found["points"] + found["points"][:1]).encode()
 
 
 def with_a_word_in_a_row(data):
     found = json.loads(data)
     found["points"][0][1] = "word"
+    return json.dumps(found).encode()
+
+
+def without_key(data):
+    """A result as afmatch wrote it before results named their run key: its digest covers the deck and points."""
+    found = json.loads(data)
+    text = json.dumps({"deck": found["deck"], "points": found["points"]}, sort_keys=True, separators=(",", ":"))
+    return json.dumps({"deck": found["deck"], "points": found["points"],
+                       spice.DIGEST: hashlib.sha256(text.encode()).hexdigest()}).encode()
+
+
+def with_a_key_changed(data):
+    found = json.loads(data)
+    found["key"] = "0" * len(found["key"])
     return json.dumps(found).encode()
 
 
@@ -64,6 +79,8 @@ DAMAGES = {
     "truncated": (truncated, "it is not valid JSON: "),
     "no_points": (without_points, MISMATCH),
     "no_digest": (without_digest, NO_DIGEST),
+    "no_key": (without_key, "it has no run key; results written before afmatch kept run keys have none"),
+    "key_changed": (with_a_key_changed, MISMATCH),
     "row_too_many": (with_a_row_too_many, "it holds 2 rows where deck rc_pulse prints 1"),
     "word_in_row": (with_a_word_in_a_row, "row 1 of its points is not a list of finite numbers"),
     "not_json": (not_json, "it is not valid JSON: "),
@@ -124,7 +141,8 @@ def test_result_holds_its_digest_and_is_reused_without_ngspice(tmp_path, monkeyp
     deck = rc_deck()
     rows = spice.run(deck, tmp_path)
     found = json.loads((tmp_path / spice.key(deck) / spice.RESULT).read_text())
-    assert found == {"deck": deck.name, "points": rows, spice.DIGEST: spice.result_digest(deck.name, rows)}
+    assert found == {"deck": deck.name, "key": spice.key(deck), "points": rows,
+                     spice.DIGEST: spice.result_digest(deck.name, spice.key(deck), rows)}
 
     def no_simulation(*arguments, **options):
         raise AssertionError("ngspice was started for a clean result")
@@ -194,3 +212,91 @@ def test_library_from_a_damaged_result_equals_the_undamaged_one(undamaged, how, 
     assert (aside / spice.RESULT).read_bytes() == damaged
     assert sorted(path.name for path in (tmp_path / "runs").iterdir()) == sorted(
         [path.name for path in runs.iterdir()] + [spice.DAMAGED])
+
+
+# RESULTS OF OTHER DECKS
+
+def foreign_line(folder, found_deck, found_key, deck, aside):
+    return (f"afmatch: {folder} holds the result of deck {found_deck}, key {found_key}, not of deck {deck.name}, key "
+            f"{spice.key(deck)}; moved to {aside}, running deck {deck.name} again")
+
+
+def test_result_of_another_deck_is_moved_aside_and_run_again(tmp_path, capsys):
+    deck, other = rc_deck(), rc_deck("rc_slow")
+    rows = spice.run(deck, tmp_path)
+    spice.run(other, tmp_path)
+    folder = tmp_path / spice.key(deck)
+    shutil.copy(tmp_path / spice.key(other) / spice.RESULT, folder / spice.RESULT)
+    capsys.readouterr()
+
+    assert spice.run(deck, tmp_path) == rows
+    aside = tmp_path / spice.DAMAGED / f"{folder.name}.1"
+    assert said(capsys) == [foreign_line(folder, other.name, spice.key(other), deck, aside)]
+    assert spice.read_result(folder, deck) == rows
+
+
+def test_result_whose_key_names_another_folder_is_moved_aside(tmp_path, capsys):
+    """The deck's own name and points with a whole digest, but the run key of another folder, as a result renamed
+    into the wrong folder would hold."""
+    deck = rc_deck()
+    rows = spice.run(deck, tmp_path)
+    folder = tmp_path / spice.key(deck)
+    stranger = "f" * len(folder.name)
+    (folder / spice.RESULT).write_text(spice.result_text(deck.name, stranger, rows))
+    capsys.readouterr()
+
+    assert spice.run(deck, tmp_path) == rows
+    aside = tmp_path / spice.DAMAGED / f"{folder.name}.1"
+    assert said(capsys) == [foreign_line(folder, deck.name, stranger, deck, aside)]
+
+
+def test_reader_without_a_deck_holds_the_key_to_the_folder(tmp_path):
+    deck = rc_deck()
+    rows = spice.run(deck, tmp_path)
+    folder = tmp_path / spice.key(deck)
+    assert spice.read_result(folder) == rows
+    moved = tmp_path / ("e" * len(folder.name))
+    folder.rename(moved)
+    with pytest.raises(spice.ForeignResult, match=f"not of its folder's key {moved.name}$"):
+        spice.read_result(moved)
+
+
+FALL_DECK = f"{NAND2}/A/fall/B=1/{TT.label}"
+FOREIGN = {
+    "another_deck": lambda folders: folders[FALL_DECK].joinpath(spice.RESULT).read_bytes(),
+    "another_key": lambda folders: spice.result_text(
+        GRID_DECK, "0" * 20, json.loads(folders[GRID_DECK].joinpath(spice.RESULT).read_text())["points"]).encode(),
+}
+
+
+@pytest.mark.parametrize("case", sorted(FOREIGN))
+def test_library_from_another_decks_result_equals_the_clean_one(undamaged, case, tmp_path, monkeypatch, capsys):
+    """The result of pin A falling copied over pin A rising, whose row count is the same, and the rising result
+    under another run key: each is moved aside, only the rising deck runs again, and the library is the clean
+    one."""
+    runs, text = undamaged
+    shutil.copytree(runs, tmp_path / "runs")
+    folders = {json.loads(path.read_text())["deck"]: path.parent
+               for path in (tmp_path / "runs").glob(f"*/{spice.RESULT}")}
+    assert len(json.loads(folders[FALL_DECK].joinpath(spice.RESULT).read_text())["points"]) == len(
+        json.loads(folders[GRID_DECK].joinpath(spice.RESULT).read_text())["points"])
+    planted = FOREIGN[case](folders)
+    folders[GRID_DECK].joinpath(spice.RESULT).write_bytes(planted)
+
+    ran = []
+    simulate = spice._simulate
+
+    def recorded(deck, *arguments):
+        ran.append(deck.name)
+        return simulate(deck, *arguments)
+
+    monkeypatch.setattr(spice, "_simulate", recorded)
+    capsys.readouterr()
+    assert nand2_library(tmp_path).read_bytes() == text
+
+    assert ran == [GRID_DECK]
+    (line,) = said(capsys)
+    assert line.startswith(f"afmatch: {folders[GRID_DECK]} holds the result of deck ")
+    assert f"not of deck {GRID_DECK}, key {folders[GRID_DECK].name}; moved to " in line
+    aside = tmp_path / "runs" / spice.DAMAGED / f"{folders[GRID_DECK].name}.1"
+    assert (aside / spice.RESULT).read_bytes() == planted

@@ -1,3 +1,5 @@
+import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -236,3 +238,156 @@ def test_point_label_keeps_every_swept_digit():
     assert request.Point("tt", 0.70, 25.0).label == "tt_0p70"
     assert request.Point("tt", 0.475, 25.0).label == "tt_0p475"
     assert request.Point("tt", 0.47, 25.0).label != request.Point("tt", 0.475, 25.0).label
+
+
+# LIMITS AND NUMBERS
+
+FULL = """name = "limits"
+kit = "asap7"
+flavour = "R"
+length = 20
+drive = "xp5"
+chain_pin = "A"
+join = "NAND2xp5"
+corners = ["tt"]
+skew_window_ps = [-40, 40]
+mis_gates = ["NAND2xp5"]
+join_slew_limit_ps = 80
+seed = 1
+
+[vdd]
+tt = [0.70]
+
+[vddfit]
+sweep = [0.30, 1.00]
+step = 0.05
+fit = [0.50, 0.60, 0.70, 0.80]
+
+[spread]
+sigma_vthn = 0.015
+sigma_abs_vthp = 0.015
+sigma_l = 0.5e-9
+corr_vthn_abs_vthp = 0.3
+corr_vthn_l = 0.2
+corr_abs_vthp_l = 0.2
+
+[sigma]
+slew_ps = 40
+load_ff = 5.76
+
+[srbdhf]
+short = 5
+long = 7
+monte_carlo = "tt_0p70"
+"""
+
+# key -> (line of FULL, the same line with {} for the value)
+NUMBERS = {
+    "length": ("length = 20", "length = {}"),
+    "vdd.tt": ("tt = [0.70]", "tt = [0.70, {}]"),
+    "skew_window_ps": ("skew_window_ps = [-40, 40]", "skew_window_ps = [-40, {}]"),
+    "join_slew_limit_ps": ("join_slew_limit_ps = 80", "join_slew_limit_ps = {}"),
+    "seed": ("seed = 1", "seed = {}"),
+    "vddfit.sweep": ("sweep = [0.30, 1.00]", "sweep = [{}, 1.00]"),
+    "vddfit.step": ("step = 0.05", "step = {}"),
+    "vddfit.fit": ("fit = [0.50, 0.60, 0.70, 0.80]", "fit = [0.50, 0.60, 0.70, {}]"),
+    **{f"spread.{key}": (line, f"{key} = {{}}") for key, line in (
+        (line.split(" = ")[0], line) for line in FULL.splitlines()
+        if line.startswith(("sigma_vthn", "sigma_abs_vthp", "sigma_l", "corr_")))},
+    "sigma.slew_ps": ("slew_ps = 40", "slew_ps = {}"),
+    "sigma.load_ff": ("load_ff = 5.76", "load_ff = {}"),
+    "srbdhf.short": ("short = 5", "short = {}"),
+    "srbdhf.long": ("long = 7", "long = {}"),
+}
+
+
+def write_full(folder, key=None, value=None, text=FULL):
+    if key is not None:
+        line, form = NUMBERS[key]
+        assert text.count(line + "\n") == 1
+        text = text.replace(line + "\n", form.format(value) + "\n")
+    path = folder / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+def test_full_request_read(tmp_path):
+    job = request.load(write_full(tmp_path))
+    assert job.line.length == 20 and job.srbdhf.long == 7 and job.spread.slew == 40.0
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf", '"0.5"'], ids=["nan", "inf", "minus-inf", "text"])
+@pytest.mark.parametrize("key", sorted(NUMBERS))
+def test_every_numeric_key_refuses_what_is_not_a_finite_number(tmp_path, key, value):
+    path = write_full(tmp_path, key, value)
+    with pytest.raises(request.RequestError) as refusal:
+        request.load(path)
+    assert str(refusal.value).startswith(f"{path}: {key}: "), refusal.value
+
+
+@pytest.mark.parametrize("key, inside, past, named", [
+    ("length", 64, 65, "65 stages is more than 64"),
+    ("srbdhf.long", 64, 65, "65 stages is more than 64"),
+    ("skew_window_ps", 14285, 14286, "reaches past 14285.7 ps"),
+    ("vddfit.step", 0.01, 0.0099, "0.0099 V is finer than 0.01 V"),
+    ("seed", 2 ** 63 - 1, 2 ** 63, f"must be a whole number from 0 to {2 ** 63 - 1}"),
+    ("vdd.tt", 1.0, 1.0001, "1.0001 V lies outside 0.3 to 1.0 V"),
+    ("sigma.slew_ps", 320, 320.01, "320.01 must be a finite number within the macro's grid, 5 to 320"),
+], ids=["length", "srbdhf-long", "skew-window", "vddfit-step", "seed", "vdd", "sigma-slew"])
+def test_limit_just_inside_and_just_past(tmp_path, key, inside, past, named):
+    request.load(write_full(tmp_path, key, inside))
+    assert_refused(write_full(tmp_path, key, past), key, named)
+
+
+@pytest.mark.parametrize("inside, past", [("[-14285, 40]", "[-14286, 40]"), ("[-40, 14285]", "[-40, 14286]")],
+                         ids=["early-end", "late-end"])
+def test_skew_window_limit_at_each_end(tmp_path, inside, past):
+    text = FULL.replace("skew_window_ps = [-40, 40]", "skew_window_ps = {}")
+    assert request.load(write_full(tmp_path, text=text.format(inside))).skew_window == tuple(
+        float(value) for value in inside.strip("[]").split(","))
+    assert_refused(write_full(tmp_path, text=text.format(past)), "skew_window_ps", "reaches past 14285.7 ps")
+
+
+@pytest.mark.parametrize("length, named", [(64, None), (65, "has 65 characters; a name has at most 64")])
+def test_name_length_limit(tmp_path, length, named):
+    path = write_full(tmp_path, text=FULL.replace('name = "limits"', f'name = "{"n" * length}"'))
+    if named is None:
+        assert request.load(path).name == "n" * length
+    else:
+        assert_refused(path, "name", named)
+
+
+@pytest.mark.parametrize("name", ["runs", "kit", "signoff", "Runs"])
+def test_names_of_the_tools_own_folders_refused(tmp_path, name):
+    path = write_full(tmp_path, text=FULL.replace('name = "limits"', f'name = "{name}"'))
+    assert_refused(path, "name", "is a folder that afmatch or signoff writes in build/")
+
+
+def test_name_that_only_starts_like_a_tool_folder_read(tmp_path):
+    path = write_full(tmp_path, text=FULL.replace('name = "limits"', 'name = "runs_r"'))
+    assert request.load(path).name == "runs_r"
+
+
+# BAD REQUEST CASES
+
+BAD = Path(__file__).resolve().parent / "cases" / "bad_requests"
+FIRST_LINES = tomllib.loads((BAD / "expected.toml").read_text())["first_line"]
+
+
+def test_every_bad_request_case_has_its_first_line():
+    assert sorted(FIRST_LINES) == sorted(path.name for path in BAD.glob("*.toml") if path.name != "expected.toml")
+
+
+@pytest.mark.parametrize("case", sorted(FIRST_LINES))
+def test_bad_request_is_refused_in_its_one_line(tmp_path, monkeypatch, capsys, case):
+    """Run from a folder laid out like the project's root, so the path in the line is the one a user sees."""
+    folder = tmp_path / "tests" / "cases" / "bad_requests"
+    folder.mkdir(parents=True)
+    shutil.copy(BAD / case, folder / case)
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["run", f"tests/cases/bad_requests/{case}"]) == 1
+    said = capsys.readouterr()
+    assert said.err.splitlines() == [FIRST_LINES[case]]
+    assert said.out == ""
+    assert [str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*")] == [
+        "tests", "tests/cases", "tests/cases/bad_requests", f"tests/cases/bad_requests/{case}"]

@@ -1,3 +1,4 @@
+import json
 import multiprocessing
 import os
 import re
@@ -272,7 +273,7 @@ def test_cli_exits_naming_the_failed_deck(tmp_path, monkeypatch, capsys):
     error = capsys.readouterr().err
     assert re.search(rf"afmatch: deck ({NAND2}/[AB]/(rise|fall)/[AB]=1|chain_edge/R)/tt_0p70: ", error), error
     assert not list(tmp_path.rglob("*.lib"))
-    assert not list(tmp_path.rglob(spice.RESULT))
+    assert [json.loads(path.read_text())["deck"] for path in tmp_path.rglob(spice.RESULT)] == ["kit_check/R/tt"]
 
 
 # INTERRUPTS
@@ -286,7 +287,8 @@ def _session_ngspice(session):
         except OSError:
             continue
         name, fields = text[text.index("(") + 1:text.rindex(")")], text[text.rindex(")") + 2:].split()
-        if name == "ngspice" and int(fields[3]) == session:
+        # a killed ngspice whose parent is gone may wait as a zombie until init reaps it, and runs no more
+        if name == "ngspice" and int(fields[3]) == session and fields[0] != "Z":
             found.append(int(stat.parent.name))
     return found
 
@@ -328,3 +330,78 @@ def test_interrupt_is_one_line_exit_130_and_leaves_no_ngspice(tmp_path, target):
     assert stderr.splitlines()[-1] == said[0]
     assert _session_ngspice(child.pid) == []
     assert all(path.is_file() for path in finished)
+
+
+# KILLED
+
+SHORT = 'name = "short"\nkit = "asap7"\nflavour = "R"\ncells = ["NAND2xp5"]\ncorners = ["tt"]\n\n[vdd]\ntt = [0.70]\n'
+SHORT_LIBRARY = Path("build") / "short" / "lib" / "kitcells_R_tt_0p70.lib"
+
+
+def _characterise(folder):
+    return subprocess.run([sys.executable, "-m", "afmatch", "characterise", "short.toml"], cwd=folder,
+                          capture_output=True, text=True, env={**os.environ, "AFMATCH_WORKERS": "2"})
+
+
+@pytest.fixture(scope="module")
+def clean_short_library(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("clean")
+    (folder / "short.toml").write_text(SHORT)
+    done = _characterise(folder)
+    assert done.returncode == 0, done.stderr
+    return (folder / SHORT_LIBRARY).read_bytes()
+
+
+def _gone(session, tries):
+    """Wait tries times 50 ms for the session's ngspice to end; kill and name what is left."""
+    for _ in range(tries):
+        if not _session_ngspice(session):
+            break
+        time.sleep(0.05)
+    left = _session_ngspice(session)
+    for pid in left:
+        os.kill(pid, signal.SIGKILL)
+    return left
+
+
+def test_ngspice_dies_with_the_process_that_started_it(tmp_path):
+    """rc_minute runs about half a minute, started from a pool thread as run_all starts every deck; its starter
+    is killed with SIGKILL, and the ngspice must be gone within a second."""
+    code = ("import sys; from pathlib import Path; from afmatch import spice; "
+            "spice.run_all([spice.Deck('rc_minute', Path(sys.argv[1]).read_text(), [], 1)], sys.argv[2])")
+    child = subprocess.Popen([sys.executable, "-c", code, str(CASES / "rc_minute.sp"), str(tmp_path)],
+                             start_new_session=True, stderr=subprocess.DEVNULL)
+    for _ in range(400):
+        if _session_ngspice(child.pid) or child.poll() is not None:
+            break
+        time.sleep(0.05)
+    assert child.poll() is None and _session_ngspice(child.pid), "ngspice did not start"
+    os.kill(child.pid, signal.SIGKILL)
+    child.wait()
+    assert _gone(child.pid, 20) == [], "ngspice outlived the process that started it"
+
+
+def test_killed_afmatch_leaves_no_ngspice_and_the_rerun_is_byte_equal(clean_short_library, tmp_path):
+    """SIGKILL to the afmatch process alone, which can clean up nothing, once a grid run has finished and ngspice
+    is live: the kernel kills its ngspice, and a rerun resumes to the library of a clean run."""
+    (tmp_path / "short.toml").write_text(SHORT)
+    child = subprocess.Popen([sys.executable, "-m", "afmatch", "characterise", "short.toml"], cwd=tmp_path,
+                             stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, start_new_session=True,
+                             env={**os.environ, "AFMATCH_WORKERS": "2"})
+    runs = tmp_path / "build" / "runs"
+    for _ in range(1200):
+        finished = [path for path in runs.glob(f"*/{spice.RESULT}") if "/A/" in path.read_text()] \
+            if runs.is_dir() else []
+        if (finished and _session_ngspice(child.pid)) or child.poll() is not None:
+            break
+        time.sleep(0.05)
+    assert child.poll() is None and finished, "the run ended or did not start ngspice before the kill"
+    os.kill(child.pid, signal.SIGKILL)
+    child.wait()
+    assert _gone(child.pid, 20) == [], "ngspice outlived the afmatch that started it"
+    assert not (tmp_path / SHORT_LIBRARY).exists()
+
+    done = _characterise(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / SHORT_LIBRARY).read_bytes() == clean_short_library
+    assert not list(runs.glob(f"*{spice.RUNNING}"))

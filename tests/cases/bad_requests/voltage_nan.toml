@@ -1,0 +1,12 @@
+# a voltage that is not a number
+name = "bad"
+kit = "asap7"
+flavour = "R"
+length = 20
+drive = "xp5"
+chain_pin = "A"
+join = "NAND2xp5"
+corners = ["tt"]
+
+[vdd]
+tt = [nan]

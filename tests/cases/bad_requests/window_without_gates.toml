@@ -1,0 +1,13 @@
+# a skew window with no gates to sweep
+name = "bad"
+kit = "asap7"
+flavour = "R"
+length = 20
+drive = "xp5"
+chain_pin = "A"
+join = "NAND2xp5"
+corners = ["tt"]
+skew_window_ps = [-40, 40]
+
+[vdd]
+tt = [0.70]

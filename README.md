@@ -33,7 +33,7 @@ A request names kit cells, a macro, or both, with the flavour and the corners an
 
 A request is refused with one line that names its file and key, and exit status 1, before anything is written (`doc/request.rst`). The run ends with the table of the path checks. When the only miss is on the kit's shipped tables, its last line says that our libraries were written and passed, and where they are. `build/NAME/lib/` holds only the libraries that the last run of the request wrote; the others are moved to `build/NAME/previous/` with one line, and nothing is deleted. A report names the request file that wrote it, and a request file of the same name that is not that file is refused rather than overwrite it.
 
-An interrupt (Ctrl-C, or SIGINT to the afmatch process alone) kills the live ngspice runs and ends with one line and exit status 130. Finished runs stay in `build/runs`, and a rerun resumes from them. A finished result carries a digest of its content; one that is damaged (digest, JSON or line count) is moved to `build/runs/damaged/` with one line, and its deck runs again.
+An interrupt (Ctrl-C, or SIGINT to the afmatch process alone) kills the live ngspice runs and ends with one line and exit status 130. An afmatch killed outright takes its ngspice with it. Finished runs stay in `build/runs`, and a rerun resumes from them. A finished result carries its run key and a digest of its content; one that is damaged, or that belongs to another deck, is moved to `build/runs/damaged/` with one line, and its deck runs again. Before it moves or runs anything, a command checks that its build folders can be written, that ngspice and sta start, and that the kit loads (`doc/method/runs.rst`).
 
 ## Tools
 
