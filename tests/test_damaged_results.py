@@ -184,6 +184,19 @@ def undamaged(tmp_path_factory):
     return folder / "runs", nand2_library(folder).read_bytes()
 
 
+def rebuilt(folder, monkeypatch):
+    """The library built again from folder/runs, and the decks that ngspice ran for it."""
+    ran = []
+    simulate = spice._simulate
+
+    def recorded(deck, *arguments):
+        ran.append(deck.name)
+        return simulate(deck, *arguments)
+
+    monkeypatch.setattr(spice, "_simulate", recorded)
+    return nand2_library(folder).read_bytes(), ran
+
+
 @pytest.mark.parametrize("how, reason", LIBRARY_DAMAGES.values(), ids=LIBRARY_DAMAGES.keys())
 def test_library_from_a_damaged_result_equals_the_undamaged_one(undamaged, how, reason, tmp_path, monkeypatch,
                                                                 capsys):
@@ -193,18 +206,8 @@ def test_library_from_a_damaged_result_equals_the_undamaged_one(undamaged, how, 
                  if json.loads(path.read_text())["deck"] == GRID_DECK]
     damaged = damage(folder, how)
 
-    ran = []
-    simulate = spice._simulate
-
-    def recorded(deck, *arguments):
-        ran.append(deck.name)
-        return simulate(deck, *arguments)
-
-    monkeypatch.setattr(spice, "_simulate", recorded)
     capsys.readouterr()
-    assert nand2_library(tmp_path).read_bytes() == text
-
-    assert ran == [GRID_DECK]
+    assert rebuilt(tmp_path, monkeypatch) == (text, [GRID_DECK])
     aside = tmp_path / "runs" / spice.DAMAGED / f"{folder.name}.1"
     (line,) = said(capsys)
     start, end = damage_line(folder, reason, aside, GRID_DECK).split(reason)
@@ -283,18 +286,8 @@ def test_library_from_another_decks_result_equals_the_clean_one(undamaged, case,
     planted = FOREIGN[case](folders)
     folders[GRID_DECK].joinpath(spice.RESULT).write_bytes(planted)
 
-    ran = []
-    simulate = spice._simulate
-
-    def recorded(deck, *arguments):
-        ran.append(deck.name)
-        return simulate(deck, *arguments)
-
-    monkeypatch.setattr(spice, "_simulate", recorded)
     capsys.readouterr()
-    assert nand2_library(tmp_path).read_bytes() == text
-
-    assert ran == [GRID_DECK]
+    assert rebuilt(tmp_path, monkeypatch) == (text, [GRID_DECK])
     (line,) = said(capsys)
     assert line.startswith(f"afmatch: {folders[GRID_DECK]} holds the result of deck ")
     assert f"not of deck {GRID_DECK}, key {folders[GRID_DECK].name}; moved to " in line
