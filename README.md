@@ -93,7 +93,7 @@ The macro's figures come from `tests/run` on the same day, the run counts from `
 | direct output times of that sweep between the early and late arrivals built from the views, join-pin slews up to the 80 ps limit | 320 of 320; the closest 0.18 ps inside the late arrival (NAND2xp5 both rising, 80 ps, 34.56 fF, +1.34 ps); before the views' interpolation margin, 0.11 ps at 8.64 fF and +1.33 ps | `afmatch mis requests/ci.toml` on 2026-12-22 (`reports/ci_mis.md`) |
 | the views' interpolation margin applied on the wrong side (`tests/faults/margin_wrong_side.patch`) | caught by the view check: 86.47 ps against a late arrival of 85.06 ps at 80 ps, 8.64 fF, +1.33 ps | `signoff run signoff/macro.toml`, `faults`; the figure from `afmatch mis requests/ci.toml` on a patched copy on 2026-12-22 |
 | OpenSTA with the late view as `-max` and the early as `-min` against the whole macro in ngspice, both inputs rising with the join 9.78 ps ahead of the request at the join gate, and both falling with the join 10.19 ps behind it | 217.26 ps ≤ 234.08 ps ≤ 241.06 ps rising and 208.71 ps ≤ 218.52 ps ≤ 255.37 ps falling, no warning; falling, the earlier input decides and STA takes the later arrival, `join_b`'s, so the late arrival lies 36.85 ps over ngspice | `afmatch mis requests/ci.toml` on 2026-12-22 (`reports/ci_mis.md`) |
-| wall time of `.ci/run` with the MIS sweep, the late and early views, the VDD fit, the sigma study and the SRBDHF benchmark, on two cores | 1,977 s (limit 3,600 s), pytest 832 passed; 2,103 s at ab6d2aa before the views ran at every point of `mis_points` | a fresh clone of 3ae7550 under `taskset -c 0,1` with an empty HOME on 2026-12-22, beside no other run |
+| wall time of `.ci/run` with the MIS sweep, the late and early views, the VDD fit, the sigma study and the SRBDHF benchmark, on two cores | 2,013 s (limit 3,600 s), pytest 964 passed; 1,977 s at 3ae7550 before the run key, the machine check and the request limits | a fresh clone of b77da67 under `taskset -c 0,1` with an empty HOME on 2026-12-22, with other afmatch runs on the machine's other cores for part of it |
 
 The path checks of `afmatch run requests/ci.toml` on the same day, for the macro `afm_n20_xp5_a_nand2xp5_r` with a 25 ps input transition and a 3 fF load (`reports/ci_timing.md` names each run):
 
