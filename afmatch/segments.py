@@ -88,6 +88,13 @@ def _tied(cell, chain_pin):
 
 # DECKS
 
+def front_instances(model, chain, first):
+    """Stages 1 to 4 of the chain with stages 5 and 6 as their load, stage 1's input on the net first."""
+    tied = _tied(chain, model.chain_pin)
+    return [_instance(chain, {model.chain_pin: first if stage == 1 else f"stage{stage - 1}", tied: "vdd",
+                              chain.output: f"stage{stage}"}, stage) for stage in range(1, FRONT_STAGES + 3)]
+
+
 def front_deck(model, point, edge, slews, reference, build):
     """Stages 1 to 4 driven by the driver waveform at each slew, loaded by stages 5 and 6 as in the chain. At the
     reference slew the stage-4 edge is also sampled at LEVELS, for the back segment. A result line holds the slew's
@@ -98,9 +105,7 @@ def front_deck(model, point, edge, slews, reference, build):
     netlist = kit.write_simulation_copy(chain.name, model.flavour, build / "kit")
     waveform = chain.waveform_rise if edge == "rise" else chain.waveform_fall
     params, pwl = _wave(header, waveform, slews[0], edge, point.vdd)
-    tied = _tied(chain, model.chain_pin)
-    stages = [_instance(chain, {model.chain_pin: "req_in" if stage == 1 else f"stage{stage - 1}", tied: "vdd",
-                                chain.output: f"stage{stage}"}, stage) for stage in range(1, FRONT_STAGES + 3)]
+    stages = front_instances(model, chain, "req_in")
     front = stage_edge(edge, FRONT_STAGES)
     shares = LEVELS if front == "rise" else LEVELS[::-1]
     # A run lasts until stage 4 has crossed the last level that the back segment samples and both loading stages

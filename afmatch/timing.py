@@ -6,7 +6,7 @@ import os
 import re
 from pathlib import Path
 
-from . import characterise, kit, liberty, macro, pin_load, request, spice, sta, tools
+from . import characterise, kit, liberty, macro, pin_load, request, segments, spice, sta, tools
 
 INPUT_SLEW_PS = 25.0            # off the kit's slew index, so the first stage interpolates
 LOAD_FF = 3.0                   # off the kit's load index, between 2.88 and 5.76 fF
@@ -412,8 +412,10 @@ def write_report(path, job, name, checks):
         lines += [
             "",
             f"Each input pin of our macro library, both edges, against the lumped load that gives a "
-            f"{characterise.REFERENCE_CELL} stage driving the real pin of the macro's subcircuit the same delay, "
-            f"with the stage's input at the chain's own slew and `req_out` at the grid's lightest load. The bound is "
+            f"{characterise.REFERENCE_CELL} stage driving the real pin the same delay, with the stage's input at the "
+            f"chain's own slew. The pin is on the macro's front segment for `req_in` and on its back segment for a "
+            f"join pin, or on the whole subcircuit for a line of fewer than {segments.WHOLE_BELOW} stages, and "
+            f"`req_out` carries the grid's lightest load. The bound is "
             f"{pin_load.BOUND_PCT:g}%, and the error is (written − matched) / matched.",
             "",
             "| point | pin | pin edge | other inputs | written (fF) | delay-matched (fF) | error | result | ngspice run |",

@@ -1,7 +1,6 @@
-* afmatch pin load: {driver} driving {macro} pin {pin} ({state}) and a twin driving a capacitor, pin {edge} at {corner} {vdd} V
+* afmatch pin load: {driver} driving pin {pin} of {target} and a twin driving a capacitor, pin {edge} at {corner} {vdd} V
 .include "{models}"
-.include "{driver_netlist}"
-.include "{netlist}"
+{includes}
 .temp {temp}
 .param vdd={vdd} load={first_load}
 
@@ -12,8 +11,7 @@ vin drive_in 0 pwl({pwl})
 xdriver {driver_ports} {driver}
 xtwin {twin_ports} {driver}
 ctwin twin 0 {{load}}
-xmacro {macro_ports} {macro}
-cout req_out 0 {out_load}
+{device}
 
 .control
 set num_threads=1

@@ -92,6 +92,41 @@ def test_written_capacitance_needs_the_cell():
         pin_load.written_capacitance(CASES / "pin_load" / "two_pins.lib", "afm_other")
 
 
+# DECK FORMS
+
+def line_of(length):
+    return macro.build(request.Line(length, "xp5", "A", "NAND2xp5"), "R", "tt")
+
+
+@pytest.mark.parametrize("length, shape", [(segments.WHOLE_BELOW - 1, "whole"), (segments.WHOLE_BELOW, "segment")])
+def test_short_lines_keep_the_whole_macro(length, shape):
+    assert pin_load.form(line_of(length)) == shape
+
+
+@pytest.mark.parametrize("length, request_level, prior", [(20, True, "0"), (20, False, "0.7"), (19, True, "0.7"),
+                                                          (19, False, "0")])
+def test_back_segment_holds_the_last_stage_as_the_chain_would(tmp_path, length, request_level, prior):
+    """Stage length - 1 follows req_in when length - 1 is even, and the last stage inverts it."""
+    model = line_of(length)
+    target, _, held, instances = pin_load.device(model, tmp_path / "macro.sp", TT, "join_b", {"req_in": request_level},
+                                                 "segment", tmp_path)
+    assert target.startswith("the back segment") and list(held) == ["prior"]
+    assert f"{TT.vdd if held['prior'] else 0:g}" == prior
+    assert instances[0].split()[3] == "prior" and instances[1].split()[3:5] == ["last", "pin"]
+
+
+def test_front_segment_is_driven_on_stage_1(tmp_path):
+    target, _, held, instances = pin_load.device(line_of(20), tmp_path / "macro.sp", TT, "req_in", {"join_b": True},
+                                                 "segment", tmp_path)
+    assert target.startswith("the front segment") and held == {}
+    assert len(instances) == segments.FRONT_STAGES + 2 and instances[0].split()[3] == "pin"
+
+
+def test_unknown_form_fails(tmp_path):
+    with pytest.raises(pin_load.PinLoadError, match="no pin-load deck of the form 'half'"):
+        pin_load.device(line_of(20), tmp_path / "macro.sp", TT, "req_in", {"join_b": True}, "half", tmp_path)
+
+
 # THE CI MACRO IN NGSPICE
 
 @pytest.fixture(scope="module")
@@ -161,6 +196,23 @@ def test_written_capacitance_meets_the_delay_matched_load(ci_macro, pin, edge):
     check = pin_load.judge(TT.label, pin, edge, characterise.state_text(state), value, matched)
     print(f"\n{pin} {edge}: written {value:.4f} fF, delay-matched {matched:.4f} fF, {check.error_pct:+.2f}%")
     assert check.passed
+
+
+@pytest.mark.parametrize("pin", ["req_in", "join_b"])
+@pytest.mark.parametrize("edge", EDGES)
+def test_segment_gives_the_whole_macro_matched_load(ci_macro, pin, edge):
+    """The segment decks that the check runs against the whole macro, within 0.5% at every pin and edge."""
+    build, model, netlist, reference, written, _, _, _ = ci_macro
+    (state,) = pin_load.pin_states(model, TT, pin)
+    matched = {}
+    for shape in ("whole", "segment"):
+        deck, loads = pin_load.deck(model, netlist, TT, pin, edge, state, written[pin][EDGES.index(edge)], reference,
+                                    build, shape)
+        matched[shape] = pin_load.matched_load(deck.name, spice.run(deck, build / "runs"), loads)
+    gap = 100 * (matched["segment"] - matched["whole"]) / matched["whole"]
+    print(f"\n{pin} {edge}: whole macro {matched['whole'] / 1e-15:.4f} fF, segment "
+          f"{matched['segment'] / 1e-15:.4f} fF, {gap:+.3f}%")
+    assert abs(gap) <= 0.5
 
 
 def test_join_pin_is_held_by_the_chain_output(ci_macro):

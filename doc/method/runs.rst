@@ -29,5 +29,57 @@ NAND2xp5 with both inputs high and both low, at the corner's own voltage) must l
 both outputs to within 10% of their rails. The check deck is kept like any run, so it runs again only when a kit
 file, the OSDI model or ngspice changes. A fault found there is the first and only line, and nothing has moved.
 
+An interrupt (Ctrl-C, or SIGINT to the afmatch process alone) kills the live ngspice runs, and the command ends
+with one line and exit status 130. Finished runs stay in ``build/runs``, and a rerun resumes from them.
+
 A failed run stops the stage with a message that names the deck and its log. A missing ``ngspice`` stops the stage
 with one line naming it, and an ngspice ended by a signal is named by that signal (``killed by signal 9``).
+
+Results
+-------
+
+The main job, ``afmatch liberty requests/ci.toml``, was timed from an empty build on two cores, twice with the
+whole-macro pin-load decks (a clone of d7dac3a) and twice with the segment decks (the same tree with the change of
+issue 40), on 2026-12-22 with no other ngspice run on the machine. Each ran as ``taskset -c 0,1 python3 -m afmatch liberty
+requests/ci.toml`` under ``/usr/bin/time``, with ``tests/cases/review/timed`` first on ``PATH`` so that every ngspice
+run wrote its CPU seconds to its run folder. ``python3 tests/cases/review/run_split.py build/runs`` summed them by
+stage. CPU seconds count afmatch, ngspice and OpenSTA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - whole-macro pin-load decks, two runs
+     - segment pin-load decks, two runs
+   * - wall time
+     - 177 s, 182 s
+     - 161 s, 135 s
+   * - CPU seconds
+     - 316.7, 325.1
+     - 282.2, 237.4
+   * - ngspice, kit-cell grids (36 runs)
+     - 131.8, 145.0
+     - 162.5, 135.3
+   * - ngspice, pin-load check (12 runs)
+     - 97.0, 89.1
+     - 19.9, 18.7
+   * - ngspice, macro segments and whole runs (18 runs)
+     - 40.2, 45.8
+     - 51.1, 40.9
+   * - ngspice, macro path checks (3 runs)
+     - 20.7, 18.4
+     - 18.4, 17.8
+   * - ngspice, shipped-table path checks (4 runs)
+     - 12.6, 11.3
+     - 14.0, 10.9
+   * - ngspice, the rest (35 runs: ``req_in`` slews, kit-cell pin capacitance, machine check)
+     - 5.3, 6.0
+     - 6.0, 5.0
+
+The same 36 kit-cell decks took 131.8 to 162.5 CPU-s across the four runs, so the machine's speed moved by up to a
+fifth between runs. The pin-load check fell to about a fifth of its whole-macro time. Earlier, a fresh clone of
+b864b3f took 185 s and 302 CPU-s on the same command.
+
+CI's wall time, with the MIS sweep, the late and early views, the VDD fit, the sigma study and the SRBDHF benchmark,
+is given in the results table of ``README.md``. Before the run key, the machine check and the request limits, it was
+1,977 s at 3ae7550.

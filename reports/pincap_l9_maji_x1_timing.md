@@ -15,13 +15,13 @@ Each input pin of our macro library, both edges, against the lumped load that gi
 
 | point | pin | pin edge | other inputs | written (fF) | delay-matched (fF) | error | result | ngspice run |
 |---|---|---|---|---|---|---|---|---|
-| tt_0p70 | req_in | rise | join_b=0 join_c=1 | 0.6864 | 0.6758 | +1.57% | pass | `build/runs/551c0eec204770f426b4` |
-| tt_0p70 | req_in | fall | join_b=0 join_c=1 | 0.7752 | 0.7717 | +0.46% | pass | `build/runs/3848f2681fb92111a291` |
-| tt_0p70 | join_b | rise | req_in=1 join_c=1 | 0.8428 | 0.8435 | -0.08% | pass | `build/runs/731c763fd05bfdb22c79` |
-| tt_0p70 | join_b | rise | req_in=0 join_c=0 | 0.8428 | 0.8339 | +1.07% | pass | `build/runs/941a67c75e5f62197ad5` |
-| tt_0p70 | join_b | fall | req_in=1 join_c=1 | 0.8509 | 0.8266 | +2.93% | pass | `build/runs/800f0561df3098397bc2` |
-| tt_0p70 | join_b | fall | req_in=0 join_c=0 | 0.8509 | 0.8503 | +0.06% | pass | `build/runs/0c7ec41b6a4e84465d0a` |
-| tt_0p70 | join_c | rise | req_in=1 join_b=1 | 0.8632 | 0.8706 | -0.84% | pass | `build/runs/a13f3b09689cc80a1720` |
-| tt_0p70 | join_c | rise | req_in=0 join_b=0 | 0.8632 | 0.8574 | +0.68% | pass | `build/runs/382731976cba232ecb8c` |
-| tt_0p70 | join_c | fall | req_in=1 join_b=1 | 0.8596 | 0.8425 | +2.02% | pass | `build/runs/39429c64724915cd5fd2` |
-| tt_0p70 | join_c | fall | req_in=0 join_b=0 | 0.8596 | 0.8598 | -0.02% | pass | `build/runs/f286c3a4c8bc7e8ad32b` |
+| tt_0p70 | req_in | rise | none (front segment) | 0.6864 | 0.6758 | +1.57% | pass | `build/runs/c3f522d5c1d9073f9c73` |
+| tt_0p70 | req_in | fall | none (front segment) | 0.7752 | 0.7717 | +0.46% | pass | `build/runs/36e483e1656d9037132f` |
+| tt_0p70 | join_b | rise | req_in=1 join_c=1 | 0.8428 | 0.8435 | -0.08% | pass | `build/runs/4eb599fef70639abb49e` |
+| tt_0p70 | join_b | rise | req_in=0 join_c=0 | 0.8428 | 0.8339 | +1.07% | pass | `build/runs/a5a32d37b863793d5949` |
+| tt_0p70 | join_b | fall | req_in=1 join_c=1 | 0.8509 | 0.8266 | +2.93% | pass | `build/runs/c39c5d5b831c24c60215` |
+| tt_0p70 | join_b | fall | req_in=0 join_c=0 | 0.8509 | 0.8503 | +0.06% | pass | `build/runs/3738659ca0d083a76efc` |
+| tt_0p70 | join_c | rise | req_in=1 join_b=1 | 0.8632 | 0.8706 | -0.84% | pass | `build/runs/7b6ac22debe6d63774e5` |
+| tt_0p70 | join_c | rise | req_in=0 join_b=0 | 0.8632 | 0.8574 | +0.68% | pass | `build/runs/b18ee3aa06dc42d3d075` |
+| tt_0p70 | join_c | fall | req_in=1 join_b=1 | 0.8596 | 0.8425 | +2.03% | pass | `build/runs/7ec69eba8791316fe4b4` |
+| tt_0p70 | join_c | fall | req_in=0 join_b=0 | 0.8596 | 0.8598 | -0.02% | pass | `build/runs/e9ed98fded317ad6f00f` |

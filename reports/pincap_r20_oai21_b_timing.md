@@ -15,13 +15,13 @@ Each input pin of our macro library, both edges, against the lumped load that gi
 
 | point | pin | pin edge | other inputs | written (fF) | delay-matched (fF) | error | result | ngspice run |
 |---|---|---|---|---|---|---|---|---|
-| ss_0p63 | req_in | rise | join_a2=0 join_b=1 | 0.3096 | 0.3087 | +0.30% | pass | `build/runs/ef1db43eb4f0bb989302` |
-| ss_0p63 | req_in | fall | join_a2=0 join_b=1 | 0.3283 | 0.3271 | +0.37% | pass | `build/runs/20642231edd601b35c97` |
-| ss_0p63 | join_a2 | rise | req_in=0 join_b=1 | 0.3604 | 0.3608 | -0.12% | pass | `build/runs/c2e48bf9488dbb7c408c` |
-| ss_0p63 | join_a2 | fall | req_in=0 join_b=1 | 0.3593 | 0.3602 | -0.23% | pass | `build/runs/184b7359f0ef41435f5d` |
-| ss_0p63 | join_b | rise | req_in=0 join_a2=1 | 0.3879 | 0.3875 | +0.09% | pass | `build/runs/35322ffa67e3599db896` |
-| ss_0p63 | join_b | rise | req_in=1 join_a2=0 | 0.3879 | 0.3881 | -0.06% | pass | `build/runs/f5094851bd98722f1a26` |
-| ss_0p63 | join_b | rise | req_in=1 join_a2=1 | 0.3879 | 0.3876 | +0.08% | pass | `build/runs/616a29a502270cb4ebfe` |
-| ss_0p63 | join_b | fall | req_in=0 join_a2=1 | 0.3909 | 0.3914 | -0.13% | pass | `build/runs/4c75f6ff9c19b92ad25b` |
-| ss_0p63 | join_b | fall | req_in=1 join_a2=0 | 0.3909 | 0.3914 | -0.12% | pass | `build/runs/16264a93223af6db410d` |
-| ss_0p63 | join_b | fall | req_in=1 join_a2=1 | 0.3909 | 0.3918 | -0.22% | pass | `build/runs/b3cb23ecb0e1b17f5756` |
+| ss_0p63 | req_in | rise | none (front segment) | 0.3096 | 0.3087 | +0.30% | pass | `build/runs/196ca14b7666890c40c0` |
+| ss_0p63 | req_in | fall | none (front segment) | 0.3283 | 0.3271 | +0.37% | pass | `build/runs/0b8174019bf0255c323a` |
+| ss_0p63 | join_a2 | rise | req_in=0 join_b=1 | 0.3604 | 0.3608 | -0.11% | pass | `build/runs/6f7822a764215ff6a9aa` |
+| ss_0p63 | join_a2 | fall | req_in=0 join_b=1 | 0.3593 | 0.3602 | -0.23% | pass | `build/runs/4e4016990d29fda89831` |
+| ss_0p63 | join_b | rise | req_in=0 join_a2=1 | 0.3879 | 0.3875 | +0.09% | pass | `build/runs/2738285c782e02ef213e` |
+| ss_0p63 | join_b | rise | req_in=1 join_a2=0 | 0.3879 | 0.3881 | -0.06% | pass | `build/runs/df7b6baea1d5745c0815` |
+| ss_0p63 | join_b | rise | req_in=1 join_a2=1 | 0.3879 | 0.3876 | +0.08% | pass | `build/runs/b0f201ce48e1f03038b5` |
+| ss_0p63 | join_b | fall | req_in=0 join_a2=1 | 0.3909 | 0.3914 | -0.13% | pass | `build/runs/7bb76df3ea0b80eddf65` |
+| ss_0p63 | join_b | fall | req_in=1 join_a2=0 | 0.3909 | 0.3914 | -0.12% | pass | `build/runs/c622b915fb4066dda978` |
+| ss_0p63 | join_b | fall | req_in=1 join_a2=1 | 0.3909 | 0.3917 | -0.21% | pass | `build/runs/17e25a3c678134dc1411` |
