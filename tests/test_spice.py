@@ -278,8 +278,9 @@ def test_cli_exits_naming_the_failed_deck(tmp_path, monkeypatch, capsys):
 
 # INTERRUPTS
 
-def _session_ngspice(session):
-    """The ngspice processes of a session, from /proc."""
+def _session_ngspice(session, batch=False):
+    """The ngspice processes of a session, from /proc; with batch, only those running a deck (-b), not the short
+    ngspice -v that the run key reads first."""
     found = []
     for stat in Path("/proc").glob("[0-9]*/stat"):
         try:
@@ -289,7 +290,12 @@ def _session_ngspice(session):
         name, fields = text[text.index("(") + 1:text.rindex(")")], text[text.rindex(")") + 2:].split()
         # a killed ngspice whose parent is gone may wait as a zombie until init reaps it, and runs no more
         if name == "ngspice" and int(fields[3]) == session and fields[0] != "Z":
-            found.append(int(stat.parent.name))
+            try:
+                arguments = (stat.parent / "cmdline").read_bytes().split(b"\0")
+            except OSError:
+                continue
+            if not batch or b"-b" in arguments:
+                found.append(int(stat.parent.name))
     return found
 
 
@@ -309,7 +315,7 @@ def test_interrupt_is_one_line_exit_130_and_leaves_no_ngspice(tmp_path, target):
     runs = tmp_path / "build" / "runs"
     for _ in range(1200):
         finished = list(runs.glob(f"*/{spice.RESULT}")) if runs.is_dir() else []
-        if (finished and _session_ngspice(child.pid)) or child.poll() is not None:
+        if (finished and _session_ngspice(child.pid, batch=True)) or child.poll() is not None:
             break
         time.sleep(0.05)
     assert child.poll() is None and finished, "the run ended or did not start ngspice before the interrupt"
@@ -372,10 +378,10 @@ def test_ngspice_dies_with_the_process_that_started_it(tmp_path):
     child = subprocess.Popen([sys.executable, "-c", code, str(CASES / "rc_minute.sp"), str(tmp_path)],
                              start_new_session=True, stderr=subprocess.DEVNULL)
     for _ in range(400):
-        if _session_ngspice(child.pid) or child.poll() is not None:
+        if _session_ngspice(child.pid, batch=True) or child.poll() is not None:
             break
         time.sleep(0.05)
-    assert child.poll() is None and _session_ngspice(child.pid), "ngspice did not start"
+    assert child.poll() is None and _session_ngspice(child.pid, batch=True), "ngspice did not start"
     os.kill(child.pid, signal.SIGKILL)
     child.wait()
     assert _gone(child.pid, 20) == [], "ngspice outlived the process that started it"
@@ -392,7 +398,7 @@ def test_killed_afmatch_leaves_no_ngspice_and_the_rerun_is_byte_equal(clean_shor
     for _ in range(1200):
         finished = [path for path in runs.glob(f"*/{spice.RESULT}") if "/A/" in path.read_text()] \
             if runs.is_dir() else []
-        if (finished and _session_ngspice(child.pid)) or child.poll() is not None:
+        if (finished and _session_ngspice(child.pid, batch=True)) or child.poll() is not None:
             break
         time.sleep(0.05)
     assert child.poll() is None and finished, "the run ended or did not start ngspice before the kill"
