@@ -123,3 +123,46 @@ factor of 1.35, and the kit-cell configurations keep that comparison. The macro'
 delay-matched load by ``afmatch time`` at every point (``path_checks.rst``), and the macro configurations declare our
 definition to ``signoff`` with ``[models] differs``.
 
+Results
+-------
+
+The figures below are from ``tests/run`` in a fresh clone of 2d0e793 under ``.ci/run`` on 2026-12-22, except the CPU
+time, whose runs its row names. The median error of the five join gates is given in the results table of
+``README.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - run
+   * - furthest cell of the five join gates from the kit's tables, R tt 0.70 V
+     - NOR2xp33_ASAP7_75t_R, 3.68%
+     - ``signoff run signoff/kitcells.toml``, ``reference``
+   * - delay and slew of the five join gates against ngspice, on and between grid points
+     - 294 of 294 items within 5% or 2 ps
+     - the same run, ``arcs``
+   * - CPU time of the kit-cell job, five join gates
+     - 884 CPU-s for 7,182 points (2,646 on the grid, 4,536 interval middles for refinement, none added), and
+       5.1 CPU-s of ngspice for the 54 driven-pin runs and the chain-edge run that pin capacitance added since
+     - ``AFMATCH_WORKERS=1 afmatch characterise requests/first_cells.toml`` from an empty ``build/`` on 2026-12-21,
+       and ``characterise.driven_slews`` alone on the same jobs, one worker, on 2026-12-22
+   * - NAND2xp5 median error against the kit's tables, tt 0.70 V and ss 0.63 V, 392 entries each
+     - 3.35% and 4.50% (bound 25%, goal 10%)
+     - ``signoff run signoff/chain.toml``, ``reference``
+   * - NAND2xp5 delay and slew against ngspice at tt 0.70 V, tt 0.50 V and ss 0.63 V
+     - 54 of 54 items within 5% or 2 ps
+     - the same run, ``arcs``
+
+The join gates' median misses our 3% goal by 0.43 points. The goal is the project's own, and the specification's
+bound is 25%. Our value lies above the kit's in 6,643 of the 6,860 entries that the same run compared
+(``build/signoff/kitcells/models/reference.tt.csv``). For example NAND2xp5 A to Y fall at 20 ps and 1.44 fF is
+18.06 ps against the kit's 16.89 ps in that file. ngspice reports that the OSDI model ignores the parameters
+``version``, ``coremod``, ``capmod`` and ``nseg`` of the kit's model cards. Whether that explains the gap was not
+tested.
+
+``signoff/kitcells.toml`` also holds the median to 10% as a goal, because the ``.sp`` netlists carry extracted
+resistance and capacitance while ``signoff`` judges ASAP7 against the plain bound of 25%.
+
+A cell whose model misses a ``signoff`` bound is taken out of the request, so that it is not written. It stands in
+``signoff/pending`` as ``kitcells:liberty:CELL/CORNER/present`` with its measured error. No cell misses today.

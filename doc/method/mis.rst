@@ -90,3 +90,71 @@ the written libraries. A later run at which the point passes drops the left-out 
 The package holds the sweep and its decks (``sweep.py``), the side model (``side.py``), playback (``playback.py``),
 the views (``views.py``), their check and the OpenSTA comparison (``check.py``) and the report (``report.py``), one
 section of it per point, with a summary table in ``build/NAME/mis/summary.csv``.
+
+Results
+-------
+
+CI runs ``afmatch mis requests/ci.toml`` on ``afm_n20_xp5_a_nand2xp5_r`` at tt 0.70 V (``reports/ci_mis.md``). The
+closest direct output time to an arrival is given in the results table of ``README.md``. The run of
+``requests/mis_full.toml`` is made outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - run
+   * - MIS playback of the five join gates at unseen skews, NAND2xp5 also off the grid in slew and load
+     - 55 of 55 points within 5% of the delay from the deciding input or 2 ps, the furthest +3.99 ps against 8.27 ps
+       (NAND2xp5 both falling, 240 ps, 34.56 fF, +26.25 ps)
+     - ``afmatch mis requests/ci.toml``
+   * - MIS playback of the five join gates swept on the full 7 × 7 grid, each played back off the grid in slew and
+       load, inside it and in its last interval
+     - 61 of 61 points within 5% of the delay from the deciding input or 2 ps, the furthest +4.46 ps against 8.32 ps
+       (OAI21xp5 A1 and B both falling with A2 low, 240 ps, 34.56 fF, +16.25 ps), and the smallest gap between +s
+       and −s 9.65 ps
+     - ``afmatch mis requests/mis_full.toml`` on 2026-12-22 (``reports/mis_full_mis.md``)
+   * - late and early views against a direct transistor sweep of the window, join arc off the grid in slew and load,
+       request arc off the grid in load
+     - 32 of 32 entries, delay and transition, within 5% or 2 ps, the furthest −4.28 ps against 7.74 ps (early
+       ``join_b`` rise delay at 240 ps and 34.56 fF)
+     - ``afmatch mis requests/ci.toml``
+   * - direct output times of that sweep before the views' interpolation margin
+     - the closest 0.11 ps inside the late arrival, at 8.64 fF and +1.33 ps
+     - ``afmatch mis requests/ci.toml`` on 2026-12-22
+   * - OpenSTA with the late view as ``-max`` and the early as ``-min`` against the whole macro in ngspice, both
+       inputs rising with the join 9.78 ps ahead of the request at the join gate, and both falling with the join
+       10.19 ps behind it
+     - 217.26 ps ≤ 234.08 ps ≤ 242.25 ps rising and 208.71 ps ≤ 218.52 ps ≤ 257.73 ps falling, no warning
+     - ``afmatch mis requests/ci.toml`` as committed in ``reports/ci_mis.md``
+
+Falling, the earlier input decides and STA takes the later arrival, ``join_b``'s, so the late arrival lies 39.21 ps
+over ngspice. Before the views' interpolation margin, the run of 2026-12-21 gave late arrivals of 241.06 ps and
+255.37 ps (36.85 ps over ngspice). ``signoff run signoff/macro.toml`` (``faults``) in ``tests/run`` catches two planted faults:
+
+- a mirrored skew axis of the side model, caught by the MIS playback
+- the views' interpolation margin applied on the wrong side (``tests/faults/margin_wrong_side.patch``), caught by the
+  view check. ``afmatch mis requests/ci.toml`` on a patched copy on 2026-12-22 gave 86.47 ps against a late arrival
+  of 85.06 ps at 80 ps, 8.64 fF, +1.33 ps.
+
+On requests unlike CI's, ``afmatch mis`` on 2026-12-22 ran the views at an odd length and at two points. Every
+playback point, view entry and direct output time passes on both.
+
+- ``tests/cases/mis/l19.toml`` (R, 19 stages, NAND2xp5 join, tt 0.70 V), where the last stage and the join pin switch
+  against ``req_in``, gives OpenSTA early / ngspice / late 197.27 / 207.03 / 246.23 ps with ``req_in`` rising and
+  209.61 / 226.38 / 234.66 ps falling (``reports/mis_l19_mis.md``).
+- ``tests/cases/mis/sl19_nor2_b.toml`` (SL, 19 stages on chain pin B, NOR2xp33 join, tt 0.55 V and ff 0.77 V) gives
+  179.21 / 195.56 / 203.11 and 161.59 / 171.45 / 210.21 ps at tt 0.55 V, and 106.78 / 118.82 / 124.74 and 99.54 /
+  105.20 / 134.45 ps at ff 0.77 V (``reports/mis_sl19_nor2_b_mis.md``).
+
+The whole-macro run that places the join pin first used to hold the join pin at its final level. For a falling join
+pin on a NAND2 that holds the output high, so at length 19 the run failed on its measurement. It now holds the pin
+where it does not control the output, as the single-input runs do. ``afmatch liberty`` on the SL request passes our
+libraries' checks, while the kit's shipped tables time its pin-B line +13.75% and +13.42% at ff 0.77 V, under
+``afmatch:miss:kit_liberty/pin_b_capacitance``.
+
+The studies also ran on the NAND2x1 line, ``tests/cases/drives/r_x1_studies.toml`` (R tt 0.70 V, the skew sweep at
+the NAND2xp5 join with the late and early views, and the sigma study of ``sigma.rst``), with ``afmatch run`` on
+2026-12-21 (``reports/drives_r_x1_mis.md``). Every deck converged. Every MIS playback point and view entry passes,
+320 of 320 direct output times lie between the views' arrivals, and OpenSTA with the late and early views gives
+250.85 ps ≤ 267.77 ps ≤ 274.82 ps against the whole macro.

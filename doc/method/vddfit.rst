@@ -35,3 +35,46 @@ non-finite one is a miss.
 
 The floor, the lowest voltage down to which every prediction holds walking down from the highest fit voltage, is
 reported and not gated.
+
+Results
+-------
+
+``afmatch vddfit requests/vddfit_flavours.toml`` on 2026-12-21 (``reports/vddfit_flavours_vddfit.md``) ran the
+20-stage NAND2xp5 line at tt 25 C in each flavour, fitted at 0.50, 0.60, 0.70 and 0.80 V. The R figures are also
+those of ``afmatch vddfit requests/ci.toml`` in CI, whose sweep came out the same to the last digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - flavour
+     - worst error at unseen voltages, 0.45 to 1.00 V (bound 5% or 2 ps)
+     - worst from 0.45 to 0.90 V (our goal 2%)
+     - floor
+     - first voltage below the floor
+     - result
+   * - R
+     - −4.30% at 1.00 V, ``req_in`` falling
+     - +3.19% at 0.45 V
+     - 0.45 V
+     - 0.40 V, +13.03%
+     - pass
+   * - L
+     - −5.17% at 1.00 V, ``req_in`` falling
+     - −3.13% at 0.90 V
+     - 0.40 V
+     - 0.35 V, +17.70%
+     - miss, ``afmatch:left_out:vddfit/L``
+   * - SL
+     - −5.89% at 1.00 V, ``req_in`` falling
+     - −3.60% at 0.90 V
+     - 0.40 V
+     - 0.35 V, +14.50%
+     - miss, ``afmatch:left_out:vddfit/SL``
+
+The model runs low as the voltage rises past the fit voltages. At 1.00 V in R the fitted stage delays add up to 2.9%
+under the measured ones. The line itself is 1.0% (rising input) and 1.4% (falling input) longer than 20 times the
+mean middle stage, which the prediction leaves out. Which end of the line adds that was not measured.
+
+``tests/faults/threshold_sign.patch`` flips the sign of the fitted \|Vthp\| where it enters the prediction. Applied
+to a copy of the project and run with ``afmatch vddfit requests/ci.toml`` on 2026-12-21, it moves the R prediction by
+31% to 42% over 0.45 to 1.00 V.
