@@ -48,7 +48,7 @@ afmatch run requests/ci.toml        # liberty, then every study that the request
 
 ## Results
 
-Each row gives the worst figure of its area, and its detail link holds the area's other figures with their runs. A run marked "in CI" is part of `tests/run` in a fresh clone of 2d0e793 under `.ci/run`.
+Each row gives the worst figure of its area, and its detail link holds the area's other figures with their runs. A run marked "in CI" is part of `tests/run` in a fresh clone of 84e9f53 under `.ci/run` on 2026-12-22.
 
 | area | worst figure | bound | run and date | detail |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ Each row gives the worst figure of its area, and its detail link holds the area'
 | sigma | +19.28% first-order sigma over the Monte Carlo (the request's spread, `req_in` falling) | 20% or 0.5 ps, our goal 10% | `afmatch sigma requests/ci.toml`, 2026-12-21 | [reports/ci_sigma.md](reports/ci_sigma.md) |
 | SRBDHF | −5.00% OpenSTA path against ngspice (line through kit cells at tt 0.50 V, rise), all 40 paths within bound | 10% | `afmatch run tests/cases/srbdhf/request.toml` in CI, 2026-12-22 | [reports/bench_srbdhf.md](reports/bench_srbdhf.md) |
 | library run | −5.71% path delay against ngspice (our kit-cell library, R xp5 line at tt 0.45 V, `req_in` rising), the worst of our libraries in that run | 10% | `sh requests/library/run` and its steps, outside CI, 2026-12-22 | [doc/method/library_run.rst](doc/method/library_run.rst) |
-| CI | 1,980 s wall time of `.ci/run` on two cores at d7dac3a, pytest 964 passed; the main job 135 to 161 s and 237 to 282 CPU-s with the pin-load check on the segments, 19 to 20 CPU-s of it for that check (177 to 182 s, 317 to 325 CPU-s and 89 to 97 CPU-s on the whole macro) | 3,600 s | `.ci/run` on a fresh clone under `taskset -c 0,1` with an empty HOME, 2026-12-22; the main job twice each way on 2026-12-22 | [doc/method/runs.rst](doc/method/runs.rst) |
+| CI | 2,110 s wall time of `.ci/run` on two cores at 84e9f53, pytest 985 passed (1,980 s at d7dac3a); the main job 135 to 161 s and 237 to 282 CPU-s with the pin-load check on the segments, 19 to 20 CPU-s of it for that check (177 to 182 s, 317 to 325 CPU-s and 89 to 97 CPU-s on the whole macro) | 3,600 s | `.ci/run` on a fresh clone under `taskset -c 0,1` with an empty HOME and no other run on the machine, 2026-12-22; the main job twice each way the same day | [doc/method/runs.rst](doc/method/runs.rst) |
 
 The method and the results of every stage are in the notes of `doc/method/`, each ending with a Results section.
 

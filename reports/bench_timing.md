@@ -35,30 +35,30 @@ Written by `afmatch time tests/cases/srbdhf/request.toml` (afmatch/timing.py). O
 | ss_0p63 | our macro library | rise | 332.71 | 332.81 | -0.03% | pass | `build/bench/timing/ss_0p63/macro/run.tcl` | `build/runs/56bf008c7c9fbb79ebcb` |
 | ss_0p63 | our macro library | fall | 336.66 | 334.87 | +0.54% | pass | `build/bench/timing/ss_0p63/macro/run.tcl` | `build/runs/56bf008c7c9fbb79ebcb` |
 
-Each input pin of our macro library, both edges, against the lumped load that gives a NAND2xp5 stage driving the real pin of the macro's subcircuit the same delay, with the stage's input at the chain's own slew and `req_out` at the grid's lightest load. The bound is 4%, and the error is (written − matched) / matched.
+Each input pin of our macro library, both edges, against the lumped load that gives a NAND2xp5 stage driving the real pin the same delay, with the stage's input at the chain's own slew. The pin is on the macro's front segment for `req_in` and on its back segment for a join pin, or on the whole subcircuit for a line of fewer than 8 stages, and `req_out` carries the grid's lightest load. The bound is 4%, and the error is (written − matched) / matched.
 
 | point | pin | pin edge | other inputs | written (fF) | delay-matched (fF) | error | result | ngspice run |
 |---|---|---|---|---|---|---|---|---|
-| tt_0p50 | req_in | rise | join_b=1 | 0.3110 | 0.3107 | +0.10% | pass | `build/runs/0600e75220f1464df751` |
-| tt_0p50 | req_in | fall | join_b=1 | 0.3427 | 0.3443 | -0.47% | pass | `build/runs/e7c2c44034e05d3f8f2c` |
-| tt_0p50 | join_b | rise | req_in=1 | 0.3109 | 0.3109 | -0.01% | pass | `build/runs/7fb8275201cf8604ee08` |
-| tt_0p50 | join_b | fall | req_in=1 | 0.3228 | 0.3235 | -0.22% | pass | `build/runs/8d7b28d71f1cce121a1a` |
-| tt_0p60 | req_in | rise | join_b=1 | 0.3266 | 0.3267 | -0.05% | pass | `build/runs/1fba6de62f76fd833226` |
-| tt_0p60 | req_in | fall | join_b=1 | 0.3692 | 0.3706 | -0.38% | pass | `build/runs/a85c18f41924d44168a7` |
-| tt_0p60 | join_b | rise | req_in=1 | 0.3245 | 0.3251 | -0.19% | pass | `build/runs/c85ae3569a04315b8693` |
-| tt_0p60 | join_b | fall | req_in=1 | 0.3460 | 0.3464 | -0.12% | pass | `build/runs/34ddb39a3958d1d19c16` |
-| tt_0p70 | req_in | rise | join_b=1 | 0.3420 | 0.3429 | -0.28% | pass | `build/runs/6b789aaaf219d694aa53` |
-| tt_0p70 | req_in | fall | join_b=1 | 0.3894 | 0.3901 | -0.19% | pass | `build/runs/2eb756d77d74794307b2` |
-| tt_0p70 | join_b | rise | req_in=1 | 0.3355 | 0.3366 | -0.32% | pass | `build/runs/f7c5b55af0f9b9967d24` |
-| tt_0p70 | join_b | fall | req_in=1 | 0.3631 | 0.3624 | +0.19% | pass | `build/runs/1fc3e165a6b4d9f3f869` |
-| tt_0p80 | req_in | rise | join_b=1 | 0.3599 | 0.3613 | -0.39% | pass | `build/runs/df663d4c84cbdf48fdd3` |
-| tt_0p80 | req_in | fall | join_b=1 | 0.4045 | 0.4049 | -0.09% | pass | `build/runs/97cf8f59c550ee4b1e1b` |
-| tt_0p80 | join_b | rise | req_in=1 | 0.3453 | 0.3468 | -0.42% | pass | `build/runs/0c5388f085e24cebbf9a` |
-| tt_0p80 | join_b | fall | req_in=1 | 0.3760 | 0.3748 | +0.33% | pass | `build/runs/d286dbf17ff9e5f70345` |
-| ss_0p63 | req_in | rise | join_b=1 | 0.3194 | 0.3191 | +0.08% | pass | `build/runs/938a9e83c73e7923b84c` |
-| ss_0p63 | req_in | fall | join_b=1 | 0.3552 | 0.3561 | -0.24% | pass | `build/runs/b6548f443ec44284f7a7` |
-| ss_0p63 | join_b | rise | req_in=1 | 0.3132 | 0.3138 | -0.16% | pass | `build/runs/9dd11c33ef358c49db92` |
-| ss_0p63 | join_b | fall | req_in=1 | 0.3325 | 0.3329 | -0.11% | pass | `build/runs/1bc89b3e422e98863911` |
+| tt_0p50 | req_in | rise | none (front segment) | 0.3110 | 0.3107 | +0.10% | pass | `build/runs/faac6ae7fd76382f81a7` |
+| tt_0p50 | req_in | fall | none (front segment) | 0.3427 | 0.3443 | -0.47% | pass | `build/runs/3183a30e83ac03469514` |
+| tt_0p50 | join_b | rise | req_in=1 | 0.3109 | 0.3109 | -0.01% | pass | `build/runs/8c32b9c56e3c39d2bab9` |
+| tt_0p50 | join_b | fall | req_in=1 | 0.3228 | 0.3235 | -0.21% | pass | `build/runs/086ea045ff0b131c7d4c` |
+| tt_0p60 | req_in | rise | none (front segment) | 0.3266 | 0.3267 | -0.05% | pass | `build/runs/bbe5a576c536a9ab5ac9` |
+| tt_0p60 | req_in | fall | none (front segment) | 0.3692 | 0.3706 | -0.39% | pass | `build/runs/e710a53a9e537733218c` |
+| tt_0p60 | join_b | rise | req_in=1 | 0.3245 | 0.3251 | -0.19% | pass | `build/runs/ee63782eea007b9f8d1e` |
+| tt_0p60 | join_b | fall | req_in=1 | 0.3460 | 0.3464 | -0.11% | pass | `build/runs/146ce4c4b670ca993d30` |
+| tt_0p70 | req_in | rise | none (front segment) | 0.3420 | 0.3429 | -0.28% | pass | `build/runs/72a33766735d7da98a17` |
+| tt_0p70 | req_in | fall | none (front segment) | 0.3894 | 0.3901 | -0.19% | pass | `build/runs/786606795ac09771835b` |
+| tt_0p70 | join_b | rise | req_in=1 | 0.3355 | 0.3366 | -0.32% | pass | `build/runs/daaec51b7d9d3fe1a981` |
+| tt_0p70 | join_b | fall | req_in=1 | 0.3631 | 0.3624 | +0.19% | pass | `build/runs/1633f61eb1a923bbfc82` |
+| tt_0p80 | req_in | rise | none (front segment) | 0.3599 | 0.3613 | -0.39% | pass | `build/runs/8d539aa2b9bf34542ab8` |
+| tt_0p80 | req_in | fall | none (front segment) | 0.4045 | 0.4049 | -0.09% | pass | `build/runs/3a210e8e8ee3b207b034` |
+| tt_0p80 | join_b | rise | req_in=1 | 0.3453 | 0.3468 | -0.42% | pass | `build/runs/b52bfff95cfdea742b01` |
+| tt_0p80 | join_b | fall | req_in=1 | 0.3760 | 0.3748 | +0.33% | pass | `build/runs/5494ce08fb216007aa3c` |
+| ss_0p63 | req_in | rise | none (front segment) | 0.3194 | 0.3191 | +0.08% | pass | `build/runs/f06a2c081f4a1f321e86` |
+| ss_0p63 | req_in | fall | none (front segment) | 0.3552 | 0.3561 | -0.24% | pass | `build/runs/8e73f7553bb9bede9a71` |
+| ss_0p63 | join_b | rise | req_in=1 | 0.3132 | 0.3138 | -0.16% | pass | `build/runs/9d0aeebde165c1c1151b` |
+| ss_0p63 | join_b | fall | req_in=1 | 0.3325 | 0.3328 | -0.11% | pass | `build/runs/524dd8ce6c238a78ad93` |
 
 Checks not run:
 
