@@ -6,6 +6,18 @@ from afmatch import liberty, macro, pin_load, request
 LIMIT_PCT = 0.5
 
 
+def gaps(whole, segment):
+    """(whole check, segment check, segment − whole in % of whole) for each pin and edge of one point."""
+    if len(whole) != len(segment):
+        raise SystemExit(f"the whole macro gave {len(whole)} checks and the segments {len(segment)}")
+    found = []
+    for one, other in zip(whole, segment):
+        if (one.point, one.pin, one.edge) != (other.point, other.pin, other.edge):
+            raise SystemExit(f"{one.point} {one.label} stands beside {other.point} {other.label}")
+        found.append((one, other, 100.0 * (other.matched_ff - one.matched_ff) / one.matched_ff))
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description="The macro's delay-matched pin loads with the driver on the whole "
                                                  "macro and on its front or back segment, side by side, at every "
@@ -31,10 +43,7 @@ def main():
             library = arguments.build / job.name / "lib" / liberty.macro_file_name(job.flavour, point)
             whole, segment = (pin_load.check_macro(model, library, netlist, point, arguments.build, shape)
                               for shape in ("whole", "segment"))
-            for one, other in zip(whole, segment):
-                if (one.pin, one.edge) != (other.pin, other.edge):
-                    raise SystemExit(f"{job.name} {point.label}: the two forms checked different pins")
-                gap = 100.0 * (other.matched_ff - one.matched_ff) / one.matched_ff
+            for one, other, gap in gaps(whole, segment):
                 worst = max(worst, abs(gap))
                 print(f"| {job.name} | {point.label} | {one.pin} | {one.edge} | {one.state} | {one.written_ff:.4f} | "
                       f"{one.matched_ff:.4f} | {other.matched_ff:.4f} | {gap:+.3f}% |")
