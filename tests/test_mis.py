@@ -137,6 +137,51 @@ def test_damaged_side_model_fails(tmp_path, damage):
         side.read_model(path)
 
 
+def test_side_model_written_fields(tmp_path):
+    path = tmp_path / "side_model.csv"
+    written_model(path)
+    lines = path.read_text().splitlines()
+    assert lines[0] == ",".join(side.COLUMNS)
+    assert lines[1] == "NAND2xp5/AB/none/rise-fall,10,0.72,-10,-10.25,,,,0.4125,18.5"
+    assert lines[3] == "NAND2xp5/AB/none/rise-rise,10,0.72,-10,-9.875,13.47,18.22,23.625,,"
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("extra field", "line 2 has 11 fields, not 10"), ("two extra fields", "line 2 has 12 fields, not 10"),
+    ("blank line", "line 3 has 0 fields, not 10"), ("short row", "line 3 has 9 fields, not 10"),
+    ("nan", "line 4 holds a value that is not finite"), ("inf", "line 4 holds a value that is not finite"),
+    ("empty", "the header is not " + ",".join(side.COLUMNS))])
+def test_side_model_line_faults(tmp_path, damage, message):
+    """Faults that pandas would otherwise read as an index column, a padded row or a number."""
+    path = tmp_path / "side_model.csv"
+    written_model(path)
+    lines = path.read_text().splitlines()
+    if damage == "extra field":
+        lines = lines[:1] + [line + "," for line in lines[1:]]
+    elif damage == "two extra fields":
+        lines = lines[:1] + [line + ",," for line in lines[1:]]
+    elif damage == "blank line":
+        lines.insert(2, "")
+    elif damage == "short row":
+        lines[2] = lines[2].rsplit(",", 1)[0]
+    elif damage in ("nan", "inf"):
+        fields = lines[3].split(",")
+        fields[1] = damage
+        lines[3] = ",".join(fields)
+    else:
+        lines = []
+    path.write_text("".join(line + "\n" for line in lines))
+    with pytest.raises(sweep.MisError, match=re.escape(f"{path}: {message}")):
+        side.read_model(path)
+
+
+def test_header_only_side_model_is_empty(tmp_path):
+    path = tmp_path / "side_model.csv"
+    side.write_model(path, side.SideModel({}), [])
+    assert path.read_text() == ",".join(side.COLUMNS) + "\n"
+    assert side.read_model(path).sweeps == {}
+
+
 # SIDE MODEL INTERPOLATION
 
 SLEWS = [10.0, 20.0, 40.0]

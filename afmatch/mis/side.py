@@ -1,9 +1,10 @@
-import csv
 import io
 import math
+import re
 from pathlib import Path
 
 import numpy as np
+import pandas
 
 from .. import tables, tools
 from .sweep import MisError, Sample, interpolate
@@ -48,9 +49,9 @@ class SideModel:
 
 
 def write_model(path, model, pairs):
-    stream = io.StringIO()
-    writer = csv.writer(stream, lineterminator="\n")
-    writer.writerow(COLUMNS)
+    """The side model as CSV, numbers as %.6g: a switching row fills from_request_ps, from_join_ps and
+    output_slew_ps, a glitch row glitch_peak_v and glitch_width_ps, and the others are left empty."""
+    rows = []
     switching = {pair.key: pair.switches for pair in pairs}
     for key, sweeps in sorted(model.sweeps.items()):
         for (slew, load), samples in sorted(sweeps.items()):
@@ -59,22 +60,42 @@ def write_model(path, model, pairs):
                     row = [key, slew, load, item.skew, item.measured, item.from_request, item.from_join, item.slew, "", ""]
                 else:
                     row = [key, slew, load, item.skew, item.measured, "", "", "", item.from_request, item.from_join]
-                writer.writerow([value if isinstance(value, str) else f"{value:.6g}" for value in row])
-    tools.write_atomic(path, stream.getvalue())
+                rows.append([value if isinstance(value, str) else f"{value:.6g}" for value in row])
+    table = pandas.DataFrame(rows, columns=COLUMNS, dtype=str)
+    tools.write_atomic(path, table.to_csv(index=False, lineterminator="\n"))
 
 
 def read_model(path):
-    """The side model from its CSV. A missing file, a missing column or a value that does not read fails."""
+    """The side model from its CSV. A missing file, a header that is not COLUMNS, a line with other than one field
+    per column, or a value that does not read as a finite number fails."""
     path = Path(path)
     if not path.is_file():
         raise MisError(f"{path}: the side model is missing")
-    rows = list(csv.reader(path.read_text().splitlines()))
-    if not rows or rows[0] != COLUMNS:
+    text = path.read_text()
+    # The header is read as a row, so it sets the width and pandas refuses a longer line, naming it, rather than
+    # taking the first column as an index. The python engine fills the fields a short line lacks with NaN, which
+    # keeps them apart from empty fields (""); the C engine fills them with "". With skip_blank_lines=False a blank
+    # line is a row of NaN, so a line of 0 fields.
+    options = dict(header=None, dtype=str, keep_default_na=False, skip_blank_lines=False, engine="python")
+    try:
+        header = pandas.read_csv(io.StringIO(text), nrows=1, **options).values.tolist()
+    except pandas.errors.EmptyDataError:
+        header = []
+    if header != [COLUMNS]:
         raise MisError(f"{path}: the header is not {','.join(COLUMNS)}")
+    try:
+        table = pandas.read_csv(io.StringIO(text), **options)
+    except pandas.errors.ParserError as error:
+        # the python engine's message is "Expected 10 fields in line 3, saw 11"
+        found = re.search(r"in line (\d+), saw (\d+)", str(error))
+        if found is None:
+            raise MisError(f"{path}: {error}") from None
+        raise MisError(f"{path}: line {found[1]} has {found[2]} fields, not {len(COLUMNS)}") from None
     sweeps = {}
-    for number, row in enumerate(rows[1:], 2):
-        if len(row) != len(COLUMNS):
-            raise MisError(f"{path}: line {number} has {len(row)} fields, not {len(COLUMNS)}")
+    for number, row in enumerate(table.values[1:].tolist(), 2):
+        present = sum(isinstance(value, str) for value in row)
+        if present != len(COLUMNS):
+            raise MisError(f"{path}: line {number} has {present} fields, not {len(COLUMNS)}")
         try:
             slew, load, skew, measured = (float(value) for value in row[1:5])
             glitch = row[5] == ""
