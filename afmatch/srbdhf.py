@@ -291,15 +291,16 @@ def _sensitivity(runs):
 
 
 def model_delays(fit, bench):
-    """The VDD model's path delays at a tt point, {} elsewhere, since Equation (4) is fitted at tt and 25 C. The
-    line's join gate counts as one more stage, so a join gate other than the chain cell gives none."""
+    """The VDD model's path delays at a tt point, {} elsewhere, since Equation (4) is fitted at tt and 25 C. Every
+    stage takes the middle stages' fit, because the end-stage fits belong to the sweep deck's own input waveform and
+    join gate. The line's join gate counts as one more stage, so a join gate other than the chain cell gives none."""
     point = bench.point
     if point.corner != vddfit.CORNER or abs(point.temp - kit.CORNERS[vddfit.CORNER].temp) > 1e-6:
         return {}
     if bench.line.join_cell != bench.line.chain_cell:
         return {}
-    found = {path: {edge: vddfit._predicted(fit, point.vdd, model_stages(bench, path), edge) for edge in EDGES}
-             for path in PATHS}
+    found = {path: {edge: vddfit._predicted(fit, point.vdd, model_stages(bench, path), edge, ends=False)
+                    for edge in EDGES} for path in PATHS}
     return found if all(math.isfinite(value) for delays in found.values() for value in delays.values()) else {}
 
 

@@ -1,10 +1,9 @@
-import csv
 import dataclasses
-import io
 import math
 from pathlib import Path
 
 import numpy as np
+import pandas
 
 from . import characterise, kit, macro, request, segments, spice, tools
 
@@ -12,6 +11,8 @@ CORNER = "tt"
 CHECK_RANGE = request.VDDFIT_CHECKED
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
+GOAL_RANGE = (0.45, 0.90)       # V, where our goal holds
+GOAL_PCT = 2.0
 SLEW_PS = 20.0                  # the req_in edge, a value of the chain cell's slew index
 END_STAGES = request.VDDFIT_END_STAGES
 GAP_STAGES = 100                # the falling req_in edge starts this many estimated stage delays after the rising one
@@ -20,7 +21,9 @@ STEP_SHARE = 0.2                # largest time step, as a share of the estimated
 SETTLED_CHECK = 2 * characterise.SETTLED
 PARAMETERS = ("k1", "k2", "vthn", "abs_vthp", "esat_l")
 UNITS = {"k1": "ps·V", "k2": "ps·V", "vthn": "V", "abs_vthp": "V", "esat_l": "V"}
-COLUMNS = ("vdd_v", "line_rise_ps", "line_fall_ps", "stage_fall_ps", "stage_rise_ps")
+COLUMNS = ("vdd_v", "line_rise_ps", "line_fall_ps", "stage_fall_ps", "stage_rise_ps", "first_fall_ps",
+           "first_rise_ps", "last_fall_ps", "last_rise_ps")
+ENDS = ("first", "last")
 
 # Equation (4) at rough values, for the run window and the fit's starting point only: (K in ps·V, Vth, Esat·L in V)
 ESTIMATE = {"R": (2.0, 0.25, 1.0), "L": (2.0, 0.20, 1.0), "SL": (2.0, 0.15, 1.0)}
@@ -56,40 +59,46 @@ class Fit:
     values: dict                    # parameter -> value, in UNITS
     errors: dict                    # parameter -> standard error, None where lmfit could not estimate it
     worst_fit_pct: float            # the largest stage-delay residual at the fit voltages
+    first: "Fit" = None             # stage 1 alone, driven by the kit's waveform
+    last: "Fit" = None              # the last stage alone, loaded by the join gate
+
+
+def stage_delay(values, vdd, edge):
+    """Equation (4) for one stage whose output has the given edge: NMOS term when it falls, PMOS when it rises."""
+    if edge == "fall":
+        return alpha_power(vdd, values["k1"], values["vthn"], values["esat_l"])
+    return alpha_power(vdd, values["k2"], values["abs_vthp"], values["esat_l"])
 
 
 def predict(fit, vdd, length, edge):
-    """The line delay in ps for a req_in edge: each stage whose output falls carries the NMOS term and each stage
-    whose output rises the PMOS term."""
+    """The delay of a path of equal stages in ps for an input edge, every stage with the middle stages' fit. The SRBDHF
+    benchmark's model paths use it."""
     falls, rises = stage_counts(length, edge)
-    values = fit.values
-    fall = alpha_power(vdd, values["k1"], values["vthn"], values["esat_l"])
-    rise = alpha_power(vdd, values["k2"], values["abs_vthp"], values["esat_l"])
-    return falls * fall + rises * rise
+    return falls * stage_delay(fit.values, vdd, "fall") + rises * stage_delay(fit.values, vdd, "rise")
 
 
-def fit_samples(samples, voltages, flavour):
-    """Equation (4) fitted to the stage fall and rise delays at the fit voltages, the fall delay carrying the NMOS
-    term and the rise delay the PMOS term, with Esat·L shared. Residuals are relative, so every voltage weighs the
-    same."""
+def predict_line(fit, vdd, length, edge):
+    """The line delay in ps for a req_in edge: stage 1 and the last stage each with its own fit, the stages between
+    with the middle stages' fit."""
+    total = 0.0
+    for stage in range(1, length + 1):
+        values = fit.first.values if stage == 1 else fit.last.values if stage == length else fit.values
+        total = total + stage_delay(values, vdd, segments.stage_edge(edge, stage))
+    return total
+
+
+def fit_delays(vdd, fall, rise, flavour, what):
+    """Equation (4) fitted to stage fall and rise delays, the fall delay carrying the NMOS term and the rise delay the
+    PMOS term, with Esat·L shared. Residuals are relative, so every voltage weighs the same."""
     import lmfit
 
-    by_vdd = {round(sample.vdd, 4): sample for sample in samples}
-    missing = [vdd for vdd in voltages if round(vdd, 4) not in by_vdd]
-    if missing:
-        raise VddfitError(f"{flavour}: the sweep has no run at fit voltage "
-                          f"{', '.join(request.volts(v) for v in missing)} V")
-    chosen = [by_vdd[round(vdd, 4)] for vdd in voltages]
-    vdd = np.array([sample.vdd for sample in chosen])
-    fall = np.array([sample.stage_fall for sample in chosen])
-    rise = np.array([sample.stage_rise for sample in chosen])
+    vdd, fall, rise = (np.asarray(values, dtype=float) for values in (vdd, fall, rise))
     lowest = float(vdd.min())
 
     def residual(parameters):
         values = parameters.valuesdict()
-        model_fall = alpha_power(vdd, values["k1"], values["vthn"], values["esat_l"])
-        model_rise = alpha_power(vdd, values["k2"], values["abs_vthp"], values["esat_l"])
-        return np.concatenate([model_fall / fall - 1, model_rise / rise - 1])
+        return np.concatenate([stage_delay(values, vdd, "fall") / fall - 1,
+                               stage_delay(values, vdd, "rise") / rise - 1])
 
     # Several starting thresholds, because the thresholds and Esat·L trade against each other and one start can
     # settle at a bound; the lowest sum of squares is kept.
@@ -109,11 +118,31 @@ def fit_samples(samples, voltages, flavour):
         if result.success and np.all(np.isfinite(result.residual)) and (best is None or result.chisqr < best.chisqr):
             best = result
     if best is None:
-        raise VddfitError(f"{flavour}: the fit converged to finite residuals from no start")
+        raise VddfitError(f"{flavour}: the fit of the {what} converged to finite residuals from no start")
     values = {name: float(best.params[name].value) for name in PARAMETERS}
     errors = {name: None if best.params[name].stderr is None else float(best.params[name].stderr)
               for name in PARAMETERS}
-    return Fit(flavour, tuple(voltages), values, errors, float(100 * np.max(np.abs(best.residual))))
+    return values, errors, float(100 * np.max(np.abs(best.residual)))
+
+
+def fit_samples(samples, voltages, flavour):
+    """Three fits of Equation (4) at the fit voltages: the middle stages' mean delays, stage 1 and the last stage.
+    Stage 1 sees the kit's waveform rather than a chain stage's and the last stage drives the join gate, so each end
+    has its own parameters."""
+    by_vdd = {round(sample.vdd, 4): sample for sample in samples}
+    missing = [vdd for vdd in voltages if round(vdd, 4) not in by_vdd]
+    if missing:
+        raise VddfitError(f"{flavour}: the sweep has no run at fit voltage "
+                          f"{', '.join(request.volts(v) for v in missing)} V")
+    chosen = [by_vdd[round(vdd, 4)] for vdd in voltages]
+    vdd = [sample.vdd for sample in chosen]
+
+    fits = {}
+    for name, what in (("stage", "middle stages"), ("first", "first stage"), ("last", "last stage")):
+        fall = [getattr(sample, f"{name}_fall") for sample in chosen]
+        rise = [getattr(sample, f"{name}_rise") for sample in chosen]
+        fits[name] = Fit(flavour, tuple(voltages), *fit_delays(vdd, fall, rise, flavour, what))
+    return dataclasses.replace(fits["stage"], first=fits["first"], last=fits["last"])
 
 
 # CHECK
@@ -150,12 +179,14 @@ class Entry:
         return abs(self.error) / self.allowed
 
 
-def _predicted(fit, vdd, length, edge):
-    """The predicted line delay, or nan at and below the higher fitted threshold, where Equation (4) does not hold."""
-    if vdd <= max(fit.values["vthn"], fit.values["abs_vthp"]):
+def _predicted(fit, vdd, length, edge, ends=True):
+    """The predicted delay, the line's with its end stages or else every stage with the middle fit, or nan at and below
+    the highest fitted threshold in use, where Equation (4) does not hold."""
+    fits = [fit, fit.first, fit.last] if ends else [fit]
+    if vdd <= max(max(item.values["vthn"], item.values["abs_vthp"]) for item in fits):
         return math.nan
     try:
-        value = float(predict(fit, vdd, length, edge))
+        value = float(predict_line(fit, vdd, length, edge) if ends else predict(fit, vdd, length, edge))
     except (ArithmeticError, TypeError, ValueError):
         return math.nan
     return value if math.isfinite(value) and value > 0 else math.nan
@@ -194,15 +225,27 @@ def floor(found, fit_voltages):
     """(floor, first miss): walking down the sweep from the highest fit voltage, the lowest voltage at which every
     entry at it and above it, up to that fit voltage, holds, and the worst entry of the first voltage that misses.
     The floor is None when the highest fit voltage misses, and the miss None when nothing below it does."""
-    start = max(fit_voltages) + 1e-6
-    voltages = sorted({entry.vdd for entry in found if entry.vdd <= start}, reverse=True)
-    lowest = None
+    return _walk(found, max(fit_voltages), down=True)
+
+
+def ceiling(found, fit_voltages):
+    """(ceiling, first miss): the same walk upwards from the lowest fit voltage, so the highest voltage up to which
+    the model holds and the worst entry of the first voltage above it that misses."""
+    return _walk(found, min(fit_voltages), down=False)
+
+
+def _walk(found, start, down):
+    if down:
+        voltages = sorted({entry.vdd for entry in found if entry.vdd <= start + 1e-6}, reverse=True)
+    else:
+        voltages = sorted({entry.vdd for entry in found if entry.vdd >= start - 1e-6})
+    reached = None
     for vdd in voltages:
         here = [entry for entry in found if entry.vdd == vdd]
         if not all(entry.passed for entry in here):
-            return lowest, worst(here)
-        lowest = vdd
-    return lowest, None
+            return reached, worst(here)
+        reached = vdd
+    return reached, None
 
 
 # SWEEP
@@ -214,6 +257,10 @@ class Sample:
     line_fall: float
     stage_fall: float               # ps, middle stages whose output falls, mean over both req_in edges
     stage_rise: float
+    first_fall: float               # ps, stage 1 with its output falling (req_in rising)
+    first_rise: float
+    last_fall: float                # ps, the last stage with its output falling
+    last_rise: float
 
 
 def _crossings(header, edge, length, vdd, delay):
@@ -285,11 +332,25 @@ def read_run(deck, rows, length, vdd):
 
     middle = range(END_STAGES + 1, length - END_STAGES + 1)
     delays = {"fall": [], "rise": []}
+    ends = {}
     for edge, times in (("rise", rise), ("fall", fall)):
         for stage in middle:
             delays[segments.stage_edge(edge, stage)].append(times[stage] - times[stage - 1])
+        ends["first", segments.stage_edge(edge, 1)] = times[1] - times[0]
+        ends["last", segments.stage_edge(edge, length)] = times[length] - times[length - 1]
     return Sample(vdd, float(1e12 * (rise[-1] - rise[0])), float(1e12 * (fall[-1] - fall[0])),
-                  1e12 * float(np.mean(delays["fall"])), 1e12 * float(np.mean(delays["rise"])))
+                  1e12 * float(np.mean(delays["fall"])), 1e12 * float(np.mean(delays["rise"])),
+                  *(float(1e12 * ends[end, edge]) for end in ENDS for edge in ("fall", "rise")))
+
+
+def end_excess(sample, length, edge):
+    """(line, first, last) in ps for a req_in edge: how much longer the line is than its stages at the middle mean
+    delays, and how much of that stage 1 and the last stage each add."""
+    middle = {"fall": sample.stage_fall, "rise": sample.stage_rise}
+    line = sample.line_rise if edge == "rise" else sample.line_fall
+    first, last = segments.stage_edge(edge, 1), segments.stage_edge(edge, length)
+    return (line - sum(middle[segments.stage_edge(edge, stage)] for stage in range(1, length + 1)),
+            getattr(sample, f"first_{first}") - middle[first], getattr(sample, f"last_{last}") - middle[last])
 
 
 def sweep(job, flavour, build=Path("build")):
@@ -303,40 +364,40 @@ def sweep(job, flavour, build=Path("build")):
 
 
 def sweep_text(samples):
-    stream = io.StringIO()
-    writer = csv.writer(stream, lineterminator="\n")
-    writer.writerow(COLUMNS)
-    for sample in samples:
-        writer.writerow([f"{sample.vdd:.4f}", *(f"{value:.6f}" for value in (
-            sample.line_rise, sample.line_fall, sample.stage_fall, sample.stage_rise))])
-    return stream.getvalue()
+    frame = pandas.DataFrame([dataclasses.astuple(sample) for sample in samples], columns=COLUMNS)
+    return frame.to_csv(index=False, float_format="%.6f", lineterminator="\n")
 
 
 def read_sweep(path):
-    """The samples of a sweep file. A missing file, another header, a short row or a value that is not a positive
-    finite number fails."""
+    """The samples of a sweep file. A missing file, another header, a row short of a value or with one too many, or
+    a value that is not a positive finite number fails."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
+    if not path.is_file():
         raise VddfitError(f"{path}: no such sweep file")
-    rows = list(csv.reader(io.StringIO(text)))
-    if not rows or tuple(rows[0]) != COLUMNS:
+    try:
+        frame = pandas.read_csv(path, skip_blank_lines=False)
+    except pandas.errors.EmptyDataError:
+        raise VddfitError(f"{path}: the header is not {','.join(COLUMNS)}") from None
+    except pandas.errors.ParserError as error:
+        raise VddfitError(f"{path}: a row holds more values than the header ({error})".strip()) from None
+    if tuple(frame.columns) != COLUMNS:
         raise VddfitError(f"{path}: the header is not {','.join(COLUMNS)}")
-    samples = []
-    for number, row in enumerate(rows[1:], start=2):
-        try:
-            values = [float(value) for value in row]
-        except ValueError:
+    if not isinstance(frame.index, pandas.RangeIndex):
+        raise VddfitError(f"{path}: the rows hold more values than the header")
+
+    # pandas reads a word as text and an empty field as nan; both must fail here
+    values = frame.apply(pandas.to_numeric, errors="coerce")
+    for index, row in values.iterrows():
+        number = index + 2
+        if row.isna().any() and frame.loc[index].notna().all():
             raise VddfitError(f"{path}: line {number} holds a value that is not a number")
-        if len(values) != len(COLUMNS) or not all(math.isfinite(value) and value > 0 for value in values):
+        if not all(math.isfinite(value) and value > 0 for value in row):
             raise VddfitError(f"{path}: line {number} is not {len(COLUMNS)} positive numbers")
-        samples.append(Sample(*values))
-    if not samples:
+    if values.empty:
         raise VddfitError(f"{path}: no runs")
-    if len({round(sample.vdd, 4) for sample in samples}) != len(samples):
+    if values["vdd_v"].round(4).duplicated().any():
         raise VddfitError(f"{path}: a voltage appears twice")
-    return samples
+    return [Sample(*(float(value) for value in row)) for row in values.itertuples(index=False)]
 
 
 @dataclasses.dataclass
@@ -349,7 +410,9 @@ class FlavourResult:
     judged: list
     worst: Entry
     floor: float
-    first_miss: Entry
+    first_miss: Entry               # the first voltage below the floor that misses
+    ceiling: float
+    top_miss: Entry                 # the first voltage above the ceiling that misses
 
     @property
     def passed(self):
@@ -362,7 +425,8 @@ def analyse(job, flavour, path):
     found = entries(samples, fit, job.line.length)
     judged = unseen(found, job.vddfit.sweep)
     lowest, missed = floor(found, fit.voltages)
-    return FlavourResult(flavour, Path(path), samples, fit, found, judged, worst(judged), lowest, missed)
+    highest, top = ceiling(found, fit.voltages)
+    return FlavourResult(flavour, Path(path), samples, fit, found, judged, worst(judged), lowest, missed, highest, top)
 
 
 def run_request(job, build=Path("build")):
@@ -384,58 +448,81 @@ def _error_text(entry):
     return f"{entry.error_pct:+.2f}% ({entry.error:+.2f} ps)"
 
 
+def _voltage_text(vdd, miss):
+    reached = "none" if vdd is None else f"{request.volts(vdd)} V"
+    missed = "none" if miss is None else f"{request.volts(miss.vdd)} V, {_error_text(miss)} ({miss.edge})"
+    return f"{reached} | {missed}"
+
+
+def goal_worst(result):
+    """The worst unseen entry in GOAL_RANGE, where our goal is GOAL_PCT."""
+    here = [entry for entry in result.judged if GOAL_RANGE[0] - 1e-6 <= entry.vdd <= GOAL_RANGE[1] + 1e-6]
+    return worst(here) if here else None
+
+
+def _parameter_text(fit, name):
+    error = fit.errors[name]
+    return f"{fit.values[name]:.4f}" + ("" if error is None else f" ± {error:.4f}")
+
+
 def write_report(path, job, results, figure=None):
     model = macro.build(job.line, job.flavour, CORNER)
     sweep = job.vddfit.sweep
+    length = job.line.length
     fit_text = ", ".join(request.volts(vdd) for vdd in job.vddfit.fit)
     lines = [
         "# Delay against VDD",
         "",
-        f"Written by `afmatch vddfit {job.path}` (afmatch/vddfit.py). The line is the {job.line.length}-stage "
+        f"Written by `afmatch vddfit {job.path}` (afmatch/vddfit.py). The line is the {length}-stage "
         f"{job.line.chain_cell} chain of `{model.name}` in each flavour, loaded by its {job.line.join} join gate, at "
         f"{CORNER} {kit.CORNERS[CORNER].temp:g} C. One ngspice transient per voltage, from "
         f"{request.volts(sweep[0])} to {request.volts(sweep[-1])} V in steps of "
         f"{request.volts(round(sweep[1] - sweep[0], 4))} V, drives `req_in` with the kit's driver waveform at "
         f"{SLEW_PS:g} ps, rising and then falling. The line delay is `req_in` to the last stage at 50%. The stage "
-        f"fall and rise delays are the means over stages {END_STAGES + 1} to {job.line.length - END_STAGES} and both "
-        f"input edges, each stage from the 50% crossing of its input to that of its output.",
+        f"fall and rise delays are the means over stages {END_STAGES + 1} to {length - END_STAGES} and both input "
+        f"edges, each stage from the 50% crossing of its input to that of its output. Stage 1, whose input is the "
+        f"kit's waveform, and stage {length}, which drives the join gate, are also taken alone.",
         "",
         f"Equation (4) of *Statistical Performance Analysis Framework for Bundled-Data Asynchronous Circuits With "
-        f"Dynamic Voltage Scaling* (Section 4.1.1) is fitted with lmfit to the stage delays at {fit_text} V, the "
-        f"fall delay carrying the NMOS term (K1, Vthn) and the rise delay the PMOS term (K2, \\|Vthp\\|), with Esat·L "
-        f"shared. The predicted line delay is the NMOS term times the stages whose output falls plus the PMOS term "
-        f"times those whose output rises, and at or below a fitted threshold there is none. The standard errors are "
-        f"lmfit's, from the covariance scaled by the reduced chi-square. The prediction must lie within "
-        f"{BOUND_PCT:g}% or {BOUND_PS:g} ps of ngspice, whichever "
-        f"is larger, for both input edges at every swept voltage from {request.volts(CHECK_RANGE[0])} to "
-        f"{request.volts(CHECK_RANGE[1])} V "
-        f"that the fit did not use. The floor is the lowest voltage down to which every prediction holds, walking "
-        f"down from the highest fit voltage; it is reported and not gated. The sweeps are in "
-        f"`build/{job.name}/vddfit/`.",
+        f"Dynamic Voltage Scaling* (Section 4.1.1) is fitted with lmfit at {fit_text} V three times: to the middle "
+        f"stage delays, to stage 1 and to stage {length}. In each fit the fall delay carries the NMOS term (K1, Vthn) "
+        f"and the rise delay the PMOS term (K2, \\|Vthp\\|), with Esat·L shared. The predicted line delay adds "
+        f"stage 1 and stage {length} from their own fits to the stages between from the middle fit, each with the "
+        f"term of its output edge. At or below a fitted threshold there is none. The standard errors are lmfit's, "
+        f"from the covariance scaled by the reduced chi-square. The prediction must lie within {BOUND_PCT:g}% or "
+        f"{BOUND_PS:g} ps of ngspice, whichever is larger, for both input edges at every swept voltage from "
+        f"{request.volts(CHECK_RANGE[0])} to {request.volts(CHECK_RANGE[1])} V that the fit did not use. Walking down "
+        f"from the highest fit voltage, the floor is the lowest voltage down to which every prediction holds, and "
+        f"walking up from the lowest fit voltage the ceiling is the highest. Both are reported and not gated, as is "
+        f"the worst unseen error from {request.volts(GOAL_RANGE[0])} to {request.volts(GOAL_RANGE[1])} V, where our "
+        f"goal is {GOAL_PCT:g}%. The sweeps are in `build/{job.name}/vddfit/`.",
         "",
-        "| flavour | worst unseen error | at | floor | first voltage below that misses | result |",
-        "|---|---|---|---|---|---|",
+        f"| flavour | worst unseen error | at | worst, {request.volts(GOAL_RANGE[0])} to "
+        f"{request.volts(GOAL_RANGE[1])} V | floor | first voltage below that misses | ceiling | first voltage above "
+        f"that misses | result |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
-        worst_entry, miss = result.worst, result.first_miss
-        floor_text = "none" if result.floor is None else f"{request.volts(result.floor)} V"
-        miss_text = "none" if miss is None else f"{request.volts(miss.vdd)} V, {_error_text(miss)} ({miss.edge})"
+        worst_entry, goal = result.worst, goal_worst(result)
+        goal_text = "none" if goal is None else f"{_error_text(goal)} at {request.volts(goal.vdd)} V ({goal.edge})"
         lines.append(f"| {result.flavour} | {_error_text(worst_entry)} | {request.volts(worst_entry.vdd)} V, req_in "
-                     f"{worst_entry.edge} | {floor_text} | {miss_text} | {'pass' if result.passed else 'MISS'} |")
+                     f"{worst_entry.edge} | {goal_text} | {_voltage_text(result.floor, result.first_miss)} | "
+                     f"{_voltage_text(result.ceiling, result.top_miss)} | {'pass' if result.passed else 'MISS'} |")
     if figure:
         lines += ["", f"![line delay against VDD]({Path(figure).name})"]
     for result in results:
         fit = result.fit
         lines += ["", f"## {result.flavour}", "",
-                  f"Fit residual at the fit voltages: {fit.worst_fit_pct:.2f}% at most, stage delays. Sweep: "
-                  f"`build/{job.name}/vddfit/{result.sweep_path.name}`.", "",
-                  "| parameter | value | standard error |", "|---|---|---|"]
+                  f"Largest residual at the fit voltages: {fit.worst_fit_pct:.2f}% (middle stages), "
+                  f"{fit.first.worst_fit_pct:.2f}% (stage 1) and {fit.last.worst_fit_pct:.2f}% (stage {length}). "
+                  f"Sweep: `build/{job.name}/vddfit/{result.sweep_path.name}`.", "",
+                  f"| parameter | unit | middle stages | stage 1 | stage {length} |", "|---|---|---|---|---|"]
         for name in PARAMETERS:
-            error = fit.errors[name]
-            lines.append(f"| {name} | {fit.values[name]:.4f} {UNITS[name]} | "
-                         f"{'not estimated' if error is None else f'{error:.4f} {UNITS[name]}'} |")
+            lines.append(f"| {name} | {UNITS[name]} | {_parameter_text(fit, name)} | "
+                         f"{_parameter_text(fit.first, name)} | {_parameter_text(fit.last, name)} |")
         lines += ["", "| VDD (V) | stage fall (ps) | stage rise (ps) | line, rise in (ps) | line, fall in (ps) | "
-                      "model (ps) | error, rise in | error, fall in | use |", "|---|---|---|---|---|---|---|---|---|"]
+                      "model, rise in / fall in (ps) | error, rise in | error, fall in | use |",
+                  "|---|---|---|---|---|---|---|---|---|"]
         by_vdd = {}
         for entry in result.entries:
             by_vdd.setdefault(entry.vdd, {})[entry.edge] = entry
@@ -453,6 +540,13 @@ def write_report(path, job, results, figure=None):
             lines.append(f"| {request.volts(sample.vdd)} | {sample.stage_fall:.3f} | {sample.stage_rise:.3f} | "
                          f"{sample.line_rise:.2f} | {sample.line_fall:.2f} | {model_text} | {_error_text(rise)} | "
                          f"{_error_text(fall)} | {use} |")
+        lines += ["", f"The line's ends, from the same runs: the line less {length} stages at the middle means, and "
+                      f"how much of that stage 1 and stage {length} each add over the middle mean of their edge.", "",
+                  f"| VDD (V) | line less middle, rise in (ps) | stage 1 | stage {length} | line less middle, fall in "
+                  f"(ps) | stage 1 | stage {length} |", "|---|---|---|---|---|---|---|"]
+        for sample in result.samples:
+            cells = [f"{value:+.2f}" for edge in ("rise", "fall") for value in end_excess(sample, length, edge)]
+            lines.append(f"| {request.volts(sample.vdd)} | {' | '.join(cells)} |")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     tools.write_atomic(path, "\n".join(lines) + "\n")
     return Path(path)
@@ -472,7 +566,8 @@ def plot(path, results, length):
         curve = np.linspace(vdd.min(), vdd.max(), 200)
         top.plot(vdd, [sample.line_rise for sample in result.samples], "o", label="ngspice, rise in", markersize=4)
         top.plot(vdd, [sample.line_fall for sample in result.samples], "x", label="ngspice, fall in", markersize=4)
-        top.plot(curve, [_predicted(result.fit, value, length, "rise") for value in curve], "-", label="Equation (4)")
+        top.plot(curve, [_predicted(result.fit, value, length, "rise") for value in curve], "-",
+                 label="Equation (4), with the end stages")
         fitted = [sample for sample in result.samples if any(abs(sample.vdd - v) < 1e-6 for v in result.fit.voltages)]
         top.plot([sample.vdd for sample in fitted], [sample.line_rise for sample in fitted], "s", markersize=9,
                  markerfacecolor="none", color="black", label="fit voltages")

@@ -58,10 +58,10 @@ First review
        and fall from alternate mid-chain crossings. The lowest valid voltage is reported, not gated.
      - Built in ``afmatch/vddfit.py``. ``afmatch vddfit requests/ci.toml``, which ``afmatch run`` calls in CI, holds
        the R line delay at the voltages that the fit did not use from 0.45 to 1.00 V, both ``req_in`` edges, and
-       exits 1 on a miss. ``tests/faults/threshold_sign.patch`` flips the fitted \|Vthp\| in the prediction, which
-       moved it by 31% to 42% over that range when applied to a copy of the project and run with ``afmatch vddfit
-       requests/ci.toml`` on 2026-12-21, and ``signoff run signoff/macro.toml`` plants it. Its unit twin and
-       the bound's cases are in ``tests/test_vddfit.py``.
+       exits 1 on a miss. ``tests/faults/threshold_sign.patch`` flips the fitted \|Vthp\| in the predictions.
+       Applied to a copy of the project and run with ``afmatch vddfit requests/ci.toml`` on 2026-12-23, it took the
+       worst R error from −3.40% to −42.73% and every unseen voltage missed, and ``signoff run signoff/macro.toml``
+       plants it. Its unit twin and the bound's cases are in ``tests/test_vddfit.py``.
    * - R5
      - high
      - At correlation +0.8, dropping the covariance term moves sigma by at most 25.5%, which a 100-sample estimate
@@ -278,6 +278,19 @@ Third review
        -0.81% (rising) and -0.01% (falling) at R ff 0.77 V, and the L and SL rows of ``reports/library.md`` pass
        there too, so nothing is left out. A macro library whose pin capacitance misses is left out the same way
        (R24).
+   * - R20
+     - high
+     - L misses the VDD check at 1.00 V with fit voltages 0.50 to 0.80 V. Moving 1.00 V into the fit set, or carrying
+       the line's ends as measured at each voltage, would clear the row with Equation (4) unchanged, because the
+       failing voltage leaves the check or its own run feeds its prediction.
+     - The check keeps 0.50, 0.60, 0.70 and 0.80 V. Other fit sets are reported only. The end stages are modelled
+       from data at the fit voltages only.
+     - Built in ``afmatch/vddfit.py`` (issue 25). Stage 1 and the last stage each have their own fit of Equation (4)
+       on their delays at the fit voltages, and the check range stays 0.45 to 1.00 V. In
+       ``tests/test_vddfit.py`` every delay of the 0.65 V run is made 30% longer, the prediction there stays the same
+       to the last digit and the check misses. No other fit set is reported. ``afmatch vddfit
+       requests/vddfit_flavours.toml`` on 2026-12-23 gives −3.40%, −3.96% and −4.13% at worst in R, L and SL
+       (``doc/method/vddfit.rst``).
    * - R21
      - medium
      - The drives item accepted L and SL "where the library run reaches them" and removed its pending row, so points

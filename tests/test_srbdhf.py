@@ -307,8 +307,12 @@ def test_missing_sta_fails(timed, tmp_path, monkeypatch):
 
 # MODEL
 
+# end-stage fits far from the middle one, so that a path model that took them would show
 FIT = vddfit.Fit("R", (0.5, 0.6, 0.7, 0.8), {"k1": 2.0, "k2": 2.5, "vthn": 0.25, "abs_vthp": 0.22, "esat_l": 1.0},
-                 {}, 0.0)
+                 {}, 0.0,
+                 first=vddfit.Fit("R", (), {"k1": 6.0, "k2": 7.5, "vthn": 0.15, "abs_vthp": 0.12, "esat_l": 9.0}, {},
+                                  0),
+                 last=vddfit.Fit("R", (), {"k1": 4.0, "k2": 5.0, "vthn": 0.25, "abs_vthp": 0.22, "esat_l": 1.0}, {}, 0))
 
 
 def model_bench(point=TT, join="NAND2xp5"):

@@ -1,17 +1,38 @@
+import dataclasses
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from afmatch import kit, macro, request, spice, vddfit
+from afmatch import kit, macro, request, segments, spice, vddfit
 
 CASES = Path(__file__).parent / "cases"
 BASE = {"k1": 1.0, "k2": 1.5, "vthn": 0.30, "abs_vthp": 0.25, "esat_l": 0.5}
 
 
-def fit_of(values=None, voltages=(0.5, 0.6, 0.7, 0.8)):
-    return vddfit.Fit("R", tuple(voltages), dict(values or BASE), {name: None for name in vddfit.PARAMETERS}, 0.0)
+FIRST = {"k1": 3.0, "k2": 4.0, "vthn": 0.20, "abs_vthp": 0.15, "esat_l": 2.0}
+LAST = {"k1": 1.2, "k2": 1.6, "vthn": 0.28, "abs_vthp": 0.26, "esat_l": 0.6}
+LOW = {"k1": 1.1, "k2": 1.3, "vthn": 0.20, "abs_vthp": 0.18, "esat_l": 0.45}     # thresholds under a 0.30 V sweep
+
+
+def fit_of(values=None, voltages=(0.5, 0.6, 0.7, 0.8), first=None, last=None):
+    def one(found):
+        return vddfit.Fit("R", tuple(voltages), dict(found), {name: None for name in vddfit.PARAMETERS}, 0.0)
+    return dataclasses.replace(one(values or BASE), first=one(first or FIRST), last=one(last or LAST))
+
+
+def sample_of(vdd, length=20, middle=None, first=None, last=None, scale=1.0):
+    """A sweep sample from Equation (4) with known parameters, the line the sum of its stages, every delay times
+    scale."""
+    middle, first, last = middle or BASE, first or FIRST, last or LAST
+    lines = []
+    for edge in ("rise", "fall"):
+        stages = [first if stage == 1 else last if stage == length else middle for stage in range(1, length + 1)]
+        lines.append(sum(vddfit.stage_delay(values, vdd, segments.stage_edge(edge, stage))
+                         for stage, values in enumerate(stages, start=1)))
+    delays = [vddfit.stage_delay(values, vdd, edge) for values in (middle, first, last) for edge in ("fall", "rise")]
+    return vddfit.Sample(vdd, *(scale * value for value in lines + delays))
 
 
 def entry(vdd, measured, predicted, edge="rise", fitted=False):
@@ -31,21 +52,56 @@ def test_equation_4_against_hand_calculation():
     assert vddfit.predict(fit_of(), 0.6, 20, "rise") == pytest.approx(10 * (10.666667 + 12.489796), rel=1e-6)
 
 
+def test_line_prediction_with_its_ends_against_hand_calculation():
+    # at 0.60 V, middle:  fall = 10.6667 ps, rise = 12.4898 ps (as above)
+    #            stage 1: fall = 3.0 * 0.6 * (1 + 0.40 / 2.0) / 0.40**2 = 13.5 ps,
+    #                     rise = 4.0 * 0.6 * (1 + 0.45 / 2.0) / 0.45**2 = 14.5185 ps
+    #            stage 7: fall = 1.2 * 0.6 * (1 + 0.32 / 0.6) / 0.32**2 = 10.7813 ps,
+    #                     rise = 1.6 * 0.6 * (1 + 0.34 / 0.6) / 0.34**2 = 13.0104 ps
+    # seven stages, req_in rising: stage 1 falls, stages 2 to 6 rise, fall, rise, fall, rise, stage 7 falls
+    rise_in = 13.5 + 3 * 12.489796 + 2 * 10.666667 + 10.78125
+    # req_in falling: stage 1 rises, stages 2 to 6 fall, rise, fall, rise, fall, stage 7 rises
+    fall_in = 14.518519 + 3 * 10.666667 + 2 * 12.489796 + 13.010381
+    assert vddfit.predict_line(fit_of(), 0.6, 7, "rise") == pytest.approx(rise_in, rel=1e-6)
+    assert vddfit.predict_line(fit_of(), 0.6, 7, "fall") == pytest.approx(fall_in, rel=1e-6)
+    assert vddfit._predicted(fit_of(), 0.6, 7, "fall") == pytest.approx(fall_in, rel=1e-6)
+    # the paths of the SRBDHF model take the middle fit for every stage
+    assert vddfit._predicted(fit_of(), 0.6, 7, "fall", ends=False) == pytest.approx(vddfit.predict(fit_of(), 0.6, 7,
+                                                                                                   "fall"))
+
+
 def test_fit_recovers_known_parameters():
     known = {"k1": 1.1, "k2": 1.3, "vthn": 0.30, "abs_vthp": 0.27, "esat_l": 0.45}
-    samples = []
-    for vdd in (0.45, 0.5, 0.6, 0.7, 0.8, 0.9):
-        fall = vddfit.alpha_power(vdd, known["k1"], known["vthn"], known["esat_l"])
-        rise = vddfit.alpha_power(vdd, known["k2"], known["abs_vthp"], known["esat_l"])
-        samples.append(vddfit.Sample(vdd, 10 * (fall + rise), 10 * (fall + rise), fall, rise))
+    samples = [sample_of(vdd, middle=known) for vdd in (0.45, 0.5, 0.6, 0.7, 0.8, 0.9)]
     fit = vddfit.fit_samples(samples, (0.5, 0.6, 0.7, 0.8), "R")
-    for name, value in known.items():
-        assert fit.values[name] == pytest.approx(value, rel=1e-3), name
-    assert fit.worst_fit_pct < 1e-3
+    for found, wanted in ((fit, known), (fit.first, FIRST), (fit.last, LAST)):
+        for name, value in wanted.items():
+            assert found.values[name] == pytest.approx(value, rel=1e-3), name
+        assert found.worst_fit_pct < 1e-3
+
+
+def test_prediction_at_an_unseen_voltage_does_not_follow_its_run(tmp_path):
+    """Every delay of the 0.65 V run 30% longer: the prediction there stays the same to the last digit, and the
+    check misses."""
+    job = request.load(_request(tmp_path, GOOD))
+    samples = [sample_of(vdd, middle=LOW) for vdd in job.vddfit.sweep]
+    changed = [sample_of(vdd, middle=LOW, scale=1.3 if abs(vdd - 0.65) < 1e-6 else 1.0) for vdd in job.vddfit.sweep]
+    found = {}
+    for name, rows in (("plain", samples), ("changed", changed)):
+        path = tmp_path / f"sweep_{name}.csv"
+        path.write_text(vddfit.sweep_text(rows))
+        found[name] = vddfit.analyse(job, "R", path)
+    for edge in ("rise", "fall"):
+        plain, moved = (next(entry for entry in found[name].entries if entry.vdd == 0.65 and entry.edge == edge)
+                        for name in ("plain", "changed"))
+        assert moved.predicted == plain.predicted
+        assert moved.measured == pytest.approx(1.3 * plain.measured, rel=1e-5)
+        assert plain.passed and not moved.passed
+    assert found["plain"].passed and not found["changed"].passed
 
 
 def test_fit_needs_its_voltages_in_the_sweep():
-    samples = [vddfit.Sample(vdd, 100.0, 100.0, 5.0, 5.0) for vdd in (0.5, 0.6, 0.7)]
+    samples = [vddfit.Sample(vdd, 100.0, 100.0, 5.0, 5.0, 6.0, 6.0, 5.0, 5.0) for vdd in (0.5, 0.6, 0.7)]
     with pytest.raises(vddfit.VddfitError, match="0.80"):
         vddfit.fit_samples(samples, (0.5, 0.6, 0.7, 0.8), "R")
 
@@ -65,6 +121,9 @@ def test_flipped_vthp_sign_moves_the_prediction_past_the_bound():
     flipped = vddfit.predict(fit_of({**fitted, "abs_vthp": -fitted["abs_vthp"]}), 0.5, 20, "rise")
     assert not entry(0.5, right, flipped).passed
     assert abs(flipped - right) / right > 4 * vddfit.BOUND_PCT / 100
+    flipped_fit = fit_of({**fitted, "abs_vthp": -fitted["abs_vthp"]})
+    assert abs(vddfit.predict_line(flipped_fit, 0.5, 20, "rise") / vddfit.predict_line(fit_of(fitted), 0.5, 20, "rise")
+               - 1) > 2 * vddfit.BOUND_PCT / 100
 
 
 # CHECK
@@ -90,6 +149,11 @@ def test_missing_negative_or_non_finite_prediction_misses():
         assert item.share == math.inf
     assert math.isnan(vddfit._predicted(fit_of({**BASE, "esat_l": 0.0}), 0.6, 20, "rise"))
     assert math.isnan(vddfit._predicted(fit_of(), 0.30, 20, "rise"))
+    # an end stage's threshold counts too: 0.29 V is above the middle fit's (0.30 V is not) and below the last's
+    low = fit_of({**BASE, "vthn": 0.25, "abs_vthp": 0.20}, first={**FIRST, "vthn": 0.2}, last={**LAST, "vthn": 0.295})
+    assert math.isnan(vddfit._predicted(low, 0.29, 20, "rise"))
+    assert math.isfinite(vddfit._predicted(low, 0.29, 20, "rise", ends=False))
+    assert math.isfinite(vddfit._predicted(low, 0.30, 20, "rise"))
 
 
 def test_worst_in_both_orders():
@@ -124,24 +188,53 @@ def test_floor_walks_down_from_the_highest_fit_voltage():
     assert lowest is None and miss.vdd == 0.60
 
 
+def test_ceiling_walks_up_from_the_lowest_fit_voltage():
+    found = [entry(0.45, 500.0, 560.0), entry(0.50, 400.0, 400.0, fitted=True), entry(0.60, 250.0, 250.0, fitted=True),
+             entry(0.65, 200.0, 209.9), entry(0.70, 180.0, 189.1), entry(0.75, 160.0, 150.0)]
+    highest, miss = vddfit.ceiling(found, (0.5, 0.6))
+    assert highest == 0.65 and miss.vdd == 0.70
+    assert vddfit.ceiling(list(reversed(found)), (0.5, 0.6)) == (highest, miss)
+    # a miss below the lowest fit voltage is the floor's
+    highest, miss = vddfit.ceiling(found[:4], (0.5, 0.6))
+    assert highest == 0.65 and miss is None
+    # of two edges at the first voltage that misses, the worse is given, in either order
+    pair = [entry(0.70, 180.0, 189.1, edge="rise"), entry(0.70, 180.0, 170.95, edge="fall")]
+    for order in (pair, pair[::-1]):
+        highest, miss = vddfit.ceiling(found[1:4] + order, (0.5, 0.6))
+        assert highest == 0.65 and miss.edge == "rise"
+
+
 # SWEEP FILE
 
+HEADER = ("vdd_v,line_rise_ps,line_fall_ps,stage_fall_ps,stage_rise_ps,first_fall_ps,first_rise_ps,last_fall_ps,"
+          "last_rise_ps\n")
+ROW = "0.5,406.2,402.4,20.4,20.0,20.6,21.4,20.3,20.1\n"
+
+
 def test_sweep_file_round_trip(tmp_path):
-    samples = [vddfit.Sample(0.5, 406.2, 402.4, 20.4, 20.0), vddfit.Sample(0.6, 257.3, 255.7, 12.5, 12.9)]
+    samples = [vddfit.Sample(0.5, 406.2, 402.4, 20.4, 20.0, 20.6, 21.4, 20.3, 20.1),
+               vddfit.Sample(0.6, 257.3, 255.7, 12.5, 12.9, 14.5, 16.3, 12.4, 12.8)]
     path = tmp_path / "sweep_R.csv"
     path.write_text(vddfit.sweep_text(samples))
+    assert path.read_text().startswith(HEADER)
     assert vddfit.read_sweep(path) == samples
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "vdd,line_rise_ps,line_fall_ps,stage_fall_ps,stage_rise_ps\n0.5,1,1,1,1\n",
-    "vdd_v,line_rise_ps,line_fall_ps,stage_fall_ps,stage_rise_ps\n",
-    "vdd_v,line_rise_ps,line_fall_ps,stage_fall_ps,stage_rise_ps\n0.5,406.2,402.4,20.4\n",
-    "vdd_v,line_rise_ps,line_fall_ps,stage_fall_ps,stage_rise_ps\n0.5,406.2,402.4,20.4,x\n",
-    "vdd_v,line_rise_ps,line_fall_ps,stage_fall_ps,stage_rise_ps\n0.5,406.2,nan,20.4,20.0\n",
-    "vdd_v,line_rise_ps,line_fall_ps,stage_fall_ps,stage_rise_ps\n0.5,406.2,-402.4,20.4,20.0\n",
-    "vdd_v,line_rise_ps,line_fall_ps,stage_fall_ps,stage_rise_ps\n0.5,406.2,402.4,20.4,20.0\n0.5,406,402,20,20\n",
+    HEADER.replace("vdd_v", "vdd") + ROW,                                    # another header
+    HEADER.replace(",last_rise_ps", "") + ROW,                               # a column short
+    HEADER,                                                                  # no runs
+    HEADER + ROW.replace(",20.1", ""),                                      # a value short
+    HEADER + ROW.replace("20.1", "20.1,3"),                                 # one too many on every row
+    HEADER + ROW + ROW.replace("0.5,", "0.6,").replace("20.1", "20.1,3"),   # one too many on one row
+    HEADER + ROW + "\n" + ROW.replace("0.5,", "0.6,"),                     # a blank line
+    HEADER + ROW.replace("20.1", "x"),
+    HEADER + ROW.replace("402.4", "nan"),
+    HEADER + ROW.replace("402.4", "inf"),
+    HEADER + ROW.replace("402.4", "-402.4"),
+    HEADER + ROW.replace("20.6", "0"),
+    HEADER + ROW + ROW.replace("406.2", "406"),                             # a voltage twice
 ])
 def test_garbled_sweep_file_fails(tmp_path, text):
     path = tmp_path / "sweep_R.csv"
@@ -162,10 +255,18 @@ def _row(length, vdd, rise_times, fall_times, held, end):
 def test_run_result_guards():
     deck = spice.Deck("line", "", [], 1)
     length, vdd = 10, 0.7
-    rise = [1e-11 + 1e-11 * stage for stage in range(length + 1)]
-    fall = [1e-9 + 1e-11 * stage for stage in range(length + 1)]
+    # every stage 10 ps, stage 1 13 ps and stage 10 11 ps for the rising input, 15 ps and 12 ps for the falling one
+    rise = np.cumsum([1e-11, 1.3e-11, *[1e-11] * 8, 1.1e-11])
+    fall = 1e-9 + np.cumsum([0, 1.5e-11, *[1e-11] * 8, 1.2e-11])
+    rise, fall = list(rise), list(fall)
     sample = vddfit.read_run(deck, _row(length, vdd, rise, fall, vdd, 0.0), length, vdd)
-    assert sample.line_rise == pytest.approx(100.0) and sample.stage_fall == pytest.approx(10.0)
+    assert sample.line_rise == pytest.approx(104.0) and sample.line_fall == pytest.approx(107.0)
+    assert sample.stage_fall == pytest.approx(10.0) and sample.stage_rise == pytest.approx(10.0)
+    # a rising req_in makes stage 1 fall and stage 10 rise
+    assert (sample.first_fall, sample.first_rise) == (pytest.approx(13.0), pytest.approx(15.0))
+    assert (sample.last_rise, sample.last_fall) == (pytest.approx(11.0), pytest.approx(12.0))
+    assert vddfit.end_excess(sample, length, "rise") == (pytest.approx(4.0), pytest.approx(3.0), pytest.approx(1.0))
+    assert vddfit.end_excess(sample, length, "fall") == (pytest.approx(7.0), pytest.approx(5.0), pytest.approx(2.0))
     bad = [
         [[vdd, *rise, *fall, vdd]],                                             # a value short
         _row(length, vdd, rise, [*fall[:-1], math.nan], vdd, 0.0),              # a crossing not found
@@ -177,6 +278,15 @@ def test_run_result_guards():
     for rows in bad:
         with pytest.raises(vddfit.VddfitError):
             vddfit.read_run(deck, rows, length, vdd)
+
+
+def test_end_excess_on_an_odd_line():
+    # 11 stages, req_in rising: stage 1 falls and stage 11 falls, six falling and five rising outputs in all
+    sample = vddfit.Sample(0.7, 118.0, 121.0, 10.0, 11.0, 14.0, 16.0, 10.5, 12.5)
+    assert vddfit.end_excess(sample, 11, "rise") == (pytest.approx(118.0 - 115.0), pytest.approx(4.0),
+                                                    pytest.approx(0.5))
+    assert vddfit.end_excess(sample, 11, "fall") == (pytest.approx(121.0 - 116.0), pytest.approx(5.0),
+                                                    pytest.approx(1.5))
 
 
 # REQUEST KEYS
@@ -225,49 +335,59 @@ def test_request_refuses_a_short_line(tmp_path):
 # AGAINST A SECOND NGSPICE RUN
 
 def test_sweep_run_against_a_line_written_out(tmp_path):
-    """The sweep's run at 1.00 V against a deck with every instance written out and a linear ramp at its input.
-    At 1.00 V the stage fall and rise delays lie 20% apart, so a swapped edge shows."""
+    """The sweep's run at 1.00 V against a deck with every instance written out and linear ramps at its input.
+    At 1.00 V the stage fall and rise delays lie 20% apart, and stage 1's 40%, so a swapped edge shows."""
     cell = kit.write_simulation_copy("NAND2xp5_ASAP7_75t_R", "R", tmp_path / "kit")
     text = (CASES / "vddfit" / "hand_line_1p00.sp").read_text().format(models=kit.model_path("tt"), cell=cell)
-    (tin, t9, t10, t11, t20), = spice.run(spice.Deck("hand line", text, [kit.model_path("tt"), cell], 1),
-                                          tmp_path / "runs")
+    (tin, t9, t10, t11, t20, t1, t19, fin, f1, f19, f20), = spice.run(
+        spice.Deck("hand line", text, [kit.model_path("tt"), cell], 1), tmp_path / "runs")
     line = request.Line(20, "xp5", "A", "NAND2xp5")
     model = macro.build(line, "R", "tt")
     _, netlist = macro.write(model, tmp_path / "ci", tmp_path / "kit")
     deck = vddfit.sweep_deck(line, "R", netlist, 1.0, tmp_path)
     sample = vddfit.read_run(deck, spice.run(deck, tmp_path / "runs"), 20, 1.0)
     assert sample.line_rise == pytest.approx(1e12 * (t20 - tin), rel=0.015)
+    assert sample.line_fall == pytest.approx(1e12 * (f20 - fin), rel=0.015)
     assert sample.stage_rise == pytest.approx(1e12 * (t10 - t9), rel=0.01)
     assert sample.stage_fall == pytest.approx(1e12 * (t11 - t10), rel=0.01)
     assert abs(sample.stage_rise - sample.stage_fall) > 0.1 * sample.stage_fall
+    # stage 1 sees the kit's waveform in the sweep and a linear ramp here
+    assert sample.first_fall == pytest.approx(1e12 * (t1 - tin), rel=0.06)
+    assert sample.first_rise == pytest.approx(1e12 * (f1 - fin), rel=0.06)
+    assert abs(sample.first_rise - sample.first_fall) > 0.25 * sample.first_fall
+    assert sample.last_rise == pytest.approx(1e12 * (t20 - t19), rel=0.03)
+    assert sample.last_fall == pytest.approx(1e12 * (f20 - f19), rel=0.03)
+    assert abs(sample.last_rise - sample.last_fall) > 0.1 * sample.last_fall
 
 
 # REPORT
 
 def test_report_prints_voltages_as_swept(tmp_path):
     """A sweep at a 0.025 V step, from Equation (4) with known parameters and the line 20% slower at 0.425 V and
-    below, so that 0.45 V is the floor and 0.425 V the first voltage below it that misses."""
+    below and 10% slower at 0.975 V and above, so that 0.45 V is the floor, 0.425 V the first voltage below it that
+    misses, 0.95 V the ceiling and 0.975 V the first above it that misses."""
     job = request.load(_request(tmp_path, "sweep = [0.30, 1.00]\nstep = 0.025\nfit = [0.50, 0.60, 0.70, 0.80]\n"))
     assert 0.475 in job.vddfit.sweep and 0.325 in job.vddfit.sweep
-    known = {"k1": 1.1, "k2": 1.3, "vthn": 0.20, "abs_vthp": 0.18, "esat_l": 0.45}
     samples = []
     for vdd in job.vddfit.sweep:
-        fall = vddfit.alpha_power(vdd, known["k1"], known["vthn"], known["esat_l"])
-        rise = vddfit.alpha_power(vdd, known["k2"], known["abs_vthp"], known["esat_l"])
-        line = 10 * (fall + rise) * (1.2 if vdd <= 0.425 else 1.0)
-        samples.append(vddfit.Sample(vdd, line, line, fall, rise))
+        sample = sample_of(vdd, middle=LOW)
+        factor = 1.2 if vdd <= 0.425 else 1.1 if vdd >= 0.975 else 1.0
+        samples.append(dataclasses.replace(sample, line_rise=factor * sample.line_rise,
+                                           line_fall=factor * sample.line_fall))
     sweep = tmp_path / "sweep_R.csv"
     sweep.write_text(vddfit.sweep_text(samples))
     result = vddfit.analyse(job, "R", sweep)
     assert result.floor == 0.45 and result.first_miss.vdd == 0.425
+    assert result.ceiling == 0.95 and result.top_miss.vdd == 0.975
     text = vddfit.write_report(tmp_path / "vddfit.md", job, [result]).read_text()
     rows = [line.split(" | ")[0].lstrip("| ") for line in text.splitlines() if line.startswith("| 0.") or
             line.startswith("| 1.")]
-    assert rows == [request.volts(vdd) for vdd in job.vddfit.sweep]
+    # two tables per flavour, each a row per swept voltage
+    assert rows == 2 * [request.volts(vdd) for vdd in job.vddfit.sweep]
     assert {"0.475", "0.325", "0.425"} <= set(rows) and "0.47" not in rows and "0.33" not in rows
     assert "in steps of 0.025 V" in text
     summary = next(line for line in text.splitlines() if line.startswith("| R |"))
-    assert "| 0.45 V |" in summary and "| 0.425 V, " in summary
+    assert "| 0.45 V | 0.425 V, " in summary and "| 0.95 V | 0.975 V, " in summary
 
 
 @pytest.mark.parametrize("value, text", [(0.7, "0.70"), (0.475, "0.475"), (0.3125, "0.3125"), (1.0, "1.00"),

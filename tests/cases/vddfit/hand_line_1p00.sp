@@ -5,8 +5,8 @@
 
 vdd vdd 0 1.0
 vss vss 0 0
-* a linear ramp, 20 ps from 10% to 90%
-vin n0 0 pwl(0 0 10p 0 35p 1.0)
+* linear ramps, 20 ps from 10% to 90%, rising and then falling
+vin n0 0 pwl(0 0 10p 0 35p 1.0 300p 1.0 325p 0)
 x1 vss vdd n0 vdd n1 NAND2xp5_ASAP7_75t_R
 x2 vss vdd n1 vdd n2 NAND2xp5_ASAP7_75t_R
 x3 vss vdd n2 vdd n3 NAND2xp5_ASAP7_75t_R
@@ -32,13 +32,19 @@ cout out 0 0.72f
 
 .control
 set num_threads=1
-tran 0.5p 400p
+tran 0.5p 600p
 meas tran tin when v(n0)=0.5 rise=1
 meas tran t9 when v(n9)=0.5 fall=1
 meas tran t10 when v(n10)=0.5 rise=1
 meas tran t11 when v(n11)=0.5 fall=1
 meas tran t20 when v(n20)=0.5 rise=1
-echo POINT $&tin $&t9 $&t10 $&t11 $&t20
+meas tran t1 when v(n1)=0.5 fall=1
+meas tran t19 when v(n19)=0.5 fall=1
+meas tran fin when v(n0)=0.5 fall=1
+meas tran f1 when v(n1)=0.5 rise=1
+meas tran f19 when v(n19)=0.5 rise=1
+meas tran f20 when v(n20)=0.5 fall=1
+echo POINT $&tin $&t9 $&t10 $&t11 $&t20 $&t1 $&t19 $&fin $&f1 $&f19 $&f20
 quit
 .endc
 .end
