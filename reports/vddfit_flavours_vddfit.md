@@ -24,7 +24,7 @@ Largest residual at the fit voltages: 0.62% (middle stages), 0.64% (stage 1) and
 | abs_vthp | V | 0.2843 ± 0.0080 | 0.0964 ± 0.0185 | 0.2867 ± 0.0072 |
 | esat_l | V | 0.4253 ± 0.0793 | 59.9731 ± 471.6077 | 0.4016 ± 0.0672 |
 
-| VDD (V) | stage fall (ps) | stage rise (ps) | line, rise in (ps) | line, fall in (ps) | model (ps) | error, rise in | error, fall in | use |
+| VDD (V) | stage fall (ps) | stage rise (ps) | line, rise in (ps) | line, fall in (ps) | model, rise in / fall in (ps) | error, rise in | error, fall in | use |
 |---|---|---|---|---|---|---|---|---|
 | 0.30 | 307.950 | 262.800 | 5611.23 | 5535.40 | none | no prediction | no prediction | outside the checked range |
 | 0.35 | 103.569 | 90.874 | 1918.57 | 1896.39 | 3038.22 / 3110.91 | +58.36% (+1119.65 ps) | +64.04% (+1214.52 ps) | outside the checked range |
@@ -74,7 +74,7 @@ Largest residual at the fit voltages: 0.75% (middle stages), 0.71% (stage 1) and
 | abs_vthp | V | 0.2265 ± 0.0190 | 0.0821 ± 0.0264 | 0.2270 ± 0.0240 |
 | esat_l | V | 0.3521 ± 0.1218 | 2.7765 ± 1.9252 | 0.3602 ± 0.1573 |
 
-| VDD (V) | stage fall (ps) | stage rise (ps) | line, rise in (ps) | line, fall in (ps) | model (ps) | error, rise in | error, fall in | use |
+| VDD (V) | stage fall (ps) | stage rise (ps) | line, rise in (ps) | line, fall in (ps) | model, rise in / fall in (ps) | error, rise in | error, fall in | use |
 |---|---|---|---|---|---|---|---|---|
 | 0.30 | 64.940 | 60.576 | 1234.78 | 1235.93 | 2213.18 / 2272.48 | +79.24% (+978.40 ps) | +83.87% (+1036.55 ps) | outside the checked range |
 | 0.35 | 33.938 | 33.180 | 665.67 | 665.19 | 770.04 / 774.44 | +15.68% (+104.37 ps) | +16.42% (+109.25 ps) | outside the checked range |
@@ -124,7 +124,7 @@ Largest residual at the fit voltages: 0.51% (middle stages), 0.61% (stage 1) and
 | abs_vthp | V | 0.1964 ± 0.0232 | 0.1121 ± 0.0278 | 0.2067 ± 0.0261 |
 | esat_l | V | 0.1883 ± 0.0758 | 0.4725 ± 0.1795 | 0.1595 ± 0.0765 |
 
-| VDD (V) | stage fall (ps) | stage rise (ps) | line, rise in (ps) | line, fall in (ps) | model (ps) | error, rise in | error, fall in | use |
+| VDD (V) | stage fall (ps) | stage rise (ps) | line, rise in (ps) | line, fall in (ps) | model, rise in / fall in (ps) | error, rise in | error, fall in | use |
 |---|---|---|---|---|---|---|---|---|
 | 0.30 | 24.330 | 25.304 | 493.05 | 494.68 | 742.23 / 750.87 | +50.54% (+249.18 ps) | +51.79% (+256.19 ps) | outside the checked range |
 | 0.35 | 16.393 | 17.763 | 341.21 | 342.82 | 391.21 / 392.53 | +14.65% (+50.00 ps) | +14.50% (+49.71 ps) | outside the checked range |
