@@ -16,8 +16,9 @@ of ``sigma.rst`` shares). These are the nominal run and the shifts of the sensit
 OpenSTA times the logic paths on our kit-cell library, and the line both on the kit-cell library and through the
 macro view. Each OpenSTA delay must lie within 10% of the nominal run for both input edges.
 
-The model's delays are the VDD fit's (``vddfit.rst``), the stages of a path times the stage delays of its edges, with
-the line's join gate as one more stage. They exist at tt only and are reported, not gated.
+The model's delays are the VDD fit's (``vddfit.rst``), the stages of a path times the middle stage delays of its
+edges, with the line's join gate as one more stage. The VDD fit's own end-stage fits are not used here, because they
+belong to its sweep deck's input waveform and join gate. The delays exist at tt only and are reported, not gated.
 
 Margins
 -------
@@ -100,8 +101,9 @@ into its tail.
 Planted faults
 ~~~~~~~~~~~~~~
 
-``python3 -m afmatch.srbdhf_faults tests/cases/srbdhf/request.toml`` on 2026-12-21
-(``reports/bench_srbdhf_faults.md``) applied both benchmark faults to copies of the project.
+``python3 -m afmatch.srbdhf_faults tests/cases/srbdhf/request.toml`` on 2026-12-23
+(``reports/bench_srbdhf_faults.md``) applied both benchmark faults to copies of the project. The figures are the
+same as in its run of 2026-12-21, before the VDD fit took its end stages apart.
 
 - The chain-one-short copy stops before any ngspice run, because OpenSTA finds the line's output edge against the
   request's length. That fault is also a ``[[fault]]`` of ``signoff/bench.toml``.
