@@ -379,7 +379,7 @@ def read_sweep(path):
     except pandas.errors.EmptyDataError:
         raise VddfitError(f"{path}: the header is not {','.join(COLUMNS)}") from None
     except pandas.errors.ParserError as error:
-        raise VddfitError(f"{path}: a row holds more values than the header ({error})".strip()) from None
+        raise VddfitError(f"{path}: a row holds more values than the header ({str(error).strip()})") from None
     if tuple(frame.columns) != COLUMNS:
         raise VddfitError(f"{path}: the header is not {','.join(COLUMNS)}")
     if not isinstance(frame.index, pandas.RangeIndex):

@@ -243,6 +243,13 @@ def test_garbled_sweep_file_fails(tmp_path, text):
         vddfit.read_sweep(path)
 
 
+def test_long_row_names_its_line(tmp_path):
+    path = tmp_path / "sweep_R.csv"
+    path.write_text(HEADER + ROW + ROW.replace("0.5,", "0.6,").replace("20.1", "20.1,3"))
+    with pytest.raises(vddfit.VddfitError, match=r"more values than the header \(.*line 3, saw 10\)$"):
+        vddfit.read_sweep(path)
+
+
 def test_missing_sweep_file_fails(tmp_path):
     with pytest.raises(vddfit.VddfitError, match="no such"):
         vddfit.read_sweep(tmp_path / "sweep_R.csv")
