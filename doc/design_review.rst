@@ -2,12 +2,13 @@ Design review findings
 ======================
 
 The plan carries three sets of findings. R1 to R13 came with the plan, each with the fix that the plan took. C1 to C5
-were found later by reading the plan and the specification, and R14 to R18 came from the review of the plan that
-took them in. R19 to R23 came from the review of the work items for the full library, R24 to R26 from the review
-of the capacitance declaration, and R27 to R29 from a trial of afmatch with wrong requests and faults in the middle
-of work (issue 32). R39 to R45 came from a second such trial (issue 39), numbered after R30 to R38 of the plan's
-later reviews. These tables say what afmatch does about each and what covers it today. A part marked *not built*
-stands in ``signoff/pending`` under the key given.
+were found later by reading the plan and the specification, and R14 to R18 came from the review of the plan that took
+them in. R19 to R23 came from the review of the work items for the full library, R24 to R26 from the review of the
+capacitance declaration, and R27 to R29 from a trial of afmatch with wrong requests and faults in the middle of work
+(issue 32). R39 to R45 came from a second such trial (issue 39), numbered after R30 to R38 of the plan's later
+reviews. R51 came from a run of the views with one request edge soon after another (issue 60), numbered after R46 to
+R50 of the plan's review of the Click controllers and power. These tables say what afmatch does about each and what
+covers it today. A part marked *not built* stands in ``signoff/pending`` under the key given.
 
 First review
 ------------
@@ -457,6 +458,25 @@ Second trial
      - Each message names the key and what is expected, and an interrupt before any ngspice run says so.
      - ``tests/cases/bad_requests/`` with ``expected.toml``, run by ``tests/test_request.py``, and the interrupt
        test of ``tests/test_cli.py``.
+
+Views in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R51
+     - low
+     - A falling request soon after a rising one, with the join edge just behind it at the join gate, gives ``req_out``
+       before the early arrival.
+     - The bound is stated for request edges from rest.
+     - Not covered. Every run of the views' check starts from rest.
 
 Probe runs for C1 and C2
 ------------------------

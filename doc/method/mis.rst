@@ -71,9 +71,11 @@ plain view's join arc is characterised.
 
 Each view entry, delay and transition, must lie within 5% or 2 ps of the direct greatest or least. Every direct
 output time at a join-pin slew up to the limit must lie between the early and late arrivals built from the views as
-STA builds them, each input's arrival plus its arc, the least and the greatest. Past the limit STA flags the join
-pin's ``max_transition``, and a slow join edge booked on the request arc lies outside the views by design (finding
-R14 of ``doc/design_review.rst``).
+STA builds them, each input's arrival plus its arc, the least and the greatest. Every run of the check starts from
+rest. A request edge that follows the previous one closely runs faster than the tables. Such an edge fails: a falling
+request soon after a rising one, with the join edge just behind it at the join gate, gives an output before the early
+arrival. Past the limit STA flags the join pin's ``max_transition``, and a slow join edge booked on the request arc
+lies outside the views by design (finding R14 of ``doc/design_review.rst``).
 
 OpenSTA then reads the late view with ``read_liberty -max`` and the early with ``-min`` (``sta/time_views.tcl``,
 ``mis.check.time_views``). It times the macro for each ``req_in`` edge, with the join pin switching the way the last

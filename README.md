@@ -56,7 +56,7 @@ Each row gives the worst figure of its area, and its detail link holds the area'
 | macro tables | 48 of 48 delay and slew items (24 delays, 24 slews) through the macro's own subcircuit, on and between grid points at tt 0.70 V, tt 0.50 V and ss 0.63 V | 5% or 2 ps | `signoff run signoff/macro.toml` (`arcs`) in CI, 2026-12-22 | [doc/method/macro.rst](doc/method/macro.rst) |
 | path checks | −4.68% path delay against ngspice (our kit-cell library, tt 0.50 V, `req_in` rising) | 10% | `afmatch run requests/ci.toml` in CI, 2026-12-22 | [reports/ci_timing.md](reports/ci_timing.md) |
 | pin capacitance | −0.47% from the delay-matched load on the front segment (`req_in` falling at tt 0.50 V), 12 of 12 entries within bound; the segments' matched loads lie within 0.028% of the whole macro's | 4%, and 0.5% between the two forms | `afmatch liberty requests/ci.toml` and `python3 tests/cases/review/pin_load_forms.py`, 2026-12-22 | [doc/method/path_checks.rst](doc/method/path_checks.rst) |
-| MIS and views | 55 of 55 playback points, 32 of 32 view entries and 320 of 320 direct output times pass; the closest output time lies 0.18 ps inside the late arrival (NAND2xp5 both rising, 80 ps, 34.56 fF, +1.34 ps) | playback and views 5% or 2 ps, output times between the early and late arrivals | `afmatch mis requests/ci.toml`, 2026-12-22 | [reports/ci_mis.md](reports/ci_mis.md) |
+| MIS and views | 55 of 55 playback points, 32 of 32 view entries and 320 of 320 direct output times pass; the closest output time lies 0.18 ps inside the late arrival (NAND2xp5 both rising, 80 ps, 34.56 fF, +1.34 ps) | playback and views 5% or 2 ps, output times between the early and late arrivals, for request edges from rest | `afmatch mis requests/ci.toml`, 2026-12-22 | [reports/ci_mis.md](reports/ci_mis.md) |
 | VDD fit | worst −4.13% line delay at 1.00 V (SL, `req_in` rising), −3.96% in L and −3.40% in R, with stage 1 and the last stage fitted on their own; R's +2.57% at 0.45 V misses our goal and is listed | 5% or 2 ps, our goal 2% from 0.45 to 0.90 V | `afmatch vddfit requests/vddfit_flavours.toml`, 2026-12-23, and `afmatch vddfit requests/ci.toml` in CI with the same sweep | [doc/method/vddfit.rst](doc/method/vddfit.rst) |
 | sigma | +19.28% first-order sigma over the Monte Carlo (the request's spread, `req_in` falling) | 20% or 0.5 ps, our goal 10% | `afmatch sigma requests/ci.toml`, 2026-12-21 | [reports/ci_sigma.md](reports/ci_sigma.md) |
 | SRBDHF | −5.00% OpenSTA path against ngspice (line through kit cells at tt 0.50 V, rise), all 40 paths within bound | 10% | `afmatch run tests/cases/srbdhf/request.toml` in CI, 2026-12-22 | [reports/bench_srbdhf.md](reports/bench_srbdhf.md) |
