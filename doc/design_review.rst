@@ -1,14 +1,14 @@
 Design review findings
 ======================
 
-The plan carries three sets of findings. R1 to R13 came with the plan, each with the fix that the plan took. C1 to C5
-were found later by reading the plan and the specification, and R14 to R18 came from the review of the plan that took
-them in. R19 to R23 came from the review of the work items for the full library, R24 to R26 from the review of the
-capacitance declaration, and R27 to R29 from a trial of afmatch with wrong requests and faults in the middle of work
-(issue 32). R39 to R45 came from a second such trial (issue 39), numbered after R30 to R38 of the plan's later
-reviews. R51 came from a run of the views with one request edge soon after another (issue 60), numbered after R46 to
-R50 of the plan's review of the Click controllers and power. These tables say what afmatch does about each and what
-covers it today. A part marked *not built* stands in ``signoff/pending`` under the key given.
+The findings below come from the plan, its reviews and runs of afmatch. R1 to R13 came with the plan, each with the
+fix that the plan took. C1 to C5 were found later by reading the plan and the specification, and R14 to R18 came from
+the review of the plan that took them in. R19 to R23 came from the review of the work items for the full library, R24
+to R26 from the review of the capacitance declaration, and R27 to R29 from a trial of afmatch with wrong requests and
+faults in the middle of work (issue 32). R39 to R45 came from a second such trial (issue 39), numbered after R30 to
+R38 of the plan's later reviews. R51 came from a run of the views with one request edge soon after another (issue 60),
+numbered after R46 to R50 of the plan's review of the Click controllers and power. These tables say what afmatch does
+about each and what covers it today. A part marked *not built* stands in ``signoff/pending`` under the key given.
 
 First review
 ------------
